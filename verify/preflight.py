@@ -1,0 +1,54 @@
+"""Check the machine before a run: tools on PATH and the sky130A kit under $PDK_ROOT.
+
+Prints one clear line per problem (what is missing, how to fix it) and exits 2.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import sys
+from pathlib import Path
+
+TOOLS = {
+    "magic": "Magic VLSI (apt-get install magic, or the EDA image's /usr/local/bin)",
+    "netgen": "netgen LVS (apt-get install netgen-lvs)",
+    "klayout": "KLayout (the kit's DRC deck runs in the klayout binary)",
+    "ngspice": "ngspice 45 (apt-get install ngspice)",
+}
+KIT_FILES = (
+    "libs.tech/magic/sky130A.magicrc",
+    "libs.tech/netgen/sky130A_setup.tcl",
+    "libs.tech/klayout/drc/sky130A_mr.drc",
+    "libs.tech/combined/sky130.lib.spice",
+    "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+)
+
+
+def problems(tools: tuple[str, ...] = tuple(TOOLS)) -> list[str]:
+    out = []
+    for t in tools:
+        if shutil.which(t) is None:
+            out.append(f"missing tool: {t} is not on PATH — install {TOOLS[t]} or add it to PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        out.append("PDK_ROOT is not set — export PDK_ROOT=<folder holding sky130A> (e.g. /opt/pdk)")
+        return out
+    kit = Path(root) / "sky130A"
+    if not kit.is_dir():
+        out.append(f"PDK_ROOT={root} holds no sky130A — point PDK_ROOT at the folder that contains sky130A")
+        return out
+    for f in KIT_FILES:
+        if not (kit / f).exists():
+            out.append(f"sky130A kit incomplete: {kit / f} is missing — reinstall the kit or fix PDK_ROOT")
+    return out
+
+
+def main() -> int:
+    p = problems()
+    for line in p:
+        print(f"error: {line}", file=sys.stderr)
+    return 2 if p else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+"""Sign-off of cells: build, DRC (Magic, KLayout) in context, LVS, extracted simulation, kit XOR.
+
+    python -m verify.signoff [CELL ...] [--jobs N] [--build build]
+
+Each check writes build/reports/<cell>/<check>.json; the summary table printed at
+the end is made from those files (verify/summary.py), one row per cell.
+Exit status: 0 all passed, 1 some check failed, 2 bad input (unknown cell,
+missing tool or kit).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from layout.gds import write_gds
+from netlist.cdl import write_cdl
+from sizer import table
+from verify import klayout_drc, lvs, magic_drc, magic_extract
+from verify.harness import TAP, build_harnesses
+from verify.kit_xor import check_not_kit_copy
+
+CHECKS = ("drc_magic", "drc_klayout", "lvs", "pex_sim", "xor")
+
+
+def _write(path: Path, data: dict) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(data, indent=1, default=str))
+    os.replace(tmp, path)
+
+
+def build_cell(cell: str, build: Path) -> tuple[Path, Path]:
+    """Write build/gds/<cell>.gds and build/cdl/<cell>.cdl."""
+    import cells
+
+    gds = write_gds(cells.builder(cell), build / "gds" / f"{cell}.gds")
+    cdl = write_cdl(cell, build / "cdl")
+    return gds, cdl
+
+
+def cell_area(gds: Path, cell: str) -> tuple[float, float]:
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(235, 4)
+    bb = db.Region(ly.cell(cell).begin_shapes_rec(li)).bbox()
+    return bb.width() * ly.dbu, bb.height() * ly.dbu
+
+
+def compare_deviceless(ext: Path, cell: str, pins: tuple[str, ...]) -> dict:
+    """LVS for a cell with no devices: no device in the extracted netlist, same pin set."""
+    from verify.magic import subckt_ports
+
+    ports = subckt_ports(ext, cell)
+    body = ext.read_text().splitlines()
+    devices = [l for l in body if l[:1] and l[0].upper() in "XMCRDQ"]
+    ok = not devices and sorted(ports) == sorted(pins) and len(set(ports)) == len(ports)
+    return {"passed": ok, "method": "no devices: extracted pin set vs CDL pin set",
+            "extracted_ports": ports, "cdl_pins": list(pins), "extracted_devices": devices}
+
+
+def signoff_cell(cell: str, build: Path) -> dict:
+    """Run every check on one cell; return {check: passed} and write the JSON reports."""
+    t0 = time.time()
+    rep = build / "reports" / cell
+    if rep.exists():
+        shutil.rmtree(rep)  # no stale report may pass for a fresh one
+    work = build / "work" / cell
+    if work.exists():
+        shutil.rmtree(work)
+    spec = table.cell(cell)
+    gds, cdl = build_cell(cell, build)
+    if cell != TAP:
+        tap_gds = build / "gds" / f"{TAP}.gds"
+        if not tap_gds.exists():
+            build_cell(TAP, build)
+    else:
+        tap_gds = gds
+    w, h = cell_area(gds, cell)
+    _write(rep / "build.json", {"cell": cell, "gds": gds, "cdl": cdl, "width_um": w, "height_um": h,
+                                "area_um2": round(w * h, 4), "sites": round(w / 0.46)})
+    harn = build_harnesses(gds, cell, tap_gds, build / "harness")
+    results: dict[str, bool] = {}
+
+    # DRC in context: Magic full style and the kit's KLayout deck
+    for check, fn in (("drc_magic", magic_drc), ("drc_klayout", klayout_drc)):
+        data, ok = {}, True
+        for kind, p in harn.items():
+            r = fn(p, p.stem, work / f"{check}_{kind}")
+            data[kind] = {"count": r.count, "errors": r.errors, "report": r.report_path}
+            ok &= r.count == 0
+        data["passed"] = ok
+        _write(rep / f"{check}.json", data)
+        results[check] = ok
+
+    # LVS: Magic-extracted netlist of the lone cell against the sizer's CDL
+    ext = magic_extract(gds, cell, work / "ext_lvs", "lvs")
+    if table.devices(cell):
+        r = lvs(ext, cell, cdl, cell, work / "lvs")
+        _write(rep / "lvs.json", {"passed": r.passed, "method": "netgen", "match": r.match, "unique": r.unique,
+                                  "property_errors": r.property_errors, "pins_match": r.pins_match,
+                                  "final_result": r.final_result, "report": r.report_path})
+        results["lvs"] = r.passed
+    else:
+        # netgen does not compare a cell without devices ("Not checked"): compare what
+        # there is — no device extracted, and every pin a net of its own (a short merges two)
+        res = compare_deviceless(ext, cell, spec.pins)
+        _write(rep / "lvs.json", res)
+        results["lvs"] = res["passed"]
+
+    # extracted simulation (cells with a bench); physical cells have none
+    from verify import pexsim
+
+    if pexsim.has_bench(cell):
+        pex = magic_extract(gds, cell, work / "ext_pex", "pex")
+        res = pexsim.run(cell, pex, work / "sim")
+        _write(rep / "pex_sim.json", res)
+        results["pex_sim"] = res["passed"]
+    else:
+        _write(rep / "pex_sim.json", {"passed": None, "note": f"{spec.kind} cell: no logic to simulate"})
+
+    # not a copy of a kit cell
+    x = check_not_kit_copy(gds, cell, rep / "xor.json")
+    results["xor"] = x.passed
+
+    _write(rep / "signoff.json", {"cell": cell, "results": results, "runtime_s": round(time.time() - t0, 1)})
+    return results
+
+
+def _job(cell: str, build: str) -> tuple[str, dict | None, str]:
+    try:
+        return cell, signoff_cell(cell, Path(build)), ""
+    except Exception as e:  # report, don't hide: the summary marks the cell failed
+        return cell, None, f"{type(e).__name__}: {e}\n{traceback.format_exc()}"
+
+
+def main(argv: list[str] | None = None) -> int:
+    from verify import preflight
+    from verify.summary import summary_table
+
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("cells", nargs="*", help="cells to sign off (default: all in sizer/cells.csv)")
+    ap.add_argument("--jobs", type=int, default=max(1, min(os.cpu_count() or 2, 8)))
+    ap.add_argument("--build", type=Path, default=Path("build"))
+    a = ap.parse_args(argv)
+    for p in preflight.problems():
+        print(f"error: {p}", file=sys.stderr)
+        return 2
+    known = table.load_cells()
+    cells = a.cells or sorted(known)
+    for c in cells:
+        if c not in known:
+            print(f"error: unknown cell {c!r}; known cells: {' '.join(sorted(known))}", file=sys.stderr)
+            return 2
+    # the tap cell is every harness's neighbour: build it first
+    build_cell(TAP, a.build)
+    failed = False
+    print(f"sign-off of {len(cells)} cell(s), {a.jobs} job(s) in parallel", flush=True)
+    with ProcessPoolExecutor(max_workers=a.jobs) as ex:
+        futs = [ex.submit(_job, c, str(a.build)) for c in cells]
+        for f in as_completed(futs):
+            cell, res, err = f.result()
+            if res is None:
+                failed = True
+                print(f"  {cell}: ERROR {err}", flush=True)
+            else:
+                bad = [k for k, v in res.items() if v is False]
+                failed |= bool(bad)
+                print(f"  {cell}: {'ok' if not bad else 'FAILED ' + ', '.join(bad)}", flush=True)
+    print(summary_table(a.build / "reports", cells))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
