@@ -78,6 +78,8 @@ class CellBuilder:
     name: str
     shapes: dict[str, list[Box]] = field(default_factory=dict)
     pins: list[Pin] = field(default_factory=list)
+    # named places (um) a test can damage or probe: e.g. the tail drain's only wire
+    landmarks: dict[str, Box] = field(default_factory=dict)
 
     def rect(self, layer: str, box: Box) -> Box:
         if layer not in LAYERS:
@@ -124,3 +126,30 @@ class CellBuilder:
             cell.shapes(pin_li).insert(b)
             cell.shapes(lab_li).insert(db.Text(p.name, db.Trans(b.center())))
         return layout, cell
+
+
+class MirroredView:
+    """Draw into `target` through a mirror about x = axis (x -> 2*axis - x).
+
+    Layout code for the left half of a symmetric cell draws the right half
+    unchanged through this view; boxes returned are in the caller's (unmirrored)
+    coordinates so its geometry bookkeeping stays the same.
+    """
+
+    def __init__(self, target: CellBuilder, axis: float):
+        self.target = target
+        self.axis = axis
+        self.name = target.name
+        self.shapes = target.shapes
+        self.landmarks = target.landmarks
+
+    def _m(self, b: Box) -> Box:
+        return Box(2 * self.axis - b.x1, b.y0, 2 * self.axis - b.x0, b.y1)
+
+    def rect(self, layer: str, box: Box) -> Box:
+        self.target.rect(layer, self._m(box))
+        return box
+
+    def pin(self, name: str, layer: str, box: Box, use: str = "SIGNAL") -> Pin:
+        self.target.pin(name, layer, self._m(box), use)
+        return Pin(name, layer, box, use)

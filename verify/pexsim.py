@@ -6,8 +6,10 @@ A cell has a bench when cells/<cell>/bench.py defines
     def function(*bits) -> tuple[int, ...]   expected output bits
 The bench biases the cell as a library user would: VBN from a reference current
 I_SS (sizer table) into a diode-connected copy of the cell's tail; VBP from a
-replica load (bulk on drain, like the cell's) carrying I_SS whose drain an ideal
-high-gain amplifier holds at VDD - swing target. Inputs are driven at VDD (high)
+replica half-circuit (load with bulk on drain, pair device with its gate at VDD,
+tail at VBN) whose output an ideal high-gain amplifier holds at VDD - swing
+target, so the swing tracks the tail's real current at every corner (the
+replica bias of ../shared/FEASIBILITY.md). Inputs are driven at VDD (high)
 and VDD - swing target (low). Every input row is solved at DC (.op) in one ngspice
 session per corner; the outputs must have the right sign and reach the stated swing.
 """
@@ -38,16 +40,19 @@ def _bench(cell: str):
 
 
 def _bias_devices(cell: str):
+    """The cell's tail, load and the pair device driven by the first input (replica half-circuit)."""
     devs = table.devices(cell)
+    bench = _bench(cell)
     tail = next(d for d in devs if d.g == "VBN")
     load = next(d for d in devs if d.g == "VBP")
-    return tail, load
+    pair = next(d for d in devs if d.g == bench.INPUTS[0][0])
+    return tail, load, pair
 
 
 def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Path) -> str:
     spec = table.cell(cell)
     bench = _bench(cell)
-    tail, load = _bias_devices(cell)
+    tail, load, pair = _bias_devices(cell)
     vdd, iss = spec.vdd_v, spec.iss_a
     ports = subckt_ports(pex, cell)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -58,8 +63,10 @@ def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Pa
              "VGND VGND 0 0",
              f"Iref VPWR VBN {iss:g}",
              f"Xbn VBN VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
-             f"Xrep REP VBP VPWR REP {load.model} W={load.w:g} L={load.l:g} m={load.nf * load.m}",
-             f"Irep REP VGND {iss:g}",
+             # replica half-circuit: load, on pair device (gate at VDD), tail at VBN
+             f"Xrl REP VBP VPWR REP {load.model} W={load.w:g} L={load.l:g} m={load.nf * load.m}",
+             f"Xrp REP VPWR RT VGND {pair.model} W={pair.w:g} L={pair.l:g} m={pair.nf * pair.m}",
+             f"Xrt RT VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
              f"Etgt TGT 0 VPWR 0 1",
              f"Ebp VBP 0 REP TGTS 1e4",
              f"Vset TGT TGTS {SWING_TARGET_V}",
@@ -87,6 +94,7 @@ def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Pa
 
 
 def _run_corner(cell: str, pex: Path, corner: str, rows, work: Path) -> dict:
+    work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     sp = work / f"{cell}_{corner}.sp"
     deck(cell, pex, corner, rows, sp)

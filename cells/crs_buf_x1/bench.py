@@ -1,0 +1,7 @@
+"""crs_buf_x1 function for the benches: Y = A (differential)."""
+INPUTS = [("A", "A_N")]
+OUTPUTS = [("Y", "Y_N")]
+
+
+def function(a: int) -> tuple[int]:
+    return (a,)
