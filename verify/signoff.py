@@ -67,6 +67,50 @@ def compare_deviceless(ext: Path, cell: str, pins: tuple[str, ...]) -> dict:
             "extracted_ports": ports, "cdl_pins": list(pins), "extracted_devices": devices}
 
 
+def _drc(fn, gds: Path, cell: str, tap_gds: Path, work: Path, name: str) -> dict:
+    harn = build_harnesses(gds, cell, tap_gds, work / "harness")
+    data, ok = {}, True
+    for kind, p in harn.items():
+        r = fn(p, p.stem, work / f"{name}_{kind}")
+        data[kind] = {"count": r.count, "errors": r.errors, "report": r.report_path}
+        ok &= r.count == 0
+    data["passed"] = ok
+    return data
+
+
+def check_drc_magic(gds: Path, cell: str, tap_gds: Path, work: Path) -> dict:
+    """Magic drc(full) on the cell between two taps and in the abutment array: zero errors."""
+    return _drc(magic_drc, gds, cell, tap_gds, work, "drc_magic")
+
+
+def check_drc_klayout(gds: Path, cell: str, tap_gds: Path, work: Path) -> dict:
+    """The kit's KLayout deck (feol, beol, offgrid) on the same layouts: zero errors."""
+    return _drc(klayout_drc, gds, cell, tap_gds, work, "drc_klayout")
+
+
+def check_lvs(gds: Path, cell: str, cdl: Path, work: Path) -> dict:
+    """Magic-extracted netlist of the lone cell against the sizer's CDL."""
+    ext = magic_extract(gds, cell, work / "ext_lvs", "lvs")
+    if table.devices(cell):
+        r = lvs(ext, cell, cdl, cell, work / "lvs")
+        return {"passed": r.passed, "method": "netgen", "match": r.match, "unique": r.unique,
+                "property_errors": r.property_errors, "pins_match": r.pins_match,
+                "final_result": r.final_result, "report": r.report_path}
+    # netgen does not compare a cell without devices ("Not checked"): compare what
+    # there is — no device extracted, and every pin a net of its own (a short merges two)
+    return compare_deviceless(ext, cell, table.cell(cell).pins)
+
+
+def check_pex_sim(gds: Path, cell: str, work: Path) -> dict:
+    """ngspice on the extracted netlist with parasitic C, tt and ss (cells with a bench)."""
+    from verify import pexsim
+
+    if not pexsim.has_bench(cell):
+        return {"passed": None, "note": f"{table.cell(cell).kind} cell: no logic to simulate"}
+    pex = magic_extract(gds, cell, work / "ext_pex", "pex")
+    return pexsim.run(cell, pex, work / "sim")
+
+
 def signoff_cell(cell: str, build: Path) -> dict:
     """Run every check on one cell; return {check: passed} and write the JSON reports."""
     t0 = time.time()
@@ -87,50 +131,20 @@ def signoff_cell(cell: str, build: Path) -> dict:
     w, h = cell_area(gds, cell)
     _write(rep / "build.json", {"cell": cell, "gds": gds, "cdl": cdl, "width_um": w, "height_um": h,
                                 "area_um2": round(w * h, 4), "sites": round(w / 0.46)})
-    harn = build_harnesses(gds, cell, tap_gds, build / "harness")
     results: dict[str, bool] = {}
-
-    # DRC in context: Magic full style and the kit's KLayout deck
-    for check, fn in (("drc_magic", magic_drc), ("drc_klayout", klayout_drc)):
-        data, ok = {}, True
-        for kind, p in harn.items():
-            r = fn(p, p.stem, work / f"{check}_{kind}")
-            data[kind] = {"count": r.count, "errors": r.errors, "report": r.report_path}
-            ok &= r.count == 0
-        data["passed"] = ok
+    for check, fn in (("drc_magic", check_drc_magic), ("drc_klayout", check_drc_klayout)):
+        data = fn(gds, cell, tap_gds, work)
         _write(rep / f"{check}.json", data)
-        results[check] = ok
-
-    # LVS: Magic-extracted netlist of the lone cell against the sizer's CDL
-    ext = magic_extract(gds, cell, work / "ext_lvs", "lvs")
-    if table.devices(cell):
-        r = lvs(ext, cell, cdl, cell, work / "lvs")
-        _write(rep / "lvs.json", {"passed": r.passed, "method": "netgen", "match": r.match, "unique": r.unique,
-                                  "property_errors": r.property_errors, "pins_match": r.pins_match,
-                                  "final_result": r.final_result, "report": r.report_path})
-        results["lvs"] = r.passed
-    else:
-        # netgen does not compare a cell without devices ("Not checked"): compare what
-        # there is — no device extracted, and every pin a net of its own (a short merges two)
-        res = compare_deviceless(ext, cell, spec.pins)
-        _write(rep / "lvs.json", res)
-        results["lvs"] = res["passed"]
-
-    # extracted simulation (cells with a bench); physical cells have none
-    from verify import pexsim
-
-    if pexsim.has_bench(cell):
-        pex = magic_extract(gds, cell, work / "ext_pex", "pex")
-        res = pexsim.run(cell, pex, work / "sim")
-        _write(rep / "pex_sim.json", res)
-        results["pex_sim"] = res["passed"]
-    else:
-        _write(rep / "pex_sim.json", {"passed": None, "note": f"{spec.kind} cell: no logic to simulate"})
-
-    # not a copy of a kit cell
+        results[check] = data["passed"]
+    data = check_lvs(gds, cell, cdl, work)
+    _write(rep / "lvs.json", data)
+    results["lvs"] = data["passed"]
+    data = check_pex_sim(gds, cell, work)
+    _write(rep / "pex_sim.json", data)
+    if data["passed"] is not None:
+        results["pex_sim"] = data["passed"]
     x = check_not_kit_copy(gds, cell, rep / "xor.json")
     results["xor"] = x.passed
-
     _write(rep / "signoff.json", {"cell": cell, "results": results, "runtime_s": round(time.time() - t0, 1)})
     return results
 
@@ -160,6 +174,7 @@ def main(argv: list[str] | None = None) -> int:
         if c not in known:
             print(f"error: unknown cell {c!r}; known cells: {' '.join(sorted(known))}", file=sys.stderr)
             return 2
+    t0 = time.time()
     # the tap cell is every harness's neighbour: build it first
     build_cell(TAP, a.build)
     failed = False
@@ -176,6 +191,11 @@ def main(argv: list[str] | None = None) -> int:
                 failed |= bool(bad)
                 print(f"  {cell}: {'ok' if not bad else 'FAILED ' + ', '.join(bad)}", flush=True)
     print(summary_table(a.build / "reports", cells))
+    if not a.cells:  # a full run refreshes the committed report
+        from verify.summary import write_report
+
+        write_report(a.build / "reports", cells, Path("reports/signoff.md"), time.time() - t0, a.jobs)
+        print("report: reports/signoff.md")
     return 1 if failed else 0
 
 

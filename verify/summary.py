@@ -32,3 +32,33 @@ def summary_table(reports: Path, cells: list[str]) -> str:
     lines = ["| " + " | ".join(x.ljust(w[i]) for i, x in enumerate(row)) + " |" for row in rows]
     lines.insert(1, "|" + "|".join("-" * (n + 2) for n in w) + "|")
     return "\n".join(lines)
+
+
+def figures(reports: Path, cells: list[str]) -> str:
+    """Measured figures per cell (from the same JSON reports), for reports/signoff.md."""
+    out = []
+    for c in cells:
+        r = reports / c
+        b = _load(r / "build.json") or {}
+        x = _load(r / "xor.json") or {}
+        out.append(f"- **{c}**: {b.get('width_um', '?'):.2f} x {b.get('height_um', '?'):.2f} um "
+                   f"({b.get('sites', '?')} sites), kit XOR comparisons {x.get('comparisons', 0)}, "
+                   f"equal to {x.get('equal_to') or 'none'}")
+        sim = _load(r / "pex_sim.json") or {}
+        for corner, cr in (sim.get("corners") or {}).items():
+            rows = cr["rows"]
+            i = max(abs(row["i_supply_a"]) for row in rows)
+            out.append(f"  - extracted, {corner}, VDD {sim['vdd_v']} V: worst swing {cr['worst_swing_v']:.4f} V "
+                       f"(stated {sim['stated_swing_v']} V), VBN {rows[0]['vbn']:.3f} V, VBP {rows[0]['vbp']:.3f} V, "
+                       f"cell supply current {i * 1e9:.0f} nA (I_SS ref {sim['iss_a'] * 1e9:.0f} nA)")
+    return "\n".join(out)
+
+
+def write_report(reports: Path, cells: list[str], out: Path, runtime_s: float, jobs: int) -> None:
+    text = ("# Sign-off report\n\nWritten by `make` (verify/signoff.py) from build/reports/*/*.json.\n\n"
+            + summary_table(reports, cells) + "\n\n## Measured figures\n\n" + figures(reports, cells)
+            + f"\n\nSign-off of {len(cells)} cells took {runtime_s:.0f} s with {jobs} parallel jobs.\n")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(out)

@@ -1,0 +1,77 @@
+# crtail
+
+Constant-current, dual-rail MOS current-mode logic (MCML) standard cells for
+SkyWater SKY130 (`sky130A`) at 0.5 V, for a key-dependent lookup whose supply
+current does not follow the data.
+
+## Set-up and use (a fresh Debian 13 machine with Magic, netgen, ngspice, KLayout, OpenROAD on PATH and the kit in `$PDK_ROOT`)
+
+    make          # venv + Python packages, rebuild and sign off every cell, summary table
+    make test     # the test suite: every cell's sign-off, the damage tests, the rule-table check
+
+`.ci/run` runs `make test`. One cell: `make cell CELL=crs_buf_x1`. Outputs go
+under `build/` (never committed): `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`,
+`build/reports/<cell>/<check>.json`. A missing tool, an unset or wrong
+`$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
+`make` takes ~25 s on 8 cores, `make test` ~50 s (about 3x that on 2 cores).
+
+Python packages (requirements.txt): numpy, scipy, pytest, pytest-xdist, jinja2,
+liberty-parser, klayout, gdstk — all from PyPI, installed into `.venv`.
+
+## The template
+
+![crs_buf_x1](docs/crs_buf_x1.png)
+
+*crs_buf_x1, rendered from build/gds by KLayout (`docs/render.py`): load islands
+at both ends, the input pair below, the tail above, VBP/VBN met2 tracks across.*
+
+- **Site** `crs_dh`: 0.46 x 5.44 um, two sky130_fd_sc_hd rows (`unithd` pair whose
+  rails read VGND-VPWR-VGND); placed with `initialize_floorplan -additional_sites`.
+  Cell widths are whole sites.
+- **Rails**: met1, 0.48 um, centred on y = 0 (VGND), 2.72 (VPWR), 5.44 (VGND), full
+  width; li1 strips under the VGND rails as hd draws them (so hd neighbours' merge).
+- **Bias tracks**: met2, full width, on the kit's met2 pitch (0.46 / 0.23):
+  VBN (tail bias) at y = 4.83, VBP (load bias) at y = 3.45; cells join them by abutment.
+- **Pins**: signal pins are li1 shapes covering a point of the kit's li1 grid
+  (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) whose met1 access pad clears the rails.
+- **Wells**: each MCML output's pfet loads sit in an n-well of their own with the
+  bulk tied to the drain (the load style that holds at 0.5 V, ../shared/FEASIBILITY.md),
+  kept nwell.2a + 0.19 um from the cell ends because hd neighbours' VPWR n-well
+  overhangs the boundary by 0.19 um. `crs_tapdh` and the fillers carry an
+  hd-compatible VPWR n-well band; implants either reach a cell edge or keep their
+  spacing rule from it, so cells abut each other (N, FN, rows stacked both ways)
+  and hd cells.
+- **Marker**: areaid.sc and prBoundary on every cell.
+
+## Flow and folders
+
+rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issues)
+
+| folder | what |
+|---|---|
+| `rules/sky130A.csv` | rule table: name, layers, value, kit deck file and line (`tests/test_rules.py` re-reads each cited line) |
+| `sizer/` | `cells.csv`, `devices.csv`: the only source of device sizes; README says how they were chosen |
+| `netlist/` | CDL writer (jinja2) from the sizer tables alone |
+| `layout/` | klayout.db builder, device/contact/tap primitives, template, MCML blocks; every rule value via `R()` |
+| `cells/<cell>/` | per cell: `layout.py` (and `bench.py`, the function, for logic cells) |
+| `verify/` | Magic DRC and extraction, KLayout DRC, netgen LVS, extracted ngspice bench, kit XOR, harnesses, sign-off driver |
+| `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` taken from elsewhere |
+| `reports/` | short committed reports of measured figures (`signoff.md`, rewritten by `make`) |
+
+## Sign-off (every cell, `make` and `make test`)
+
+- Magic `drc(full)` and the kit's KLayout deck (feol, beol, offgrid): zero errors on
+  the cell between two `crs_tapdh`, and on an abutment array (cell beside itself in
+  N and FN, three rows stacked in both orientations, beside hd `tapvpwrvgnd_1` and
+  `inv_1` in both hd rows it spans).
+- netgen LVS of the Magic-extracted cell against the sizer's CDL: "Circuits match
+  uniquely", no property errors, pins match. (Cells without devices: no extracted
+  device and the same pin set; netgen does not compare empty cells.)
+- ngspice on the extracted netlist with parasitic C at tt and ss, 0.5 V, every input
+  row: output sign right and swing at least the stated swing (sizer table).
+- KLayout XOR (diff, poly, li1, met1) of the cell, and of each single-row half in N
+  and FN (whole and in sliding windows), against every hd cell of matching width:
+  no copy; the number of comparisons is reported and must be > 0.
+- Damage tests (`tests/test_damage.py`): a spacing below rule (DRC), the only
+  contact of a gate removed (LVS), A and A_N swapped (LVS and bench), the tail
+  drain's wire cut (LVS and bench).
