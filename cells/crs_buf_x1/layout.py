@@ -15,12 +15,13 @@ from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
 from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, SITE_W, bias_y, frame, li_grid_x,
-                             li_grid_y)
+                             li_grid_y, nearest_li_x)
 from rules import R, snap, snap_up
 from sizer.table import device
 
 CELL = "crs_buf_x1"
 GRID = SITE_W  # li1 x pitch = site width
+OUT_PIN_ROW = 5  # li1 grid row of the output pins (y = 1.87: clear of both rails' met1)
 
 
 def pin_y_above_rail(y_rail_top: float) -> float:
@@ -81,8 +82,8 @@ def build(cell: str = CELL) -> CellBuilder:
         pad = g.gate_pads["right"]
         view.pin(gate, "li1", Box(pad.x0, pad.y0, pad.x1, snap(pin_y + R("li.1") / 2)))
         # output pin on the drain column at a grid point (tab out if the column misses it)
-        ox = li_grid_x(round((isl.drain.cx - 0.23) / GRID))
-        oy = pin_y_above_rail(RAIL_W / 2) + 3 * (li_grid_y(1) - li_grid_y(0))
+        ox = nearest_li_x(isl.drain.cx)
+        oy = li_grid_y(OUT_PIN_ROW)
         tab = Box(min(isl.drain.x0, snap(ox - R("li.1") / 2)), snap(oy - R("li.1") / 2),
                   max(isl.drain.x1, snap(ox + R("li.1") / 2)), snap(oy + R("li.1") / 2))
         assert tab.x1 + R("li.3") <= g.s_cols[0].x0 + 1e-9, f"{cell}: output tab too close to the pair"
