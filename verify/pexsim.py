@@ -40,20 +40,26 @@ def _bench(cell: str):
 
 
 def _bias_devices(cell: str):
-    """The cell's tail, load and the pair device driven by the first input (replica half-circuit)."""
+    """The cell's tail, load and the chain of 'on' devices between them (replica half-circuit).
+
+    bench.REPLICA names that chain from the output down (default: the device driven
+    by the first input); the number of tails splits the reference current."""
     devs = table.devices(cell)
     bench = _bench(cell)
-    tail = next(d for d in devs if d.g == "VBN")
+    tails = [d for d in devs if d.g == "VBN"]
     load = next(d for d in devs if d.g == "VBP")
-    pair = next(d for d in devs if d.g == bench.INPUTS[0][0])
-    return tail, load, pair
+    names = getattr(bench, "REPLICA", None)
+    chain = ([next(d for d in devs if d.name == n) for n in names] if names
+             else [next(d for d in devs if d.g == bench.INPUTS[0][0])])
+    return tails, load, chain
 
 
 def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Path) -> str:
     spec = table.cell(cell)
     bench = _bench(cell)
-    tail, load, pair = _bias_devices(cell)
-    vdd, iss = spec.vdd_v, spec.iss_a
+    tails, load, chain = _bias_devices(cell)
+    tail = tails[0]
+    vdd, iss = spec.vdd_v, spec.iss_a / len(tails)  # current of one tail
     ports = subckt_ports(pex, cell)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
     lines = [f"* {cell} extracted DC bench, {corner}",
@@ -65,7 +71,8 @@ def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Pa
              f"Xbn VBN VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
              # replica half-circuit: load, on pair device (gate at VDD), tail at VBN
              f"Xrl REP VBP VPWR REP {load.model} W={load.w:g} L={load.l:g} m={load.nf * load.m}",
-             f"Xrp REP VPWR RT VGND {pair.model} W={pair.w:g} L={pair.l:g} m={pair.nf * pair.m}",
+             *[f"Xrp{k} {'REP' if k == 0 else f'RC{k}'} VPWR {f'RC{k + 1}' if k + 1 < len(chain) else 'RT'} VGND "
+               f"{d.model} W={d.w:g} L={d.l:g} m={d.nf * d.m}" for k, d in enumerate(chain)],
              f"Xrt RT VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
              f"Etgt TGT 0 VPWR 0 1",
              f"Ebp VBP 0 REP TGTS 1e4",
@@ -118,7 +125,7 @@ def run(cell: str, pex: Path, work: Path) -> dict:
     nout = len(bench.OUTPUTS)
     with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
         res = dict(zip(CORNERS, ex.map(lambda c: _run_corner(cell, pex, c, rows, work / c), CORNERS)))
-    report = {"cell": cell, "stated_swing_v": spec.swing_v, "swing_target_v": SWING_TARGET_V,
+    report = {"cell": cell, "stated_swing_v": spec.swing_v, "i_ref_per_tail_a": spec.iss_a / len(_bias_devices(cell)[0]), "swing_target_v": SWING_TARGET_V,
               "vdd_v": spec.vdd_v, "iss_a": spec.iss_a, "corners": {}, "passed": True}
     for corner, r in res.items():
         cr = []

@@ -1,0 +1,250 @@
+"""A two-row MCML cell generator: load islands at both ends, nfets between them.
+
+Rows (double-height cell, 0..5.44 um):
+- lower row: the switching devices (pairs, select devices), gate bar and
+  drain-side strap below the diffusion, source-side strap above it. Gate pads
+  sit at a device end and rise to an input pin on the li1 grid.
+- upper row: the tails (gate VBN, sources on the top VGND li strip), each
+  joined by a short li1 riser to the top strap of the lower device it sits over;
+  a p+ body tap.
+- nets shared by several lower devices run on internal met1 tracks below the
+  VPWR rail (mcon onto a source or drain column of each device); the outputs
+  reach their island's drain column on the lowest track; a top strap on VPWR
+  drops onto the rail directly.
+A cell script lists its devices; sizes come from the sizer table.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from layout.builder import Box, CellBuilder, MirroredView
+from layout.common import edge_keepout_li
+from layout.mcml import island_edge_margin, island_width, load_island
+from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
+from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame, li_grid_x,
+                             li_grid_y, nearest_li_x)
+from rules import R, snap, snap_up
+from sizer.table import device
+
+INPUT_PIN_ROW = 2  # li1 grid row of the input pins (y = 0.85: clear of the VGND rail's met1)
+OUTPUT_PIN_ROW = 5  # li1 grid row of the output pins (y = 1.87)
+
+
+@dataclass(frozen=True)
+class Lower:
+    dev: str  # device name in the sizer table
+    top: str  # net of the source-side strap (above the diffusion)
+    bottom: str  # net of the drain-side strap (below)
+    gate: str  # input pin driving the gate
+    pad: str = "left"  # device end holding the gate pad
+
+
+@dataclass(frozen=True)
+class Upper:
+    dev: str  # a tail (gate VBN)
+    drain: str  # its drain net
+    over: str  # the lower device whose top strap carries `drain`
+
+
+def _mcon_pad_dims() -> tuple[float, float]:
+    """(x, y) size of an mcon's met1 pad: the long enclosure (m1.5) across x."""
+    return snap(R("ct.1") + 2 * R("m1.5")), snap(R("ct.1") + 2 * R("m1.4"))
+
+
+def track_ys() -> list[float]:
+    """Internal met1 track centres between the input pins' access pads and the VPWR rail."""
+    _, py = _mcon_pad_dims()
+    pin_pad_top = li_grid_y(INPUT_PIN_ROW) + snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
+    y = snap(pin_pad_top + R("m1.2") + py / 2)
+    out = []
+    while y + py / 2 + R("m1.2") <= ROW_H - RAIL_W / 2 + 1e-9:
+        out.append(y)
+        y = snap(y + py + R("m1.2"))
+    return out
+
+
+def _mcon(b, cx: float, cy: float) -> Box:
+    h = R("ct.1") / 2
+    b.rect("mcon", Box(snap(cx - h), snap(cy - h), snap(cx + h), snap(cy + h)))
+    px, py = _mcon_pad_dims()
+    return b.rect("met1", Box(snap(cx - px / 2), snap(cy - py / 2), snap(cx + px / 2), snap(cy + py / 2)))
+
+
+def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: str = "Y",
+                  out_right: str = "Y_N") -> CellBuilder:
+    b = CellBuilder(cell)
+    enc = R("licon.5c")
+    devs = {d.dev: device(cell, d.dev) for d in lower}
+    py_, pn_ = device(cell, "MPY"), device(cell, "MPN")
+    if (py_.w, py_.l, py_.nf, py_.m) != (pn_.w, pn_.l, pn_.nf, pn_.m):
+        raise ValueError(f"{cell}: the two loads must match")
+    pad_off = snap(R("li.3") - enc + R("licon.1") / 2)  # pad centre beyond its diffusion end
+
+    # ---- x placement of the lower row ---------------------------------------------------
+    x_isl = island_edge_margin()
+    x = snap(x_isl + island_width(py_) + R("difftap.9"))
+    xs: dict[str, float] = {}
+    prev_x1 = None
+    for d in lower:
+        dv = devs[d.dev]
+        if d.pad != "left":
+            raise ValueError(f"{cell}/{d.dev}: lower-row gate pads are drawn on the left end")
+        if prev_x1 is None:
+            lo = x
+        else:
+            # pad li a li.3 from the previous device's last source column (the bar's poly
+            # spacing and the diffusion spacing follow from that)
+            lo = snap(prev_x1 - 2 * enc + 2 * R("li.3") + R("licon.1"))
+            assert lo - gate_pad_reach() >= prev_x1 - (enc + R("licon.1") + R("licon.11")) + R("poly.2") - 1e-9
+            assert lo >= prev_x1 + R("difftap.3") - 1e-9
+        c = nearest_li_x(lo - pad_off)  # the pad centre, on the li1 grid: the input pin column
+        while c + pad_off < lo - 1e-9:
+            c = snap(c + SITE_W)
+        xs[d.dev] = snap(c + pad_off)
+        prev_x1 = snap(xs[d.dev] + mos_width(dv.l, dv.nf))
+    need = prev_x1 + R("difftap.9") + island_width(pn_) + x_isl
+    n_sites = int(-(-round(need * 1000) // round(SITE_W * 1000)))
+    f = frame(b, n_sites)
+    width = f.width
+
+    # ---- lower row ---------------------------------------------------------------------------
+    y0 = snap(edge_keepout_li() + R("poly.8") + R("licon.1") + 2 * R("licon.8a"))
+    pin_y = li_grid_y(INPUT_PIN_ROW)
+    geo = {}
+    for d in lower:
+        dv = devs[d.dev]
+        if dv.m != 1:
+            raise ValueError(f"{cell}/{d.dev}: lower-row devices are drawn as one row (m=1)")
+        g = mos(b, x0=xs[d.dev], y0=y0, w=dv.w, l=dv.l, nf=dv.nf, kind="n", lvt=True, side="down", pads=(d.pad,))
+        geo[d.dev] = g
+        pad = g.gate_pads[d.pad]
+        b.pin(d.gate, "li1", Box(pad.x0, pad.y0, pad.x1, snap(pin_y + R("li.1") / 2)))
+        b.landmarks[f"gate_pad_{d.gate}"] = pad
+        if d.top == "VPWR":  # source strap sits just above the VPWR rail: drop mcons onto it
+            for c in g.s_cols:
+                _mcon(b, c.cx, g.s_strap.cy)
+    # lower-row implants/lvtn: one band, so nothing narrower than a rule is left between devices
+    x_lo = min(g.diff.x0 for g in geo.values())
+    x_hi = max(g.diff.x1 for g in geo.values())
+    y_lo = min(g.diff.y0 for g in geo.values())
+    y_hi = max(g.diff.y1 for g in geo.values())
+    b.rect("nsdm", Box(x_lo - R("nsd.5a"), y_lo - R("nsd.5a"), x_hi + R("nsd.5a"), y_hi + R("nsd.5a")))
+    b.rect("lvtn", Box(x_lo - R("lvtn.3a") / 2, y_lo - R("lvtn.3a") / 2, x_hi + R("lvtn.3a") / 2, y_hi + R("lvtn.3a") / 2))
+
+    # ---- islands -----------------------------------------------------------------------------
+    # drain columns reach down to the lowest met1 track, where the outputs are routed
+    down_to = snap(track_ys()[0] - R("ct.1") / 2)
+    isl_l = load_island(b, x_nwell=x_isl, dev=py_, drain_down_to=down_to)
+    isl_r = load_island(MirroredView(b, width / 2), x_nwell=x_isl, dev=pn_, drain_down_to=down_to)
+    mirror = lambda bx: Box(width - bx.x1, bx.y0, width - bx.x0, bx.y1)  # noqa: E731
+    drains = {out_left: isl_l.drain, out_right: mirror(isl_r.drain)}
+    oy = li_grid_y(OUTPUT_PIN_ROW)
+    for net, col in drains.items():
+        ox = nearest_li_x(col.cx)
+        tab = Box(min(col.x0, snap(ox - R("li.1") / 2)), snap(oy - R("li.1") / 2),
+                  max(col.x1, snap(ox + R("li.1") / 2)), snap(oy + R("li.1") / 2))
+        b.pin(net, "li1", tab)
+
+    # ---- internal met1 tracks --------------------------------------------------------------
+    # each net's contact points: (x, device) ; outputs also at their island drain column
+    points: dict[str, list[float]] = {}
+    for i, d in enumerate(lower):
+        g = geo[d.dev]
+        prev = lower[i - 1] if i else None
+        if prev is not None and prev.top == d.top and d.top != "VPWR":
+            # neighbours sharing their top net: one li1 bridge over the gap (the gap's pad is below)
+            pg = geo[prev.dev]
+            b.rect("li1", Box(pg.s_strap.x1 - R("li.1"), g.s_strap.y0, g.s_strap.x0 + R("li.1"), g.s_strap.y1))
+        else:
+            if d.top != "VPWR":
+                points.setdefault(d.top, []).append(g.s_cols[len(g.s_cols) // 2].cx)
+        if d.bottom != "VPWR":
+            points.setdefault(d.bottom, []).append(g.d_cols[len(g.d_cols) // 2].cx)
+    for net, col in drains.items():
+        points.setdefault(net, []).append(col.cx)
+    tail_nets = {u.drain for u in upper}
+    routed = {n: p for n, p in points.items() if len(p) > 1 or n in drains}
+    unrouted = {n for n, p in points.items() if len(p) == 1 and n not in drains and n not in tail_nets}
+    if unrouted:
+        raise ValueError(f"{cell}: nets with one connection only: {sorted(unrouted)}")
+    ys = track_ys()
+    px, pyd = _mcon_pad_dims()
+    busy: list[list[tuple[float, float]]] = [[] for _ in ys]
+    order = sorted(routed, key=lambda n: (n not in drains, min(routed[n])))
+    for net in order:
+        lo, hi = min(routed[net]) - px / 2, max(routed[net]) + px / 2
+        for k, spans in enumerate(busy):
+            if all(hi + R("m1.2") <= a or lo >= bb + R("m1.2") for a, bb in spans):
+                spans.append((lo, hi))
+                for xp in routed[net]:
+                    _mcon(b, xp, ys[k])
+                b.rect("met1", Box(snap(lo), snap(ys[k] - pyd / 2), snap(hi), snap(ys[k] + pyd / 2)))
+                b.landmarks[f"track_{net}"] = Box(snap(lo), snap(ys[k] - pyd / 2), snap(hi), snap(ys[k] + pyd / 2))
+                break
+        else:
+            raise ValueError(f"{cell}: no free met1 track for net {net} ({len(ys)} tracks)")
+
+    # ---- upper row: tails over their lower devices --------------------------------------------
+    tail_yd1 = snap(CELL_H - HD_LI_RAIL_H / 2 - R("li.3") - R("li.5") + enc)
+    top_strap_top = max(g.s_strap.y1 for g in geo.values())
+    x_min = snap(x_isl + island_width(py_) + R("difftap.9"))
+    x_max = snap(width - x_min)
+    placed: list[Box] = []
+    # body taps at both ends of the upper row (and in the middle of a wide cell), so every
+    # n-diffusion is within LU.2 of one; a tail keeps its implant a spacing from an island's tap
+    isl_in = snap(x_isl + island_width(py_))  # left island's inner n-well edge
+    tap_w = tap_min_box(0, 0).w
+    taps_x = [snap(isl_in + R("difftap.11")), snap(width - isl_in - R("difftap.11") - tap_w)]
+    tail_lo = snap(max(isl_in - R("difftap.10") + R("nsd.5b") + R("nsd.2") + R("nsd.5a"),
+                       taps_x[0] + tap_w + 2 * R("li.3") + R("licon.1") - enc))
+    x_max = snap(min(width - tail_lo, taps_x[1] - R("difftap.3")))
+    last_x1 = snap(tail_lo - R("difftap.3") - gate_pad_reach())
+    for u in sorted(upper, key=lambda u: geo[u.over].s_strap.cx):
+        tv = device(cell, u.dev)
+        if tv.m != 1:
+            raise ValueError(f"{cell}/{u.dev}: tails are drawn as one row (m=1)")
+        ty0 = snap(tail_yd1 - tv.w)
+        if ty0 - R("poly.8") - R("licon.1") - 2 * R("licon.8a") < top_strap_top + R("li.3") - 1e-9:
+            raise ValueError(f"{cell}/{u.dev}: tail W {tv.w} too wide for the upper row")
+        tw = mos_width(tv.l, tv.nf)
+        tgt = geo[u.over].s_strap
+        tx0 = snap(max(min(tgt.cx - tw / 2, x_max - tw), last_x1 + R("difftap.3") + gate_pad_reach()))
+        if tx0 + tw > x_max + 1e-9:
+            raise ValueError(f"{cell}: upper row too full for {u.dev}")
+        t = mos(b, x0=tx0, y0=ty0, w=tv.w, l=tv.l, nf=tv.nf, kind="n", lvt=True, side="down", pads=("left",))
+        b.rect("nsdm", Box(t.diff.x0 - R("nsd.5a"), t.diff.y0, t.diff.x1 + R("nsd.5a"), CELL_H))
+        b.rect("lvtn", Box(t.diff.x0 - R("lvtn.3a") / 2, t.diff.y0, t.diff.x1 + R("lvtn.3a") / 2, CELL_H))
+        # riser: tail drain strap down to the lower device's top strap, where both span
+        lo = max(t.d_strap.x0, tgt.x0)
+        hi = min(t.d_strap.x1, tgt.x1)
+        if tgt.x1 < t.diff.x0 + R("li.1"):
+            raise ValueError(f"{cell}/{u.dev}: pushed right of the device it feeds ({u.over})")
+        if hi - lo < R("li.1"):
+            # widen the tail's drain strap over the target (its pad is at the other end)
+            rx = snap(min(max(tgt.cx, t.d_strap.x0), tgt.x1 - R("li.1") / 2))
+            b.rect("li1", Box(min(t.d_strap.x0, rx - R("li.1") / 2), t.d_strap.y0,
+                              max(t.d_strap.x1, rx + R("li.1") / 2), t.d_strap.y1))
+        else:
+            rx = snap((lo + hi) / 2)
+        riser = b.rect("li1", Box(snap(rx - R("li.1") / 2), tgt.y0, snap(rx + R("li.1") / 2), t.d_strap.y1))
+        b.landmarks[f"riser_{u.dev}"] = riser
+        pad = t.gate_pads["left"]
+        b.rect("li1", Box(pad.x0, pad.y0, pad.x1, snap(bias_y("VBN") + R("li.1") / 2)))
+        li_to_met2(b, pad.cx, bias_y("VBN"))
+        placed.append(t.diff)
+        last_x1 = t.diff.x1
+    body_y0 = min(p.y0 for p in placed)
+    if width > 2 * R("LU.2") - 2 * x_isl:
+        # a middle tap in the widest free stretch of the upper row
+        edges = sorted([(taps_x[0], taps_x[0] + tap_w)] + [(p.x0 - gate_pad_reach(), p.x1) for p in placed]
+                       + [(taps_x[1], taps_x[1] + tap_w)])
+        gaps = [(a1, b0) for (_, a1), (b0, _) in zip(edges, edges[1:])]
+        a1, b0 = max(gaps, key=lambda g: g[1] - g[0])
+        if b0 - a1 < 2 * (R("difftap.3") + R("li.3")) + tap_w:
+            raise ValueError(f"{cell}: no room for a middle body tap")
+        taps_x.append(snap((a1 + b0) / 2 - tap_w / 2))
+    for tx in taps_x:
+        tb = tap_min_box(tx, body_y0)
+        cover = tap(b, "p", tb)
+        b.rect("li1", Box(cover.x0, cover.y0, cover.x1, CELL_H))
+    return b
