@@ -269,6 +269,17 @@ def _ref_tail_current_per_finger() -> float:
     return iss / nf
 
 
+def _ref_load_w_per_amp() -> float:
+    """Load width (um) per ampere of output current in the reference cell (shared VBP)."""
+    cell = REF_TAIL[0]
+    with open(DEVICES_CSV, newline="") as fh:
+        r = next(r for r in csv.DictReader(fh) if r["cell"] == cell and r["device"] == "MPY")
+    w = float(r["w"]) * int(r["nf"]) * int(r["m"])
+    with open(HERE / "cells.csv", newline="") as fh:
+        iss = next(float(r["iss_a"]) for r in csv.DictReader(fh) if r["cell"] == cell)
+    return w / iss
+
+
 def _even_ceil(x: float, lo: int = 2) -> int:
     n = max(lo, math.ceil(x - 1e-9))
     return n + (n % 2)
@@ -287,11 +298,18 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
     nf_load = 2
     while l_p_eq14(nf_load * LOAD_M * wl, p["kp_eff"], VDD, p["vt_eff"], V_S, i_t, p["rdsw_ohm_um"]) < LOAD_L:
         nf_load += 2
-    w_load = nf_load * LOAD_M * wl
+    nf_eq14 = nf_load
+    # the library shares one VBP track: every cell's loads carry the same current per um as the
+    # reference buffer's, or one replica cannot set the swing of all of them
+    nf_load = max(nf_eq14, _even_ceil(i_t * _ref_load_w_per_amp() / (LOAD_M * wl)))
+    notes.append(f"load: shared VBP -> {_ref_load_w_per_amp() * 1e-6:.1f} um/uA like {REF_TAIL[0]} "
+                 f"-> nf {nf_load} (eq 14 alone: nf {nf_eq14})")
+    w_load = nf_eq14 * LOAD_M * wl
     notes.append(f"load: eq 14 at {SIZING_CORNER}, V_SG = V_DD: L_p(W={w_load:g} um) = "
                  f"{l_p_eq14(w_load, p['kp_eff'], VDD, p['vt_eff'], V_S, i_t, p['rdsw_ohm_um']):.3f} um >= {LOAD_L} "
-                 f"(nf {nf_load - 2} would give "
-                 f"{l_p_eq14((nf_load - 2) * LOAD_M * wl, p['kp_eff'], VDD, p['vt_eff'], V_S, i_t, p['rdsw_ohm_um']):.3f})")
+                 f"(nf {nf_eq14 - 2} would give "
+                 f"{l_p_eq14((nf_eq14 - 2) * LOAD_M * wl, p['kp_eff'], VDD, p['vt_eff'], V_S, i_t, p['rdsw_ohm_um']):.3f})")
+    w_load = nf_load * LOAD_M * wl
     # pairs: eq 15, eq 16 (both corners; worst), then the regime gain check
     nf_pair = 2
     for c in CORNERS:

@@ -1,0 +1,83 @@
+"""Faults of the triple-tail mux that must be caught, each by the check named in the issue."""
+from __future__ import annotations
+
+import dataclasses
+
+import klayout.db as db
+import pytest
+
+import cells
+from layout.gds import write_gds
+from layout.layers import LAYERS
+from netlist.cdl import write_cdl
+from sizer import table
+from verify.signoff import check_lvs, check_pex_sim
+
+CELL = "crs_mux2tt_x1"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    d = tmp_path_factory.mktemp("damage_mux")
+    b = cells.builder(CELL)
+    return {"dir": d, "gds": write_gds(b, d / f"{CELL}.gds"), "cdl": write_cdl(CELL, d), "landmarks": b.landmarks}
+
+
+def _edit(src, dst, fn):
+    ly = db.Layout()
+    ly.read(str(src))
+    fn(ly, ly.cell(CELL))
+    ly.write(str(dst))
+    return dst
+
+
+def test_select_devices_n1_caught_by_swing(tmp_path, monkeypatch):
+    """Select devices sized N = 1 (as wide as a pair device): the off pair keeps half its
+    tail, the rows with A != B lose their swing, and the extracted bench fails."""
+    real = table.load_devices()
+    pair_nf = next(d.nf for d in real[CELL] if d.name == "MA1")
+    bad = {c: [dataclasses.replace(d, nf=pair_nf) if c == CELL and d.name in ("MSA", "MSB") else d for d in ds]
+           for c, ds in real.items()}
+    monkeypatch.setattr(table, "load_devices", lambda path=None: bad)
+    gds = write_gds(cells.builder(CELL), tmp_path / f"{CELL}.gds")
+    sim = check_pex_sim(gds, CELL, tmp_path / "sim")
+    assert sim["passed"] is False
+    # the failing rows are exactly those where the deselected input differs
+    for corner in sim["corners"].values():
+        for row in corner["rows"]:
+            s, a, b = row["inputs"]
+            assert row["outputs"][0]["ok"] == (a == b), (row["inputs"], row["outputs"])
+
+
+def test_sel_and_a_swapped_caught(built, tmp_path):
+    """S and A exchanged in layout: LVS fails, and so does the truth-table bench."""
+
+    def swap(ly, c):
+        names = {"S": "A", "A": "S", "S_N": "A_N", "A_N": "S_N"}
+        li = ly.layer(*LAYERS["li1.label"])
+        for s in c.shapes(li).each():
+            if s.is_text() and s.text.string in names:
+                s.text = db.Text(names[s.text.string], s.text.trans)
+
+    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", swap)
+    assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
+    assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False
+
+
+def test_tail_drain_cut_caught_by_lvs_and_bench(built, tmp_path):
+    """Tail TA's drain riser cut: CSA loses its tail; LVS and the bench both fail."""
+    r_ = built["landmarks"]["riser_TA"]
+
+    def cut(ly, c):
+        li = ly.layer(*LAYERS["li1"])
+        reg = db.Region(c.shapes(li))
+        s = 1 / ly.dbu
+        mid = (r_.y0 + r_.y1) / 2
+        # cut where the riser crosses the gap between the lower row's strap and the tail's strap
+        gap = db.Box(round((r_.x0 - 0.01) * s), round((r_.y1 - 0.25) * s), round((r_.x1 + 0.01) * s), round((r_.y1 - 0.2) * s))
+        c.shapes(li).clear()
+        c.shapes(li).insert(reg - db.Region(gap))
+
+    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", cut)
+    assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
+    assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False
