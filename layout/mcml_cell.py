@@ -234,15 +234,26 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
         placed.append(t.diff)
         last_x1 = t.diff.x1
     body_y0 = min(p.y0 for p in placed)
-    if width > 2 * R("LU.2") - 2 * x_isl:
-        # a middle tap in the widest free stretch of the upper row
-        edges = sorted([(taps_x[0], taps_x[0] + tap_w)] + [(p.x0 - gate_pad_reach(), p.x1) for p in placed]
-                       + [(taps_x[1], taps_x[1] + tap_w)])
-        gaps = [(a1, b0) for (_, a1), (b0, _) in zip(edges, edges[1:])]
-        a1, b0 = max(gaps, key=lambda g: g[1] - g[0])
-        if b0 - a1 < 2 * (R("difftap.3") + R("li.3")) + tap_w:
-            raise ValueError(f"{cell}: no room for a middle body tap")
-        taps_x.append(snap((a1 + b0) / 2 - tap_w / 2))
+    # more body taps until no two neighbours are further apart than LU.2 allows for a
+    # lower-row n-diffusion between them (it sits up to dy below the taps' row)
+    dy = body_y0 + tap_min_box(0, 0).h - y0
+    max_gap = 2 * ((R("LU.2") * 0.95) ** 2 - dy ** 2) ** 0.5
+    blocked = [(p.x0 - gate_pad_reach() - R("li.3"), p.x1) for p in placed]
+    clear = R("difftap.3") + R("li.3")
+    while True:
+        xs_ = sorted(taps_x)
+        wide = [(a_, b2) for a_, b2 in zip(xs_, xs_[1:]) if b2 - a_ > max_gap]
+        if not wide:
+            break
+        a_, b2 = wide[0]
+        mid = (a_ + b2) / 2
+        # free stretches between blocked intervals inside (a_, b2)
+        edges = sorted([(a_ - 1, a_ + tap_w)] + [bi for bi in blocked if bi[1] > a_ and bi[0] < b2] + [(b2, b2 + 1)])
+        slots = [(e1 + clear, e2 - clear - tap_w) for (_, e1), (e2, _) in zip(edges, edges[1:]) if e2 - e1 >= 2 * clear + tap_w]
+        if not slots:
+            raise ValueError(f"{cell}: no room for a body tap between x={a_:.2f} and {b2:.2f} (LU.2)")
+        lo_s, hi_s = min(slots, key=lambda sl: 0 if sl[0] <= mid - tap_w / 2 <= sl[1] else min(abs(sl[0] - mid), abs(sl[1] - mid)))
+        taps_x.append(snap(min(max(mid - tap_w / 2, lo_s), hi_s)))
     for tx in taps_x:
         tb = tap_min_box(tx, body_y0)
         cover = tap(b, "p", tb)

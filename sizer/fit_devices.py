@@ -44,7 +44,7 @@ CORNERS = ("tt", "ss")
 TEMP_C = 27.0
 UT = 1.380649e-23 * (273.15 + TEMP_C) / 1.602176634e-19  # thermal voltage, V
 
-NFETS = {"n_pair": (2.0, 0.35), "n_tail": (1.4, 1.0)}
+NFETS = {"n_pair": (2.0, 0.35), "n_pair_l05": (2.0, 0.5), "n_tail": (1.4, 1.0)}
 PFETS = {"p_w1": (1.0, 0.15), "p_w075": (0.75, 0.15)}
 NMOD, PMOD = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8"
 

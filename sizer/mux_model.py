@@ -49,7 +49,13 @@ N_SEL = 8            # triple-tail select devices = N x pair (template rule)
 CORNERS = ("tt", "ss")
 SIZING_CORNER = "ss"  # loads: VBP >= 0 at ss
 # template geometry (um)
-PAIR_W, PAIR_L = 2.0, 0.35
+PAIR_W = 2.0
+# pair/select L per mux kind: the triple-tail's off-pair residual follows eq. 5a only when the
+# pair and select devices see little drain-voltage effect; L = 0.5 keeps it within 10 %
+# (0.92-1.00 of eq. 5a) where L = 0.35 gave 0.89 (pre-layout sweep, tt and ss)
+PAIR_L_OF = {"tt": 0.5, "t": 0.35}
+PAIR_KEY_OF = {"tt": "n_pair_l05", "t": "n_pair"}
+PAIR_L = PAIR_L_OF["t"]
 TAIL_W, TAIL_L = 1.4, 1.0
 LOAD_L, LOAD_M = 0.15, 2
 LOAD_W = {"tt": 0.75, "t": 1.0}
@@ -176,13 +182,14 @@ def headroom_currents(kind: str, nf_pair: int, nf_tail: int, params: dict, corne
     reference VBN is squeezed when the pair's V_GS leaves it little V_DS. Solved with the fitted EKV for
     (a) the bench's replica (sets R_p), (b) the cell's static worst row, (c) the crossing
     (both data gates at V_DD - V_s/2), from which the gain follows."""
+    pl, pkn = PAIR_L_OF[kind], PAIR_KEY_OF[kind]
     ut = params["ut_v"]
-    nn, nt = _p(params, corner, "nfet", "n_pair"), _p(params, corner, "nfet", "n_tail")
+    nn, nt = _p(params, corner, "nfet", pkn), _p(params, corner, "nfet", "n_tail")
     wt, wp, ws = nf_tail * TAIL_W, nf_pair * PAIR_W, (N_SEL if kind == "tt" else 1) * nf_pair * PAIR_W
     vbn = _bisect(lambda v: i_t - ids_ekv(nt, ut, wt, TAIL_L, v, 0, v), 0.0, 1.0)
     hi_, lo_, cm = VDD, VDD - V_S, VDD - V_S / 2
     tail = lambda v: ids_ekv(nt, ut, wt, TAIL_L, vbn, 0, v)
-    dev = lambda w, g, s, d: ids_ekv(nn, ut, w, PAIR_L, g, s, d)
+    dev = lambda w, g, s, d: ids_ekv(nn, ut, w, pl, g, s, d)
 
     def node(out):  # common-source node of a triple-tail half fed by the tail
         v = _bisect(lambda x: out(x) - tail(x), 0.0, VDD)
@@ -220,11 +227,12 @@ def headroom_currents(kind: str, nf_pair: int, nf_tail: int, params: dict, corne
 def predict_gain(kind, nf_pair, nf_tail, params, corner, i_t):
     """A_v = g_m R_p (eq 9, first form) with R_p = V_s / I_rep (eq 8: the replica sets R_p) and g_m of a
     pair device at I_cross/2 from its regime (weak: ref 001 G_m; moderate: EKV; strong: eq 9)."""
+    pl, pkn = PAIR_L_OF[kind], PAIR_KEY_OF[kind]
     ut = params["ut_v"]
-    nn = _p(params, corner, "nfet", "n_pair")
+    nn = _p(params, corner, "nfet", pkn)
     h = headroom_currents(kind, nf_pair, nf_tail, params, corner, i_t)
-    ic = ic_of(h["i_cross"] / 2, nf_pair * PAIR_W, PAIR_L, nn)
-    a, how = gain_model(V_S, ic, nn["n"], ut, nn["kp"], nf_pair * PAIR_W, PAIR_L, h["i_cross"])
+    ic = ic_of(h["i_cross"] / 2, nf_pair * PAIR_W, pl, nn)
+    a, how = gain_model(V_S, ic, nn["n"], ut, nn["kp"], nf_pair * PAIR_W, pl, h["i_cross"])
     return a * h["i_cross"] / h["i_rep"], how, h, ic
 
 
@@ -289,6 +297,7 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
     params = params or load_params()
     ut = params["ut_v"]
     kind, iss = CELLS[cell]
+    pl, pkn = PAIR_L_OF[kind], PAIR_KEY_OF[kind]
     i_t = iss / 2 if kind == "tt" else iss
     notes = []
     wl = LOAD_W[kind]
@@ -313,9 +322,9 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
     # pairs: eq 15, eq 16 (both corners; worst), then the regime gain check
     nf_pair = 2
     for c in CORNERS:
-        nn = _p(params, c, "nfet", "n_pair")
-        wn = w_n_eq15(nn["kp"], A_TARGET, V_S, i_t, PAIR_L)
-        ilow = i_low_eq16(nn["kp"], W_MIN_N, PAIR_L, V_S, A_TARGET)
+        nn = _p(params, c, "nfet", pkn)
+        wn = w_n_eq15(nn["kp"], A_TARGET, V_S, i_t, pl)
+        ilow = i_low_eq16(nn["kp"], W_MIN_N, pl, V_S, A_TARGET)
         nf_pair = max(nf_pair, _even_ceil(wn / PAIR_W))
         notes.append(f"pair {c}: eq 15 W_N = {wn:.4f} um; eq 16 I_LOW = "
                      f"{ilow * 1e6:.2f} uA vs I_t = {i_t * 1e6:.2f} uA -> "
@@ -350,7 +359,7 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
     # regimes and predictions per corner
     predict = {}
     for c in CORNERS:
-        nn, nt = _p(params, c, "nfet", "n_pair"), _p(params, c, "nfet", "n_tail")
+        nn, nt = _p(params, c, "nfet", pkn), _p(params, c, "nfet", "n_tail")
         pp = _p(params, c, "pfet", pk)
         for d in devs.values():
             if d.role == "tail":
@@ -362,16 +371,16 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
                 continue
             elif d.role.startswith("select"):
                 # conducting select device: N/(1+N) of I_t (eq 5b)
-                i_d, w, l, prm = i_t * N_SEL / (1 + N_SEL), d.nf * PAIR_W, PAIR_L, nn
+                i_d, w, l, prm = i_t * N_SEL / (1 + N_SEL), d.nf * PAIR_W, pl, nn
             elif d.role == "SEL pair":
-                i_d, w, l, prm = i_t, d.nf * PAIR_W, PAIR_L, nn  # on SEL device carries I_t
+                i_d, w, l, prm = i_t, d.nf * PAIR_W, pl, nn  # on SEL device carries I_t
             else:
-                i_d, w, l, prm = i_t / 2, d.nf * PAIR_W, PAIR_L, nn  # pair at the crossing
+                i_d, w, l, prm = i_t / 2, d.nf * PAIR_W, pl, nn  # pair at the crossing
             ic = ic_of(i_d, w, l, prm)
             d.regime[c] = (ic, regime(ic), ut / prm["n"] and i_d / (prm["n"] * ut) * 2 / (1 + math.sqrt(1 + 4 * ic)) / i_d)
         a, how, h, ic_pair = predict_gain(kind, nf_pair, nf_tail, params, c, i_t)
-        a_ideal = gain_model(V_S, ic_of(i_t / 2, nf_pair * PAIR_W, PAIR_L, nn), nn["n"], ut, nn["kp"],
-                             nf_pair * PAIR_W, PAIR_L, i_t)[0]
+        a_ideal = gain_model(V_S, ic_of(i_t / 2, nf_pair * PAIR_W, pl, nn), nn["n"], ut, nn["kp"],
+                             nf_pair * PAIR_W, pl, i_t)[0]
         # eq 3/4 inverted for the VBP that gives R_p = V_s / I_t (the replica's job)
         lo, hi = abs(pp["vt_eff"]) + 1e-4, 1.8
         for _ in range(80):
@@ -385,7 +394,7 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
                       "swing_eq8_ideal": vs, "swing_7b": swing_worst_tt(rp, i_t) if kind == "tt" else vs,
                       "gain_ideal_tail": a_ideal, "i_rep": h["i_rep"], "i_cross": h["i_cross"],
                       "i_static_worst": h["i_static_worst"], "v_cs_cross": h["v_cs_cross"],
-                      "gain": a, "gain_how": how, "gain_eq9": gain_strong(vs, nn["kp"], nf_pair * PAIR_W, PAIR_L, i_t),
+                      "gain": a, "gain_how": how, "gain_eq9": gain_strong(vs, nn["kp"], nf_pair * PAIR_W, pl, i_t),
                       "nm": noise_margin(swing(rp_rep, h["i_static_worst"]), a), "ic_pair": ic_pair,
                       "gm_over_id_pair": 1 / (nn["n"] * ut) * 2 / (1 + math.sqrt(1 + 4 * ic_pair)),
                       "one_over_n_ut": 1 / (nn["n"] * ut)}
@@ -401,13 +410,25 @@ def nf_table(sizes: dict[str, CellSize]) -> dict[tuple[str, str], int]:
     return {(c, d): s.nf for c, cs in sizes.items() for d, s in cs.devices.items()}
 
 
+def l_table(sizes: dict[str, CellSize]) -> dict[tuple[str, str], float]:
+    """L of the switching devices (pairs, selects, SEL pairs) per cell: PAIR_L_OF[kind]."""
+    return {(c, d): PAIR_L_OF[CELLS[c][0]] for c, cs in sizes.items() for d, s in cs.devices.items()
+            if s.role not in ("tail", "load")}
+
+
+def table_l(path: Path = DEVICES_CSV) -> dict[tuple[str, str], float]:
+    with open(path, newline="") as fh:
+        return {(r["cell"], r["device"]): float(r["l"]) for r in csv.DictReader(fh) if r["cell"].startswith("crs_mux2")}
+
+
 def write_devices(sizes: dict[str, CellSize], path: Path = DEVICES_CSV) -> int:
     """Rewrite only the nf column of the crs_mux2* rows, keeping the file's format."""
     want = nf_table(sizes)
     text = path.read_text()
     lines = text.splitlines(keepends=True)
     header = lines[0].rstrip("\r\n").split(",")
-    ci, di, ni = header.index("cell"), header.index("device"), header.index("nf")
+    ci, di, ni, li = header.index("cell"), header.index("device"), header.index("nf"), header.index("l")
+    want_l = l_table(sizes)
     changed = 0
     for k in range(1, len(lines)):
         raw = lines[k]
@@ -415,8 +436,11 @@ def write_devices(sizes: dict[str, CellSize], path: Path = DEVICES_CSV) -> int:
         f = raw.rstrip("\r\n").split(",")
         if len(f) == len(header) and f[ci].startswith("crs_mux2") and (f[ci], f[di]) in want:
             new = str(want[(f[ci], f[di])])
-            if f[ni] != new:
+            new_l = want_l.get((f[ci], f[di]))
+            if f[ni] != new or (new_l is not None and float(f[li]) != new_l):
                 f[ni] = new
+                if new_l is not None:
+                    f[li] = f"{new_l:g}"
                 changed += 1
                 lines[k] = ",".join(f) + end
     path.write_text("".join(lines))

@@ -17,7 +17,6 @@ from verify import mcml_bench as mb
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("crs_buf_x1", "crs_mux2tt_x1", "crs_mux2t_x1")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 
 @pytest.fixture(scope="module")
@@ -84,11 +83,13 @@ def test_mux2tt_off_pair_residual(cdl, tmp_path):
     for corner, cr in rep["corners"].items():
         ratios = [r["measured_over_expected"] for r in cr["rows"]]
         assert len(ratios) == 8
-        # the mean over the rows within 10 % of eq. 5a; every row within 15 % (eq. 5a ignores
-        # the drain voltage of the off pair's device: ~-10 % when it drains into the low output)
-        assert abs(sum(ratios) / len(ratios) - 1) <= 0.10, (corner, ratios)
-        assert all(abs(x - 1) <= 0.15 for x in ratios), (corner, ratios)
+        # every row within 10 % of eq. 5a (the acceptance); this holds with the
+        # triple-tail's pair/select L = 0.5 (at L = 0.35 the rows draining into the low
+        # output fell to 0.89: drain-voltage effect that eq. 5a ignores)
+        assert all(abs(x - 1) <= 0.10 for x in ratios), (corner, ratios)
+
         for r in cr["rows"]:
+            assert r["ok"], (corner, r)
             assert 0.5 * rep["i_tail_nominal_a"] < r["i_tail_a"] <= 1.05 * rep["i_tail_nominal_a"]
 
 

@@ -40,6 +40,10 @@ def test_devices_csv_nf_match_sizer():
     have = mux_model.table_nf()
     assert set(want) == set(have)
     assert want == have
+    # and the switching devices' L (the committed table is the sizer's output)
+    want_l = mux_model.l_table(mux_model.size_all())
+    have_l = mux_model.table_l()
+    assert all(have_l[k] == v for k, v in want_l.items()), {k: (have_l[k], v) for k, v in want_l.items() if have_l[k] != v}
 
 
 def test_sizes_respect_rules():
