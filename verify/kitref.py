@@ -165,8 +165,11 @@ def _run_session(corner: str, vdds, loads_f, work: Path) -> list[dict]:
     tag = f"mux2_1_{corner}"
     sp = deck(corner, vdds, loads_f, work / f"{tag}.sp")
     t0 = time.time()
+    # ngspice is built with OpenMP: with several sessions on few cores its spinning
+    # threads slow everything down by 10x and more; one thread per session.
+    env = {**os.environ, "OMP_NUM_THREADS": "1"}
     p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                       timeout=1800, cwd=work)
+                       timeout=1800, cwd=work, env=env)
     log = work / f"{tag}.log"
     log.write_text(p.stdout + p.stderr)
     ops = {i: {} for i in range(len(vdds))}

@@ -111,6 +111,36 @@ def check_pex_sim(gds: Path, cell: str, work: Path) -> dict:
     return pexsim.run(cell, pex, work / "sim")
 
 
+BENCH_FNS = ("delay", "residual", "vmin", "mc")
+
+
+def check_benches(gds: Path, cell: str, work: Path, rep: Path) -> dict[str, bool]:
+    """The cell's extra extracted benches (cells/<cell>/bench.py: BENCHES), one JSON each."""
+    from verify import mcml_bench as mb
+    from verify import pexsim
+
+    if not pexsim.has_bench(cell):
+        return {}
+    wanted = getattr(pexsim._bench(cell), "BENCHES", ())
+    if not wanted:
+        return {}
+    pex = work / "ext_pex" / f"{cell}_pex.spice"
+    if not pex.exists():
+        pex = magic_extract(gds, cell, work / "ext_pex", "pex")
+    runs = {"delay": lambda: mb.delay_energy(cell, pex, work / "b_delay"),
+            "residual": lambda: mb.off_pair_residual(cell, pex, work / "b_residual"),
+            "vmin": lambda: mb.min_supply(cell, pex, work / "b_vmin"),
+            "mc": lambda: mb.monte_carlo(cell, pex, work / "b_mc", samples=30)}
+    out = {}
+    for name in wanted:
+        if name not in runs:
+            raise ValueError(f"{cell}: unknown bench {name!r} (known: {', '.join(runs)})")
+        data = runs[name]()
+        _write(rep / f"bench_{name}.json", data)
+        out[f"bench_{name}"] = bool(data["passed"])
+    return out
+
+
 def signoff_cell(cell: str, build: Path) -> dict:
     """Run every check on one cell; return {check: passed} and write the JSON reports."""
     t0 = time.time()
@@ -145,6 +175,7 @@ def signoff_cell(cell: str, build: Path) -> dict:
         results["pex_sim"] = data["passed"]
     x = check_not_kit_copy(gds, cell, rep / "xor.json")
     results["xor"] = x.passed
+    results.update(check_benches(gds, cell, work, rep))
     _write(rep / "signoff.json", {"cell": cell, "results": results, "runtime_s": round(time.time() - t0, 1)})
     return results
 
@@ -196,6 +227,12 @@ def main(argv: list[str] | None = None) -> int:
 
         write_report(a.build / "reports", cells, Path("reports/signoff.md"), time.time() - t0, a.jobs)
         print("report: reports/signoff.md")
+        from verify import datasheet, kitref
+
+        if not (a.build / "reports" / "kit_mux2_1.json").exists():
+            print("characterising the kit's sky130_fd_sc_hd__mux2_1 (reference for reports/mux_comparison.md) ...", flush=True)
+            kitref.main([])
+        datasheet.main(["--reports", str(a.build / "reports")])
     return 1 if failed else 0
 
 

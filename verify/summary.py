@@ -21,13 +21,17 @@ def _mark(d: dict | None) -> str:
 
 
 def summary_table(reports: Path, cells: list[str]) -> str:
-    head = ["cell", "DRC Magic", "DRC KLayout", "LVS", "extracted sim", "kit XOR", "area um2"]
+    head = ["cell", "DRC Magic", "DRC KLayout", "LVS", "extracted sim", "kit XOR", "benches", "area um2"]
     rows = [head]
     for c in cells:
         r = reports / c
         b = _load(r / "build.json") or {}
+        benches = sorted(r.glob("bench_*.json"))
+        marks = [_mark(_load(p)) for p in benches]
+        bench = ("FAIL" if "FAIL" in marks or "missing" in marks else "pass " + "/".join(p.stem[6:] for p in benches)) \
+            if benches else "n/a"
         rows.append([c] + [_mark(_load(r / f"{k}.json")) for k in
-                           ("drc_magic", "drc_klayout", "lvs", "pex_sim", "xor")] + [str(b.get("area_um2", "?"))])
+                           ("drc_magic", "drc_klayout", "lvs", "pex_sim", "xor")] + [bench, str(b.get("area_um2", "?"))])
     w = [max(len(row[i]) for row in rows) for i in range(len(head))]
     lines = ["| " + " | ".join(x.ljust(w[i]) for i, x in enumerate(row)) + " |" for row in rows]
     lines.insert(1, "|" + "|".join("-" * (n + 2) for n in w) + "|")

@@ -5,3 +5,4 @@ OUTPUTS = [("Y", "Y_N")]
 
 def function(a: int) -> tuple[int]:
     return (a,)
+BENCHES = ("delay", "mc")  # extracted benches run by the sign-off

@@ -6,3 +6,4 @@ OUTPUTS = [("Y", "Y_N")]
 def function(s: int, a: int, b: int) -> tuple[int]:
     return (a if s else b,)
 REPLICA = ["MA1", "MS1"]  # replica chain: data device, select device, then the tail
+BENCHES = ("delay", "vmin", "mc")  # extracted benches run by the sign-off

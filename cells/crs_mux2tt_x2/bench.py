@@ -5,3 +5,4 @@ OUTPUTS = [("Y", "Y_N")]
 
 def function(s: int, a: int, b: int) -> tuple[int]:
     return (a if s else b,)
+BENCHES = ("delay", "residual", "vmin", "mc")  # extracted benches run by the sign-off

@@ -1,0 +1,186 @@
+"""One-page Markdown datasheets (lib/datasheet/<cell>.md) and the mux comparison table
+(reports/mux_comparison.md), generated only from the sign-off reports in
+build/reports/<cell>/*.json and the kit reference build/reports/kit_mux2_1.json.
+
+    python -m verify.datasheet [--reports build/reports]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+from sizer import table
+
+ROOT = Path(__file__).resolve().parent.parent
+MUXES = ("crs_mux2tt_x1", "crs_mux2tt_x2", "crs_mux2t_x1", "crs_mux2t_x2")
+
+
+def _load(p: Path) -> dict | None:
+    try:
+        return json.loads(p.read_text())
+    except (OSError, ValueError):
+        return None
+
+
+def _ns(s: float | None) -> str:
+    return "-" if s is None else f"{s * 1e9:.1f}"
+
+
+def _write(path: Path, text: str) -> Path:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)
+    return path
+
+
+def worst_delay(delay: dict, corner: str, arc_prefix: str, load_f: float) -> float | None:
+    arcs = [a for a in delay["corners"][corner]["arcs"]
+            if a["arc"].startswith(arc_prefix) and abs(a["load_f"] - load_f) < 1e-18]
+    return max((a["delay_worst_s"] for a in arcs), default=None)
+
+
+def static_current(delay: dict, corner: str) -> float:
+    return max(max(abs(x) for x in a["i_static_a"]) for a in delay["corners"][corner]["arcs"])
+
+
+def max_event_charge(delay: dict, corner: str) -> float:
+    return max(max(abs(q) for q in a["q_event_c"]) for a in delay["corners"][corner]["arcs"])
+
+
+def function_text(cell: str) -> str:
+    import importlib
+
+    try:
+        b = importlib.import_module(f"cells.{cell}.bench")
+    except ModuleNotFoundError:
+        return table.cell(cell).description
+    return (b.__doc__ or "").strip().splitlines()[0].split(": ", 1)[-1]
+
+
+def datasheet(cell: str, reports: Path) -> str:
+    spec = table.cell(cell)
+    r = reports / cell
+    b = _load(r / "build.json") or {}
+    dc = _load(r / "pex_sim.json") or {}
+    dl = _load(r / "bench_delay.json")
+    vm = _load(r / "bench_vmin.json")
+    mc = _load(r / "bench_mc.json")
+    rs = _load(r / "bench_residual.json")
+    so = _load(r / "signoff.json") or {}
+    L = [f"# {cell}", "", f"{spec.description}.", ""]
+    L += ["| | |", "|---|---|",
+          f"| function | {function_text(cell)} |",
+          f"| pins | {' '.join(spec.pins)} |",
+          f"| size | {b.get('width_um', 0):.2f} x {b.get('height_um', 0):.2f} um ({b.get('sites', '?')} sites of crs_dh), "
+          f"{b.get('area_um2', 0):.1f} um2 |",
+          f"| supply | {spec.vdd_v} V |"]
+    if spec.kind == "mcml":
+        L += [f"| I_SS (reference) | {spec.iss_a * 1e9:.0f} nA |",
+              f"| stated swing | >= {spec.swing_v} V differential, every input row, tt and ss (target 0.2 V single-ended) |"]
+    L += ["", "## Sign-off", "", "| check | result |", "|---|---|"]
+    for k, v in (so.get("results") or {}).items():
+        L.append(f"| {k} | {'pass' if v else 'FAIL'} |")
+    if dc.get("corners"):
+        L += ["", "## Extracted DC (all input rows)", "", "| corner | worst swing (V) | VBN (V) | VBP (V) | supply current (nA) |",
+              "|---|---|---|---|---|"]
+        for c, v in dc["corners"].items():
+            i = max(abs(row["i_supply_a"]) for row in v["rows"])
+            L.append(f"| {c} | {v['worst_swing_v']:.3f} | {v['rows'][0]['vbn']:.3f} | {v['rows'][0]['vbp']:.3f} | {i * 1e9:.0f} |")
+    if dl:
+        L += ["", f"## Delay and energy (extracted, {dl['input_drive']})", "",
+              "| corner | arc | 5 fF (ns) | 50 fF (ns) | static I (nA) | PDP at 5 fF (fJ) | max charge per event (fC) |",
+              "|---|---|---|---|---|---|---|"]
+        for c in dl["corners"]:
+            arcs = sorted({a["arc"] for a in dl["corners"][c]["arcs"]})
+            for arc in arcs:
+                d5, d50 = worst_delay(dl, c, arc, 5e-15), worst_delay(dl, c, arc, 50e-15)
+                i = static_current(dl, c)
+                L.append(f"| {c} | {arc} | {_ns(d5)} | {_ns(d50)} | {i * 1e9:.0f} | {spec.vdd_v * i * d5 * 1e15:.2f} | "
+                         f"{max_event_charge(dl, c) * 1e15:.3f} |")
+        L += ["", f"Energy: {dl['energy_definition']}"]
+    if vm:
+        L += ["", "## Minimum supply (tt)", "",
+              f"- simulated: all rows right with >= {vm['margin_v']} V margin down to {vm['vdd_min_v']} V; "
+              f"current-mode (>= {int(vm['i_hold_frac'] * 100)} % of the 0.5 V current) down to {vm['vdd_min_current_mode_v']} V",
+              f"- paper, {vm['paper_equation']}: {vm['vdd_min_paper_v']:.3f} V "
+              f"(V_BIAS {vm['v_bias_v']:.3f} V simulated, V_T {vm['vt_tail_v']:.3f} / {vm['vt_pair_v']:.3f} V fitted)"]
+    if rs:
+        L += ["", "## Off-pair residual (eq. 5a)", ""]
+        for c, v in rs["corners"].items():
+            ratios = [row["measured_over_expected"] for row in v["rows"]]
+            L.append(f"- {c}: measured / (I_tail/(1+N)) = {min(ratios):.3f} .. {max(ratios):.3f} (N = {rs['N']:g})")
+    if mc:
+        L += ["", "## Mismatch", "",
+              f"- {mc['samples']} Monte Carlo samples ({mc['corner']}): failing {mc['samples_failing']}, worst margin "
+              f"{mc['worst_margin_v']:.3f} V, mean {mc['mean_margin_v']:.3f} V"]
+    L += ["", "Generated by verify/datasheet.py from build/reports; regenerate with `make`."]
+    return "\n".join(L) + "\n"
+
+
+def comparison(reports: Path) -> str:
+    """Triple-tail vs series-gated, and the kit's mux2_1, in one table (tt, extracted for ours)."""
+    L = ["# 2:1 mux comparison", "",
+         "Ours: extracted (Magic, C), 0.5 V, tt, replica bias; inputs ideal differential 2 ns ramps. "
+         "Kit: sky130_fd_sc_hd__mux2_1 transistor netlist, tt (verify/kitref.py, build/reports/kit_mux2_1.json).", "",
+         "| cell | VDD | S->Y 5 fF (ns) | S->Y 50 fF (ns) | A->Y 5 fF (ns) | A->Y 50 fF (ns) | supply I (nA) | energy/op at 5 fF (fJ) | max data-dependent charge (fC) | worst swing tt/ss (V) | VDD min (V) | area (um2) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell in MUXES:
+        r = reports / cell
+        dl, dc, vm, b = (_load(r / f) for f in ("bench_delay.json", "pex_sim.json", "bench_vmin.json", "build.json"))
+        if not (dl and dc and vm and b):
+            L.append(f"| {cell} | (no report) |")
+            continue
+        i = static_current(dl, "tt")
+        s5, s50 = worst_delay(dl, "tt", "S", 5e-15), worst_delay(dl, "tt", "S", 50e-15)
+        a5, a50 = worst_delay(dl, "tt", "A", 5e-15), worst_delay(dl, "tt", "A", 50e-15)
+        sw = "/".join(f"{dc['corners'][c]['worst_swing_v']:.3f}" for c in ("tt", "ss"))
+        L.append(f"| {cell} | 0.5 | {_ns(s5)} | {_ns(s50)} | {_ns(a5)} | {_ns(a50)} | {i * 1e9:.0f} | "
+                 f"{0.5 * i * max(s5, a5) * 1e15:.2f} (PDP) | {max_event_charge(dl, 'tt') * 1e15:.3f} | {sw} | "
+                 f"{vm['vdd_min_v']} ({vm['vdd_min_current_mode_v']} current-mode; paper eq. {2 if vm['levels'] == 2 else 1}: "
+                 f"{vm['vdd_min_paper_v']:.3f}) | {b['area_um2']:.1f} |")
+    kit = _load(reports / "kit_mux2_1.json")
+    if kit:
+        for row in kit_rows(kit):
+            L.append(row)
+    else:
+        L.append("| sky130_fd_sc_hd__mux2_1 | (run python -m verify.kitref) |")
+    L += ["", "Energy/op: ours = VDD x static current x worst delay (MCML draws its current all the time); "
+          "kit = supply energy per output transition. Data-dependent charge: ours = charge per switching event "
+          "beyond the static current; kit = charge per event.", "",
+          "Generated by verify/datasheet.py from build/reports; regenerate with `make`."]
+    return "\n".join(L) + "\n"
+
+
+def kit_rows(kit: dict) -> list[str]:
+    out = []
+    for pt in kit.get("points", {}).values():
+        if pt.get("corner") != "tt":
+            continue
+        ld = pt["loads"]
+        s5, s50 = ld["5fF"]["arcs"]["S"]["delay_worst_s"], ld["50fF"]["arcs"]["S"]["delay_worst_s"]
+        a5, a50 = ld["5fF"]["arcs"]["A0"]["delay_worst_s"], ld["50fF"]["arcs"]["A0"]["delay_worst_s"]
+        e5 = max(ld["5fF"]["arcs"][k]["energy_per_op_j"] for k in ("S", "A0"))
+        q5 = max(ld["5fF"]["arcs"][k]["q_max_c"] for k in ("S", "A0"))
+        out.append(f"| sky130_fd_sc_hd__mux2_1 | {pt['vdd_v']} | {_ns(s5)} | {_ns(s50)} | {_ns(a5)} | {_ns(a50)} | "
+                   f"{pt['leak_max_a'] * 1e9:.4f} (leakage) | {e5 * 1e15:.2f} | {q5 * 1e15:.2f} | "
+                   f"rail to rail | - | 11.3 (one hd row) |")
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--reports", type=Path, default=ROOT / "build" / "reports")
+    a = ap.parse_args(argv)
+    for cell in table.load_cells():
+        if (a.reports / cell / "signoff.json").exists():
+            print(_write(ROOT / "lib" / "datasheet" / f"{cell}.md", datasheet(cell, a.reports)))
+    print(_write(ROOT / "reports" / "mux_comparison.md", comparison(a.reports)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

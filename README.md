@@ -56,7 +56,24 @@ rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issu
 | `cells/<cell>/` | per cell: `layout.py` (and `bench.py`, the function, for logic cells) |
 | `verify/` | Magic DRC and extraction, KLayout DRC, netgen LVS, extracted ngspice bench, kit XOR, harnesses, sign-off driver |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` taken from elsewhere |
-| `reports/` | short committed reports of measured figures (`signoff.md`, rewritten by `make`) |
+| `reports/` | short committed reports of measured figures, rewritten by `make`: `signoff.md`, `mux_comparison.md` (triple-tail vs series-gated vs the kit's mux2_1), `kit_mux2_1.md` |
+| `lib/datasheet/` | one-page datasheet per cell, generated from the bench results (`verify/datasheet.py`) |
+
+## Cells
+
+| cell | what |
+|---|---|
+| crs_tapdh, crs_fill_1/2, crs_decap | physical: taps, fillers, VPWR-VGND decoupling |
+| crs_buf_x1 | MCML buffer, I_SS 0.3 uA |
+| crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Fig. 2 of 000_5c63abc952ea6d89.txt), tails I_SS/2, select devices N = 8 x pair |
+| crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail |
+
+All MCML cells share one VBN and one VBP track, so the sizer keeps tail width per
+ampere and load width per ampere of output current equal in every cell
+(`tests/test_sizer_table.py`). The mux sizes come from `sizer/mux_model.py`
+(equations 3, 4, 8, 9, 10, 14, 15, 16 of the paper with parameters fitted from
+ngspice by `sizer/fit_devices.py`, weak-inversion G_m of 001_7ad5bfe73df6d193.txt);
+`sizer/mux_report.md` gives model vs simulation.
 
 ## Sign-off (every cell, `make` and `make test`)
 
@@ -72,6 +89,12 @@ rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issu
 - KLayout XOR (diff, poly, li1, met1) of the cell, and of each single-row half in N
   and FN (whole and in sliding windows), against every hd cell of matching width:
   no copy; the number of comparisons is reported and must be > 0.
-- Damage tests (`tests/test_damage.py`): a spacing below rule (DRC), the only
+- MCML cells also run extracted benches (`verify/mcml_bench.py`, chosen in
+  `cells/<cell>/bench.py`): delay and energy into 5 and 50 fF at tt and ss, the
+  triple-tail's off-pair residual against eq. 5a (within 10 %), minimum supply
+  (simulated, beside eqs. 1 and 2), and 30 Monte Carlo samples at tt_mm.
+- Damage tests (`tests/test_damage.py`, `tests/test_damage_mux.py`: select devices at
+  N = 1 caught by the swing check, S and A swapped caught by LVS and the bench, a
+  tail's drain cut caught by LVS and the bench), and a spacing below rule (DRC), the only
   contact of a gate removed (LVS), A and A_N swapped (LVS and bench), the tail
   drain's wire cut (LVS and bench).
