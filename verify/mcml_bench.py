@@ -33,6 +33,7 @@ import numpy as np
 
 from sizer import table
 from verify.magic import subckt_ports
+from verify import pexsim
 from verify.pexsim import SWING_TARGET_V, _bench, _bias_devices
 
 T_TRANS_S = 2e-9        # input PWL transition time (0-100 %), ideal sources
@@ -231,7 +232,7 @@ def _arcs(cell: str) -> list[dict]:
             if row[i]:
                 continue
             hi = row[:i] + (1,) + row[i + 1:]
-            f0, f1 = b.function(*row), b.function(*hi)
+            f0, f1 = pexsim.expected(cell, row), pexsim.expected(cell, hi)
             if f0[0] != f1[0]:
                 arcs.append({"input": t, "index": i, "others": {b.INPUTS[j][0]: row[j] for j in range(len(row)) if j != i},
                              "row_low": row, "out_rises_with_input": bool(f1[0])})
@@ -510,7 +511,7 @@ def min_supply(cell: str, netlist, work, corner="tt", margin_v=0.1, vdd_min=0.15
     for vals in got:
         v, k = float(vals[0]), int(vals[1])
         x = [float(s) for s in vals[2:]]
-        want = b.function(*rows[k])
+        want = pexsim.expected(cell, rows[k])
         margins = [(x[2 * j] - x[2 * j + 1]) * (1 if want[j] else -1) for j in range(len(b.OUTPUTS))]
         e = per.setdefault(v, {"vdd_v": v, "worst_margin_v": math.inf, "vbn": x[-3], "vbp": x[-2],
                                "i_supply_a": [], "all_ok": True})
@@ -606,7 +607,7 @@ def monte_carlo(cell: str, netlist, work, samples=30, seed=1, corner="tt_mm", ma
             for vals in by[k]:
                 r = int(vals[0])
                 x = [float(v) for v in vals[1:]]
-                want = b.function(*rows[r])
+                want = pexsim.expected(cell, rows[r])
                 for j in range(len(b.OUTPUTS)):
                     m = (x[2 * j] - x[2 * j + 1]) * (1 if want[j] else -1)
                     worst = min(worst, m)

@@ -3,7 +3,8 @@
 A cell has a bench when cells/<cell>/bench.py defines
     INPUTS  = [("A", "A_N"), ...]        differential input pairs (true, complement)
     OUTPUTS = [("Y", "Y_N"), ...]
-    def function(*bits) -> tuple[int, ...]   expected output bits
+and the expected outputs of every row come from the cell's Verilog model in
+lib/crtail.v (verify/vmodel.py), the same model the library ships.
 The bench biases the cell as a library user would: VBN from a reference current
 I_SS (sizer table) into a diode-connected copy of the cell's tail; VBP from a
 replica half-circuit (load with bulk on drain, pair device with its gate at VDD,
@@ -37,6 +38,14 @@ def has_bench(cell: str) -> bool:
 
 def _bench(cell: str):
     return importlib.import_module(f"cells.{cell}.bench")
+
+
+def expected(cell: str, row: tuple[int, ...]) -> tuple[int, ...]:
+    """The Verilog model's output bits for one input row."""
+    from verify.vmodel import truth_table
+
+    b = _bench(cell)
+    return truth_table(cell, tuple(map(tuple, b.INPUTS)), tuple(map(tuple, b.OUTPUTS)))[tuple(row)]
 
 
 def _bias_devices(cell: str):
@@ -132,7 +141,7 @@ def run(cell: str, pex: Path, work: Path) -> dict:
         worst = None
         for k, row in enumerate(rows):
             v = r["values"][k]
-            want = bench.function(*row)
+            want = expected(cell, row)
             outs = []
             for j in range(nout):
                 vt, vc = v[2 * j], v[2 * j + 1]

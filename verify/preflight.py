@@ -14,6 +14,8 @@ TOOLS = {
     "netgen": "netgen LVS (apt-get install netgen-lvs)",
     "klayout": "KLayout (the kit's DRC deck runs in the klayout binary)",
     "ngspice": "ngspice 45 (apt-get install ngspice)",
+    "iverilog": "Icarus Verilog (apt-get install iverilog): runs the cells' Verilog models",
+    "vvp": "Icarus Verilog's runtime (comes with iverilog)",
 }
 KIT_FILES = (
     "libs.tech/magic/sky130A.magicrc",

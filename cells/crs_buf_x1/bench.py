@@ -1,8 +1,5 @@
-"""crs_buf_x1 function for the benches: Y = A (differential)."""
+"""crs_buf_x1 bench set-up (expected outputs: lib/crtail.v): Y = A (differential)."""
 INPUTS = [("A", "A_N")]
 OUTPUTS = [("Y", "Y_N")]
 
-
-def function(a: int) -> tuple[int]:
-    return (a,)
 BENCHES = ("delay", "mc")  # extracted benches run by the sign-off

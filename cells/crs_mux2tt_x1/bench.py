@@ -1,8 +1,5 @@
-"""2:1 mux function for the benches: Y = S ? A : B (differential pins)."""
+"""2:1 mux bench set-up (expected outputs: lib/crtail.v): Y = S ? A : B (differential pins)."""
 INPUTS = [("S", "S_N"), ("A", "A_N"), ("B", "B_N")]
 OUTPUTS = [("Y", "Y_N")]
 
-
-def function(s: int, a: int, b: int) -> tuple[int]:
-    return (a if s else b,)
 BENCHES = ("delay", "residual", "vmin", "mc")  # extracted benches run by the sign-off

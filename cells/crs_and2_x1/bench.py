@@ -1,0 +1,6 @@
+"""MCML AND bench set-up (expected outputs: lib/crtail.v): Y = A & B (differential)."""
+INPUTS = [("A", "A_N"), ("B", "B_N")]
+OUTPUTS = [("Y", "Y_N")]
+REPLICA = ["MA1", "MS1"]  # replica chain: A device, B (SEL) device, then the tail
+
+BENCHES = ("delay", "mc")  # extracted benches run by the sign-off

@@ -1,0 +1,6 @@
+"""crs_buf_x2 bench set-up (expected outputs: lib/crtail.v): Y = A (differential)."""
+INPUTS = [("A", "A_N")]
+OUTPUTS = [("Y", "Y_N")]
+REPLICA = ["MA"]  # replica chain: the pair device, then the tail
+
+BENCHES = ("delay", "mc")  # extracted benches run by the sign-off

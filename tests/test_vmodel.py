@@ -1,0 +1,38 @@
+"""The Verilog models are the benches' reference: they must run, and bad models must be refused clearly."""
+import pytest
+
+from verify.vmodel import ModelError, truth_table
+
+AB = (("A", "A_N"), ("B", "B_N"))
+Y = (("Y", "Y_N"),)
+
+
+def test_and2_model():
+    assert truth_table("crs_and2_x1", AB, Y) == {(0, 0): (0,), (0, 1): (0,), (1, 0): (0,), (1, 1): (1,)}
+
+
+def test_mux_model():
+    t = truth_table("crs_mux2t_x1", (("S", "S_N"),) + AB, Y)
+    assert all(t[(s, a, b)] == ((a if s else b),) for (s, a, b) in t)
+
+
+def test_unknown_module_is_refused(tmp_path):
+    with pytest.raises(ModelError, match="iverilog failed"):
+        truth_table("crs_nosuch", AB, Y)
+
+
+def test_non_differential_model_is_refused(tmp_path):
+    bad = tmp_path / "bad.v"
+    bad.write_text("module crs_bad(input A, input A_N, input B, input B_N, output Y, output Y_N,"
+                   " inout VBN, inout VBP, inout VPWR, inout VGND);\n"
+                   "  assign Y = A & B; assign Y_N = A & B;\nendmodule\n")
+    with pytest.raises(ModelError, match="not differential"):
+        truth_table("crs_bad", AB, Y, model=bad)
+
+
+def test_undriven_output_is_refused(tmp_path):
+    bad = tmp_path / "bad.v"
+    bad.write_text("module crs_bad(input A, input A_N, input B, input B_N, output Y, output Y_N,"
+                   " inout VBN, inout VBP, inout VPWR, inout VGND);\n  assign Y_N = ~Y;\nendmodule\n")
+    with pytest.raises(ModelError, match="not a valid level"):
+        truth_table("crs_bad", AB, Y, model=bad)
