@@ -165,9 +165,12 @@ def _run_session(corner: str, vdds, loads_f, work: Path) -> list[dict]:
     tag = f"mux2_1_{corner}"
     sp = deck(corner, vdds, loads_f, work / f"{tag}.sp")
     t0 = time.time()
-    # ngspice is built with OpenMP: with several sessions on few cores its spinning
-    # threads slow everything down by 10x and more; one thread per session.
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    # ngspice-45 here is built with OpenMP and defaults to 2 threads (spinit); two
+    # sessions on 2 cores then spin against each other and a 13 s run takes > 10 min.
+    # One thread per session: `set num_threads=1` must come from .spiceinit (read from
+    # the working directory before the netlist is parsed).
+    (work / ".spiceinit").write_text("set num_threads=1\n")
+    env = {**os.environ, "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
     p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
                        timeout=1800, cwd=work, env=env)
     log = work / f"{tag}.log"
