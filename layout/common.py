@@ -2,9 +2,9 @@
 from __future__ import annotations
 
 from layout.builder import Box, CellBuilder
-from layout.primitives import mcon_met1, tap, tap_min_box
+from layout.primitives import tap, tap_min_box
 from layout.template import CELL_H, HD_IMPLANT_OVER_EDGE, HD_NWELL_BAND, HD_NWELL_OVERHANG, HD_NTAP_IMPLANT_Y0, ROW_H
-from rules import R, snap, snap_up
+from rules import R, snap
 
 # keep-outs that make a cell abut hd cells and itself (both orientations)
 # li1 of a vertical neighbour (hd VGND/VPWR li strip) reaches 0.085 into the cell

@@ -4,7 +4,6 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-import klayout.db as db
 
 from layout.builder import CellBuilder
 

@@ -15,7 +15,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from layout.builder import Box
-from layout.primitives import MosGeom, cut_row, li_to_met2, mcon_met1, mos, mos_width, tap
+from layout.primitives import MosGeom, li_to_met2, mcon_met1, mos, mos_width, tap
 from layout.template import HD_LI_RAIL_H, HD_NWELL_OVERHANG, ROW_H, bias_y
 from rules import R, snap
 from sizer.table import Device

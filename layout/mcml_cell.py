@@ -21,7 +21,7 @@ from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
-from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame, li_grid_x,
+from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame,
                              li_grid_y, nearest_li_x)
 from rules import R, snap, snap_up
 from sizer.table import device

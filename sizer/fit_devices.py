@@ -29,12 +29,13 @@ from __future__ import annotations
 
 import json
 import os
-import subprocess
 import sys
 import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from verify.spice import run_ngspice
 
 import numpy as np
 
@@ -128,8 +129,7 @@ def fit_corner(corner: str) -> dict:
     with tempfile.TemporaryDirectory() as td:
         work = Path(td)
         (work / "fit.sp").write_text(_deck(corner, work))
-        p = subprocess.run(["ngspice", "-b", str(work / "fit.sp")], capture_output=True, text=True,
-                           timeout=300, cwd=work)
+        p = run_ngspice(work / "fit.sp", work, timeout=300)
         try:
             data = {f.stem: _load(f) for f in work.glob("*.dat")}
         except Exception as e:  # pragma: no cover

@@ -36,6 +36,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from verify.spice import run_ngspice
+
 HERE = Path(__file__).parent
 PARAMS = HERE / "fitted_params.json"
 DEVICES_CSV = HERE / "devices.csv"
@@ -510,7 +512,6 @@ def _analyse(vin, vd_out) -> dict:
 def simulate(cell: str, work: Path) -> dict:
     """Pre-layout (CDL) runs at tt and ss: the pexsim static bench (swing, all 8 rows) and
     the differential DC sweeps (gain at the crossing, noise margin from the unity-gain points)."""
-    import subprocess
     from concurrent.futures import ThreadPoolExecutor
 
     import numpy as np
@@ -525,7 +526,7 @@ def simulate(cell: str, work: Path) -> dict:
         d = work / f"gain_{corner}"
         d.mkdir(exist_ok=True)
         sp, cfgs = _gain_deck(cell, path, corner, d)
-        subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, timeout=600, cwd=d)
+        run_ngspice(sp, d, timeout=600)
         res = {}
         for t in cfgs:
             a = np.loadtxt(d / f"{t}.dat", skiprows=1)

@@ -81,7 +81,6 @@ def load_devices(path: Path = DEVICES_CSV) -> dict[str, list[Device]]:
                 raise ValueError(f"{path}:{n}: device {d.name} of unknown cell {d.cell}")
             if d.model not in MODELS:
                 raise ValueError(f"{path}:{n}: unknown model {d.model}")
-            pins = set(cells[d.cell].pins)
             if any(t != t.strip() or not t for t in (d.d, d.g, d.s, d.b)):
                 raise ValueError(f"{path}:{n}: empty terminal")
             out[d.cell].append(d)

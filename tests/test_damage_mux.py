@@ -72,7 +72,6 @@ def test_tail_drain_cut_caught_by_lvs_and_bench(built, tmp_path):
         li = ly.layer(*LAYERS["li1"])
         reg = db.Region(c.shapes(li))
         s = 1 / ly.dbu
-        mid = (r_.y0 + r_.y1) / 2
         # cut where the riser crosses the gap between the lower row's strap and the tail's strap
         gap = db.Box(round((r_.x0 - 0.01) * s), round((r_.y1 - 0.25) * s), round((r_.x1 + 0.01) * s), round((r_.y1 - 0.2) * s))
         c.shapes(li).clear()

@@ -3,13 +3,11 @@
 Runs the full matrix (0.5/1.8 V x tt/ss x 5/50 fF): 4 ngspice sessions, ~15 s on 2 cores.
 """
 import itertools
-import shutil
 
 import pytest
 
 from verify import kitref
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
 
 LOADS = (5e-15, 50e-15)
 

@@ -4,7 +4,6 @@ run in parallel threads inside each bench)."""
 from __future__ import annotations
 
 import math
-import shutil
 import subprocess
 import sys
 from pathlib import Path

@@ -47,11 +47,12 @@ import itertools
 import json
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from verify.spice import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__mux2_1"
@@ -165,14 +166,7 @@ def _run_session(corner: str, vdds, loads_f, work: Path) -> list[dict]:
     tag = f"mux2_1_{corner}"
     sp = deck(corner, vdds, loads_f, work / f"{tag}.sp")
     t0 = time.time()
-    # ngspice-45 here is built with OpenMP and defaults to 2 threads (spinit); two
-    # sessions on 2 cores then spin against each other and a 13 s run takes > 10 min.
-    # One thread per session: `set num_threads=1` must come from .spiceinit (read from
-    # the working directory before the netlist is parsed).
-    (work / ".spiceinit").write_text("set num_threads=1\n")
-    env = {**os.environ, "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "passive"}
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                       timeout=1800, cwd=work, env=env)
+    p = run_ngspice(sp, work, timeout=1800)  # one thread per session (verify/spice.py)
     log = work / f"{tag}.log"
     log.write_text(p.stdout + p.stderr)
     ops = {i: {} for i in range(len(vdds))}

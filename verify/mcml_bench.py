@@ -23,11 +23,12 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from verify.spice import run_ngspice
 
 import numpy as np
 
@@ -201,8 +202,7 @@ def _run(deck: str, work: Path, name: str) -> tuple[str, float]:
     sp = work / f"{name}.sp"
     sp.write_text(deck)
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True,
-                       timeout=NGSPICE_TIMEOUT_S, cwd=work)
+    p = run_ngspice(sp, work, timeout=NGSPICE_TIMEOUT_S)
     (work / f"{name}.log").write_text(p.stdout + p.stderr)
     return p.stdout, round(time.time() - t0, 1)
 

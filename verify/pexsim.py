@@ -20,10 +20,11 @@ import importlib
 import itertools
 import os
 import re
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from verify.spice import run_ngspice
 
 from sizer import table
 from verify.magic import subckt_ports
@@ -83,8 +84,8 @@ def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Pa
              *[f"Xrp{k} {'REP' if k == 0 else f'RC{k}'} VPWR {f'RC{k + 1}' if k + 1 < len(chain) else 'RT'} VGND "
                f"{d.model} W={d.w:g} L={d.l:g} m={d.nf * d.m}" for k, d in enumerate(chain)],
              f"Xrt RT VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
-             f"Etgt TGT 0 VPWR 0 1",
-             f"Ebp VBP 0 REP TGTS 1e4",
+             "Etgt TGT 0 VPWR 0 1",
+             "Ebp VBP 0 REP TGTS 1e4",
              f"Vset TGT TGTS {SWING_TARGET_V}",
              ]
     for t, c in bench.INPUTS:
@@ -115,7 +116,7 @@ def _run_corner(cell: str, pex: Path, corner: str, rows, work: Path) -> dict:
     sp = work / f"{cell}_{corner}.sp"
     deck(cell, pex, corner, rows, sp)
     t0 = time.time()
-    p = subprocess.run(["ngspice", "-b", str(sp)], capture_output=True, text=True, timeout=900, cwd=work)
+    p = run_ngspice(sp, work, timeout=900)
     (work / f"{cell}_{corner}.log").write_text(p.stdout + p.stderr)
     got = {}
     for line in p.stdout.splitlines():

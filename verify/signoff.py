@@ -150,7 +150,6 @@ def signoff_cell(cell: str, build: Path) -> dict:
     work = build / "work" / cell
     if work.exists():
         shutil.rmtree(work)
-    spec = table.cell(cell)
     gds, cdl = build_cell(cell, build)
     if cell != TAP:
         tap_gds = build / "gds" / f"{TAP}.gds"

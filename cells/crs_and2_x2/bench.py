@@ -1,6 +1,2 @@
-"""MCML AND bench set-up (expected outputs: lib/crtail.v): Y = A & B (differential)."""
-INPUTS = [("A", "A_N"), ("B", "B_N")]
-OUTPUTS = [("Y", "Y_N")]
-REPLICA = ["MA1", "MS1"]  # replica chain: A device, B (SEL) device, then the tail
-
-BENCHES = ("delay", "mc")  # extracted benches run by the sign-off
+"""crs_and2_x2 bench set-up: the same as crs_and2_x1's (expected outputs: lib/crtail.v)."""
+from cells.crs_and2_x1.bench import *  # noqa: F401,F403

@@ -6,7 +6,7 @@ gate capacitance is near C_ox; a regular-Vt gate would sit in depletion.
 """
 from layout.builder import Box, CellBuilder
 from layout.common import ptap_to_rail
-from layout.primitives import gate_pad_reach, mcon_met1, mos, mos_width, tap_min_box
+from layout.primitives import gate_pad_reach, mos, mos_width, tap_min_box
 from layout.template import HD_LI_RAIL_H, ROW_H, frame, sites_for
 from rules import R, snap
 from sizer.table import device
@@ -22,7 +22,7 @@ def build() -> CellBuilder:
     x_dev = snap(edge + gate_pad_reach())
     x_tap = snap(x_dev + mos_width(d.l, d.nf) + R("difftap.3"))
     width = x_tap + tap_min_box(0, 0).w + edge
-    f = frame(b, sites_for(width))
+    frame(b, sites_for(width))
     # sources sit on the VGND li strip: the strap is the strip
     y0 = snap(HD_LI_RAIL_H / 2 + R("li.3") + R("li.5") - R("licon.5c") + R("li.1") - R("li.1"))
     g = mos(b, x0=x_dev, y0=y0, w=d.w, l=d.l, nf=d.nf, kind="n", lvt=True, side="up", pads=("left",))

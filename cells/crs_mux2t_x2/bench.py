@@ -1,6 +1,2 @@
-"""2:1 mux bench set-up (expected outputs: lib/crtail.v): Y = S ? A : B (differential pins)."""
-INPUTS = [("S", "S_N"), ("A", "A_N"), ("B", "B_N")]
-OUTPUTS = [("Y", "Y_N")]
-
-REPLICA = ["MA1", "MS1"]  # replica chain: data device, select device, then the tail
-BENCHES = ("delay", "vmin", "mc")  # extracted benches run by the sign-off
+"""crs_mux2t_x2 bench set-up: the same as crs_mux2t_x1's (expected outputs: lib/crtail.v)."""
+from cells.crs_mux2t_x1.bench import *  # noqa: F401,F403

@@ -1,5 +1,2 @@
-"""2:1 mux bench set-up (expected outputs: lib/crtail.v): Y = S ? A : B (differential pins)."""
-INPUTS = [("S", "S_N"), ("A", "A_N"), ("B", "B_N")]
-OUTPUTS = [("Y", "Y_N")]
-
-BENCHES = ("delay", "residual", "vmin", "mc")  # extracted benches run by the sign-off
+"""crs_mux2tt_x2 bench set-up: the same as crs_mux2tt_x1's (expected outputs: lib/crtail.v)."""
+from cells.crs_mux2tt_x1.bench import *  # noqa: F401,F403

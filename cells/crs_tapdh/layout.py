@@ -19,10 +19,10 @@ def build() -> CellBuilder:
     f = frame(b, N_SITES)
     x = snap((SITE_W - tap_min_box(0, 0).w) / 2)
     for top in (False, True):
-        cover = ptap_to_rail(b, x, top=top)
+        ptap_to_rail(b, x, top=top)
     for t in b.shapes["tap"]:
         g = t.grow(0, R("psd.5b"))
         b.rect("psdm", Box(0, g.y0, f.width, g.y1))
     vpwr_nwell_band(b, f.width)
-    nt = ntap_to_vpwr(b, x)
+    ntap_to_vpwr(b, x)
     return b
