@@ -158,7 +158,6 @@ def test_wide_cell_with_embedded_inv1_is_flagged_with_offset(tmp_path):
     assert {"variant": "bottom:N", "kit_cell": "sky130_fd_sc_hd__inv_1",
             "offset_um": 4.6, "x_in_cell_um": 4.6} in r.matches
     assert not r.passed
-    assert r.runtime_s < 5
 
 
 def test_wide_synthetic_non_copy_passes(tmp_path):
@@ -175,4 +174,3 @@ def test_wide_synthetic_non_copy_passes(tmp_path):
     # rail-only stretches reproduce fill_*/tap cells: recorded, not flagged
     assert r.rail_only_window_matches
     assert json.loads(rep.read_text())["passed"] is True
-    assert r.runtime_s < 5

@@ -13,7 +13,7 @@ current does not follow the data.
 under `build/` (never committed): `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`,
 `build/reports/<cell>/<check>.json`. A missing tool, an unset or wrong
 `$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
-`make` takes ~25 s on 8 cores, `make test` ~50 s (about 3x that on 2 cores).
+`make` takes ~5 min on 8 cores (24 CPU-minutes: the extracted benches dominate), `make test` ~6 min on 8 cores and ~15 min on 2 (measured with `taskset -c 6,7 bash .ci/run` on a fresh clone; reports/signoff.md has the latest figure).
 
 Python packages (requirements.txt): numpy, scipy, pytest, pytest-xdist, jinja2,
 liberty-parser, klayout, gdstk — all from PyPI, installed into `.venv`.
@@ -67,6 +67,13 @@ rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issu
 | crs_buf_x1 | MCML buffer, I_SS 0.3 uA |
 | crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Fig. 2 of 000_5c63abc952ea6d89.txt), tails I_SS/2, select devices N = 8 x pair |
 | crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail |
+| crs_buf_x2, crs_and2_x1/x2 | MCML buffer x2; MCML AND (B steers the tail to the A pair or straight to Y) |
+
+`lib/crtail.v` holds the behavioural model of every logic cell; the extracted benches
+take each row's expected outputs from it (Icarus Verilog, `verify/vmodel.py`).
+`lib/crtail.lef` (SITE crs_dh and every cell, read from the GDS by `views/lef.py`)
+places in OpenROAD with `initialize_floorplan -site unithd -additional_sites crs_dh`
+(`tests/test_openroad_place.py`).
 
 All MCML cells share one VBN and one VBP track, so the sizer keeps tail width per
 ampere and load width per ampere of output current equal in every cell
