@@ -4,7 +4,7 @@ MCML buffer Y=A (differential; pfet loads with bulk on drain).
 
 | | |
 |---|---|
-| function | Y = A (differential). |
+| function | lib/crtail.v): Y = A (differential). |
 | pins | A A_N Y Y_N VBN VBP VPWR VGND |
 | size | 17.94 x 5.44 um (39 sites of crs_dh), 97.6 um2 |
 | supply | 0.5 V |

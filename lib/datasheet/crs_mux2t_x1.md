@@ -4,7 +4,7 @@ series-gated 2:1 mux Y = S ? A : B (SEL pair under the A and B pairs; one tail).
 
 | | |
 |---|---|
-| function | Y = S ? A : B (differential pins). |
+| function | lib/crtail.v): Y = S ? A : B (differential pins). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
 | size | 24.38 x 5.44 um (53 sites of crs_dh), 132.6 um2 |
 | supply | 0.5 V |

@@ -4,7 +4,7 @@ series-gated 2:1 mux Y = S ? A : B (x2).
 
 | | |
 |---|---|
-| function | Y = S ? A : B (differential pins). |
+| function | the same as crs_mux2t_x1's (expected outputs: lib/crtail.v). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
 | size | 35.42 x 5.44 um (77 sites of crs_dh), 192.7 um2 |
 | supply | 0.5 V |

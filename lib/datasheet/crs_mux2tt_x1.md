@@ -4,7 +4,7 @@ triple-tail 2:1 mux Y = S ? A : B (two tails of I_SS/2; select devices N=8 x pai
 
 | | |
 |---|---|
-| function | Y = S ? A : B (differential pins). |
+| function | lib/crtail.v): Y = S ? A : B (differential pins). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
 | size | 45.08 x 5.44 um (98 sites of crs_dh), 245.2 um2 |
 | supply | 0.5 V |

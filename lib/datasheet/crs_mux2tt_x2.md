@@ -4,7 +4,7 @@ triple-tail 2:1 mux Y = S ? A : B (x2: twice the current).
 
 | | |
 |---|---|
-| function | Y = S ? A : B (differential pins). |
+| function | the same as crs_mux2tt_x1's (expected outputs: lib/crtail.v). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
 | size | 80.50 x 5.44 um (175 sites of crs_dh), 437.9 um2 |
 | supply | 0.5 V |
