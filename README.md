@@ -13,7 +13,7 @@ current does not follow the data.
 under `build/` (never committed): `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`,
 `build/reports/<cell>/<check>.json`. A missing tool, an unset or wrong
 `$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
-`make` takes ~5 min on 8 cores (24 CPU-minutes: the extracted benches dominate), `make test` ~6 min on 8 cores and ~15 min on 2 (measured with `taskset -c 6,7 bash .ci/run` on a fresh clone; reports/signoff.md has the latest figure).
+`make` takes ~2.5 min on 8 cores; `make test` (184 tests) 3.4 min on 8 cores and 7.3 min on 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone).
 
 Python packages (requirements.txt): numpy, scipy, pytest, pytest-xdist, jinja2,
 liberty-parser, klayout, gdstk — all from PyPI, installed into `.venv`.
