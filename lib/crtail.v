@@ -6,31 +6,28 @@
 
 `define CRS_DIFF(name, p, n) wire name = ((p) === 1'b1 && (n) === 1'b0) ? 1'b1 : (((p) === 1'b0 && (n) === 1'b1) ? 1'b0 : 1'bx);
 
-module crs_buf_x1 (input A, input A_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
-  `CRS_DIFF(a, A, A_N)
-  assign Y = a;
-  assign Y_N = ~a;
+// buffers: Y = A
+`define CRS_BUF(cell) \
+module cell (input A, input A_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND); \
+  `CRS_DIFF(a, A, A_N) \
+  assign Y = a; \
+  assign Y_N = ~a; \
 endmodule
 
-module crs_buf_x2 (input A, input A_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
-  `CRS_DIFF(a, A, A_N)
-  assign Y = a;
-  assign Y_N = ~a;
+`CRS_BUF(crs_buf_x1)
+`CRS_BUF(crs_buf_x2)
+
+// AND: Y = A & B
+`define CRS_AND2(cell) \
+module cell (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND); \
+  `CRS_DIFF(a, A, A_N) \
+  `CRS_DIFF(b, B, B_N) \
+  assign Y = a & b; \
+  assign Y_N = ~(a & b); \
 endmodule
 
-module crs_and2_x1 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
-  `CRS_DIFF(a, A, A_N)
-  `CRS_DIFF(b, B, B_N)
-  assign Y = a & b;
-  assign Y_N = ~(a & b);
-endmodule
-
-module crs_and2_x2 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
-  `CRS_DIFF(a, A, A_N)
-  `CRS_DIFF(b, B, B_N)
-  assign Y = a & b;
-  assign Y_N = ~(a & b);
-endmodule
+`CRS_AND2(crs_and2_x1)
+`CRS_AND2(crs_and2_x2)
 
 // 2:1 muxes: Y = S ? A : B
 `define CRS_MUX2(cell) \

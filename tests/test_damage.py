@@ -6,7 +6,6 @@ sign-off checks on the damaged copy.
 """
 from __future__ import annotations
 
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -15,6 +14,7 @@ import cells
 from layout.gds import write_gds
 from layout.layers import LAYERS
 from netlist.cdl import write_cdl
+from tests.damage_util import dbox, edit, relabel
 from rules import R
 from verify.signoff import check_drc_klayout, check_drc_magic, check_lvs, check_pex_sim
 
@@ -31,17 +31,6 @@ def built(tmp_path_factory):
     return {"dir": d, "gds": gds, "tap": tap, "cdl": cdl, "landmarks": b.landmarks}
 
 
-def _edit(src: Path, dst: Path, fn) -> Path:
-    ly = db.Layout()
-    ly.read(str(src))
-    fn(ly, ly.cell(CELL))
-    ly.write(str(dst))
-    return dst
-
-
-def _dbox(ly, b):
-    s = 1 / ly.dbu
-    return db.Box(round(b.x0 * s), round(b.y0 * s), round(b.x1 * s), round(b.y1 * s))
 
 
 def test_intact_copy_passes(built, tmp_path):
@@ -58,9 +47,9 @@ def test_spacing_below_rule_caught_by_drc(built, tmp_path):
     def add(ly, c):
         li = ly.layer(*LAYERS["li1"])
         box = type(j)(j.x1 + gap, j.y0, j.x1 + gap + R("li.1"), j.y1)
-        c.shapes(li).insert(_dbox(ly, box))
+        c.shapes(li).insert(dbox(ly, box))
 
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", add)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, add)
     m = check_drc_magic(bad, CELL, built["tap"], tmp_path / "m")
     k = check_drc_klayout(bad, CELL, built["tap"], tmp_path / "k")
     assert not m["passed"] and any("li.3" in e[0] for e in m["tapped"]["errors"])
@@ -74,12 +63,12 @@ def test_missing_only_contact_caught_by_lvs(built, tmp_path):
     def cut(ly, c):
         li = ly.layer(*LAYERS["licon1"])
         r = db.Region(c.shapes(li))
-        hit = r.interacting(db.Region(_dbox(ly, pad)))
+        hit = r.interacting(db.Region(dbox(ly, pad)))
         assert hit.count() == 1, "gate pad A must have exactly one licon"
         c.shapes(li).clear()
         c.shapes(li).insert(r - hit)
 
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", cut)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut)
     res = check_lvs(bad, CELL, built["cdl"], tmp_path)
     assert not res["passed"]
 
@@ -87,16 +76,7 @@ def test_missing_only_contact_caught_by_lvs(built, tmp_path):
 def test_swapped_inputs_caught_by_lvs_and_bench(built, tmp_path):
     """A and A_N exchanged in layout (their pins swapped): LVS fails on pins, the bench on sign."""
 
-    def swap(ly, c):
-        for lname in ("li1.label", "li1.pin"):
-            li = ly.layer(*LAYERS[lname])
-            for s in c.shapes(li).each():
-                if s.is_text():
-                    t = s.text
-                    if t.string in ("A", "A_N"):
-                        s.text = db.Text("A_N" if t.string == "A" else "A", t.trans)
-
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", swap)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, relabel({"A": "A_N", "A_N": "A"}))
     lv = check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")
     assert not lv["passed"]
     sim = check_pex_sim(bad, CELL, tmp_path / "sim")
@@ -112,10 +92,10 @@ def test_cut_tail_drain_caught_by_lvs_and_bench(built, tmp_path):
         li = ly.layer(*LAYERS["li1"])
         r = db.Region(c.shapes(li))
         mid = (j.y0 + j.y1) / 2
-        gap = db.Region(_dbox(ly, type(j)(j.x0 - 0.01, mid - 0.1, j.x1 + 0.01, mid + 0.1)))
+        gap = db.Region(dbox(ly, type(j)(j.x0 - 0.01, mid - 0.1, j.x1 + 0.01, mid + 0.1)))
         c.shapes(li).clear()
         c.shapes(li).insert(r - gap)
 
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", cut)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut)
     assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
     assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False

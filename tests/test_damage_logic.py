@@ -1,13 +1,12 @@
 """Damage tests for an asymmetric MCML logic cell (crs_and2_x1): each fault is caught."""
 from __future__ import annotations
 
-import klayout.db as db
 import pytest
 
 import cells
 from layout.gds import write_gds
-from layout.layers import LAYERS
 from netlist.cdl import write_cdl
+from tests.damage_util import cut_riser, edit, relabel
 from verify.signoff import check_lvs, check_pex_sim
 
 CELL = "crs_and2_x1"
@@ -20,12 +19,6 @@ def built(tmp_path_factory):
     return {"gds": write_gds(b, d / f"{CELL}.gds"), "cdl": write_cdl(CELL, d), "landmarks": b.landmarks}
 
 
-def _edit(src, dst, fn):
-    ly = db.Layout()
-    ly.read(str(src))
-    fn(ly, ly.cell(CELL))
-    ly.write(str(dst))
-    return dst
 
 
 def test_intact_copy_passes(built, tmp_path):
@@ -36,14 +29,7 @@ def test_swapped_inputs_caught_by_lvs(built, tmp_path):
     """A and B exchanged in layout. A & B is symmetric in function, so the truth-table bench
     cannot see it; the circuit is not (B steers the tail, A sits on top): LVS must."""
 
-    def swap(ly, c):
-        names = {"A": "B", "B": "A", "A_N": "B_N", "B_N": "A_N"}
-        li = ly.layer(*LAYERS["li1.label"])
-        for s in c.shapes(li).each():
-            if s.is_text() and s.text.string in names:
-                s.text = db.Text(names[s.text.string], s.text.trans)
-
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", swap)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, relabel({"A": "B", "B": "A", "A_N": "B_N", "B_N": "A_N"}))
     assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
 
 
@@ -51,14 +37,6 @@ def test_tail_node_cut_caught_by_lvs_and_bench(built, tmp_path):
     """The tail's drain riser (node TAIL) cut: LVS fails, and the bench finds no swing."""
     r_ = built["landmarks"]["riser_MT"]
 
-    def cut(ly, c):
-        li = ly.layer(*LAYERS["li1"])
-        reg = db.Region(c.shapes(li))
-        s = 1 / ly.dbu
-        gap = db.Box(round((r_.x0 - 0.01) * s), round((r_.y1 - 0.25) * s), round((r_.x1 + 0.01) * s), round((r_.y1 - 0.2) * s))
-        c.shapes(li).clear()
-        c.shapes(li).insert(reg - db.Region(gap))
-
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", cut)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut_riser(r_))
     assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
     assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False

@@ -3,13 +3,12 @@ from __future__ import annotations
 
 import dataclasses
 
-import klayout.db as db
 import pytest
 
 import cells
 from layout.gds import write_gds
-from layout.layers import LAYERS
 from netlist.cdl import write_cdl
+from tests.damage_util import cut_riser, edit, relabel
 from sizer import table
 from verify.signoff import check_lvs, check_pex_sim
 
@@ -23,12 +22,6 @@ def built(tmp_path_factory):
     return {"dir": d, "gds": write_gds(b, d / f"{CELL}.gds"), "cdl": write_cdl(CELL, d), "landmarks": b.landmarks}
 
 
-def _edit(src, dst, fn):
-    ly = db.Layout()
-    ly.read(str(src))
-    fn(ly, ly.cell(CELL))
-    ly.write(str(dst))
-    return dst
 
 
 def test_select_devices_n1_caught_by_swing(tmp_path, monkeypatch):
@@ -52,14 +45,7 @@ def test_select_devices_n1_caught_by_swing(tmp_path, monkeypatch):
 def test_sel_and_a_swapped_caught(built, tmp_path):
     """S and A exchanged in layout: LVS fails, and so does the truth-table bench."""
 
-    def swap(ly, c):
-        names = {"S": "A", "A": "S", "S_N": "A_N", "A_N": "S_N"}
-        li = ly.layer(*LAYERS["li1.label"])
-        for s in c.shapes(li).each():
-            if s.is_text() and s.text.string in names:
-                s.text = db.Text(names[s.text.string], s.text.trans)
-
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", swap)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, relabel({"S": "A", "A": "S", "S_N": "A_N", "A_N": "S_N"}))
     assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
     assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False
 
@@ -68,15 +54,6 @@ def test_tail_drain_cut_caught_by_lvs_and_bench(built, tmp_path):
     """Tail TA's drain riser cut: CSA loses its tail; LVS and the bench both fail."""
     r_ = built["landmarks"]["riser_TA"]
 
-    def cut(ly, c):
-        li = ly.layer(*LAYERS["li1"])
-        reg = db.Region(c.shapes(li))
-        s = 1 / ly.dbu
-        # cut where the riser crosses the gap between the lower row's strap and the tail's strap
-        gap = db.Box(round((r_.x0 - 0.01) * s), round((r_.y1 - 0.25) * s), round((r_.x1 + 0.01) * s), round((r_.y1 - 0.2) * s))
-        c.shapes(li).clear()
-        c.shapes(li).insert(reg - db.Region(gap))
-
-    bad = _edit(built["gds"], tmp_path / f"{CELL}.gds", cut)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut_riser(r_))
     assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
     assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False

@@ -7,22 +7,15 @@ build/reports/<cell>/*.json and the kit reference build/reports/kit_mux2_1.json.
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import sys
 from pathlib import Path
 
 from sizer import table
+from verify.summary import _load
 
 ROOT = Path(__file__).resolve().parent.parent
 MUXES = ("crs_mux2tt_x1", "crs_mux2tt_x2", "crs_mux2t_x1", "crs_mux2t_x2")
-
-
-def _load(p: Path) -> dict | None:
-    try:
-        return json.loads(p.read_text())
-    except (OSError, ValueError):
-        return None
 
 
 def _ns(s: float | None) -> str:
