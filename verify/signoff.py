@@ -232,9 +232,10 @@ def main(argv: list[str] | None = None) -> int:
             print("characterising the kit's sky130_fd_sc_hd__mux2_1 (reference for reports/mux_comparison.md) ...", flush=True)
             kitref.main([])
         datasheet.main(["--reports", str(a.build / "reports")])
-        from views import lef
+        from views import lef, verilog
 
         lef.main(["--gds", str(a.build / "gds")])
+        verilog.main([])
     return 1 if failed else 0
 
 

@@ -1,7 +1,8 @@
-"""Truth tables from the library's Verilog models (lib/crtail.v), run in Icarus Verilog.
+"""Truth tables from the library's Verilog models, run in Icarus Verilog.
 
-The extracted benches compare every input row with what the shipped model says,
-so the bench and the model cannot drift apart (no second hand-written table).
+The models are the text views/verilog.py assembles into lib/crtail.v (the shipped
+file; tests/test_views_verilog.py checks the committed file equals it), so the
+extracted benches and the shipped model cannot drift apart (no second hand-written table).
 """
 from __future__ import annotations
 
@@ -12,7 +13,6 @@ import tempfile
 from functools import lru_cache
 from pathlib import Path
 
-MODEL = Path(__file__).resolve().parent.parent / "lib" / "crtail.v"
 
 
 class ModelError(RuntimeError):
@@ -21,7 +21,7 @@ class ModelError(RuntimeError):
 
 @lru_cache(maxsize=None)
 def truth_table(cell: str, inputs: tuple[tuple[str, str], ...], outputs: tuple[tuple[str, str], ...],
-                model: Path = MODEL) -> dict[tuple[int, ...], tuple[int, ...]]:
+                model: Path | None = None) -> dict[tuple[int, ...], tuple[int, ...]]:
     """{input bits: output bits} for every combination of the differential inputs."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -38,6 +38,14 @@ def truth_table(cell: str, inputs: tuple[tuple[str, str], ...], outputs: tuple[t
         tb.append(f'    #1 $display("@@ROW {k} %b", {{{", ".join(outs)}}});')
     tb += ["    $finish;", "  end", "endmodule"]
     with tempfile.TemporaryDirectory() as d:
+        if model is None:
+            from views.verilog import ModelSourceError, verilog_text
+
+            model = Path(d) / "crtail.v"
+            try:
+                model.write_text(verilog_text())
+            except ModelSourceError as e:
+                raise ModelError(str(e)) from e
         src = Path(d) / "tb.v"
         src.write_text("\n".join(tb) + "\n")
         exe = Path(d) / "tb.vvp"

@@ -1,0 +1,35 @@
+"""lib/crtail.v is assembled from cells/<cell>/model.v: the committed file equals a fresh assembly,
+every logic cell has a model, and bad model sources are refused with a clear message."""
+from pathlib import Path
+
+import pytest
+
+from sizer import table
+from views import verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_committed_verilog_is_current():
+    assert (ROOT / "lib" / "crtail.v").read_text() == verilog.verilog_text(), \
+        "lib/crtail.v is stale: run python -m views.verilog"
+
+
+def test_every_logic_cell_has_a_model():
+    for c in table.load_cells():
+        if (ROOT / "cells" / c / "bench.py").exists():
+            assert verilog.has_model(c), c
+
+
+def test_same_as_renames_the_module():
+    text = verilog.model_source("crs_buf_x2")
+    assert "module crs_buf_x2 " in text and "module crs_buf_x1" not in text
+
+
+def test_wrong_module_name_is_refused(tmp_path, monkeypatch):
+    (tmp_path / "crs_buf_x1").mkdir()
+    (tmp_path / "crs_buf_x1" / "model.v").write_text("module crs_other (input A);\nendmodule\n")
+    monkeypatch.setattr(verilog, "model_path", lambda c: tmp_path / c / "model.v")
+    monkeypatch.setattr(verilog, "ROOT", tmp_path)
+    with pytest.raises(verilog.ModelSourceError, match="exactly one module named crs_buf_x1"):
+        verilog.model_source("crs_buf_x1")
