@@ -108,6 +108,9 @@ def check_pex_sim(gds: Path, cell: str, work: Path) -> dict:
     if not pexsim.has_bench(cell):
         return {"passed": None, "note": f"{table.cell(cell).kind} cell: no logic to simulate"}
     pex = magic_extract(gds, cell, work / "ext_pex", "pex")
+    own = getattr(pexsim._bench(cell), "pex_sim", None)  # a cell that is not a DC-solvable MCML gate
+    if own is not None:
+        return own(cell, pex, work / "sim")
     return pexsim.run(cell, pex, work / "sim")
 
 
@@ -131,11 +134,16 @@ def check_benches(gds: Path, cell: str, work: Path, rep: Path) -> dict[str, bool
             "residual": lambda: mb.off_pair_residual(cell, pex, work / "b_residual"),
             "vmin": lambda: mb.min_supply(cell, pex, work / "b_vmin"),
             "mc": lambda: mb.monte_carlo(cell, pex, work / "b_mc", samples=30)}
+    bench = pexsim._bench(cell)
     out = {}
     for name in wanted:
-        if name not in runs:
-            raise ValueError(f"{cell}: unknown bench {name!r} (known: {', '.join(runs)})")
-        data = runs[name]()
+        own = getattr(bench, f"bench_{name}", None)  # a cell's own extracted bench: bench_<name>(cell, pex, work)
+        if own is not None:
+            data = own(cell, pex, work / f"b_{name}")
+        elif name in runs:
+            data = runs[name]()
+        else:
+            raise ValueError(f"{cell}: unknown bench {name!r} (known: {', '.join(runs)}, or define bench_{name} in cells/{cell}/bench.py)")
         _write(rep / f"bench_{name}.json", data)
         out[f"bench_{name}"] = bool(data["passed"])
     return out
