@@ -16,4 +16,4 @@ if os.path.exists(lyp):
 view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
-view.save_image(out, 900, 300)
+view.save_image(out, int(globals().get("w") or 900), int(globals().get("h") or 300))

@@ -15,7 +15,8 @@ A cell script lists its devices; sizes come from the sizer table.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
+from typing import Callable
 
 from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
@@ -37,6 +38,7 @@ class Lower:
     bottom: str  # net of the drain-side strap (below)
     gate: str  # input pin driving the gate
     pad: str = "left"  # device end holding the gate pad
+    pin: bool = True  # the gate pad rises to an input pin (False: the cell's `extra` wires it)
 
 
 @dataclass(frozen=True)
@@ -44,6 +46,23 @@ class Upper:
     dev: str  # a tail (gate VBN)
     drain: str  # its drain net
     over: str  # the lower device whose top strap carries `drain`
+
+
+@dataclass
+class Context:
+    """What a cell's own wiring (build_two_row's `extra`) needs to know of the generated cell."""
+
+    width: float
+    geo: dict  # lower/upper device name -> MosGeom
+    pads: dict[str, Box]  # lower device name -> its gate pad (li1)
+    pin_y: float  # y of the input pins (li1 grid row INPUT_PIN_ROW)
+    drains: dict[str, Box]  # output net -> its island's li1 drain column
+    tracks: dict[str, tuple[int, Box]]  # net -> (lower met1 track index, its met1 wire)
+    tails: list[Box] = field(default_factory=list)  # tails' li1 extents (drain strap .. gate pad)
+    lower: tuple[str, ...] = ()  # lower-row device names
+
+    def lower_geo(self) -> list:
+        return [self.geo[n] for n in self.lower]
 
 
 def _mcon_pad_dims() -> tuple[float, float]:
@@ -71,7 +90,10 @@ def _mcon(b, cx: float, cy: float) -> Box:
 
 
 def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: str = "Y",
-                  out_right: str = "Y_N") -> CellBuilder:
+                  out_right: str = "Y_N", extra: Callable[[CellBuilder, Context], None] | None = None,
+                  reserve_upper: float = 0.0) -> CellBuilder:
+    """reserve_upper: width (um) of a region centred in the upper row that tails and body
+    taps keep clear of (the cell's `extra` draws there, e.g. an equaliser's n-well)."""
     b = CellBuilder(cell)
     enc = R("licon.5c")
     devs = {d.dev: device(cell, d.dev) for d in lower}
@@ -118,8 +140,12 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
         g = mos(b, x0=xs[d.dev], y0=y0, w=dv.w, l=dv.l, nf=dv.nf, kind="n", lvt=True, side="down", pads=(d.pad,))
         geo[d.dev] = g
         pad = g.gate_pads[d.pad]
-        b.pin(d.gate, "li1", Box(pad.x0, pad.y0, pad.x1, snap(pin_y + R("li.1") / 2)))
-        b.landmarks[f"gate_pad_{d.gate}"] = pad
+        riser = Box(pad.x0, pad.y0, pad.x1, snap(pin_y + R("li.1") / 2))
+        if d.pin:
+            b.pin(d.gate, "li1", riser)
+            b.landmarks[f"gate_pad_{d.gate}"] = pad
+        else:  # the same riser (li.6 area; a place for the cell's own wiring), unlabelled
+            b.rect("li1", riser)
         if d.top == "VPWR":  # source strap sits just above the VPWR rail: drop mcons onto it
             for c in g.s_cols:
                 _mcon(b, c.cx, g.s_strap.cy)
@@ -171,6 +197,7 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
     px, pyd = _mcon_pad_dims()
     busy: list[list[tuple[float, float]]] = [[] for _ in ys]
     order = sorted(routed, key=lambda n: (n not in drains, min(routed[n])))
+    tracks: dict[str, tuple[int, Box]] = {}
     for net in order:
         lo, hi = min(routed[net]) - px / 2, max(routed[net]) + px / 2
         for k, spans in enumerate(busy):
@@ -178,8 +205,9 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
                 spans.append((lo, hi))
                 for xp in routed[net]:
                     _mcon(b, xp, ys[k])
-                b.rect("met1", Box(snap(lo), snap(ys[k] - pyd / 2), snap(hi), snap(ys[k] + pyd / 2)))
-                b.landmarks[f"track_{net}"] = Box(snap(lo), snap(ys[k] - pyd / 2), snap(hi), snap(ys[k] + pyd / 2))
+                wire = b.rect("met1", Box(snap(lo), snap(ys[k] - pyd / 2), snap(hi), snap(ys[k] + pyd / 2)))
+                b.landmarks[f"track_{net}"] = wire
+                tracks[net] = (k, wire)
                 break
         else:
             raise ValueError(f"{cell}: no free met1 track for net {net} ({len(ys)} tracks)")
@@ -190,6 +218,7 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
     x_min = snap(x_isl + island_width(py_) + R("difftap.9"))
     x_max = snap(width - x_min)
     placed: list[Box] = []
+    tail_li: list[Box] = []
     # body taps at both ends of the upper row (and in the middle of a wide cell), so every
     # n-diffusion is within LU.2 of one; a tail keeps its implant a spacing from an island's tap
     isl_in = snap(x_isl + island_width(py_))  # left island's inner n-well edge
@@ -232,6 +261,8 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
         b.rect("li1", Box(pad.x0, pad.y0, pad.x1, snap(bias_y("VBN") + R("li.1") / 2)))
         li_to_met2(b, pad.cx, bias_y("VBN"))
         placed.append(t.diff)
+        geo[u.dev] = t
+        tail_li.append(Box(pad.x0, t.d_strap.y0, t.d_strap.x1, t.d_strap.y1))
         last_x1 = t.diff.x1
     body_y0 = min(p.y0 for p in placed)
     # more body taps until no two neighbours are further apart than LU.2 allows for a
@@ -239,6 +270,12 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
     dy = body_y0 + tap_min_box(0, 0).h - y0
     max_gap = 2 * ((R("LU.2") * 0.95) ** 2 - dy ** 2) ** 0.5
     blocked = [(p.x0 - gate_pad_reach() - R("li.3"), p.x1) for p in placed]
+    if reserve_upper:
+        res = (snap(width / 2 - reserve_upper / 2), snap(width / 2 + reserve_upper / 2))
+        for p in placed:
+            if p.x1 + R("difftap.9") > res[0] and p.x0 - gate_pad_reach() - R("li.3") < res[1]:
+                raise ValueError(f"{cell}: a tail reaches into the reserved upper-row region {res}")
+        blocked.append(res)
     clear = R("difftap.3") + R("li.3")
     while True:
         xs_ = sorted(taps_x)
@@ -258,4 +295,50 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
         tb = tap_min_box(tx, body_y0)
         cover = tap(b, "p", tb)
         b.rect("li1", Box(cover.x0, cover.y0, cover.x1, CELL_H))
+    if extra is not None:
+        extra(b, Context(width=width, geo=geo, pads={d.dev: geo[d.dev].gate_pads[d.pad] for d in lower},
+                         pin_y=pin_y, drains=drains, tracks=tracks, tails=tail_li,
+                         lower=tuple(d.dev for d in lower)))
     return b
+
+
+def met2_join(b, xs: list[float], y_pin: float, y_level: float | None = None) -> None:
+    """Join gate pads of one net on met2: an li1 -> met2 stack at each pad's pin point
+    (x, y_pin) and a met2 wire along y_pin, or (y_level given) legs up to y_level and the
+    wire along it, so two joins with nested spans cross nothing (the lower row has no
+    other met2)."""
+    w = R("m2.1")
+    for x in xs:
+        li_to_met2(b, x, y_pin, m1_long_x=True)
+    y = y_pin if y_level is None else y_level
+    if y_level is not None:
+        for x in xs:
+            b.rect("met2", Box(snap(x - w / 2), min(y_pin, y), snap(x + w / 2), max(y_pin, y) + w / 2))
+    b.rect("met2", Box(snap(min(xs) - w / 2), snap(y - w / 2), snap(max(xs) + w / 2), snap(y + w / 2)))
+
+
+def upper_wire_y(ctx: Context) -> float:
+    """Centre of the met1 wire above the VPWR rail: clear of the rail and of the mcon pads
+    that drop VPWR-strapped lower devices onto it (they sit on the top straps)."""
+    _, py = _mcon_pad_dims()
+    top = max(ROW_H + RAIL_W / 2, max(g.s_strap.cy for g in ctx.lower_geo()) + py / 2)
+    return snap(top + R("m1.2") + py / 2)
+
+
+def upper_wire(b, ctx: Context, pad: Box, column: Box) -> Box:
+    """Join a lower-row gate pad to an island's drain column on met1 above the VPWR rail:
+    the pad rises on li1 (a li.3 beside its device's outer column, as the pin riser
+    does) to the wire, which meets the column with an mcon. The riser must clear every
+    tail's li1 by li.3 (tails sit right above)."""
+    y = upper_wire_y(ctx)
+    riser = Box(pad.x0, pad.y0, pad.x1, snap(y + R("ct.1") / 2))
+    for t in ctx.tails:
+        if riser.x1 + R("li.3") > t.x0 and riser.x0 < t.x1 + R("li.3") and riser.y1 + R("li.3") > t.y0:
+            raise ValueError(f"{b.name}: gate riser at x={pad.cx:.3f} runs into a tail's li1 {t}")
+    b.rect("li1", riser)
+    _mcon(b, pad.cx, y)
+    _mcon(b, column.cx, y)
+    _, py = _mcon_pad_dims()
+    px, _ = _mcon_pad_dims()
+    x0, x1 = sorted((pad.cx, column.cx))
+    return b.rect("met1", Box(snap(x0 - px / 2), snap(y - py / 2), snap(x1 + px / 2), snap(y + py / 2)))

@@ -225,19 +225,20 @@ def mcon_met1(b: CellBuilder, cx: float, cy: float, li_pad: bool = True) -> Box:
     return b.rect("met1", Box(snap(cx - side / 2), snap(cy - side / 2), snap(cx + side / 2), snap(cy + side / 2)))
 
 
-def via_met2(b: CellBuilder, cx: float, cy: float) -> tuple[Box, Box]:
-    """met1 -> met2 via at (cx, cy); returns (met1 pad, met2 pad)."""
+def via_met2(b: CellBuilder, cx: float, cy: float, m1_long_x: bool = False) -> tuple[Box, Box]:
+    """met1 -> met2 via at (cx, cy); returns (met1 pad, met2 pad).
+    m1_long_x: the met1 pad's long enclosure (via.5a) across x, keeping it low (between tracks)."""
     v = R("via.1a")
     cut = b.rect("via", Box(snap(cx - v / 2), snap(cy - v / 2), snap(cx + v / 2), snap(cy + v / 2)))
-    m1 = b.rect("met1", cut.grow(R("via.4a"), R("via.5a")))
+    m1 = b.rect("met1", cut.grow(R("via.5a"), R("via.4a")) if m1_long_x else cut.grow(R("via.4a"), R("via.5a")))
     m2 = b.rect("met2", cut.grow(R("m2.4"), R("m2.5")))
     return m1, m2
 
 
-def li_to_met2(b: CellBuilder, cx: float, cy: float) -> Box:
+def li_to_met2(b: CellBuilder, cx: float, cy: float, m1_long_x: bool = False) -> Box:
     """Stack li1 -> mcon -> met1 -> via -> met2 at one point; returns the met1 pad."""
     m1 = mcon_met1(b, cx, cy)
-    m1v, _ = via_met2(b, cx, cy)
+    m1v, _ = via_met2(b, cx, cy, m1_long_x)
     return m1.union(m1v)
 
 

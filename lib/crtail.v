@@ -75,3 +75,71 @@ module crs_and2_x2 (input A, input A_N, input B, input B_N, output Y, output Y_N
   assign Y = a & b;
   assign Y_N = ~(a & b);
 endmodule
+
+// crs_xor2_x1: MCML XOR, Y = A ^ B (differential).
+module crs_xor2_x1 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
+  `CRS_DIFF(a, A, A_N)
+  `CRS_DIFF(b, B, B_N)
+  assign Y = a ^ b;
+  assign Y_N = ~(a ^ b);
+endmodule
+
+// crs_latch_x1: MCML D latch, transparent while CK = 1 (differential pins).
+module crs_latch_x1 (input D, input D_N, input CK, input CK_N, output Q, output Q_N, inout VBN, inout VBP, inout VPWR, inout VGND);
+  `CRS_DIFF(d, D, D_N)
+  `CRS_DIFF(ck, CK, CK_N)
+  reg q;
+  initial q = 1'bx;
+  always @* begin
+    if (ck === 1'b1) q = d;
+    else if (ck !== 1'b0 && q !== d) q = 1'bx;  // an invalid clock while D differs from the state
+  end
+  assign Q = q;
+  assign Q_N = ~q;
+endmodule
+
+// crs_wddl_and2: WDDL AND (static CMOS, precharge to 0): Y = A & B, Y_N = A_N | B_N.
+// Rails are read as they are (no CRS_DIFF): with every input pair at 0 (precharge) both
+// outputs are 0; with complementary input pairs (evaluation) the outputs are complementary.
+module crs_wddl_and2 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
+  assign Y = A & B;
+  assign Y_N = A_N | B_N;
+endmodule
+
+// crs_wddl_or2: WDDL OR (static CMOS, precharge to 0): Y = A | B, Y_N = A_N & B_N.
+// Rails are read as they are (no CRS_DIFF): with every input pair at 0 (precharge) both
+// outputs are 0; with complementary input pairs (evaluation) the outputs are complementary.
+module crs_wddl_or2 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
+  assign Y = A | B;
+  assign Y_N = A_N & B_N;
+endmodule
+
+// crs_d2c: MCML differential A/A_N in, CMOS single-rail Y = A out.
+module crs_d2c (input A, input A_N, output Y, inout VBN, inout VBP, inout VPWR, inout VGND);
+  `CRS_DIFF(a, A, A_N)
+  assign Y = a;
+endmodule
+
+// crs_c2d: CMOS single-rail A in, MCML differential Y = A out.
+module crs_c2d (input A, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
+  wire a = (A === 1'b1) ? 1'b1 : ((A === 1'b0) ? 1'b0 : 1'bx);
+  assign Y = a;
+  assign Y_N = ~a;
+endmodule
+
+// crs_bias: VBN / VBP bias generator (analog, no logic); the module lets netlists that
+// instantiate it elaborate. Reference: an external current into VBN.
+module crs_bias (inout VBN, inout VBP, inout VPWR, inout VGND);
+endmodule
+
+// crs_dmux2tt: precharged 2:1 mux. CK = 0: both output rails precharged high (Y = Y_N = 1);
+// CK = 1: evaluates Y = S ? A : B, Y_N = ~Y (differential pins).
+module crs_dmux2tt (input CK, input CK_N, input S, input S_N, input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
+  `CRS_DIFF(ck, CK, CK_N)
+  `CRS_DIFF(s, S, S_N)
+  `CRS_DIFF(a, A, A_N)
+  `CRS_DIFF(b, B, B_N)
+  wire y = s ? a : b;
+  assign Y = (ck === 1'b0) ? 1'b1 : ((ck === 1'b1) ? y : 1'bx);
+  assign Y_N = (ck === 1'b0) ? 1'b1 : ((ck === 1'b1) ? ~y : 1'bx);
+endmodule

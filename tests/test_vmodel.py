@@ -36,3 +36,19 @@ def test_undriven_output_is_refused(tmp_path):
                    " inout VBN, inout VBP, inout VPWR, inout VGND);\n  assign Y_N = ~Y;\nendmodule\n")
     with pytest.raises(ModelError, match="not a valid level"):
         truth_table("crs_bad", AB, Y, model=bad)
+
+
+def test_wddl_rails_precharge_and_evaluate():
+    """rail_table reads rails as they are: WDDL precharge (all inputs 0) gives both outputs 0,
+    evaluations give the truth table on the true rail and its complement on the other."""
+    from verify.vmodel import rail_table
+
+    pre = ((0, 0), (0, 0))
+    for cell in ("crs_wddl_and2", "crs_wddl_or2"):
+        evals = tuple(((a, 1 - a), (b, 1 - b)) for a in (0, 1) for b in (0, 1))
+        t = rail_table(cell, AB, Y, (pre,) + evals)
+        assert t[pre] == ((0, 0),)
+        tt = truth_table(cell, AB, Y)
+        for r in evals:
+            y = tt[(r[0][0], r[1][0])][0]
+            assert t[r] == ((y, 1 - y),)

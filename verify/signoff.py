@@ -239,11 +239,14 @@ def main(argv: list[str] | None = None) -> int:
         if not (a.build / "reports" / "kit_mux2_1.json").exists():
             print("characterising the kit's sky130_fd_sc_hd__mux2_1 (reference for reports/mux_comparison.md) ...", flush=True)
             kitref.main([])
-        datasheet.main(["--reports", str(a.build / "reports")])
-        from views import lef, verilog
+        from views import characterise, lef, verilog
 
         lef.main(["--gds", str(a.build / "gds")])
+        # Liberty characterisation of cells whose extracted netlist changed (or "every cell current"),
+        # then lib/*.lib and lib/crtail.v (specify blocks) from lib/crtail_char.json
+        failed |= characterise.main(["--jobs", str(a.jobs), "--build", str(a.build)]) != 0
         verilog.main([])
+        datasheet.main(["--reports", str(a.build / "reports")])
     return 1 if failed else 0
 
 

@@ -49,6 +49,18 @@ def figures(reports: Path, cells: list[str]) -> str:
                    f"({b.get('sites', '?')} sites), kit XOR comparisons {x.get('comparisons', 0)}, "
                    f"equal to {x.get('equal_to') or 'none'}")
         sim = _load(r / "pex_sim.json") or {}
+        if sim.get("kind") == "wddl":  # transient precharge/evaluate bench (verify/wddl_bench.py)
+            for corner, cr in sim["corners"].items():
+                x = cr["loads"][f"{sim['loads_f'][0] * 1e15:g}fF"]
+                out.append(f"  - extracted, {corner}, VDD {sim['vdd_v']} V, {sim['loads_f'][0] * 1e15:g} fF: function "
+                           f"{'pass' if x['passed'] else 'FAIL'}, eval delay <= {x['delay_eval_s']['max'] * 1e9:.0f} ns, "
+                           f"charge per cycle {x['q_dyn_cycle_c']['mean'] * 1e15:.2f} fC "
+                           f"(spread over data {x['q_dyn_cycle_c']['spread'] * 1e15:.3f} fC), "
+                           f"leakage <= {max(cr['leakage_a'].values()) * 1e12:.1f} pA")
+            continue
+        if sim.get("corners") and "rows" not in next(iter(sim["corners"].values())):
+            out += _xcell_figures(sim)  # crs_bias / crs_c2d / crs_d2c report formats
+            continue
         for corner, cr in (sim.get("corners") or {}).items():
             rows = cr["rows"]
             i = max(abs(row["i_supply_a"]) for row in rows)
@@ -56,6 +68,22 @@ def figures(reports: Path, cells: list[str]) -> str:
                        f"(stated {sim['stated_swing_v']} V), VBN {rows[0]['vbn']:.3f} V, VBP {rows[0]['vbp']:.3f} V, "
                        f"cell supply current {i * 1e9:.0f} nA (I_SS ref {sim['iss_a'] * 1e9:.0f} nA)")
     return "\n".join(out)
+
+
+def _xcell_figures(sim: dict) -> list[str]:
+    """One line per corner for the bias cell (DC points) and the interface cells (verify/xbench.py)."""
+    out = []
+    for corner, cr in sim["corners"].items():
+        if "points" in cr:  # crs_bias
+            pts = [p for p in cr["points"] if p["input_row"] == 1]
+            out.append(f"  - extracted, {corner}, VDD " + ", ".join(
+                f"{p['vdd_v']:.2f} V: VBN {p['vbn_v']:.3f}, VBP {p['vbp_v']:.3f}, tail {p['i_tail_min_a'] * 1e9:.0f} nA, "
+                f"swing {p['swing_v']:.3f} V" for p in pts) + f" ({sim.get('n_gates')} gates)")
+        elif "vdd" in cr:  # crs_c2d / crs_d2c
+            for vdd, v in cr["vdd"].items():
+                out.append(f"  - extracted, {corner}, VDD {vdd} V: worst margin to the stated limits "
+                           f"{v['worst_margin_v']:.3f} V, supply current <= {v['i_static_max_a'] * 1e9:.0f} nA")
+    return out
 
 
 def write_report(reports: Path, cells: list[str], out: Path, runtime_s: float, jobs: int) -> None:

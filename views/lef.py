@@ -54,8 +54,11 @@ def directions(cell: str) -> dict[str, str]:
         b = importlib.import_module(f"cells.{cell}.bench")
     except ModuleNotFoundError:
         return {}
-    d = {n: "INPUT" for pair in b.INPUTS for n in pair}
-    d.update({n: "OUTPUT" for pair in b.OUTPUTS for n in pair})
+    # INPUTS / OUTPUTS: differential pairs or single rails (name,); an optional DIRECTIONS
+    # dict {pin: direction} states the rest (e.g. a bias cell's outputs) or overrides
+    d = {n: "INPUT" for group in getattr(b, "INPUTS", ()) for n in group}
+    d.update({n: "OUTPUT" for group in getattr(b, "OUTPUTS", ()) for n in group})
+    d.update(getattr(b, "DIRECTIONS", {}))
     return d
 
 

@@ -1,0 +1,6 @@
+"""Precharged mux bench set-up (expected rails: the model in lib/crtail.v): CK = 0 precharges Y and Y_N high, CK = 1 evaluates Y = S ? A : B."""
+from verify.dmux_bench import pex_sim  # noqa: F401  (precharge/evaluate cycles over every S, A, B row, tt and ss)
+
+INPUTS = [("CK", "CK_N"), ("S", "S_N"), ("A", "A_N"), ("B", "B_N")]
+OUTPUTS = [("Y", "Y_N")]
+REPLICA = ["MA1"]  # replica chain: a pair device, then the tail

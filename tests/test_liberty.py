@@ -1,0 +1,206 @@
+"""Liberty, specify blocks and datasheets from the characterisation (views/characterise.py):
+
+- the committed lib/*.lib equal a fresh writer run from the committed cache lib/crtail_char.json
+  (the writer rounds to 4 significant digits; the cache holds those rounded numbers);
+- every logic cell is characterised, from its CURRENT extracted netlist (fingerprint);
+- liberty-parser and OpenSTA read every Liberty file with no error or warning, and OpenSTA times
+  tests/cases/sta/chain.v (buf -> mux2tt -> and2) at tt and ss;
+- one table point per cell, picked at random (seed printed), re-simulated in a deck of its own
+  agrees with the committed Liberty within 10 % (delay and transition, rise and fall);
+- damage: a Liberty delay halved at the picked point is caught by that re-simulation check;
+- Icarus gate-level simulation of the same netlist with the specify delays (tests in
+  tests/test_specify_sim.py).
+"""
+from __future__ import annotations
+
+import os
+import random
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from sizer import table
+from views import characterise as ch
+from views import liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sta"
+TOL = 0.10
+SEED = int(os.environ.get("CRS_RESIM_SEED", "5"))
+
+
+def logic_cells() -> list[str]:
+    return [c for c in sorted(table.load_cells()) if ch.kind(c) in ("logic", "hook")]
+
+
+def test_committed_liberty_is_current():
+    data = ch.load_cache()
+    for corner in ch.CORNERS:
+        p = liberty.lib_path(corner)
+        assert p.exists(), f"{p} missing: run python -m views.characterise"
+        assert p.read_text() == liberty.liberty_text(corner, data), \
+            f"{p.name} differs from a fresh write from lib/crtail_char.json: run python -m views.liberty"
+
+
+def test_every_cell_characterised():
+    data = ch.load_cache()
+    assert data["settings"] == ch.settings(), "cache made with other settings: run python -m views.characterise"
+    missing = [c for c in table.load_cells() if ch.kind(c) != "uncovered" and c not in data["cells"]]
+    assert not missing, f"not characterised: {missing} (run python -m views.characterise)"
+    for c in logic_cells():
+        keys = {a["key"] for a in data["cells"][c]["corners"]["tt"]["arcs"]}
+        assert keys == {ch.arc_key(a) for a in ch.arcs(c)}, f"{c}: arcs differ from the bench's"
+
+
+def test_liberty_parser_reads_every_file():
+    from liberty.parser import parse_liberty
+
+    for corner in ch.CORNERS:
+        lib = parse_liberty(liberty.lib_path(corner).read_text())
+        cells = {g.args[0] for g in lib.get_groups("cell")}
+        assert set(ch.load_cache()["cells"]) <= {str(c).strip('"') for c in cells}
+
+
+def _sta(script: str, tmp: Path) -> str:
+    (tmp / "run.tcl").write_text(script)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp / "run.tcl")],
+                       capture_output=True, text=True, timeout=300, cwd=tmp)
+    return p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("corner", sorted(ch.CORNERS))
+def test_opensta_reads_and_times(corner, tmp_path):
+    lib = liberty.lib_path(corner)
+    out = _sta(f"""read_liberty {lib}
+read_verilog {CASES / 'chain.v'}
+link_design crs_chain
+source {CASES / 'chain.sdc'}
+report_checks -path_delay max -fields {{slew cap input_pins}} -digits 3
+report_checks -path_delay min -digits 3
+report_checks -from [get_ports A] -to [get_ports Y] -digits 3
+""", tmp_path)
+    print(out)
+    assert not re.search(r"(?i)\b(error|warning)\b", out), out
+    m = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", out, re.M)
+    assert m, out
+    arr = float(m[-1])  # A -> Y through all three cells
+    assert "u_buf/" in out and "u_mux/" in out and "u_and/" in out, out
+    # the sum of the three cells' characterised delays (ns) is the order of the path
+    assert 20 < arr < 2000, arr
+
+
+def test_opensta_ss_slower_than_tt(tmp_path):
+    arr = {}
+    for corner in ch.CORNERS:
+        out = _sta(f"""read_liberty {liberty.lib_path(corner)}
+read_verilog {CASES / 'chain.v'}
+link_design crs_chain
+source {CASES / 'chain.sdc'}
+report_checks -from [get_ports A] -to [get_ports Y] -digits 3
+""", tmp_path)
+        arr[corner] = float(re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", out, re.M)[-1])
+    print(arr)
+    assert arr["ss"] > arr["tt"]
+
+
+# ----------------------------------------------------------------------------- re-simulation
+@pytest.fixture(scope="module")
+def resim(tmp_path_factory):
+    """Per logic cell: a fresh GDS and Magic extraction (own directory), the fingerprint, one
+    random point re-simulated. Sessions run in parallel (one ngspice thread each)."""
+    from verify import magic_extract
+    from verify.signoff import build_cell
+
+    rng = random.Random(SEED)
+    cells = logic_cells()
+    picks = {c: ch.pick(c, rng) for c in cells}
+    print(f"re-simulation seed {SEED} (set CRS_RESIM_SEED to change):")
+    for c, p in picks.items():
+        print(f"  {c}: {p['corner']} {ch.arc_key(p['arc'])} -> {p['output']} at "
+              f"{ch.SLEWS_NS[p['si']]:g} ns, {ch.LOADS_FF[p['li']]:g} fF")
+    base = tmp_path_factory.mktemp("resim")
+
+    def one(c):
+        w = base / c
+        gds, _ = build_cell(c, w / "build")
+        net = magic_extract(gds, c, w / "ext_pex", "pex")
+        return c, {"fingerprint": ch.fingerprint(c, net), "point": picks[c],
+                   "sim": ch.resimulate(c, net, picks[c], w / "sim")}
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(cells), os.cpu_count() or 2))) as ex:
+        return dict(ex.map(one, cells))
+
+
+def check_resim(text: str, cell: str, r: dict) -> list[str]:
+    bad = []
+    for row in liberty.compare_point(text, cell, r["point"], r["sim"]):
+        print(f"  {cell} {row['table']}: liberty {row['liberty']:.4g} ns, re-simulated {row['resim']:.4g} ns, "
+              f"{row['rel_err'] * 100:.2f} %")
+        if row["rel_err"] > TOL:
+            bad.append(f"{cell} {row['table']}: liberty {row['liberty']:.4g} vs {row['resim']:.4g} ns")
+    return bad
+
+
+def test_characterisation_is_of_the_current_netlists(resim):
+    data = ch.load_cache()
+    stale = [c for c, r in resim.items() if data["cells"][c]["fingerprint"] != r["fingerprint"]]
+    assert not stale, f"extracted netlist or settings changed since characterisation: {stale} " \
+                      f"(run python -m views.characterise)"
+
+
+@pytest.mark.parametrize("corner", sorted(ch.CORNERS))
+def test_resimulated_point_agrees_with_liberty(resim, corner):
+    text = liberty.lib_path(corner).read_text()
+    bad = []
+    n = 0
+    for c, r in resim.items():
+        if r["point"]["corner"] == corner:
+            n += 1
+            bad += check_resim(text, c, r)
+    assert not bad, bad
+    print(f"{n} cell(s) checked at {corner}")
+
+
+def test_damage_halved_delay_is_caught(resim):
+    """Halve the Liberty cell_rise/cell_fall at each cell's picked point: every one is caught."""
+    for c, r in resim.items():
+        p = r["point"]
+        lib = liberty.lib_path(p["corner"])
+        text = lib.read_text()
+        kind = "cell_rise"
+        damaged = halve_entry(text, c, p, kind)
+        assert damaged != text
+        assert damaged != liberty.liberty_text(p["corner"]), "regeneration check would not catch it"
+        bad = check_resim(damaged, c, r)
+        assert any(kind in b for b in bad), f"{c}: halved {kind} not caught"
+
+
+def halve_entry(text: str, cell: str, p: dict, kind: str) -> str:
+    """The Liberty text with one table entry (the picked point of one arc) halved."""
+    a = p["arc"]
+    w = liberty.when_expr(a["when"]) if a["when"] else ""
+    lines = text.splitlines(keepends=True)
+    cur = pin = rel = when = None
+    for i, ln in enumerate(lines):
+        s = ln.strip()
+        if m := re.match(r"cell \((\w+)\)", s):
+            cur = m.group(1)
+        if m := re.match(r"pin \((\w+)\)", s):
+            pin = m.group(1)
+        if m := re.match(r'related_pin : "(\w+)"', s):
+            rel, when = m.group(1), ""
+        if m := re.match(r'when : "([^"]*)"', s):
+            when = m.group(1)
+        if s.startswith(f"{kind} (") and (cur, pin, rel, when) == (cell, p["output"], a["input"], w):
+            j = i + 1 + p["si"]
+            rows = re.findall(r'"([^"]*)"', lines[j])
+            vals = [float(x) for x in rows[0].split(",")]
+            vals[p["li"]] /= 2
+            new = '"' + ", ".join(liberty._n(v) for v in vals) + '"'
+            lines[j] = lines[j].replace(f'"{rows[0]}"', new, 1)
+            return "".join(lines)
+    raise KeyError(f"{cell}: {kind} table not found")

@@ -1,0 +1,133 @@
+"""Precharge/evaluate bench for the precharged triple-tail mux (crs_dmux2tt), extracted, tt and ss.
+
+One transient per corner: CYCLES cycles, each a precharge phase (CK = 0) then an
+evaluation (CK = 1) of one (S, A, B) row; the data change in the middle of the
+precharge, so every evaluation starts from precharged rails. The rows run through all
+8 combinations twice, in an order where each row follows a different one.
+Checks, against the rails the shipped Verilog model gives (verify/vmodel.rail_table):
+- end of every precharge: both rails within PRECHARGE_TOL_V of VDD (the model's
+  1/1) and within PRECHARGE_MATCH_V of each other;
+- end of every evaluation: v(Y) - v(Y_N) has the model's sign and >= the stated swing.
+Figures: CK -> Y delay (50 % differential crossing from the CK edge) per cycle; the
+charge drawn from VPWR in every cycle (one precharge + one evaluation) and its spread
+over the data (the point of the cell: it should not follow the data); the supply
+current in both phases.
+"""
+from __future__ import annotations
+
+import time
+from pathlib import Path
+
+import numpy as np
+
+from sizer import table
+from verify.latch_bench import _diff_sources
+from verify.mcml_bench import _bias_lines, _cross, _dut_line, _kit, _pmap, _run
+from verify.vmodel import rail_table
+
+T_PHASE_S = 0.3e-6
+C_LOAD_F = 5e-15
+PRECHARGE_TOL_V = 0.02  # both rails at least VDD - 20 mV (a tenth of the 0.2 V swing)
+PRECHARGE_MATCH_V = 0.01  # and within 10 mV of each other
+ROWS = [(0, 0, 0), (1, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 0), (1, 1, 1), (0, 1, 1), (1, 0, 0),
+        (1, 1, 0), (0, 1, 0), (1, 0, 1), (0, 0, 1), (1, 1, 1), (0, 0, 0), (1, 0, 0), (0, 1, 1)]
+WARMUP = 1  # cycles not counted in the charge spread (bias settling)
+
+
+def _times():
+    """(precharge start, data change, evaluation start, cycle end) per cycle."""
+    out = []
+    for k in range(len(ROWS)):
+        t0 = 2 * k * T_PHASE_S
+        out.append((t0, t0 + T_PHASE_S / 2, t0 + T_PHASE_S, t0 + 2 * T_PHASE_S))
+    return out
+
+
+def _deck(cell: str, netlist: Path, corner: str, wr: Path) -> str:
+    vdd = table.cell(cell).vdd_v
+    L = [f"* {cell} precharge/evaluate bench {corner}", f".lib {_kit()} {corner}", f".include {Path(netlist).resolve()}"]
+    L += _bias_lines(cell, vdd, filtered=True)
+    tm = _times()
+    ck = [(0.0, 0)] + [(t_ev, 1) for _, _, t_ev, _ in tm] + [(t_end, 0) for *_, t_end in tm[:-1]]
+    ck.sort()
+    L += _diff_sources("CK", "CK_N", ck, "", vdd)
+    for j, name in enumerate(("S", "A", "B")):
+        bits = [(0.0, ROWS[0][j])] + [(tm[k][1], ROWS[k][j]) for k in range(1, len(ROWS))]
+        L += _diff_sources(name, f"{name}_N", bits, "", vdd)
+    L += [f"VDUT VPWR_DUT 0 {vdd}", _dut_line(cell, netlist), f"CY Y 0 {C_LOAD_F:g}", f"CYN Y_N 0 {C_LOAD_F:g}",
+          ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+          f"tran 0.2n {2 * len(ROWS) * T_PHASE_S:g} 0 1n",
+          f"wrdata {wr} v(CK) v(CK_N) v(Y) v(Y_N) i(VDUT)", "echo @@DONE", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def expected_rails(cell: str) -> dict:
+    b = __import__(f"cells.{cell}.bench", fromlist=["INPUTS"])
+    ins = tuple(map(tuple, b.INPUTS))
+    outs = tuple(map(tuple, b.OUTPUTS))
+    settings = []
+    for row in ROWS:
+        for ck in (0, 1):
+            settings.append(((ck, 1 - ck),) + tuple((v, 1 - v) for v in row))
+    return rail_table(cell, ins, outs, tuple(settings))
+
+
+def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
+    spec = table.cell(cell)
+    vdd = spec.vdd_v
+    want = expected_rails(cell)
+    work = Path(work)
+
+    def one(corner):
+        w = (work / corner).resolve()
+        w.mkdir(parents=True, exist_ok=True)
+        wr = w / f"{cell}_pe.dat"
+        out, rt = _run(_deck(cell, pex, corner, wr), w, f"{cell}_pe")
+        if "@@DONE" not in out or not wr.exists():
+            raise RuntimeError(f"ngspice precharge bench {corner} failed; see {w}/{cell}_pe.log")
+        return corner, np.loadtxt(wr, skiprows=1), rt
+
+    t0 = time.time()
+    rep = {"cell": cell, "netlist": str(pex), "vdd_v": vdd, "stated_swing_v": spec.swing_v, "load_f": C_LOAD_F,
+           "t_phase_s": T_PHASE_S, "precharge_tol_v": PRECHARGE_TOL_V, "precharge_match_v": PRECHARGE_MATCH_V,
+           "rows": ROWS, "corners": {}}
+    passed = True
+    for corner, d, rt in _pmap(one, corners):
+        t, vck, vckn, vy, vyn, idut = (d[:, j] for j in range(6))
+        isup = -idut
+        cycles = []
+        for k, (tp, _, te, tend) in enumerate(_times()):
+            row = ROWS[k]
+            pre = want[((0, 1),) + tuple((v, 1 - v) for v in row)][0]
+            ev = want[((1, 0),) + tuple((v, 1 - v) for v in row)][0]
+            y_p, yn_p = float(np.interp(te - 1e-9, t, vy)), float(np.interp(te - 1e-9, t, vyn))
+            pre_ok = (pre == (1, 1) and min(y_p, yn_p) >= vdd - PRECHARGE_TOL_V
+                      and abs(y_p - yn_p) <= PRECHARGE_MATCH_V)
+            dv = float(np.interp(tend - 1e-9, t, vy - vyn))
+            if ev not in ((1, 0), (0, 1)):
+                raise ValueError(f"{cell}: model evaluates to rails {ev} for row {row}")
+            ev_ok = (dv if ev == (1, 0) else -dv) >= spec.swing_v
+            tin = _cross(t, vck - vckn, te - 1e-12, True)
+            tout = _cross(t, vy - vyn, te - 1e-12, ev == (1, 0))
+            m = (t >= tp) & (t <= tend)
+            q = float(np.trapezoid(isup[m], t[m]))
+            cycles.append({"row_s_a_b": row, "precharge_v": [round(y_p, 4), round(yn_p, 4)], "precharge_ok": pre_ok,
+                           "eval_diff_v": round(dv, 4), "want_y": ev[0], "eval_ok": ev_ok,
+                           "ck_to_y_s": None if tin is None or tout is None else tout - tin, "q_cycle_c": q,
+                           "i_precharge_a": float(np.mean(isup[(t > te - 50e-9) & (t < te)])),
+                           "i_eval_a": float(np.mean(isup[(t > tend - 50e-9) & (t < tend)]))})
+            passed &= pre_ok and ev_ok
+        qs = [c["q_cycle_c"] for c in cycles[WARMUP:]]
+        delays = [c["ck_to_y_s"] for c in cycles]
+        passed &= all(x is not None and x > 0 for x in delays)
+        rep["corners"][corner] = {
+            "cycles": cycles, "runtime_s": rt,
+            "ck_to_y_s": [min(x for x in delays if x), max(x for x in delays if x)] if any(delays) else None,
+            "q_cycle_mean_c": float(np.mean(qs)), "q_cycle_spread_c": float(max(qs) - min(qs)),
+            "q_cycle_spread_rel": float((max(qs) - min(qs)) / np.mean(qs)),
+            "precharge_worst_v": min(min(c["precharge_v"]) for c in cycles),
+            "precharge_mismatch_worst_v": max(abs(c["precharge_v"][0] - c["precharge_v"][1]) for c in cycles),
+            "eval_worst_v": min(abs(c["eval_diff_v"]) for c in cycles)}
+    rep["passed"] = bool(passed)
+    rep["runtime_s"] = round(time.time() - t0, 1)
+    return rep

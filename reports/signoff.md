@@ -48,4 +48,4 @@ Written by `make` (verify/signoff.py) from build/reports/*/*.json.
   - extracted, ss, VDD 0.5 V: worst swing 0.1680 V (stated 0.16 V), VBN 0.443 V, VBP 0.037 V, cell supply current 493 nA (I_SS ref 600 nA)
 - **crs_tapdh**: 0.46 x 5.44 um (1 sites), kit XOR comparisons 20, equal to none
 
-Sign-off of 12 cells took 145 s with 8 parallel jobs.
+Sign-off of 12 cells took 205 s with 8 parallel jobs.

@@ -42,3 +42,17 @@ Findings that set them:
 | pair 8 x (1.0/0.35) | 2.76 | 2.10 |
 | pair 4 x (2.0/0.35), tail 4 x (1.4/1) (chosen) | 2.89 | 2.40 |
 | pair 4 x (2.0/0.5), tail 4 x (1.4/1) | 2.96 | 2.52 |
+
+## crs_wddl_and2, crs_wddl_or2 (issue 4): the CMOS WDDL rival
+
+Static CMOS gates (NAND2/NOR2 + inverter per rail, layout/wddl.py), 0.5 V, one
+finger each, L = 0.15 um (minimum):
+
+| device | model | W | why |
+|---|---|---|---|
+| nfets | nfet_01v8_lvt | 0.42 | at 0.5 V the lvt nfet gives 146 nA/um (tt) / 36 nA/um (ss) at Vgs = Vds = 0.5 V, the regular nfet_01v8 only 24 / 8.6: the lvt device carries a two-high NAND stack at about the pull-up's strength; same flavour as the MCML cells, so the comparison is of circuit style |
+| pfets | pfet_01v8 | 0.70 | 51 nA/um (tt) / 19 nA/um (ss); the widest p strip that fits the row under the VPWR li strip with the poly-contact gap (licon.9 to p diffusion) above the n strip |
+
+Off currents at 0.5 V: nfet_01v8_lvt 1.1 pA/um, pfet_01v8 11 pA/um (tt). Pre-layout,
+5 fF: evaluation 94 ns (tt), 435 ns (ss) with W_p = 0.75; extracted figures are in
+lib/datasheet/crs_wddl_*.md.
