@@ -11,6 +11,13 @@ module crs_buf_x1 (input A, input A_N, output Y, output Y_N, inout VBN, inout VB
   `CRS_DIFF(a, A, A_N)
   assign Y = a;
   assign Y_N = ~a;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (20.880:20.880:23.500, 20.880:20.880:23.500);
+    (A => Y_N) = (20.880:20.880:23.500, 20.880:20.880:23.500);
+    (A_N => Y) = (20.880:20.880:23.500, 20.880:20.880:23.500);
+    (A_N => Y_N) = (20.880:20.880:23.500, 20.880:20.880:23.500);
+  endspecify
 endmodule
 
 // crs_mux2tt_x1: 2:1 mux, Y = S ? A : B (differential).
@@ -21,6 +28,21 @@ module crs_mux2tt_x1 (input S, input S_N, input A, input A_N, input B, input B_N
   wire y = s ? a : b;
   assign Y = y;
   assign Y_N = ~y;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (S => Y) = (28.480:28.480:30.600, 28.500:28.500:30.650);
+    (S => Y_N) = (28.500:28.500:30.650, 28.480:28.480:30.600);
+    (S_N => Y) = (28.480:28.480:30.600, 28.500:28.500:30.650);
+    (S_N => Y_N) = (28.500:28.500:30.650, 28.480:28.480:30.600);
+    (A => Y) = (29.310:29.310:31.520, 29.280:29.280:31.490);
+    (A => Y_N) = (29.280:29.280:31.490, 29.310:29.310:31.520);
+    (A_N => Y) = (29.310:29.310:31.520, 29.280:29.280:31.490);
+    (A_N => Y_N) = (29.280:29.280:31.490, 29.310:29.310:31.520);
+    (B => Y) = (29.310:29.310:31.540, 29.360:29.360:31.590);
+    (B => Y_N) = (29.360:29.360:31.590, 29.310:29.310:31.540);
+    (B_N => Y) = (29.310:29.310:31.540, 29.360:29.360:31.590);
+    (B_N => Y_N) = (29.360:29.360:31.590, 29.310:29.310:31.540);
+  endspecify
 endmodule
 
 // crs_mux2tt_x2: the model of crs_mux2tt_x1 (same function, more current).
@@ -31,6 +53,21 @@ module crs_mux2tt_x2 (input S, input S_N, input A, input A_N, input B, input B_N
   wire y = s ? a : b;
   assign Y = y;
   assign Y_N = ~y;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (S => Y) = (22.910:22.910:24.560, 22.920:22.920:24.550);
+    (S => Y_N) = (22.920:22.920:24.550, 22.910:22.910:24.560);
+    (S_N => Y) = (22.910:22.910:24.560, 22.920:22.920:24.550);
+    (S_N => Y_N) = (22.920:22.920:24.550, 22.910:22.910:24.560);
+    (A => Y) = (25.070:25.070:26.600, 25.080:25.080:26.600);
+    (A => Y_N) = (25.080:25.080:26.600, 25.070:25.070:26.600);
+    (A_N => Y) = (25.070:25.070:26.600, 25.080:25.080:26.600);
+    (A_N => Y_N) = (25.080:25.080:26.600, 25.070:25.070:26.600);
+    (B => Y) = (25.130:25.130:26.670, 25.110:25.110:26.650);
+    (B => Y_N) = (25.110:25.110:26.650, 25.130:25.130:26.670);
+    (B_N => Y) = (25.130:25.130:26.670, 25.110:25.110:26.650);
+    (B_N => Y_N) = (25.110:25.110:26.650, 25.130:25.130:26.670);
+  endspecify
 endmodule
 
 // crs_mux2t_x1: series-gated 2:1 mux, the model of crs_mux2tt_x1 (same function).
@@ -41,6 +78,21 @@ module crs_mux2t_x1 (input S, input S_N, input A, input A_N, input B, input B_N,
   wire y = s ? a : b;
   assign Y = y;
   assign Y_N = ~y;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (S => Y) = (37.120:37.120:49.200, 37.270:37.270:49.390);
+    (S => Y_N) = (37.270:37.270:49.390, 37.120:37.120:49.200);
+    (S_N => Y) = (37.120:37.120:49.200, 37.270:37.270:49.390);
+    (S_N => Y_N) = (37.270:37.270:49.390, 37.120:37.120:49.200);
+    (A => Y) = (24.590:24.590:32.350, 24.580:24.580:32.340);
+    (A => Y_N) = (24.580:24.580:32.340, 24.590:24.590:32.350);
+    (A_N => Y) = (24.590:24.590:32.350, 24.580:24.580:32.340);
+    (A_N => Y_N) = (24.580:24.580:32.340, 24.590:24.590:32.350);
+    (B => Y) = (24.540:24.540:32.270, 24.550:24.550:32.290);
+    (B => Y_N) = (24.550:24.550:32.290, 24.540:24.540:32.270);
+    (B_N => Y) = (24.540:24.540:32.270, 24.550:24.550:32.290);
+    (B_N => Y_N) = (24.550:24.550:32.290, 24.540:24.540:32.270);
+  endspecify
 endmodule
 
 // crs_mux2t_x2: the model of crs_mux2t_x1 (same function, more current).
@@ -51,6 +103,21 @@ module crs_mux2t_x2 (input S, input S_N, input A, input A_N, input B, input B_N,
   wire y = s ? a : b;
   assign Y = y;
   assign Y_N = ~y;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (S => Y) = (32.040:32.040:42.360, 31.960:31.960:42.240);
+    (S => Y_N) = (31.960:31.960:42.240, 32.040:32.040:42.360);
+    (S_N => Y) = (32.040:32.040:42.360, 31.960:31.960:42.240);
+    (S_N => Y_N) = (31.960:31.960:42.240, 32.040:32.040:42.360);
+    (A => Y) = (21.390:21.390:27.590, 21.380:21.380:27.580);
+    (A => Y_N) = (21.380:21.380:27.580, 21.390:21.390:27.590);
+    (A_N => Y) = (21.390:21.390:27.590, 21.380:21.380:27.580);
+    (A_N => Y_N) = (21.380:21.380:27.580, 21.390:21.390:27.590);
+    (B => Y) = (21.380:21.380:27.570, 21.370:21.370:27.550);
+    (B => Y_N) = (21.370:21.370:27.550, 21.380:21.380:27.570);
+    (B_N => Y) = (21.380:21.380:27.570, 21.370:21.370:27.550);
+    (B_N => Y_N) = (21.370:21.370:27.550, 21.380:21.380:27.570);
+  endspecify
 endmodule
 
 // crs_buf_x2: the model of crs_buf_x1 (same function, more current).
@@ -58,6 +125,13 @@ module crs_buf_x2 (input A, input A_N, output Y, output Y_N, inout VBN, inout VB
   `CRS_DIFF(a, A, A_N)
   assign Y = a;
   assign Y_N = ~a;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (18.160:18.160:20.560, 18.160:18.160:20.550);
+    (A => Y_N) = (18.160:18.160:20.550, 18.160:18.160:20.560);
+    (A_N => Y) = (18.160:18.160:20.560, 18.160:18.160:20.550);
+    (A_N => Y_N) = (18.160:18.160:20.550, 18.160:18.160:20.560);
+  endspecify
 endmodule
 
 // crs_and2_x1: MCML AND, Y = A & B (differential).
@@ -66,6 +140,17 @@ module crs_and2_x1 (input A, input A_N, input B, input B_N, output Y, output Y_N
   `CRS_DIFF(b, B, B_N)
   assign Y = a & b;
   assign Y_N = ~(a & b);
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (24.000:24.000:31.310, 23.120:23.120:30.160);
+    (A => Y_N) = (23.120:23.120:30.160, 24.000:24.000:31.310);
+    (A_N => Y) = (24.000:24.000:31.310, 23.120:23.120:30.160);
+    (A_N => Y_N) = (23.120:23.120:30.160, 24.000:24.000:31.310);
+    (B => Y) = (33.490:33.490:44.820, 24.850:24.850:31.530);
+    (B => Y_N) = (24.850:24.850:31.530, 33.490:33.490:44.820);
+    (B_N => Y) = (33.490:33.490:44.820, 24.850:24.850:31.530);
+    (B_N => Y_N) = (24.850:24.850:31.530, 33.490:33.490:44.820);
+  endspecify
 endmodule
 
 // crs_and2_x2: the model of crs_and2_x1 (same function, more current).
@@ -74,6 +159,17 @@ module crs_and2_x2 (input A, input A_N, input B, input B_N, output Y, output Y_N
   `CRS_DIFF(b, B, B_N)
   assign Y = a & b;
   assign Y_N = ~(a & b);
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (20.790:20.790:26.690, 19.860:19.860:25.710);
+    (A => Y_N) = (19.860:19.860:25.710, 20.790:20.790:26.690);
+    (A_N => Y) = (20.790:20.790:26.690, 19.860:19.860:25.710);
+    (A_N => Y_N) = (19.860:19.860:25.710, 20.790:20.790:26.690);
+    (B => Y) = (29.120:29.120:38.540, 21.570:21.570:27.080);
+    (B => Y_N) = (21.570:21.570:27.080, 29.120:29.120:38.540);
+    (B_N => Y) = (29.120:29.120:38.540, 21.570:21.570:27.080);
+    (B_N => Y_N) = (21.570:21.570:27.080, 29.120:29.120:38.540);
+  endspecify
 endmodule
 
 // crs_xor2_x1: MCML XOR, Y = A ^ B (differential).

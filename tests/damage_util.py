@@ -47,3 +47,18 @@ def cut_riser(r, from_top: tuple[float, float] = (0.25, 0.2)):
         c.shapes(li).clear()
         c.shapes(li).insert(reg - db.Region(gap))
     return fn
+
+
+def cut_li(box, width: float = 0.05):
+    """An edit that cuts li1 across the middle of a horizontal stretch `box` (um): a slot
+    `width` wide, running the box's full height (and a hair beyond)."""
+    def fn(ly, c):
+        li = ly.layer(*LAYERS["li1"])
+        reg = db.Region(c.shapes(li))
+        s = 1 / ly.dbu
+        cx = (box.x0 + box.x1) / 2
+        gap = db.Box(round((cx - width / 2) * s), round((box.y0 - 0.01) * s),
+                     round((cx + width / 2) * s), round((box.y1 + 0.01) * s))
+        c.shapes(li).clear()
+        c.shapes(li).insert(reg - db.Region(gap))
+    return fn

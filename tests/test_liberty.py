@@ -85,7 +85,7 @@ report_checks -from [get_ports A] -to [get_ports Y] -digits 3
 """, tmp_path)
     print(out)
     assert not re.search(r"(?i)\b(error|warning)\b", out), out
-    m = re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", out, re.M)
+    m = re.findall(r"^\s*([\d.]+)\s+data arrival time", out, re.M)
     assert m, out
     arr = float(m[-1])  # A -> Y through all three cells
     assert "u_buf/" in out and "u_mux/" in out and "u_and/" in out, out
@@ -102,7 +102,7 @@ link_design crs_chain
 source {CASES / 'chain.sdc'}
 report_checks -from [get_ports A] -to [get_ports Y] -digits 3
 """, tmp_path)
-        arr[corner] = float(re.findall(r"^\s*(-?[\d.]+)\s+data arrival time", out, re.M)[-1])
+        arr[corner] = float(re.findall(r"^\s*([\d.]+)\s+data arrival time", out, re.M)[-1])
     print(arr)
     assert arr["ss"] > arr["tt"]
 

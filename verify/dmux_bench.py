@@ -4,6 +4,9 @@ One transient per corner: CYCLES cycles, each a precharge phase (CK = 0) then an
 evaluation (CK = 1) of one (S, A, B) row; the data change in the middle of the
 precharge, so every evaluation starts from precharged rails. The rows run through all
 8 combinations twice, in an order where each row follows a different one.
+The clock CK/CK_N is full swing (0 / VDD, a CMOS clock as from crs_d2c): the equaliser
+needs its gate at 0 V to conduct (at the MCML low level, VDD - 0.2 V, it is below
+threshold); S, A, B are MCML levels (VDD / VDD - 0.2 V).
 Checks, against the rails the shipped Verilog model gives (verify/vmodel.rail_table):
 - end of every precharge: both rails within PRECHARGE_TOL_V of VDD (the model's
   1/1) and within PRECHARGE_MATCH_V of each other;
@@ -23,6 +26,7 @@ import numpy as np
 from sizer import table
 from verify.latch_bench import _diff_sources
 from verify.mcml_bench import _bias_lines, _cross, _dut_line, _kit, _pmap, _run
+from verify.pexsim import SWING_TARGET_V
 from verify.vmodel import rail_table
 
 T_PHASE_S = 0.3e-6
@@ -31,7 +35,7 @@ PRECHARGE_TOL_V = 0.02  # both rails at least VDD - 20 mV (a tenth of the 0.2 V 
 PRECHARGE_MATCH_V = 0.01  # and within 10 mV of each other
 ROWS = [(0, 0, 0), (1, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 0), (1, 1, 1), (0, 1, 1), (1, 0, 0),
         (1, 1, 0), (0, 1, 0), (1, 0, 1), (0, 0, 1), (1, 1, 1), (0, 0, 0), (1, 0, 0), (0, 1, 1)]
-WARMUP = 1  # cycles not counted in the charge spread (bias settling)
+WARMUP = 1  # first cycle: power-up (its precharge starts from 0 V); not checked for precharge, not in the charge spread
 
 
 def _times():
@@ -50,7 +54,7 @@ def _deck(cell: str, netlist: Path, corner: str, wr: Path) -> str:
     tm = _times()
     ck = [(0.0, 0)] + [(t_ev, 1) for _, _, t_ev, _ in tm] + [(t_end, 0) for *_, t_end in tm[:-1]]
     ck.sort()
-    L += _diff_sources("CK", "CK_N", ck, "", vdd)
+    L += _diff_sources("CK", "CK_N", ck, "", vdd, low=0.0)  # the clock is CMOS: 0 / VDD
     for j, name in enumerate(("S", "A", "B")):
         bits = [(0.0, ROWS[0][j])] + [(tm[k][1], ROWS[k][j]) for k in range(1, len(ROWS))]
         L += _diff_sources(name, f"{name}_N", bits, "", vdd)
@@ -88,7 +92,7 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
         return corner, np.loadtxt(wr, skiprows=1), rt
 
     t0 = time.time()
-    rep = {"cell": cell, "netlist": str(pex), "vdd_v": vdd, "stated_swing_v": spec.swing_v, "load_f": C_LOAD_F,
+    rep = {"kind": "precharged", "cell": cell, "netlist": str(pex), "vdd_v": vdd, "stated_swing_v": spec.swing_v, "load_f": C_LOAD_F,
            "t_phase_s": T_PHASE_S, "precharge_tol_v": PRECHARGE_TOL_V, "precharge_match_v": PRECHARGE_MATCH_V,
            "rows": ROWS, "corners": {}}
     passed = True
@@ -108,15 +112,19 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
                 raise ValueError(f"{cell}: model evaluates to rails {ev} for row {row}")
             ev_ok = (dv if ev == (1, 0) else -dv) >= spec.swing_v
             tin = _cross(t, vck - vckn, te - 1e-12, True)
-            tout = _cross(t, vy - vyn, te - 1e-12, ev == (1, 0))
+            # the rails start equal (precharged): the output has switched when their difference
+            # reaches half the 0.2 V swing target, with the model's sign
+            sgn = 1 if ev == (1, 0) else -1
+            tout = _cross(t, sgn * (vy - vyn) - SWING_TARGET_V / 2, te - 1e-12, True)
             m = (t >= tp) & (t <= tend)
             q = float(np.trapezoid(isup[m], t[m]))
             cycles.append({"row_s_a_b": row, "precharge_v": [round(y_p, 4), round(yn_p, 4)], "precharge_ok": pre_ok,
                            "eval_diff_v": round(dv, 4), "want_y": ev[0], "eval_ok": ev_ok,
-                           "ck_to_y_s": None if tin is None or tout is None else tout - tin, "q_cycle_c": q,
+                           "ck_to_y_s": None if tin is None or tout is None else tout - tin,
+                           "delay_definition": "CK 50 % (differential) to |v(Y) - v(Y_N)| = 0.1 V with the model's sign", "q_cycle_c": q,
                            "i_precharge_a": float(np.mean(isup[(t > te - 50e-9) & (t < te)])),
                            "i_eval_a": float(np.mean(isup[(t > tend - 50e-9) & (t < tend)]))})
-            passed &= pre_ok and ev_ok
+            passed &= (pre_ok or k < WARMUP) and ev_ok
         qs = [c["q_cycle_c"] for c in cycles[WARMUP:]]
         delays = [c["ck_to_y_s"] for c in cycles]
         passed &= all(x is not None and x > 0 for x in delays)
@@ -125,8 +133,8 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
             "ck_to_y_s": [min(x for x in delays if x), max(x for x in delays if x)] if any(delays) else None,
             "q_cycle_mean_c": float(np.mean(qs)), "q_cycle_spread_c": float(max(qs) - min(qs)),
             "q_cycle_spread_rel": float((max(qs) - min(qs)) / np.mean(qs)),
-            "precharge_worst_v": min(min(c["precharge_v"]) for c in cycles),
-            "precharge_mismatch_worst_v": max(abs(c["precharge_v"][0] - c["precharge_v"][1]) for c in cycles),
+            "precharge_worst_v": min(min(c["precharge_v"]) for c in cycles[WARMUP:]),
+            "precharge_mismatch_worst_v": max(abs(c["precharge_v"][0] - c["precharge_v"][1]) for c in cycles[WARMUP:]),
             "eval_worst_v": min(abs(c["eval_diff_v"]) for c in cycles)}
     rep["passed"] = bool(passed)
     rep["runtime_s"] = round(time.time() - t0, 1)

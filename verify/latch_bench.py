@@ -59,8 +59,10 @@ def _pwl(points: list[tuple[float, float]], vstart: float) -> str:
     return "PWL(" + " ".join(out) + ")"
 
 
-def _diff_sources(name: str, comp: str, bits: list[tuple[float, int]], prefix: str, vdd: float) -> list[str]:
-    lo = vdd - SWING_TARGET_V
+def _diff_sources(name: str, comp: str, bits: list[tuple[float, int]], prefix: str, vdd: float,
+                  low: float | None = None) -> list[str]:
+    """A differential input as two PWL sources; MCML levels (VDD, VDD - 0.2 V) unless `low` is given."""
+    lo = vdd - SWING_TARGET_V if low is None else low
     first = bits[0][1]
     hi_t = [(t, vdd if b else lo) for t, b in bits]
     hi_c = [(t, lo if b else vdd) for t, b in bits]
@@ -133,7 +135,7 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
         return corner, np.loadtxt(wr, skiprows=1), vecs, rt
 
     t0 = time.time()
-    rep = {"cell": cell, "netlist": str(pex), "vdd_v": spec.vdd_v, "stated_swing_v": spec.swing_v,
+    rep = {"kind": "latch", "cell": cell, "netlist": str(pex), "vdd_v": spec.vdd_v, "stated_swing_v": spec.swing_v,
            "load_f": C_LOAD_F, "input_drive": f"ideal differential PWL, {T_TRANS_S * 1e9:g} ns edges, VDD / VDD-{SWING_TARGET_V} V",
            "hold_long_s": HOLD_LONG_S, "check": "at the end of every sequence phase (just before the next event) "
            "v(Q)-v(Q_N) has the model's sign and >= the stated swing", "corners": {}}

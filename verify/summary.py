@@ -38,6 +38,10 @@ def summary_table(reports: Path, cells: list[str]) -> str:
     return "\n".join(lines)
 
 
+def _ns(s: float | None) -> str:
+    return "-" if s is None else f"{s * 1e9:.0f}"
+
+
 def figures(reports: Path, cells: list[str]) -> str:
     """Measured figures per cell (from the same JSON reports), for reports/signoff.md."""
     out = []
@@ -57,6 +61,23 @@ def figures(reports: Path, cells: list[str]) -> str:
                            f"charge per cycle {x['q_dyn_cycle_c']['mean'] * 1e15:.2f} fC "
                            f"(spread over data {x['q_dyn_cycle_c']['spread'] * 1e15:.3f} fC), "
                            f"leakage <= {max(cr['leakage_a'].values()) * 1e12:.1f} pA")
+            continue
+        if sim.get("kind") == "latch":  # verify/latch_bench.py
+            for corner, cr in sim["corners"].items():
+                dq = max(x for v in cr["delays_s"].values() for x in v if x)
+                out.append(f"  - extracted, {corner}, VDD {sim['vdd_v']} V: transparent and hold phases "
+                           f"{'pass' if all(c['ok'] for c in cr['checks']) else 'FAIL'}, worst |Q - Q_N| "
+                           f"{min(abs(c['vq_diff_v']) for c in cr['checks']):.3f} V (stated {sim['stated_swing_v']} V), "
+                           f"D/CK -> Q <= {dq * 1e9:.1f} ns, setup {_ns(cr['setup_time_s'])} ns, "
+                           f"hold held {_ns(cr['hold_survives_s'])} ns")
+            continue
+        if sim.get("kind") == "precharged":  # verify/dmux_bench.py
+            for corner, cr in sim["corners"].items():
+                out.append(f"  - extracted, {corner}, VDD {sim['vdd_v']} V: precharge to >= {cr['precharge_worst_v']:.3f} V "
+                           f"(rails within {cr['precharge_mismatch_worst_v'] * 1e3:.1f} mV), evaluation >= "
+                           f"{cr['eval_worst_v']:.3f} V, CK -> Y <= {cr['ck_to_y_s'][1] * 1e9:.1f} ns, charge per cycle "
+                           f"{cr['q_cycle_mean_c'] * 1e15:.2f} fC, spread over data {cr['q_cycle_spread_c'] * 1e18:.1f} aC "
+                           f"({cr['q_cycle_spread_rel'] * 100:.3f} %)")
             continue
         if sim.get("corners") and "rows" not in next(iter(sim["corners"].values())):
             out += _xcell_figures(sim)  # crs_bias / crs_c2d / crs_d2c report formats

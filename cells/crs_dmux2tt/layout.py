@@ -19,8 +19,8 @@ from __future__ import annotations
 from layout.builder import Box
 from layout.mcml_cell import Context, Lower, Upper, _mcon, _mcon_pad_dims, build_two_row, met2_join, upper_wire_y
 from layout.primitives import mos, mos_width, tap, tap_min_box
-from layout.template import li_grid_y, nearest_li_x
-from rules import R, snap
+from layout.template import CELL_H, RAIL_W, li_grid_y, nearest_li_x
+from rules import R, snap, snap_up
 from sizer.table import device
 
 LOWER = [
@@ -39,8 +39,8 @@ UPPER = [Upper("TA", drain="CSA", over="MA2"), Upper("TB", drain="CSB", over="MB
 def _eq_plan(cell: str) -> dict:
     """x extents of the equaliser relative to its diffusion's left end (x = 0)."""
     d = device(cell, "MEQ")
-    if d.nf != 2 or d.m != 1:
-        raise ValueError(f"{cell}/MEQ: drawn as one 2-finger device (sources Y outside, drain Y_N inside)")
+    if d.m != 1:
+        raise ValueError(f"{cell}/MEQ: drawn as one row of fingers (sources Y outside, drains Y_N inside)")
     dw = mos_width(d.l, d.nf)
     col_x1 = dw - R("licon.5c")  # right source column's li x1
     drop_x0 = snap(col_x1 + R("li.3"))  # Y_N runs down here
@@ -65,8 +65,11 @@ def _equaliser(b, ctx: Context) -> None:
     x0 = snap(nearest_li_x(ctx.width / 2 - p["dw"] / 2 - pad_off) + pad_off)
     g = mos(b, x0=x0, y0=y0, w=d.w, l=d.l, nf=d.nf, kind="p", lvt=False, side="up", pads=("left",))
     pad = g.gate_pads["left"]
-    pin_row = min(range(40), key=lambda j: abs(li_grid_y(j) - pad.cy))
-    py = li_grid_y(pin_row)
+    # the pin: the li1 grid row nearest the pad whose met1 access pad clears the top VGND rail
+    half = snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
+    rows = [j for j in range(40) if y_w + hy + R("m1.2") <= li_grid_y(j) - half
+            and li_grid_y(j) + half + R("m1.2") <= CELL_H - RAIL_W / 2]
+    py = li_grid_y(min(rows, key=lambda j: abs(li_grid_y(j) - pad.cy)))
     b.pin("CK", "li1", Box(pad.x0, min(pad.y0, snap(py - R("li.1") / 2)), pad.x1, max(pad.y1, snap(py + R("li.1") / 2))))
     b.landmarks["gate_pad_CK"] = pad
     # Y: source strap -> met1 wire -> left island's drain column
@@ -93,8 +96,11 @@ def _equaliser(b, ctx: Context) -> None:
     if not hit:
         raise ValueError(f"{cell}: the equaliser's n-tap is not above a VPWR-strapped device")
     b.rect("li1", Box(cover.x0, hit[0].y0, cover.x1, cover.y1))
-    b.rect("nwell", Box(snap(x0 + p["nw_x0"]), snap(g.diff.y0 - R("difftap.8")), snap(x0 + p["nw_x1"]),
-                        snap(max(g.diff.y1 + R("difftap.8"), tb.y1 + R("difftap.10")))))
+    ny0 = snap(g.diff.y0 - R("difftap.8"))
+    ny1 = snap(max(g.diff.y1 + R("difftap.8"), tb.y1 + R("difftap.10"), ny0 + R("nwell.1")))
+    if ny1 > CELL_H - R("nwell.2a") / 2:  # the row above may be this cell flipped: its well mirrors ours
+        raise ValueError(f"{cell}/MEQ: W {d.w} too wide: its n-well comes within nwell.2a of its mirror image")
+    b.rect("nwell", Box(snap(x0 + p["nw_x0"]), ny0, snap(x0 + p["nw_x1"]), ny1))
 
 
 def build(cell: str = "crs_dmux2tt"):

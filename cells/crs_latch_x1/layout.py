@@ -28,6 +28,8 @@ UPPER = [Upper("TB", drain="CSB", over="MH1"), Upper("TA", drain="CSA", over="MD
 def _cross_couple(b, ctx: Context) -> None:
     mh2, pad_mh1 = ctx.geo["MH2"], ctx.pads["MH1"]
     b.rect("li1", Box(mh2.d_strap.x0, mh2.d_strap.y0, pad_mh1.x1, mh2.d_strap.y1))
+    # where the link runs alone (between MH2's last source column and MH1's pad): the damage tests cut it here
+    b.landmarks["xcouple_link"] = Box(mh2.s_cols[-1].x1, mh2.d_strap.y0, pad_mh1.x0, mh2.d_strap.y1)
     upper_wire(b, ctx, ctx.pads["MH2"], ctx.drains["Q_N"])
 
 
