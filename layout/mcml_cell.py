@@ -302,14 +302,17 @@ def build_two_row(cell: str, lower: list[Lower], upper: list[Upper], out_left: s
     return b
 
 
-def met2_join(b, xs: list[float], y_pin: float, y_level: float | None = None) -> None:
+def met2_join(b, xs: list[float], y_pin: float, y_level: float | None = None, pin: str | None = None) -> None:
     """Join gate pads of one net on met2: an li1 -> met2 stack at each pad's pin point
     (x, y_pin) and a met2 wire along y_pin, or (y_level given) legs up to y_level and the
     wire along it, so two joins with nested spans cross nothing (the lower row has no
-    other met2)."""
+    other met2). pin: the net, when xs[0] is its input pin: the stack's met1 pad there
+    becomes part of the pin (a router reaching the li1 pin lands on it anyway)."""
     w = R("m2.1")
-    for x in xs:
-        li_to_met2(b, x, y_pin, m1_long_x=True)
+    for k, x in enumerate(xs):
+        m1 = li_to_met2(b, x, y_pin, m1_long_x=True)
+        if k == 0 and pin is not None:
+            b.pin(pin, "met1", m1)
     y = y_pin if y_level is None else y_level
     if y_level is not None:
         for x in xs:

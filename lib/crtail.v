@@ -178,6 +178,17 @@ module crs_xor2_x1 (input A, input A_N, input B, input B_N, output Y, output Y_N
   `CRS_DIFF(b, B, B_N)
   assign Y = a ^ b;
   assign Y_N = ~(a ^ b);
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (23.160:23.160:30.280, 23.140:23.140:30.250);
+    (A => Y_N) = (23.140:23.140:30.250, 23.160:23.160:30.280);
+    (A_N => Y) = (23.160:23.160:30.280, 23.140:23.140:30.250);
+    (A_N => Y_N) = (23.140:23.140:30.250, 23.160:23.160:30.280);
+    (B => Y) = (37.470:37.470:49.700, 37.480:37.480:49.650);
+    (B => Y_N) = (37.480:37.480:49.650, 37.470:37.470:49.700);
+    (B_N => Y) = (37.470:37.470:49.700, 37.480:37.480:49.650);
+    (B_N => Y_N) = (37.480:37.480:49.650, 37.470:37.470:49.700);
+  endspecify
 endmodule
 
 // crs_latch_x1: MCML D latch, transparent while CK = 1 (differential pins).
@@ -214,6 +225,11 @@ endmodule
 module crs_d2c (input A, input A_N, output Y, inout VBN, inout VBP, inout VPWR, inout VGND);
   `CRS_DIFF(a, A, A_N)
   assign Y = a;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (73.150:73.150:109.500, 24.560:24.560:30.720);
+    (A_N => Y) = (73.150:73.150:109.500, 24.560:24.560:30.720);
+  endspecify
 endmodule
 
 // crs_c2d: CMOS single-rail A in, MCML differential Y = A out.
@@ -221,6 +237,11 @@ module crs_c2d (input A, output Y, output Y_N, inout VBN, inout VBP, inout VPWR,
   wire a = (A === 1'b1) ? 1'b1 : ((A === 1'b0) ? 1'b0 : 1'bx);
   assign Y = a;
   assign Y_N = ~a;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (48.560:48.560:52.840, 24.290:24.290:36.700);
+    (A => Y_N) = (24.290:24.290:36.700, 48.560:48.560:52.840);
+  endspecify
 endmodule
 
 // crs_bias: VBN / VBP bias generator (analog, no logic); the module lets netlists that

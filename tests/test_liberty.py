@@ -65,6 +65,22 @@ def test_liberty_parser_reads_every_file():
         assert set(ch.load_cache()["cells"]) <= {str(c).strip('"') for c in cells}
 
 
+def test_liberty_functions_match_the_verilog_models():
+    """Every output's Liberty function (true rails; the complement its negation) gives the
+    Verilog model's value in every input row."""
+    import itertools
+
+    for c in logic_cells():
+        p = ch.pins(c)
+        names = [g[0] for g in p.INPUTS]
+        fns = liberty.functions(c)
+        for row in itertools.product((0, 1), repeat=len(names)):
+            env = dict(zip(names, row))
+            for j, g in enumerate(p.OUTPUTS):
+                expr = fns[g[0]].replace("!", " not ").replace("&", " and ").replace("|", " or ")
+                assert int(eval(expr, {}, env)) == ch._expected(c, row)[j], (c, g[0], row, fns[g[0]])
+
+
 def _sta(script: str, tmp: Path) -> str:
     (tmp / "run.tcl").write_text(script)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp / "run.tcl")],
@@ -91,6 +107,29 @@ report_checks -from [get_ports A] -to [get_ports Y] -digits 3
     assert "u_buf/" in out and "u_mux/" in out and "u_and/" in out, out
     # the sum of the three cells' characterised delays (ns) is the order of the path
     assert 20 < arr < 2000, arr
+
+
+@pytest.mark.parametrize("corner", sorted(ch.CORNERS))
+def test_opensta_times_interface_and_physical_cells(corner, tmp_path):
+    """Single-rail pins (crs_c2d in, crs_d2c out) and the physical cells (bias, tap, fillers, decap)."""
+    out = _sta(f"""read_liberty {liberty.lib_path(corner)}
+read_verilog {CASES / 'iface.v'}
+link_design crs_iface
+source {CASES / 'iface.sdc'}
+report_checks -from [get_ports A] -to [get_ports Y] -digits 3
+report_power -digits 3
+""", tmp_path)
+    print(out)
+    assert not re.search(r"(?i)\b(error|warning)\b", out), out
+    assert "u_c2d/" in out and "u_buf/" in out and "u_d2c/" in out, out
+    arr = float(re.findall(r"^\s*([\d.]+)\s+data arrival time", out, re.M)[-1])
+    assert 20 < arr < 2000, arr
+    # static power: the sum of the cells' cell_leakage_power (MCML tail currents), in W
+    total = float(re.search(r"^Total\s+\S+\s+\S+\s+(\S+)", out, re.M).group(1))
+    data = ch.load_cache()["cells"]
+    want = sum(sum(data[c]["corners"][corner]["static_w"]) / len(data[c]["corners"][corner]["static_w"])
+               for c in ("crs_bias", "crs_c2d", "crs_buf_x1", "crs_d2c", "crs_tapdh", "crs_fill_1", "crs_fill_2", "crs_decap"))
+    assert abs(total - want) / want < 0.01, (total, want)
 
 
 def test_opensta_ss_slower_than_tt(tmp_path):
@@ -131,8 +170,16 @@ def resim(tmp_path_factory):
         return c, {"fingerprint": ch.fingerprint(c, net), "point": picks[c],
                    "sim": ch.resimulate(c, net, picks[c], w / "sim")}
 
+    def phys(c):  # cells without logic: only their fingerprint (static power depends on the netlist)
+        w = base / c
+        gds, _ = build_cell(c, w / "build")
+        return c, {"fingerprint": ch.fingerprint(c, magic_extract(gds, c, w / "ext_pex", "pex"))}
+
+    others = [c for c in sorted(table.load_cells()) if ch.kind(c) == "physical" and table.devices(c)]
     with ThreadPoolExecutor(max_workers=max(1, min(len(cells), os.cpu_count() or 2))) as ex:
-        return dict(ex.map(one, cells))
+        out = dict(ex.map(one, cells))
+        out.update(ex.map(phys, others))
+        return out
 
 
 def check_resim(text: str, cell: str, r: dict) -> list[str]:
@@ -147,7 +194,7 @@ def check_resim(text: str, cell: str, r: dict) -> list[str]:
 
 def test_characterisation_is_of_the_current_netlists(resim):
     data = ch.load_cache()
-    stale = [c for c, r in resim.items() if data["cells"][c]["fingerprint"] != r["fingerprint"]]
+    stale = [c for c, r in resim.items() if data["cells"].get(c, {}).get("fingerprint") != r["fingerprint"]]
     assert not stale, f"extracted netlist or settings changed since characterisation: {stale} " \
                       f"(run python -m views.characterise)"
 
@@ -158,7 +205,7 @@ def test_resimulated_point_agrees_with_liberty(resim, corner):
     bad = []
     n = 0
     for c, r in resim.items():
-        if r["point"]["corner"] == corner:
+        if "point" in r and r["point"]["corner"] == corner:
             n += 1
             bad += check_resim(text, c, r)
     assert not bad, bad
@@ -168,6 +215,8 @@ def test_resimulated_point_agrees_with_liberty(resim, corner):
 def test_damage_halved_delay_is_caught(resim):
     """Halve the Liberty cell_rise/cell_fall at each cell's picked point: every one is caught."""
     for c, r in resim.items():
+        if "point" not in r:
+            continue
         p = r["point"]
         lib = liberty.lib_path(p["corner"])
         text = lib.read_text()

@@ -226,7 +226,7 @@ def liberty_section(cell: str) -> list[str]:
         L += [f"| {c} | {v['static_w'][0] * 1e9:.3g} |" for c, v in rec["corners"].items()]
         return L
     si, li = ch.SLEWS_NS.index(timing.REF_SLEW_NS), ch.LOADS_FF.index(timing.REF_LOAD_FF)
-    L += [f"Extracted netlist, 25 C, ideal differential input ramps; delay at the differential crossings, "
+    L += [f"Extracted netlist, 25 C, ideal input ramps (differential, or 0-VDD on single-rail pins); delay at the differential crossings (VDD/2 on single-rail pins), "
           f"transition 20-80 % of the differential swing; load on each output rail. "
           f"Point: {timing.REF_SLEW_NS:g} ns input transition, {timing.REF_LOAD_FF:g} fF "
           f"(the specify blocks' delays), and {ch.SLEWS_NS[-1]:g} ns / {ch.LOADS_FF[-1]:g} fF (table corner).", "",

@@ -3,12 +3,15 @@ netlists (C parasitics), tt and ss, 0.5 V, 25 C. Results go to lib/crtail_char.j
 which views/liberty.py (lib/*.lib), views/timing.py (specify blocks in lib/crtail.v) and
 verify/datasheet.py are generated.
 
-Which cells: every cell with cells/<cell>/bench.py (INPUTS/OUTPUTS differential pairs) is an
-MCML combinational gate characterised here with no extra code. A cell whose bench.py defines
-    characterise(cell, netlist, corner, work, settings) -> dict   (the corner record below)
-is characterised by that hook instead (sequential / precharged cells); a cell whose bench
-brings its own DC sign-off (pex_sim) but no characterise hook is reported as not covered.
-Cells without a bench (physical, bias) get a static-current point only (leakage).
+Which cells: every cell whose cells/<cell>/bench.py declares INPUTS/OUTPUTS (differential pairs
+or single rails) and whose Verilog model is a combinational function is characterised here
+with no extra code (MCML gates, the interface cells crs_c2d/crs_d2c, the WDDL dual-rail CMOS
+gates). A cell whose bench.py defines
+    characterise(cell, netlist, corner, work, settings) -> dict   (the corner record, see assemble)
+is characterised by that hook instead. Sequential or precharged MCML cells (latch, dmux2tt: the
+model gives x or equal rails for some input row) without that hook are reported as not
+covered and left out of the Liberty files. Cells without logic (taps, fillers, decap, crs_bias)
+get their static current only.
 
 Conventions (also written into the Liberty header):
 - Inputs: ideal differential linear ramps, true rail VDD-0.2 V -> VDD and complement
@@ -19,11 +22,15 @@ Conventions (also written into the Liberty header):
 - Output transition: 20-80 % of the output's differential swing (levels measured before
   the event and at the end of the window).
 - Load: the table's capacitance on EACH rail of the output (Y and Y_N), to ground.
+- Single-rail pins (interface cells' CMOS side, WDDL rails): 0 <-> VDD ramps / outputs, delay
+  at VDD/2, transition 20-80 % of the rail-to-rail swing. WDDL (sizer kind cmos): every rail is
+  its own pin; rails that do not feed an affected output stay at 0 (precharge).
 - Internal energy: VDD x (charge drawn from the cell's VPWR beyond its static current),
   integrated over the window after the event; the static current steps from its value before
   to its value after at the output crossing. The charge that moves the load capacitors is
   included (MCML steers the tail current: what one rail gains the other loses), so it is
-  small and may be negative.
+  small and may be negative. Single-rail outputs: the load's C x VDD x dV on a rising output
+  is subtracted (switching power, counted by the tools).
 - Static power: MCML draws a constant tail current: per input state, VDD x DC current of
   the cell's own VPWR (from a separate DC operating point), reported as leakage_power per
   state and cell_leakage_power as their mean. The bias generator (reference current,
@@ -43,6 +50,7 @@ import itertools
 import json
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -61,7 +69,8 @@ LOADS_FF = (1.0, 3.0, 10.0, 30.0, 100.0)       # index_2: capacitance on each ou
 SLEW_LO, SLEW_HI = 0.2, 0.8
 TEMP_C = 25
 T0_NS = 100.0          # first event (input rises); second event (input falls) at T0 + WINDOW
-WINDOW_NS = 1000.0
+WINDOW_NS = 1000.0     # time from an event to the next: output settled, energy integrated
+WINDOW_BY_KIND_NS = {"interface": 4000.0, "cmos": 4000.0}  # CMOS-level outputs settle slowly near the rails at 0.5 V
 TSTEP_MAX_NS = 2.0
 BASE_NS = 50.0         # static-current baseline before an event / at the end of a window
 SETTLE_REL = 0.01      # output must have settled to 1 % of its swing at the end of the window
@@ -90,43 +99,116 @@ def bench(cell: str):
         return None
 
 
+COMBINATIONAL_KINDS = ("mcml", "interface", "cmos")  # sizer kinds characterised by the generic code
+RAIL_KINDS = ("cmos",)       # dual-rail CMOS (WDDL): every rail is a single-rail pin of its own
+REF_BIAS_CELL = "crs_buf_x1"  # library bias for cells that are not MCML gates themselves
+
+
+class Pins:
+    """A cell's pin groups as characterised: INPUTS / OUTPUTS of (true, complement) pairs or
+    single rails (name,). For RAIL_KINDS (WDDL: each rail a static CMOS gate, precharged to
+    0) the bench's pairs are split into single rails."""
+
+    def __init__(self, cell: str):
+        b = bench(cell)
+        self.rails = table.cell(cell).kind in RAIL_KINDS
+        if self.rails:
+            self.INPUTS = [(n,) for g in b.INPUTS for n in g]
+            self.OUTPUTS = [(n,) for g in b.OUTPUTS for n in g]
+        else:
+            self.INPUTS = [tuple(g) for g in b.INPUTS]
+            self.OUTPUTS = [tuple(g) for g in b.OUTPUTS]
+        self.pairs_in = [tuple(g) for g in b.INPUTS]
+        self.pairs_out = [tuple(g) for g in b.OUTPUTS]
+
+
+def pins(cell: str) -> Pins:
+    return Pins(cell)
+
+
 def kind(cell: str) -> str:
-    """'logic' (generic MCML characterisation), 'hook' (the bench's own characterise),
-    'uncovered' (logic cell without a way to characterise it), 'physical' (no bench)."""
+    """'logic' (generic characterisation), 'hook' (the bench's own characterise), 'physical'
+    (no logic: static power only), 'uncovered' (logic the generic code cannot drive: not
+    combinational, e.g. a latch or a precharged MCML gate; needs a characterise hook)."""
     b = bench(cell)
-    if b is None:
+    spec = table.cell(cell)
+    if b is None or spec.kind == "bias" or not hasattr(b, "INPUTS"):
         return "physical"
     if hasattr(b, "characterise"):
         return "hook"
-    if hasattr(b, "pex_sim") or table.cell(cell).kind != "mcml":
+    if spec.kind not in COMBINATIONAL_KINDS:
+        return "uncovered"
+    try:
+        _truth(cell)
+    except Exception:  # the model is not a combinational function (latch, precharged): x or equal rails
         return "uncovered"
     return "logic"
 
 
-def _expected(cell, row):
-    from verify.pexsim import expected
+_TRUTH: dict = {}
 
-    return expected(cell, row)
+
+def _truth(cell: str) -> dict:
+    """{input bits (one per group of pins(cell).INPUTS): output bits (one per OUTPUTS group)}."""
+    from verify.vmodel import level_table, rail_table
+
+    if cell in _TRUTH:
+        return _TRUTH[cell]
+    p = pins(cell)
+    if not p.rails:
+        t = level_table(cell, tuple(p.INPUTS), tuple(p.OUTPUTS))
+    else:
+        n = len(p.INPUTS)
+        settings_ = tuple(tuple(zip(r[0::2], r[1::2])) for r in itertools.product((0, 1), repeat=n))
+        raw = rail_table(cell, tuple(p.pairs_in), tuple(p.pairs_out), settings_)
+        t = {tuple(v for pair in k for v in pair): tuple(v for pair in o for v in pair) for k, o in raw.items()}
+    _TRUTH[cell] = t
+    return t
+
+
+def _expected(cell, row):
+    return _truth(cell)[tuple(row)]
+
+
+def levels(group: tuple[str, ...], vdd: float) -> tuple[float, float]:
+    """(low, high) of a pin group's true rail: MCML pair VDD-0.2 / VDD, single rail 0 / VDD."""
+    return (vdd - SWING_V, vdd) if len(group) == 2 else (0.0, vdd)
 
 
 def arcs(cell: str) -> list[dict]:
     """Every (input, setting of the other inputs) for which some output follows the input.
 
-    outputs: {output true-rail name: 'positive_unate' | 'negative_unate'}."""
-    b = bench(cell)
-    n = len(b.INPUTS)
+    Only inputs an affected output depends on enter the setting (`when`); the others stay at 0
+    (for WDDL rails: the precharge value). outputs: {output true-rail name: 'positive_unate' |
+    'negative_unate'}; input_n is None for a single-rail input."""
+    b = pins(cell)
+    n, no = len(b.INPUTS), len(b.OUTPUTS)
+    rows = list(itertools.product((0, 1), repeat=n))
+
+    def flips(i, r):
+        hi = r[:i] + (1,) + r[i + 1:]
+        lo = r[:i] + (0,) + r[i + 1:]
+        f0, f1 = _expected(cell, lo), _expected(cell, hi)
+        return {j for j in range(no) if f0[j] != f1[j]}
+
+    support = [{i for i in range(n) for r in rows if j in flips(i, r)} for j in range(no)]
     out = []
-    for i, (t, c) in enumerate(b.INPUTS):
-        for row in itertools.product((0, 1), repeat=n):
-            if row[i]:
-                continue
+    for i, g in enumerate(b.INPUTS):
+        affected = {j for r in rows for j in flips(i, r)}
+        side = sorted(set().union(*(support[j] for j in affected)) - {i}) if affected else []
+        for vals in itertools.product((0, 1), repeat=len(side)):
+            row = [0] * n
+            for k, v in zip(side, vals):
+                row[k] = v
+            row = tuple(row)
             hi = row[:i] + (1,) + row[i + 1:]
             f0, f1 = _expected(cell, row), _expected(cell, hi)
             outs = {b.OUTPUTS[j][0]: ("positive_unate" if f1[j] else "negative_unate")
-                    for j in range(len(b.OUTPUTS)) if f0[j] != f1[j]}
+                    for j in range(no) if f0[j] != f1[j]}
             if outs:
-                when = {b.INPUTS[j][0]: row[j] for j in range(n) if j != i}
-                out.append({"input": t, "input_n": c, "index": i, "row": list(row), "when": when, "outputs": outs})
+                when = {b.INPUTS[k][0]: row[k] for k in side}
+                out.append({"input": g[0], "input_n": g[1] if len(g) == 2 else None, "index": i, "row": list(row),
+                            "when": when, "outputs": outs})
     return out
 
 
@@ -135,18 +217,19 @@ def arc_key(a: dict) -> str:
 
 
 # ----------------------------------------------------------------------------- netlists
+_BUILD_LOCK = threading.Lock()
+
+
 def netlist_path(cell: str, build: Path) -> Path:
-    """The extracted (C) netlist: sign-off's if present, else extracted here from build/gds."""
-    p = build / "work" / cell / "ext_pex" / f"{cell}_pex.spice"
-    if p.exists():
-        return p
+    """The extracted (C) netlist of the cell's CURRENT layout: GDS built from the layout code
+    and extracted by Magic here (build/char/<cell>/), as the sign-off does (a few seconds)."""
     from verify import magic_extract
     from verify.signoff import build_cell
 
-    gds = build / "gds" / f"{cell}.gds"
-    if not gds.exists():
-        gds, _ = build_cell(cell, build)
-    return magic_extract(gds, cell, build / "char" / cell / "ext_pex", "pex")
+    w = Path(build) / "char" / cell
+    with _BUILD_LOCK:  # layout code in one thread at a time; Magic runs in parallel
+        gds, _ = build_cell(cell, w)
+    return magic_extract(gds, cell, w / "ext_pex", "pex")
 
 
 def fingerprint(cell: str, netlist: Path) -> str:
@@ -158,6 +241,8 @@ def fingerprint(cell: str, netlist: Path) -> str:
     h.update(json.dumps(settings(), sort_keys=True).encode())
     s = table.cell(cell)
     h.update(f"{s.vdd_v} {s.iss_a} {s.pins}".encode())
+    if window_ns(cell) != WINDOW_NS:
+        h.update(f"window {window_ns(cell)}".encode())
     b = bench(cell)
     if b is not None:
         h.update(repr((getattr(b, "INPUTS", None), getattr(b, "OUTPUTS", None), getattr(b, "REPLICA", None))).encode())
@@ -181,70 +266,103 @@ def _dut(cell: str, netlist: Path, inst: str, nodes: dict[str, str]) -> str:
     return f"{inst} {' '.join(nodes.get(n, n) for n in names)} {cell}"
 
 
-def _pwl(lo: float, hi: float, slew_ns: float) -> str:
+def window_ns(cell: str) -> float:
+    return WINDOW_BY_KIND_NS.get(table.cell(cell).kind, WINDOW_NS)
+
+
+def _pwl(lo: float, hi: float, slew_ns: float, w: float = WINDOW_NS) -> str:
     t_full = slew_ns / (SLEW_HI - SLEW_LO)
-    e1, e2 = T0_NS, T0_NS + WINDOW_NS
+    e1, e2 = T0_NS, T0_NS + w
     return f"PWL(0 {lo} {e1}n {lo} {e1 + t_full:.6g}n {hi} {e2}n {hi} {e2 + t_full:.6g}n {lo})"
 
 
-def _pwl_vec(lo: float, hi: float, slew_ns: float) -> str:
+def _pwl_vec(lo: float, hi: float, slew_ns: float, w: float = WINDOW_NS) -> str:
     t_full = slew_ns / (SLEW_HI - SLEW_LO)
-    e1, e2 = T0_NS, T0_NS + WINDOW_NS
+    e1, e2 = T0_NS, T0_NS + w
     return f"[ 0 {lo} {e1}n {lo} {e1 + t_full:.6g}n {hi} {e2}n {hi} {e2 + t_full:.6g}n {lo} ]"
+
+
+def _bias(cell: str, vdd: float, filtered: bool) -> list[str]:
+    from verify.mcml_bench import _bias_lines
+
+    return _bias_lines(cell if table.cell(cell).kind == "mcml" else REF_BIAS_CELL, vdd, filtered=filtered)
+
+
+def _sources(p: str, g: tuple[str, ...], bit: int, vdd: float) -> list[str]:
+    lo, hi = levels(g, vdd)
+    L = [f"V{p}{g[0]} {p}{g[0]} 0 {hi if bit else lo}"]
+    if len(g) == 2:
+        L.append(f"V{p}{g[1]} {p}{g[1]} 0 {lo if bit else hi}")
+    return L
+
+
+def _alters(p: str, g: tuple[str, ...], bit: int, vdd: float) -> list[str]:
+    return [f"alter {x.split()[0]} dc = {x.split()[-1]}" for x in _sources(p, g, bit, vdd)]
+
+
+def out_columns(cell: str) -> list[int]:
+    """Columns per copy: output rails, then i(VDUT), then the switching input's rail currents."""
+    return [len(g) for g in pins(cell).OUTPUTS]
 
 
 def session_deck(cell: str, netlist: Path, corner: str, copies: list[tuple[dict, float]],
                  slews_ns: list[float], static: bool, wrbase: str) -> str:
     """One ngspice session: a DUT copy per (arc, load), transients looping over the slews
     (alter of the PWL sources); optionally a static copy for DC states and AC bias-pin C."""
-    from verify.mcml_bench import _bias_lines
-
-    b = bench(cell)
+    b = pins(cell)
     spec = table.cell(cell)
-    vdd, lo = spec.vdd_v, spec.vdd_v - SWING_V
+    vdd = spec.vdd_v
+    w = window_ns(cell)
     L = [f"* {cell} characterisation {corner}", f".lib {_kit()} {corner}", f".temp {TEMP_C}",
          f".include {Path(netlist).resolve()}"]
-    L += _bias_lines(cell, vdd, filtered=True)
+    L += _bias(cell, vdd, True)
     vecs, switching = [], []
     for k, (a, cl) in enumerate(copies):
         p = f"k{k}_"
         nodes = {"VPWR": f"{p}VPWR", "VGND": "VGND", "VBN": "VBN", "VBP": "VBP"}
-        for j, (t, c) in enumerate(b.INPUTS):
-            nodes[t], nodes[c] = p + t, p + c
+        for j, g in enumerate(b.INPUTS):
+            for n in g:
+                nodes[n] = p + n
             if j == a["index"]:
-                L += [f"V{p}{t} {p}{t} 0 {_pwl(lo, vdd, slews_ns[0])}", f"V{p}{c} {p}{c} 0 {_pwl(vdd, lo, slews_ns[0])}"]
-                switching += [(f"V{p}{t}", lo, vdd), (f"V{p}{c}", vdd, lo)]
+                lo, hi = levels(g, vdd)
+                L.append(f"V{p}{g[0]} {p}{g[0]} 0 {_pwl(lo, hi, slews_ns[0], w)}")
+                switching.append((f"V{p}{g[0]}", lo, hi))
+                if len(g) == 2:
+                    L.append(f"V{p}{g[1]} {p}{g[1]} 0 {_pwl(hi, lo, slews_ns[0], w)}")
+                    switching.append((f"V{p}{g[1]}", hi, lo))
             else:
-                bit = a["row"][j]
-                L += [f"V{p}{t} {p}{t} 0 {vdd if bit else lo}", f"V{p}{c} {p}{c} 0 {lo if bit else vdd}"]
-        for t, c in b.OUTPUTS:
-            nodes[t], nodes[c] = p + t, p + c
-            L += [f"C{p}{t} {p}{t} 0 {cl}f", f"C{p}{c} {p}{c} 0 {cl}f"]
+                L += _sources(p, g, a["row"][j], vdd)
+        for g in b.OUTPUTS:
+            for n in g:
+                nodes[n] = p + n
+                L.append(f"C{p}{n} {p}{n} 0 {cl}f")
         L += [f"V{p}DUT {p}VPWR 0 {vdd}", _dut(cell, netlist, f"X{p}dut", nodes)]
-        t, c = b.INPUTS[a["index"]]
-        vecs += [f"v({p}{o})" for oc in b.OUTPUTS for o in oc] + [f"i(V{p}DUT)", f"i(V{p}{t})", f"i(V{p}{c})"]
+        g = b.INPUTS[a["index"]]
+        vecs += [f"v({p}{o})" for oc in b.OUTPUTS for o in oc] + [f"i(V{p}DUT)"] + [f"i(V{p}{n})" for n in g]
     ctl = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     if static:
         p = "s_"
         nodes = {"VPWR": f"{p}VPWR", "VGND": "VGND", "VBN": f"{p}VBN", "VBP": f"{p}VBP"}
-        for t, c in b.INPUTS:
-            nodes[t], nodes[c] = p + t, p + c
-            L += [f"V{p}{t} {p}{t} 0 {vdd}", f"V{p}{c} {p}{c} 0 {lo}"]
-        for t, c in b.OUTPUTS:
-            nodes[t], nodes[c] = p + t, p + c
+        for g in b.INPUTS:
+            for n in g:
+                nodes[n] = p + n
+            L += _sources(p, g, 1, vdd)
+        for g in b.OUTPUTS:
+            for n in g:
+                nodes[n] = p + n
         L += [f"V{p}DUT {p}VPWR 0 {vdd}", f"V{p}BN {p}VBN VBN dc 0 ac 1", f"V{p}BP {p}VBP VBP dc 0 ac 0",
               _dut(cell, netlist, f"X{p}dut", nodes)]
         for r, row in enumerate(itertools.product((0, 1), repeat=len(b.INPUTS))):
-            for (t, c), bit in zip(b.INPUTS, row):
-                ctl += [f"alter V{p}{t} dc = {vdd if bit else lo}", f"alter V{p}{c} dc = {lo if bit else vdd}"]
+            for g, bit in zip(b.INPUTS, row):
+                ctl += _alters(p, g, bit, vdd)
             ctl += ["op", f"echo @@S {r} $&i(V{p}DUT)"]
         ctl += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{p}BN))", "echo @@AC VBN $&cac",
                 f"alter @V{p}BN[acmag] = 0", f"alter @V{p}BP[acmag] = 1",
                 f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{p}BP))", "echo @@AC VBP $&cac"]
     for si, s in enumerate(slews_ns):
         if si:
-            ctl += [f"alter @{name}[pwl] = {_pwl_vec(a, bb, s)}" for name, a, bb in switching]
-        ctl += [f"tran 0.5n {T0_NS + 2 * WINDOW_NS}n 0 {TSTEP_MAX_NS}n",
+            ctl += [f"alter @{name}[pwl] = {_pwl_vec(a, bb, s, w)}" for name, a, bb in switching]
+        ctl += [f"tran 0.5n {T0_NS + 2 * w}n 0 {TSTEP_MAX_NS}n",
                 f"wrdata {wrbase}_{si}.dat {' '.join(vecs)}", f"echo @@T {si}", "destroy all"]
     ctl += ["echo @@DONE", "quit", ".endc", ".end"]
     return "\n".join(L + ctl) + "\n"
@@ -271,31 +389,44 @@ def _integral(t, y, a, b):
     return float(np.trapezoid(y[m], t[m]))
 
 
-def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: float) -> dict:
-    """Delays, transitions, energy and input charge of copy k in one transient (columns of d)."""
-    b = bench(cell)
-    no = len(b.OUTPUTS)
-    ncol = 2 * no + 3
+def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: float, load_ff: float = 0.0) -> dict:
+    """Delays, transitions, energy and input charge of copy k in one transient (columns of d).
+
+    A differential output is read as v(Y)-v(Y_N) (crossing at 0), a single-rail output as
+    v(Y)-VDD/2 (crossing at half the supply)."""
+    b = pins(cell)
+    widths = out_columns(cell)
+    g_in = b.INPUTS[a["index"]]
+    ncol = sum(widths) + 1 + len(g_in)
+    base = 1 + k * ncol
     t = d[:, 0] * 1e9  # ns
+
     def col(j):
-        return d[:, 1 + k * ncol + j]
-    isup = -col(2 * no)
-    iin_t, iin_c = col(2 * no + 1), col(2 * no + 2)
+        return d[:, base + j]
+
+    off, outs = 0, {}
+    for g, w in zip(b.OUTPUTS, widths):
+        outs[g[0]] = (col(off) - col(off + 1)) if w == 2 else (col(off) - vdd / 2)
+        off += w
+    isup = -col(off)
+    iin = {n: col(off + 1 + m) for m, n in enumerate(g_in)}
+    lo, hi = levels(g_in, vdd)
     t_full = slew_ns / (SLEW_HI - SLEW_LO)
     res = {}
     first = next(iter(a["outputs"]))
-    for ev, in_rising in ((T0_NS, True), (T0_NS + WINDOW_NS, False)):
+    min_swing = 0.5 * SWING_V
+    w = window_ns(cell)
+    for ev, in_rising in ((T0_NS, True), (T0_NS + w, False)):
         t_in = ev + t_full / 2
-        end = ev + WINDOW_NS - 1.0
-        for j, (yt, yc) in enumerate(b.OUTPUTS):
+        end = ev + w - 1.0
+        for yt, dy in outs.items():
             if yt not in a["outputs"]:
                 continue
-            dy = col(2 * j) - col(2 * j + 1)
             l0 = _mean(t, dy, ev - BASE_NS, ev - 0.5)
             l1 = _mean(t, dy, end - 20.0, end)
             rising = l1 > l0
             want = in_rising == (a["outputs"][yt] == "positive_unate")
-            if rising != want or abs(l1 - l0) < 0.5 * SWING_V:
+            if rising != want or abs(l1 - l0) < min_swing:
                 raise RuntimeError(f"{cell} {arc_key(a)} slew {slew_ns}: {yt} did not switch as expected "
                                    f"({l0:.3f} -> {l1:.3f} V)")
             tail = dy[(t >= end - 100.0) & (t <= end)]
@@ -314,12 +445,16 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
                 i0 = _mean(t, isup, ev - BASE_NS, ev - 0.5)
                 i1 = _mean(t, isup, end - BASE_NS, end)
                 q = _integral(t, isup, ev, end) * 1e-9 - (i0 * (tx - ev) + i1 * (end - tx)) * 1e-9
-                res[f"energy_{edge}"] = vdd * q * 1e15  # fJ
-        # input charge per rail: charge delivered into the pin / voltage step
-        for name, i_src, rail_rising in ((a["input"], iin_t, in_rising), (a["input_n"], iin_c, not in_rising)):
-            i0 = _mean(t, i_src, ev - BASE_NS, ev - 0.5)
-            q = -_integral(t, i_src - i0, ev, end) * 1e-9
-            res[f"{name}:cap_{'rise' if rail_rising else 'fall'}"] = q / SWING_V * 1e15 * (1 if rail_rising else -1)
+                e = vdd * q * 1e15  # fJ
+                if len(b.OUTPUTS[[g[0] for g in b.OUTPUTS].index(yt)]) == 1 and rising:
+                    e -= load_ff * vdd * (l1 - l0)  # single-rail output: the load's C*VDD*dV is switching power, not internal
+                res[f"energy_{edge}"] = e
+        # input charge per rail: charge delivered into the pin / its voltage step
+        for m, name in enumerate(g_in):
+            rail_rising = in_rising if m == 0 else not in_rising
+            i0 = _mean(t, iin[name], ev - BASE_NS, ev - 0.5)
+            q = -_integral(t, iin[name] - i0, ev, end) * 1e-9
+            res[f"{name}:cap_{'rise' if rail_rising else 'fall'}"] = q / (hi - lo) * 1e15 * (1 if rail_rising else -1)
     return res
 
 
@@ -349,7 +484,7 @@ def run_session(cell: str, netlist: Path, corner: str, arcs_: list[dict], loads_
     for si, s in enumerate(slews_ns):
         d = np.loadtxt(f"{wrbase}_{si}.dat", skiprows=1)
         for k, (a, cl) in enumerate(copies):
-            pts.append({"arc": arc_key(a), "slew_ns": s, "load_ff": cl, **measure(cell, d, k, a, s, vdd)})
+            pts.append({"arc": arc_key(a), "slew_ns": s, "load_ff": cl, **measure(cell, d, k, a, s, vdd, cl)})
     rec = {"points": pts, "runtime_s": round(time.time() - t0, 1)}
     if static:
         st, ac = {}, {}
@@ -375,7 +510,7 @@ def plan(cell: str) -> list[dict]:
 
 def assemble(cell: str, corner: str, sessions: list[dict]) -> dict:
     """Corner record: per arc the tables (slew x load), per pin capacitance, statics."""
-    b = bench(cell)
+    b = pins(cell)
     vdd = table.cell(cell).vdd_v
     pts = [p for s in sessions for p in s["points"]]
     rec = {"arcs": [], "pins": {}, "static_w": [], "runtime_s": round(sum(s["runtime_s"] for s in sessions), 1)}
@@ -389,8 +524,8 @@ def assemble(cell: str, corner: str, sessions: list[dict]) -> dict:
                                     "rise_transition": tab(f"{yt}:trans_rise"), "fall_transition": tab(f"{yt}:trans_fall")}
         entry["energy_rise"], entry["energy_fall"] = tab("energy_rise"), tab("energy_fall")
         rec["arcs"].append(entry)
-    for t, c in b.INPUTS:
-        for pin in (t, c):
+    for g in b.INPUTS:
+        for pin in g:
             r = [p[f"{pin}:cap_rise"] for p in pts if f"{pin}:cap_rise" in p]
             f = [p[f"{pin}:cap_fall"] for p in pts if f"{pin}:cap_fall" in p]
             rec["pins"][pin] = {"rise_capacitance": rnd(float(np.mean(r))), "fall_capacitance": rnd(float(np.mean(f)))}
@@ -402,16 +537,19 @@ def assemble(cell: str, corner: str, sessions: list[dict]) -> dict:
 
 
 def static_only(cell: str, netlist: Path | None, corner: str, work: Path) -> dict:
-    """A cell without logic: DC supply current of its VPWR (0 without devices)."""
-    from verify.mcml_bench import _bias_lines
-
+    """A cell without logic: DC supply current of its own VPWR (0 without devices), with the
+    library bias on VBN/VBP; the bias cell itself gets only its reference current I_SS into VBN
+    (from outside its VPWR) and drives VBP itself."""
     if netlist is None or not table.devices(cell):
         return {"static_w": [0.0], "pins": {}, "runtime_s": 0.0}
-    vdd = table.cell(cell).vdd_v
+    spec = table.cell(cell)
+    vdd = spec.vdd_v
     t0 = time.time()
-    ref = next(c for c, s in table.load_cells().items() if s.kind == "mcml")  # any MCML cell's bias network
     L = [f"* {cell} static {corner}", f".lib {_kit()} {corner}", f".temp {TEMP_C}", f".include {Path(netlist).resolve()}"]
-    L += _bias_lines(ref, vdd)
+    if spec.kind == "bias":
+        L += [f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"Iref VPWR VBN {spec.iss_a:g}"]
+    else:
+        L += _bias(REF_BIAS_CELL, vdd, False)
     L += [f"VDUT VPWR_DUT 0 {vdd}", _dut(cell, netlist, "Xdut", {"VPWR": "VPWR_DUT"}),
           ".control", "set noaskquit", "op", "echo @@S 0 $&i(VDUT)", "echo @@DONE", "quit", ".endc", ".end"]
     out = _run("\n".join(L) + "\n", Path(work).resolve(), f"{cell}_static")
@@ -458,16 +596,25 @@ def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, 
     data = load_cache()
     build = Path(build)
     todo, fps, nets = [], {}, {}
+    def extract(c):
+        try:
+            return c, (netlist_path(c, build) if table.devices(c) else None), None
+        except Exception as e:  # a cell still being built by someone: say so, keep its old record
+            return c, None, e
+
+    wanted = [c for c in cells if kind(c) != "uncovered"]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        extracted = {c: (n, e) for c, n, e in ex.map(extract, wanted)}
     for c in cells:
         k = kind(c)
         if k == "uncovered":
-            log(f"  {c}: not characterised (its bench brings its own DC sign-off and no characterise hook)")
+            log(f"  {c}: not characterised (not combinational: sequential or precharged; needs "
+                f"characterise() in its bench.py)")
             data["cells"].pop(c, None)
             continue
-        try:
-            nets[c] = netlist_path(c, build) if table.devices(c) else None
-        except Exception as e:  # a cell still being built by someone: say so, keep its old record
-            log(f"  {c}: not characterised (no extracted netlist: {type(e).__name__}: {e})")
+        nets[c], err = extracted[c]
+        if err is not None:
+            log(f"  {c}: not characterised (no extracted netlist: {type(err).__name__}: {err})")
             continue
         fps[c] = fingerprint(c, nets[c]) if nets[c] else fingerprint(c, Path("/dev/null"))
         old = data["cells"].get(c)

@@ -89,10 +89,11 @@ def _sop(names: list[str], ones: set[tuple[int, ...]]) -> str:
 
 def functions(cell: str) -> dict[str, str]:
     """{output true rail: Liberty function over the true input rails} from the Verilog model."""
-    b = ch.bench(cell)
-    names = [t for t, _ in b.INPUTS]
+    b = ch.pins(cell)
+    names = [g[0] for g in b.INPUTS]
     out = {}
-    for j, (yt, _) in enumerate(b.OUTPUTS):
+    for j, g in enumerate(b.OUTPUTS):
+        yt = g[0]
         ones = {row for row in itertools.product((0, 1), repeat=len(names)) if ch._expected(cell, row)[j]}
         out[yt] = _sop(names, ones)
     return out
@@ -121,6 +122,10 @@ def header(corner: str, data: dict) -> list[str]:
         " * Thresholds refer to the DIFFERENTIAL signal v(P)-v(N) (swing about -0.2 .. +0.2 V):",
         " *   delay: 50 % = the differential crossing v(A)-v(A_N)=0 to v(Y)-v(Y_N)=0;",
         " *   transition: 20-80 % of the differential swing (input ramps: 20-80 % = the index).",
+        " * WDDL cells (crs_wddl_*): dual-rail static CMOS precharged to 0; each rail is a single-rail pin",
+        " *   (Y from the true rails, Y_N from the complement rails), `when` holds the other rails at 0.",
+        " * Single-rail pins (crs_c2d input, crs_d2c output, WDDL rails): levels VGND / VPWR, delay at",
+        " *   VPWR/2, transition 20-80 % of the rail-to-rail swing (input ramps 0 <-> VPWR).",
         " * Load index: capacitance on EACH output rail (characterised with equal C to ground on both).",
         " * Arcs: the same differential event appears as arcs from both input rails to both output rails;",
         " *   to the complement output rise/fall are swapped, from the complement input the sense is",
@@ -131,10 +136,13 @@ def header(corner: str, data: dict) -> list[str]:
         " *   cell's DC supply current in that state (static power, not leakage); cell_leakage_power = their",
         " *   mean. The bias generator is not in any cell. internal_power (on the true output, related to",
         " *   the true input) = VPWR x charge drawn beyond the static current per event (the load's charge",
-        " *   included: small, may be negative). An STA tool's own C*V^2 switching estimate does not apply",
-        " *   to MCML: the supply current is static + internal only.",
+        " *   included for differential outputs: small, may be negative; an STA tool's own C*V^2 switching",
+        " *   estimate does not apply to MCML, whose supply current is static + internal only). Single-rail",
+        " *   CMOS outputs: the load's C x VPWR x dV on a rising output is left out (switching power).",
         " * Pin capacitance: charge into the rail per input event / 0.2 V (large signal, Miller included);",
         " *   VBN, VBP: small-signal at 100 kHz (analog bias pins, no timing).",
+        " * Physical cells (taps, fillers, decap) and crs_bias: area, pins, static power only, dont_touch.",
+        " *   crs_bias: its own VPWR current with I_REF = I_SS fed into VBN from outside.",
         " */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
@@ -197,11 +205,11 @@ def _pg(ind: str) -> list[str]:
             f"{ind}pg_pin (VGND) {{", f"{ind}  pg_type : primary_ground;", f"{ind}  voltage_name : VGND;", f"{ind}}}"]
 
 
-def _bias_pins(rec: dict, ind: str) -> list[str]:
+def _bias_pins(rec: dict, ind: str, direction: str = "input") -> list[str]:
     out = []
     for p in ("VBN", "VBP"):
         c = rec.get("pins", {}).get(p, {}).get("capacitance", 0.0)
-        out += [f"{ind}pin ({p}) {{", f"{ind}  direction : input;", f"{ind}  capacitance : {_n(c)};",
+        out += [f"{ind}pin ({p}) {{", f"{ind}  direction : {direction};", f"{ind}  capacitance : {_n(c)};",
                 f"{ind}  related_power_pin : VPWR;", f"{ind}  related_ground_pin : VGND;", f"{ind}}}"]
     return out
 
@@ -213,15 +221,15 @@ def physical_cell(cell: str, rec: dict, area: float) -> list[str]:
          f"{I}cell_leakage_power : {_n(rec['static_w'][0] * 1e9)};"]
     L += _pg(I)
     if {"VBN", "VBP"} <= set(spec.pins):
-        L += _bias_pins(rec, I)
+        L += _bias_pins(rec, I, "inout" if spec.kind == "bias" else "input")
     return L + ["  }"]
 
 
 def logic_cell(cell: str, rec: dict, area: float, loads_max: float, slew_max: float) -> list[str]:
     I, J, K = "    ", "      ", "        "
-    b = ch.bench(cell)
+    b = ch.pins(cell)
     fn = functions(cell)
-    names = [t for t, _ in b.INPUTS]
+    names = [g[0] for g in b.INPUTS]
     rows = list(itertools.product((0, 1), repeat=len(names)))
     st = rec["static_w"]
     L = [f"  cell ({cell}) {{", f"{I}area : {_n(area)};",
@@ -230,19 +238,20 @@ def logic_cell(cell: str, rec: dict, area: float, loads_max: float, slew_max: fl
         L += [f"{I}leakage_power () {{", f"{J}when : \"{when_expr(dict(zip(names, row)))}\";",
               f"{J}value : {_n(w * 1e9)};", f"{J}related_pg_pin : VPWR;", f"{I}}}"]
     L += _pg(I) + _bias_pins(rec, I)
-    for t, c in b.INPUTS:
-        for pin in (t, c):
+    for g in b.INPUTS:
+        for pin in g:
             p = rec["pins"][pin]
             cap = (p["rise_capacitance"] + p["fall_capacitance"]) / 2
             L += [f"{I}pin ({pin}) {{", f"{J}direction : input;"]
-            if pin == t:
-                L.append(f"{J}complementary_pin : \"{c}\";")
+            if len(g) == 2 and pin == g[0]:
+                L.append(f"{J}complementary_pin : \"{g[1]}\";")
             L += [f"{J}capacitance : {_n(cap)};", f"{J}rise_capacitance : {_n(p['rise_capacitance'])};",
                   f"{J}fall_capacitance : {_n(p['fall_capacitance'])};", f"{J}max_transition : {_n(slew_max)};",
                   f"{J}related_power_pin : VPWR;", f"{J}related_ground_pin : VGND;", f"{I}}}"]
-    for yt, yc in b.OUTPUTS:
-        for out in (yt, yc):
-            comp_out = out == yc
+    for g in b.OUTPUTS:
+        yt = g[0]
+        for out in g:
+            comp_out = out != yt
             f = fn[yt]
             L += [f"{I}pin ({out}) {{", f"{J}direction : output;",
                   f"{J}function : \"{('!(' + f + ')') if comp_out else f}\";",
@@ -251,7 +260,7 @@ def logic_cell(cell: str, rec: dict, area: float, loads_max: float, slew_max: fl
                 if yt not in a["outputs"]:
                     continue
                 o = a["outputs"][yt]
-                for rail in (a["input"], a["input_n"]):
+                for rail in [x for x in (a["input"], a["input_n"]) if x]:
                     pos = (o["sense"] == "positive_unate") ^ comp_out ^ (rail == a["input_n"])
                     L += [f"{J}timing () {{", f"{K}related_pin : \"{rail}\";",
                           f"{K}timing_sense : {'positive_unate' if pos else 'negative_unate'};"]

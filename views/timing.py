@@ -26,15 +26,17 @@ def path_delays(cell: str, data: dict | None = None) -> dict[tuple[str, str], di
     rec = data["cells"].get(cell)
     if not rec or rec.get("kind") not in ("logic", "hook"):
         return {}
-    b = ch.bench(cell)
-    comp = {t: c for t, c in b.OUTPUTS}
+    b = ch.pins(cell)
+    comp = {g[0]: (g[1] if len(g) == 2 else None) for g in b.OUTPUTS}
     out: dict = {}
     for corner, cr in rec["corners"].items():
         for a in cr["arcs"]:
             for yt, o in a["outputs"].items():
                 r, f = _point(o["cell_rise"]), _point(o["cell_fall"])
-                for rail in (a["input"], a["input_n"]):
+                for rail in [x for x in (a["input"], a["input_n"]) if x]:
                     for orail, (dr, df) in ((yt, (r, f)), (comp[yt], (f, r))):
+                        if orail is None:
+                            continue
                         e = out.setdefault((rail, orail), {}).setdefault(corner, {"rise": dr, "fall": df})
                         e["rise"], e["fall"] = max(e["rise"], dr), max(e["fall"], df)
     return out

@@ -53,7 +53,7 @@ def _eq_plan(cell: str) -> dict:
 
 def _equaliser(b, ctx: Context) -> None:
     cell = b.name
-    met2_join(b, [ctx.pads["MCA"].cx, ctx.pads["MCB"].cx], ctx.pin_y)
+    met2_join(b, [ctx.pads["MCA"].cx, ctx.pads["MCB"].cx], ctx.pin_y, pin="CK_N")
     p = _eq_plan(cell)
     d = p["dev"]
     y_w = upper_wire_y(ctx)

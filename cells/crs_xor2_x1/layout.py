@@ -32,8 +32,8 @@ def _bridge_y() -> float:
 
 
 def _join_inputs(b, ctx: Context) -> None:
-    met2_join(b, [ctx.pads["MA4"].cx, ctx.pads["MA2"].cx], ctx.pin_y)
-    met2_join(b, [ctx.pads["MA1"].cx, ctx.pads["MA3"].cx], ctx.pin_y, _bridge_y())
+    met2_join(b, [ctx.pads["MA4"].cx, ctx.pads["MA2"].cx], ctx.pin_y, pin="A_N")
+    met2_join(b, [ctx.pads["MA1"].cx, ctx.pads["MA3"].cx], ctx.pin_y, _bridge_y(), pin="A")
 
 
 def build(cell: str = "crs_xor2_x1"):

@@ -68,6 +68,12 @@ rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issu
 | crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Fig. 2 of 000_5c63abc952ea6d89.txt), tails I_SS/2, select devices N = 8 x pair |
 | crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail |
 | crs_buf_x2, crs_and2_x1/x2 | MCML buffer x2; MCML AND (B steers the tail to the A pair or straight to Y) |
+| crs_xor2_x1 | MCML XOR (series-gated: B steers the tail to one of two A pairs of opposite polarity; the second gate pad of A and of A_N joined on met2) |
+| crs_latch_x1 | triple-tail MCML D latch, transparent while CK = 1: track pair on TA, cross-coupled hold pair on TB, CK/CK_N select devices (N = 8) |
+| crs_dmux2tt | precharged triple-tail mux: clock devices (gate CK_N, N = 8) steer both tails' current to VPWR while CK = 0, a pfet equaliser (gate CK) joins Y and Y_N; the supply current flows in both phases. CK/CK_N are a CMOS clock (0 / VDD) |
+| crs_bias | VBN from an external reference current into VBN, VBP from a replica half-circuit held at VREF (about VDD - 0.22 V) by a 5-transistor OTA; stated for 32 crs_buf_x1 gates |
+| crs_c2d, crs_d2c | CMOS single-rail input to MCML differential output; MCML differential input to a full-swing CMOS output (pair into a pfet mirror) |
+| crs_wddl_and2/or2 | the CMOS rival: WDDL dual-rail AND/OR, precharge to 0, static CMOS on the crs_dh template at 0.5 V |
 
 `lib/crtail.v` holds the behavioural model of every logic cell; the extracted benches
 take each row's expected outputs from it (Icarus Verilog, `verify/vmodel.py`).
