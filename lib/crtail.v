@@ -203,6 +203,17 @@ module crs_latch_x1 (input D, input D_N, input CK, input CK_N, output Q, output 
   end
   assign Q = q;
   assign Q_N = ~q;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (D => Q) = (45.720:45.720:50.800, 45.060:45.060:50.370);
+    (D => Q_N) = (45.060:45.060:50.370, 45.720:45.720:50.800);
+    (D_N => Q) = (45.720:45.720:50.800, 45.060:45.060:50.370);
+    (D_N => Q_N) = (45.060:45.060:50.370, 45.720:45.720:50.800);
+    (CK => Q) = (41.690:41.690:45.480, 39.850:39.850:43.660);
+    (CK => Q_N) = (39.850:39.850:43.660, 41.690:41.690:45.480);
+    (CK_N => Q) = (41.690:41.690:45.480, 39.850:39.850:43.660);
+    (CK_N => Q_N) = (39.850:39.850:43.660, 41.690:41.690:45.480);
+  endspecify
 endmodule
 
 // crs_wddl_and2: WDDL AND (static CMOS, precharge to 0): Y = A & B, Y_N = A_N | B_N.
@@ -211,6 +222,13 @@ endmodule
 module crs_wddl_and2 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
   assign Y = A & B;
   assign Y_N = A_N | B_N;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (195.500:195.500:839.800, 143.400:143.400:609.200);
+    (A_N => Y_N) = (149.400:149.400:512.200, 193.400:193.400:736.000);
+    (B => Y) = (204.700:204.700:880.500, 148.700:148.700:622.000);
+    (B_N => Y_N) = (154.900:154.900:548.100, 209.700:209.700:771.000);
+  endspecify
 endmodule
 
 // crs_wddl_or2: WDDL OR (static CMOS, precharge to 0): Y = A | B, Y_N = A_N & B_N.
@@ -219,6 +237,13 @@ endmodule
 module crs_wddl_or2 (input A, input A_N, input B, input B_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);
   assign Y = A | B;
   assign Y_N = A_N & B_N;
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (A => Y) = (149.100:149.100:510.600, 192.700:192.700:734.000);
+    (A_N => Y_N) = (196.400:196.400:845.700, 144.100:144.100:611.100);
+    (B => Y) = (154.600:154.600:546.400, 209.000:209.000:768.900);
+    (B_N => Y_N) = (205.700:205.700:886.500, 149.300:149.300:624.000);
+  endspecify
 endmodule
 
 // crs_d2c: MCML differential A/A_N in, CMOS single-rail Y = A out.
@@ -227,8 +252,8 @@ module crs_d2c (input A, input A_N, output Y, inout VBN, inout VBP, inout VPWR, 
   assign Y = a;
   specify
     // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
-    (A => Y) = (73.150:73.150:109.500, 24.560:24.560:30.720);
-    (A_N => Y) = (73.150:73.150:109.500, 24.560:24.560:30.720);
+    (A => Y) = (73.090:73.090:109.200, 24.580:24.580:30.800);
+    (A_N => Y) = (73.090:73.090:109.200, 24.580:24.580:30.800);
   endspecify
 endmodule
 
@@ -259,4 +284,23 @@ module crs_dmux2tt (input CK, input CK_N, input S, input S_N, input A, input A_N
   wire y = s ? a : b;
   assign Y = (ck === 1'b0) ? 1'b1 : ((ck === 1'b1) ? y : 1'bx);
   assign Y_N = (ck === 1'b0) ? 1'b1 : ((ck === 1'b1) ? ~y : 1'bx);
+  specify
+    // lib/crtail_char.json: (rise, fall) of the output rail, min:typ:max = tt:tt:ss, ns, at 30 ns input transition, 10 fF per output rail
+    (CK => Y) = (31.740:31.740:38.850, 18.920:18.920:22.070);
+    (CK_N => Y) = (31.740:31.740:38.850, 18.920:18.920:22.070);
+    (CK => Y_N) = (31.620:31.620:38.670, 18.850:18.850:21.980);
+    (CK_N => Y_N) = (31.620:31.620:38.670, 18.850:18.850:21.980);
+    (S => Y) = (50.860:50.860:54.430, 51.750:51.750:58.720);
+    (S_N => Y) = (50.860:50.860:54.430, 51.750:51.750:58.720);
+    (S => Y_N) = (50.760:50.760:54.290, 51.680:51.680:58.580);
+    (S_N => Y_N) = (50.760:50.760:54.290, 51.680:51.680:58.580);
+    (A => Y) = (36.010:36.010:38.590, 36.520:36.520:41.180);
+    (A_N => Y) = (36.010:36.010:38.590, 36.520:36.520:41.180);
+    (A => Y_N) = (35.600:35.600:38.120, 36.310:36.310:40.910);
+    (A_N => Y_N) = (35.600:35.600:38.120, 36.310:36.310:40.910);
+    (B => Y) = (36.060:36.060:38.640, 36.640:36.640:41.340);
+    (B_N => Y) = (36.060:36.060:38.640, 36.640:36.640:41.340);
+    (B => Y_N) = (35.700:35.700:38.220, 36.250:36.250:40.850);
+    (B_N => Y_N) = (35.700:35.700:38.220, 36.250:36.250:40.850);
+  endspecify
 endmodule

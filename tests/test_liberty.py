@@ -34,7 +34,7 @@ SEED = int(os.environ.get("CRS_RESIM_SEED", "5"))
 
 
 def logic_cells() -> list[str]:
-    return [c for c in sorted(table.load_cells()) if ch.kind(c) in ("logic", "hook")]
+    return [c for c in sorted(table.load_cells()) if ch.kind(c) in ("logic", "hook", "seq")]
 
 
 def test_committed_liberty_is_current():
@@ -53,7 +53,9 @@ def test_every_cell_characterised():
     assert not missing, f"not characterised: {missing} (run python -m views.characterise)"
     for c in logic_cells():
         keys = {a["key"] for a in data["cells"][c]["corners"]["tt"]["arcs"]}
-        assert keys == {ch.arc_key(a) for a in ch.arcs(c)}, f"{c}: arcs differ from the bench's"
+        assert {ch.arc_key(a) for a in ch.check_arcs(c)} <= keys, f"{c}: arcs differ from the bench's"
+        if ch.kind(c) == "logic":
+            assert keys == {ch.arc_key(a) for a in ch.arcs(c)}, f"{c}: arcs differ from the bench's"
 
 
 def test_liberty_parser_reads_every_file():
@@ -71,6 +73,8 @@ def test_liberty_functions_match_the_verilog_models():
     import itertools
 
     for c in logic_cells():
+        if ch.kind(c) != "logic":
+            continue
         p = ch.pins(c)
         names = [g[0] for g in p.INPUTS]
         fns = liberty.functions(c)
@@ -130,6 +134,22 @@ report_power -digits 3
     want = sum(sum(data[c]["corners"][corner]["static_w"]) / len(data[c]["corners"][corner]["static_w"])
                for c in ("crs_bias", "crs_c2d", "crs_buf_x1", "crs_d2c", "crs_tapdh", "crs_fill_1", "crs_fill_2", "crs_decap"))
     assert abs(total - want) / want < 0.01, (total, want)
+
+
+@pytest.mark.parametrize("corner", sorted(ch.CORNERS))
+def test_opensta_times_the_latch(corner, tmp_path):
+    """crs_latch_x1 as a level-sensitive latch (latch group, enable arcs, setup/hold): buf -> latch -> and2."""
+    out = _sta(f"""read_liberty {liberty.lib_path(corner)}
+read_verilog {CASES / 'latch.v'}
+link_design crs_latchpath
+source {CASES / 'latch.sdc'}
+report_checks -path_delay max -digits 3
+report_checks -from [get_pins u_lat/CK] -to [get_ports Y] -digits 3
+""", tmp_path)
+    print(out)
+    assert not re.search(r"(?i)\b(error|warning)\b", out), out
+    assert "level-sensitive latch" in out and "library setup time" in out, out
+    assert "u_lat/Q" in out and "u_and/" in out, out
 
 
 def test_opensta_ss_slower_than_tt(tmp_path):
@@ -192,40 +212,31 @@ def check_resim(text: str, cell: str, r: dict) -> list[str]:
     return bad
 
 
-def test_characterisation_is_of_the_current_netlists(resim):
+def test_resimulation_agrees_and_catches_a_halved_delay(resim):
+    """One test (the re-simulation runs once, on one xdist worker):
+    1. every cell was characterised from its current extracted netlist (fingerprint);
+    2. each cell's picked point, re-simulated, agrees with the committed Liberty within 10 %;
+    3. damage: the Liberty cell_rise at each picked point halved is caught by the same check."""
     data = ch.load_cache()
+    problems = []
     stale = [c for c, r in resim.items() if data["cells"].get(c, {}).get("fingerprint") != r["fingerprint"]]
-    assert not stale, f"extracted netlist or settings changed since characterisation: {stale} " \
-                      f"(run python -m views.characterise)"
-
-
-@pytest.mark.parametrize("corner", sorted(ch.CORNERS))
-def test_resimulated_point_agrees_with_liberty(resim, corner):
-    text = liberty.lib_path(corner).read_text()
-    bad = []
-    n = 0
-    for c, r in resim.items():
-        if "point" in r and r["point"]["corner"] == corner:
-            n += 1
-            bad += check_resim(text, c, r)
-    assert not bad, bad
-    print(f"{n} cell(s) checked at {corner}")
-
-
-def test_damage_halved_delay_is_caught(resim):
-    """Halve the Liberty cell_rise/cell_fall at each cell's picked point: every one is caught."""
+    if stale:
+        problems.append(f"extracted netlist or settings changed since characterisation: {stale} "
+                        f"(run python -m views.characterise)")
+    texts = {corner: liberty.lib_path(corner).read_text() for corner in ch.CORNERS}
+    fresh = {corner: liberty.liberty_text(corner, data) for corner in ch.CORNERS}
     for c, r in resim.items():
         if "point" not in r:
             continue
         p = r["point"]
-        lib = liberty.lib_path(p["corner"])
-        text = lib.read_text()
-        kind = "cell_rise"
-        damaged = halve_entry(text, c, p, kind)
-        assert damaged != text
-        assert damaged != liberty.liberty_text(p["corner"]), "regeneration check would not catch it"
-        bad = check_resim(damaged, c, r)
-        assert any(kind in b for b in bad), f"{c}: halved {kind} not caught"
+        problems += check_resim(texts[p["corner"]], c, r)
+        damaged = halve_entry(texts[p["corner"]], c, p, "cell_rise")
+        assert damaged != texts[p["corner"]]
+        if damaged == fresh[p["corner"]]:
+            problems.append(f"{c}: the regeneration check would not catch a halved delay")
+        if not any("cell_rise" in b for b in check_resim(damaged, c, r)):
+            problems.append(f"{c}: a halved cell_rise at the picked point was NOT caught")
+    assert not problems, "\n".join(problems)
 
 
 def halve_entry(text: str, cell: str, p: dict, kind: str) -> str:

@@ -221,7 +221,7 @@ def liberty_section(cell: str) -> list[str]:
     if not rec:
         return []
     L = ["", "## Liberty characterisation (lib/crtail__tt/ss_025C_0v50.lib, lib/crtail_char.json)", ""]
-    if rec["kind"] not in ("logic", "hook"):
+    if rec["kind"] not in ("logic", "hook", "seq"):
         L += ["| corner | static power (nW) |", "|---|---|"]
         L += [f"| {c} | {v['static_w'][0] * 1e9:.3g} |" for c, v in rec["corners"].items()]
         return L
@@ -236,7 +236,8 @@ def liberty_section(cell: str) -> list[str]:
         for a in v["arcs"]:
             for y, o in a["outputs"].items():
                 w = ", ".join(f"{k}={b}" for k, b in a["when"].items()) or "-"
-                L.append(f"| {c} | {a['input']}->{y} ({o['sense'].split('_')[0]}) | {w} | "
+                sense = a.get("timing_type") or o["sense"].split("_")[0]
+                L.append(f"| {c} | {a['input']}->{y} ({sense}) | {w} | "
                          f"{o['cell_rise'][si][li]:.1f} / {o['cell_fall'][si][li]:.1f} | "
                          f"{o['rise_transition'][si][li]:.1f} / {o['fall_transition'][si][li]:.1f} | "
                          f"{o['cell_rise'][-1][-1]:.1f} / {o['cell_fall'][-1][-1]:.1f} | "
@@ -249,6 +250,15 @@ def liberty_section(cell: str) -> list[str]:
                 for p in pins]
         L.append(f"| {c} | " + " | ".join(f"{x:.2f}" for x in caps) + " | "
                  + " / ".join(f"{w * 1e9:.1f}" for w in v["static_w"]) + " |")
+    for con in rec["corners"]["tt"].get("constraints", []):
+        if con is rec["corners"]["tt"]["constraints"][0]:
+            L += ["", f"Setup / hold of {con['pin']} against {con['related']} (ns; D rise / D fall; per {con['related']} "
+                  f"transition {', '.join(f'{x:g}' for x in ch.SLEWS_NS)} ns; capture criterion, 1 ns resolution):", "",
+                  "| corner | constraint | D rise | D fall |", "|---|---|---|---|"]
+        for c, v in rec["corners"].items():
+            x = next(y for y in v["constraints"] if y["timing_type"] == con["timing_type"])
+            L.append(f"| {c} | {x['timing_type']} | {' / '.join(f'{z:g}' for z in x['rise_constraint'])} | "
+                     f"{' / '.join(f'{z:g}' for z in x['fall_constraint'])} |")
     L += ["", "Static power: MCML draws its tail current in every state (VPWR x the cell's DC supply current; "
           "bias generator not included). Input C: large-signal (charge per 0.2 V event), mean of rise and fall; VBN/VBP small-signal."]
     return L

@@ -29,8 +29,8 @@ Conventions (also written into the Liberty header):
   integrated over the window after the event; the static current steps from its value before
   to its value after at the output crossing. The charge that moves the load capacitors is
   included (MCML steers the tail current: what one rail gains the other loses), so it is
-  small and may be negative. Single-rail outputs: the load's C x VDD x dV on a rising output
-  is subtracted (switching power, counted by the tools).
+  small and may be negative. Rail-to-rail (CMOS) outputs: the load's C x VDD x dV on a rising
+  output is subtracted (switching power, counted by the tools).
 - Static power: MCML draws a constant tail current: per input state, VDD x DC current of
   the cell's own VPWR (from a separate DC operating point), reported as leakage_power per
   state and cell_leakage_power as their mean. The bias generator (reference current,
@@ -70,13 +70,17 @@ SLEW_LO, SLEW_HI = 0.2, 0.8
 TEMP_C = 25
 T0_NS = 100.0          # first event (input rises); second event (input falls) at T0 + WINDOW
 WINDOW_NS = 1000.0     # time from an event to the next: output settled, energy integrated
-WINDOW_BY_KIND_NS = {"interface": 4000.0, "cmos": 4000.0}  # CMOS-level outputs settle slowly near the rails at 0.5 V
+# CMOS-level outputs are slow at 0.5 V (a 0.3 uA mirror in crs_d2c; subthreshold static CMOS in the
+# WDDL cells: about 5 us into 100 fF at ss), so their windows are longer and their steps coarser
+WINDOW_BY_KIND_NS = {"interface": 4000.0, "cmos": 20000.0}
+TSTEP_BY_KIND_NS = {"cmos": 4.0}
 TSTEP_MAX_NS = 2.0
 BASE_NS = 50.0         # static-current baseline before an event / at the end of a window
 SETTLE_REL = 0.01      # output must have settled to 1 % of its swing at the end of the window
 AC_HZ = 1e5
 DIGITS = 4             # significant digits kept in the cache (and the Liberty tables)
 TIMEOUT_S = 3600
+ARCS_PER_SESSION = 2
 
 
 def settings() -> dict:
@@ -104,22 +108,37 @@ RAIL_KINDS = ("cmos",)       # dual-rail CMOS (WDDL): every rail is a single-rai
 REF_BIAS_CELL = "crs_buf_x1"  # library bias for cells that are not MCML gates themselves
 
 
+# Per-cell pin declarations a bench.py may give as CHAR_PINS (used here until it does):
+#   rails_out: output pairs are two single-rail outputs (a precharged gate: both rails high in
+#              precharge); cmos_pairs: differential inputs driven 0 / VDD (a CMOS clock).
+#   window_ns: time between events (slow-settling cells; default WINDOW_NS or WINDOW_BY_KIND_NS).
+CHAR_PINS = {"crs_dmux2tt": {"rails_out": True, "cmos_pairs": ["CK"], "window_ns": 1500.0},
+             "crs_latch_x1": {"window_ns": 1500.0}}
+
+
+def _decl(cell: str) -> dict:
+    b = bench(cell)
+    return (getattr(b, "CHAR_PINS", None) if b is not None else None) or CHAR_PINS.get(cell, {})
+
+
 class Pins:
     """A cell's pin groups as characterised: INPUTS / OUTPUTS of (true, complement) pairs or
     single rails (name,). For RAIL_KINDS (WDDL: each rail a static CMOS gate, precharged to
-    0) the bench's pairs are split into single rails."""
+    0) the bench's pairs are split into single rails; CHAR_PINS may split the outputs only."""
 
     def __init__(self, cell: str):
         b = bench(cell)
+        decl = _decl(cell)
         self.rails = table.cell(cell).kind in RAIL_KINDS
-        if self.rails:
-            self.INPUTS = [(n,) for g in b.INPUTS for n in g]
-            self.OUTPUTS = [(n,) for g in b.OUTPUTS for n in g]
-        else:
-            self.INPUTS = [tuple(g) for g in b.INPUTS]
-            self.OUTPUTS = [tuple(g) for g in b.OUTPUTS]
+        self.rails_out = self.rails or bool(decl.get("rails_out"))
+        self.cmos_pairs = set(decl.get("cmos_pairs", ()))
+        self.INPUTS = [(n,) for g in b.INPUTS for n in g] if self.rails else [tuple(g) for g in b.INPUTS]
+        self.OUTPUTS = [(n,) for g in b.OUTPUTS for n in g] if self.rails_out else [tuple(g) for g in b.OUTPUTS]
         self.pairs_in = [tuple(g) for g in b.INPUTS]
         self.pairs_out = [tuple(g) for g in b.OUTPUTS]
+
+    def levels(self, g: tuple[str, ...], vdd: float) -> tuple[float, float]:
+        return (0.0, vdd) if g[0] in self.cmos_pairs else levels(g, vdd)
 
 
 def pins(cell: str) -> Pins:
@@ -136,6 +155,10 @@ def kind(cell: str) -> str:
         return "physical"
     if hasattr(b, "characterise"):
         return "hook"
+    from views import char_seq
+
+    if char_seq.spec(cell):
+        return "seq"
     if spec.kind not in COMBINATIONAL_KINDS:
         return "uncovered"
     try:
@@ -155,7 +178,12 @@ def _truth(cell: str) -> dict:
     if cell in _TRUTH:
         return _TRUTH[cell]
     p = pins(cell)
-    if not p.rails:
+    if p.rails_out and not p.rails:  # pairs in, each output rail on its own
+        rows = list(itertools.product((0, 1), repeat=len(p.INPUTS)))
+        settings_ = tuple(tuple((v, 1 - v) for v in r) for r in rows)
+        raw = rail_table(cell, tuple(p.pairs_in), tuple(p.pairs_out), settings_)
+        t = {r: tuple(v for pair in raw[st] for v in pair) for r, st in zip(rows, settings_)}
+    elif not p.rails:
         t = level_table(cell, tuple(p.INPUTS), tuple(p.OUTPUTS))
     else:
         n = len(p.INPUTS)
@@ -232,24 +260,44 @@ def netlist_path(cell: str, build: Path) -> Path:
     return magic_extract(gds, cell, w / "ext_pex", "pex")
 
 
+def canonical_body(netlist: Path, cell: str) -> str:
+    """The subckt body independent of Magic's element order and numbering (its parasitic C
+    lines come out in a different order from run to run): element names dropped, the two
+    nodes of a capacitor sorted, lines sorted."""
+    from verify.mcml_bench import _subckt_lines
+
+    out = []
+    for line in _subckt_lines(netlist, cell):
+        t = line.split()
+        if t[0][0] in "cC" and len(t) >= 4:
+            out.append("C " + " ".join(sorted(t[1:3])) + " " + " ".join(t[3:]))
+        else:
+            out.append(t[0][0].upper() + " " + " ".join(t[1:]))
+    return "\n".join(sorted(out))
+
+
 def fingerprint(cell: str, netlist: Path) -> str:
     """Hash of what the characterisation depends on: the extracted netlist (its subckt body),
     the settings, the cell's sizer row (I_SS, VDD) and its bench declarations."""
-    from verify.mcml_bench import _subckt_lines
-
     h = hashlib.sha256()
     h.update(json.dumps(settings(), sort_keys=True).encode())
     s = table.cell(cell)
     h.update(f"{s.vdd_v} {s.iss_a} {s.pins}".encode())
     if window_ns(cell) != WINDOW_NS:
         h.update(f"window {window_ns(cell)}".encode())
+    if tstep_ns(cell) != TSTEP_MAX_NS:
+        h.update(f"tstep {tstep_ns(cell)}".encode())
+    if _decl(cell):
+        h.update(json.dumps(_decl(cell), sort_keys=True).encode())
+    if kind(cell) == "seq":
+        from views import char_seq
+
+        h.update(json.dumps([char_seq.spec(cell), char_seq.settings()], sort_keys=True).encode())
     b = bench(cell)
     if b is not None:
         h.update(repr((getattr(b, "INPUTS", None), getattr(b, "OUTPUTS", None), getattr(b, "REPLICA", None))).encode())
-        if table.devices(cell):
-            h.update("\n".join(_subckt_lines(netlist, cell)).encode())
-    elif table.devices(cell):
-        h.update("\n".join(_subckt_lines(netlist, cell)).encode())
+    if table.devices(cell):
+        h.update(canonical_body(netlist, cell).encode())
     return h.hexdigest()[:16]
 
 
@@ -267,7 +315,11 @@ def _dut(cell: str, netlist: Path, inst: str, nodes: dict[str, str]) -> str:
 
 
 def window_ns(cell: str) -> float:
-    return WINDOW_BY_KIND_NS.get(table.cell(cell).kind, WINDOW_NS)
+    return float(_decl(cell).get("window_ns", WINDOW_BY_KIND_NS.get(table.cell(cell).kind, WINDOW_NS)))
+
+
+def tstep_ns(cell: str) -> float:
+    return TSTEP_BY_KIND_NS.get(table.cell(cell).kind, TSTEP_MAX_NS)
 
 
 def _pwl(lo: float, hi: float, slew_ns: float, w: float = WINDOW_NS) -> str:
@@ -288,16 +340,16 @@ def _bias(cell: str, vdd: float, filtered: bool) -> list[str]:
     return _bias_lines(cell if table.cell(cell).kind == "mcml" else REF_BIAS_CELL, vdd, filtered=filtered)
 
 
-def _sources(p: str, g: tuple[str, ...], bit: int, vdd: float) -> list[str]:
-    lo, hi = levels(g, vdd)
+def _sources(p: str, g: tuple[str, ...], bit: int, vdd: float, cell: str | None = None) -> list[str]:
+    lo, hi = pins(cell).levels(g, vdd) if cell else levels(g, vdd)
     L = [f"V{p}{g[0]} {p}{g[0]} 0 {hi if bit else lo}"]
     if len(g) == 2:
         L.append(f"V{p}{g[1]} {p}{g[1]} 0 {lo if bit else hi}")
     return L
 
 
-def _alters(p: str, g: tuple[str, ...], bit: int, vdd: float) -> list[str]:
-    return [f"alter {x.split()[0]} dc = {x.split()[-1]}" for x in _sources(p, g, bit, vdd)]
+def _alters(p: str, g: tuple[str, ...], bit: int, vdd: float, cell: str | None = None) -> list[str]:
+    return [f"alter {x.split()[0]} dc = {x.split()[-1]}" for x in _sources(p, g, bit, vdd, cell)]
 
 
 def out_columns(cell: str) -> list[int]:
@@ -324,14 +376,14 @@ def session_deck(cell: str, netlist: Path, corner: str, copies: list[tuple[dict,
             for n in g:
                 nodes[n] = p + n
             if j == a["index"]:
-                lo, hi = levels(g, vdd)
+                lo, hi = b.levels(g, vdd)
                 L.append(f"V{p}{g[0]} {p}{g[0]} 0 {_pwl(lo, hi, slews_ns[0], w)}")
                 switching.append((f"V{p}{g[0]}", lo, hi))
                 if len(g) == 2:
                     L.append(f"V{p}{g[1]} {p}{g[1]} 0 {_pwl(hi, lo, slews_ns[0], w)}")
                     switching.append((f"V{p}{g[1]}", hi, lo))
             else:
-                L += _sources(p, g, a["row"][j], vdd)
+                L += _sources(p, g, a["row"][j], vdd, cell)
         for g in b.OUTPUTS:
             for n in g:
                 nodes[n] = p + n
@@ -346,7 +398,7 @@ def session_deck(cell: str, netlist: Path, corner: str, copies: list[tuple[dict,
         for g in b.INPUTS:
             for n in g:
                 nodes[n] = p + n
-            L += _sources(p, g, 1, vdd)
+            L += _sources(p, g, 1, vdd, cell)
         for g in b.OUTPUTS:
             for n in g:
                 nodes[n] = p + n
@@ -354,7 +406,7 @@ def session_deck(cell: str, netlist: Path, corner: str, copies: list[tuple[dict,
               _dut(cell, netlist, f"X{p}dut", nodes)]
         for r, row in enumerate(itertools.product((0, 1), repeat=len(b.INPUTS))):
             for g, bit in zip(b.INPUTS, row):
-                ctl += _alters(p, g, bit, vdd)
+                ctl += _alters(p, g, bit, vdd, cell)
             ctl += ["op", f"echo @@S {r} $&i(V{p}DUT)"]
         ctl += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{p}BN))", "echo @@AC VBN $&cac",
                 f"alter @V{p}BN[acmag] = 0", f"alter @V{p}BP[acmag] = 1",
@@ -362,7 +414,7 @@ def session_deck(cell: str, netlist: Path, corner: str, copies: list[tuple[dict,
     for si, s in enumerate(slews_ns):
         if si:
             ctl += [f"alter @{name}[pwl] = {_pwl_vec(a, bb, s, w)}" for name, a, bb in switching]
-        ctl += [f"tran 0.5n {T0_NS + 2 * w}n 0 {TSTEP_MAX_NS}n",
+        ctl += [f"tran 0.5n {T0_NS + 2 * w}n 0 {tstep_ns(cell)}n",
                 f"wrdata {wrbase}_{si}.dat {' '.join(vecs)}", f"echo @@T {si}", "destroy all"]
     ctl += ["echo @@DONE", "quit", ".endc", ".end"]
     return "\n".join(L + ctl) + "\n"
@@ -393,7 +445,7 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
     """Delays, transitions, energy and input charge of copy k in one transient (columns of d).
 
     A differential output is read as v(Y)-v(Y_N) (crossing at 0), a single-rail output as
-    v(Y)-VDD/2 (crossing at half the supply)."""
+    v(Y) (crossing at the middle of its levels before and after: VDD/2 for a CMOS output)."""
     b = pins(cell)
     widths = out_columns(cell)
     g_in = b.INPUTS[a["index"]]
@@ -406,11 +458,11 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
 
     off, outs = 0, {}
     for g, w in zip(b.OUTPUTS, widths):
-        outs[g[0]] = (col(off) - col(off + 1)) if w == 2 else (col(off) - vdd / 2)
+        outs[g[0]] = (col(off) - col(off + 1)) if w == 2 else col(off)
         off += w
     isup = -col(off)
     iin = {n: col(off + 1 + m) for m, n in enumerate(g_in)}
-    lo, hi = levels(g_in, vdd)
+    lo, hi = b.levels(g_in, vdd)
     t_full = slew_ns / (SLEW_HI - SLEW_LO)
     res = {}
     first = next(iter(a["outputs"]))
@@ -433,7 +485,8 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
             if np.ptp(tail) > SETTLE_REL * abs(l1 - l0):
                 raise RuntimeError(f"{cell} {arc_key(a)} slew {slew_ns}: {yt} not settled at the end of the window "
                                    f"({np.ptp(tail) * 1e3:.2f} mV in the last 100 ns)")
-            tx = _first_cross(t, dy, 0.0, ev, rising)
+            mid = 0.0 if len(b.OUTPUTS[[g[0] for g in b.OUTPUTS].index(yt)]) == 2 else (l0 + l1) / 2
+            tx = _first_cross(t, dy, mid, ev, rising)
             t20 = _first_cross(t, dy, l0 + SLEW_LO * (l1 - l0), ev, rising)
             t80 = _first_cross(t, dy, l0 + SLEW_HI * (l1 - l0), ev, rising)
             if None in (tx, t20, t80):
@@ -446,8 +499,8 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
                 i1 = _mean(t, isup, end - BASE_NS, end)
                 q = _integral(t, isup, ev, end) * 1e-9 - (i0 * (tx - ev) + i1 * (end - tx)) * 1e-9
                 e = vdd * q * 1e15  # fJ
-                if len(b.OUTPUTS[[g[0] for g in b.OUTPUTS].index(yt)]) == 1 and rising:
-                    e -= load_ff * vdd * (l1 - l0)  # single-rail output: the load's C*VDD*dV is switching power, not internal
+                if len(b.OUTPUTS[[g[0] for g in b.OUTPUTS].index(yt)]) == 1 and rising and abs(l1 - l0) > vdd / 2:
+                    e -= load_ff * vdd * (l1 - l0)  # CMOS-level output: the load's C*VDD*dV is switching power
                 res[f"energy_{edge}"] = e
         # input charge per rail: charge delivered into the pin / its voltage step
         for m, name in enumerate(g_in):
@@ -505,16 +558,25 @@ def plan(cell: str) -> list[dict]:
     by_in: dict[int, list[dict]] = {}
     for a in arcs(cell):
         by_in.setdefault(a["index"], []).append(a)
-    return [{"arcs": v, "static": i == 0, "name": f"in{i}"} for i, v in sorted(by_in.items())]
+    out = []
+    for i, v in sorted(by_in.items()):  # at most ARCS_PER_SESSION arcs (x loads) per session
+        for k in range(0, len(v), ARCS_PER_SESSION):
+            out.append({"arcs": v[k:k + ARCS_PER_SESSION], "static": not out,
+                        "name": f"in{i}" + (f"_{k // ARCS_PER_SESSION}" if len(v) > ARCS_PER_SESSION else "")})
+    return out
 
 
 def assemble(cell: str, corner: str, sessions: list[dict]) -> dict:
     """Corner record: per arc the tables (slew x load), per pin capacitance, statics."""
+    return assemble_from(cell, arcs(cell), sessions)
+
+
+def assemble_from(cell: str, arcs_: list[dict], sessions: list[dict]) -> dict:
     b = pins(cell)
     vdd = table.cell(cell).vdd_v
     pts = [p for s in sessions for p in s["points"]]
     rec = {"arcs": [], "pins": {}, "static_w": [], "runtime_s": round(sum(s["runtime_s"] for s in sessions), 1)}
-    for a in arcs(cell):
+    for a in arcs_:
         key = arc_key(a)
         grid = {(p["slew_ns"], p["load_ff"]): p for p in pts if p["arc"] == key}
         tab = lambda f: [[rnd(grid[(s, c)][f]) for c in LOADS_FF] for s in SLEWS_NS]  # noqa: E731
@@ -528,6 +590,8 @@ def assemble(cell: str, corner: str, sessions: list[dict]) -> dict:
         for pin in g:
             r = [p[f"{pin}:cap_rise"] for p in pts if f"{pin}:cap_rise" in p]
             f = [p[f"{pin}:cap_fall"] for p in pts if f"{pin}:cap_fall" in p]
+            if not r:
+                continue
             rec["pins"][pin] = {"rise_capacitance": rnd(float(np.mean(r))), "fall_capacitance": rnd(float(np.mean(f)))}
     st = next(s for s in sessions if "static_a" in s)
     rec["static_w"] = [rnd(vdd * i) for i in st["static_a"]]
@@ -558,9 +622,18 @@ def static_only(cell: str, netlist: Path | None, corner: str, work: Path) -> dic
 
 
 # ----------------------------------------------------------------------------- re-simulation (checks)
+def check_arcs(cell: str) -> list[dict]:
+    """The arcs a re-simulation may pick: every arc of a combinational cell; a latch's D -> Q."""
+    if kind(cell) == "seq":
+        from views import char_seq
+
+        return char_seq.latch_arcs(cell)
+    return arcs(cell)
+
+
 def pick(cell: str, rng) -> dict:
     """One random table point of a cell: corner, arc, output, slew and load index."""
-    a = rng.choice(arcs(cell))
+    a = rng.choice(check_arcs(cell))
     return {"corner": rng.choice(sorted(CORNERS)), "arc": a, "output": rng.choice(sorted(a["outputs"])),
             "si": rng.randrange(len(SLEWS_NS)), "li": rng.randrange(len(LOADS_FF))}
 
@@ -579,11 +652,27 @@ def load_cache(path: Path = CACHE) -> dict:
     return {"settings": settings(), "cells": {}}
 
 
+def _dumps(x, ind: str = "") -> str:
+    """JSON with one line per table row (lists of numbers on one line): small, diff-friendly."""
+    if isinstance(x, dict):
+        if not x:
+            return "{}"
+        inner = ind + " "
+        return "{\n" + ",\n".join(f"{inner}{json.dumps(k)}: {_dumps(v, inner)}" for k, v in x.items()) + "\n" + ind + "}"
+    if isinstance(x, list) and x and all(isinstance(v, list) for v in x):
+        inner = ind + " "
+        return "[\n" + ",\n".join(inner + _dumps(v, inner) for v in x) + "\n" + ind + "]"
+    if isinstance(x, list) and any(isinstance(v, dict) for v in x):
+        inner = ind + " "
+        return "[\n" + ",\n".join(inner + _dumps(v, inner) for v in x) + "\n" + ind + "]"
+    return json.dumps(x)
+
+
 def save_cache(data: dict, path: Path = CACHE) -> None:
     data["settings"] = settings()
     data["cells"] = {k: data["cells"][k] for k in sorted(data["cells"])}
     tmp = path.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(data, indent=1, sort_keys=False) + "\n")
+    tmp.write_text(_dumps(data) + "\n")
     os.replace(tmp, path)
 
 
@@ -638,6 +727,11 @@ def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, 
                                   (c, corner, s["name"]),
                                   (lambda c=c, corner=corner, s=s, w=w: run_session(
                                       c, nets[c], corner, s["arcs"], LOADS_FF, SLEWS_NS, s["static"], w, s["name"]))))
+            elif k == "seq":
+                from views import char_seq
+
+                for name, fn in char_seq.latch_tasks(c, nets[c], corner, w).items():
+                    tasks.append((30 * _size(nets[c]), (c, corner, f"seq_{name}"), fn))
             elif k == "hook":
                 tasks.append((100, (c, corner, "hook"),
                               (lambda c=c, corner=corner, w=w: bench(c).characterise(c, nets[c], corner, w, settings()))))
@@ -671,6 +765,11 @@ def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, 
                 rec["corners"][corner] = assemble(c, corner, [results[(c, corner, s["name"])] for s in plan(c)])
             elif k == "hook":
                 rec["corners"][corner] = results[(c, corner, "hook")]
+            elif k == "seq":
+                from views import char_seq
+
+                rec["corners"][corner] = char_seq.latch_assemble(
+                    c, {n[4:]: r for (cc, co, n), r in results.items() if cc == c and co == corner and n.startswith("seq_")})
             else:
                 rec["corners"][corner] = results[(c, corner, "static")]
         data["cells"][c] = rec

@@ -125,7 +125,8 @@ def header(corner: str, data: dict) -> list[str]:
         " * WDDL cells (crs_wddl_*): dual-rail static CMOS precharged to 0; each rail is a single-rail pin",
         " *   (Y from the true rails, Y_N from the complement rails), `when` holds the other rails at 0.",
         " * Single-rail pins (crs_c2d input, crs_d2c output, WDDL rails): levels VGND / VPWR, delay at",
-        " *   VPWR/2, transition 20-80 % of the rail-to-rail swing (input ramps 0 <-> VPWR).",
+        " *   VPWR/2 (output: the middle of its levels before and after), transition 20-80 % of the",
+        " *   swing (input ramps 0 <-> VPWR).",
         " * Load index: capacitance on EACH output rail (characterised with equal C to ground on both).",
         " * Arcs: the same differential event appears as arcs from both input rails to both output rails;",
         " *   to the complement output rise/fall are swapped, from the complement input the sense is",
@@ -137,9 +138,16 @@ def header(corner: str, data: dict) -> list[str]:
         " *   mean. The bias generator is not in any cell. internal_power (on the true output, related to",
         " *   the true input) = VPWR x charge drawn beyond the static current per event (the load's charge",
         " *   included for differential outputs: small, may be negative; an STA tool's own C*V^2 switching",
-        " *   estimate does not apply to MCML, whose supply current is static + internal only). Single-rail",
-        " *   CMOS outputs: the load's C x VPWR x dV on a rising output is left out (switching power).",
-        " * Pin capacitance: charge into the rail per input event / 0.2 V (large signal, Miller included);",
+        " *   estimate does not apply to MCML, whose supply current is static + internal only). Rail-to-rail",
+        " *   (CMOS) outputs: the load's C x VPWR x dV on a rising output is left out (switching power).",
+        " * crs_dmux2tt (precharged; CK/CK_N a CMOS clock, 0/VPWR): Y and Y_N are single-rail outputs",
+        " *   (both high in precharge, CK=0): delay at the middle of the rail's own 0.2 V swing; arcs from",
+        " *   CK (evaluation: one rail falls) and, while CK=1, from S/A/B. No setup check (combinational view).",
+        " * crs_latch_x1: latch group (enable CK, data D); D->Q arcs when CK=1, CK->Q rising_edge arcs,",
+        " *   setup_falling/hold_falling of D (1-D tables over the CK transition; D transition 30 ns; capture",
+        " *   = v(Q)-v(Q_N) of the new sign and >= the stated swing 700 ns later; 1 ns resolution).",
+        " * Pin capacitance: charge into the rail per input event / the rail's step (0.2 V MCML, VPWR CMOS;",
+        " *   large signal, Miller included; latch enable: on its enabling edge);",
         " *   VBN, VBP: small-signal at 100 kHz (analog bias pins, no timing).",
         " * Physical cells (taps, fillers, decap) and crs_bias: area, pins, static power only, dont_touch.",
         " *   crs_bias: its own VPWR current with I_REF = I_SS fed into VBN from outside.",
@@ -186,6 +194,10 @@ def header(corner: str, data: dict) -> list[str]:
         f"    index_1 (\"{idx1}\");",
         f"    index_2 (\"{idx2}\");",
         "  }",
+        "  lu_table_template (crs_constraint) {",
+        "    variable_1 : related_pin_transition;",
+        f"    index_1 (\"{idx1}\");",
+        "  }",
         "  power_lut_template (crs_energy) {",
         "    variable_1 : input_transition_time;",
         "    variable_2 : total_output_net_capacitance;",
@@ -228,7 +240,8 @@ def physical_cell(cell: str, rec: dict, area: float) -> list[str]:
 def logic_cell(cell: str, rec: dict, area: float, loads_max: float, slew_max: float) -> list[str]:
     I, J, K = "    ", "      ", "        "
     b = ch.pins(cell)
-    fn = functions(cell)
+    seq = rec.get("seq")
+    fn = {seq["out"]: "IQ"} if seq else functions(cell)
     names = [g[0] for g in b.INPUTS]
     rows = list(itertools.product((0, 1), repeat=len(names)))
     st = rec["static_w"]
@@ -238,6 +251,8 @@ def logic_cell(cell: str, rec: dict, area: float, loads_max: float, slew_max: fl
         L += [f"{I}leakage_power () {{", f"{J}when : \"{when_expr(dict(zip(names, row)))}\";",
               f"{J}value : {_n(w * 1e9)};", f"{J}related_pg_pin : VPWR;", f"{I}}}"]
     L += _pg(I) + _bias_pins(rec, I)
+    if seq:
+        L += [f"{I}latch (IQ, IQN) {{", f"{J}enable : \"{seq['enable']}\";", f"{J}data_in : \"{seq['data']}\";", f"{I}}}"]
     for g in b.INPUTS:
         for pin in g:
             p = rec["pins"][pin]
@@ -245,25 +260,48 @@ def logic_cell(cell: str, rec: dict, area: float, loads_max: float, slew_max: fl
             L += [f"{I}pin ({pin}) {{", f"{J}direction : input;"]
             if len(g) == 2 and pin == g[0]:
                 L.append(f"{J}complementary_pin : \"{g[1]}\";")
+            if seq and g[0] == seq["enable"]:
+                L.append(f"{J}clock : true;")
             L += [f"{J}capacitance : {_n(cap)};", f"{J}rise_capacitance : {_n(p['rise_capacitance'])};",
                   f"{J}fall_capacitance : {_n(p['fall_capacitance'])};", f"{J}max_transition : {_n(slew_max)};",
-                  f"{J}related_power_pin : VPWR;", f"{J}related_ground_pin : VGND;", f"{I}}}"]
+                  f"{J}related_power_pin : VPWR;", f"{J}related_ground_pin : VGND;"]
+            for c in rec.get("constraints", []):
+                if c["pin"] != g[0]:
+                    continue
+                rg = next(x for x in b.INPUTS if x[0] == c["related"])
+                for rel in rg:
+                    tt = c["timing_type"]
+                    if rel != rg[0]:  # the complement clock rail: its rising edge is the true rail's falling one
+                        tt = tt.replace("falling", "@").replace("rising", "falling").replace("@", "rising")
+                    rc, fc = ("fall_constraint", "rise_constraint") if pin != g[0] else ("rise_constraint", "fall_constraint")
+                    L += [f"{J}timing () {{", f"{K}related_pin : \"{rel}\";", f"{K}timing_type : {tt};",
+                          f"{K}rise_constraint (crs_constraint) {{", f"{K}  values (\"{', '.join(_n(v) for v in c[rc])}\");", f"{K}}}",
+                          f"{K}fall_constraint (crs_constraint) {{", f"{K}  values (\"{', '.join(_n(v) for v in c[fc])}\");", f"{K}}}",
+                          f"{J}}}"]
+            L.append(f"{I}}}")
     for g in b.OUTPUTS:
         yt = g[0]
         for out in g:
             comp_out = out != yt
             f = fn[yt]
+            func = ("IQN" if comp_out else "IQ") if seq else (('!(' + f + ')') if comp_out else f)
             L += [f"{I}pin ({out}) {{", f"{J}direction : output;",
-                  f"{J}function : \"{('!(' + f + ')') if comp_out else f}\";",
+                  f"{J}function : \"{func}\";",
                   f"{J}max_capacitance : {_n(loads_max)};", f"{J}related_power_pin : VPWR;", f"{J}related_ground_pin : VGND;"]
             for a in rec["arcs"]:
                 if yt not in a["outputs"]:
                     continue
                 o = a["outputs"][yt]
                 for rail in [x for x in (a["input"], a["input_n"]) if x]:
-                    pos = (o["sense"] == "positive_unate") ^ comp_out ^ (rail == a["input_n"])
-                    L += [f"{J}timing () {{", f"{K}related_pin : \"{rail}\";",
-                          f"{K}timing_sense : {'positive_unate' if pos else 'negative_unate'};"]
+                    L += [f"{J}timing () {{", f"{K}related_pin : \"{rail}\";"]
+                    if a.get("timing_type"):  # an edge arc: the complement clock rail's edge is the opposite one
+                        tt = a["timing_type"]
+                        if rail == a["input_n"]:
+                            tt = tt.replace("falling", "@").replace("rising", "falling").replace("@", "rising")
+                        L.append(f"{K}timing_type : {tt};")
+                    else:
+                        pos = (o["sense"] == "positive_unate") ^ comp_out ^ (rail == a["input_n"])
+                        L.append(f"{K}timing_sense : {'positive_unate' if pos else 'negative_unate'};")
                     if a["when"]:
                         w = when_expr(a["when"])
                         L += [f"{K}when : \"{w}\";", f"{K}sdf_cond : \"{w}\";"]
@@ -298,7 +336,7 @@ def liberty_text(corner: str, data: dict | None = None, lef: Path = LEF) -> str:
             L += [f"  /* {cell}: characterised but not in lib/crtail.lef yet: left out */"]
             continue
         cr = rec["corners"][corner]
-        if rec["kind"] in ("logic", "hook"):
+        if rec["kind"] in ("logic", "hook", "seq"):
             L += logic_cell(cell, cr, ar[cell], max(s["loads_ff"]), max(s["slews_ns"]))
         else:
             L += physical_cell(cell, cr, ar[cell])

@@ -24,7 +24,7 @@ def path_delays(cell: str, data: dict | None = None) -> dict[tuple[str, str], di
     """{(input rail, output rail): {corner: {'rise': ns, 'fall': ns}}} (worst over arcs)."""
     data = data if data is not None else ch.load_cache()
     rec = data["cells"].get(cell)
-    if not rec or rec.get("kind") not in ("logic", "hook"):
+    if not rec or rec.get("kind") not in ("logic", "hook", "seq"):
         return {}
     b = ch.pins(cell)
     comp = {g[0]: (g[1] if len(g) == 2 else None) for g in b.OUTPUTS}
