@@ -23,12 +23,22 @@ def test_template(name):
     assert b.shapes["areaid.sc"] == [bnd]
     pins = {(p.name, p.layer): p for p in b.pins}
     # rails: VGND at both outer edges, VPWR in the middle, 0.48 um, full width, met1
-    rails = sorted((p.box.cy, p.name) for p in b.pins if p.layer == "met1")
+    supplies = [p for p in b.pins if p.layer == "met1" and p.name in ("VPWR", "VGND")]
+    rails = sorted((p.box.cy, p.name) for p in supplies)
     assert [n for _, n in rails] == ["VGND", "VPWR", "VGND"]
     assert [round(y, 3) for y, _ in rails] == [0, ROW_H, CELL_H]
+    for p in supplies:
+        assert abs(p.box.h - RAIL_W) < EPS and p.box.x0 == 0 and abs(p.box.x1 - bnd.x1) < EPS
+    # a signal pin may add a met1 pad (a stack on its li1 pin): it covers a met1 track point
+    # of the kit's grid (x as li1, y 0.17 + 0.34 k) inside the net's li1 pin
     for p in b.pins:
-        if p.layer == "met1":
-            assert abs(p.box.h - RAIL_W) < EPS and p.box.x0 == 0 and abs(p.box.x1 - bnd.x1) < EPS
+        if p.layer == "met1" and p.name not in ("VPWR", "VGND"):
+            li = [q.box for q in b.pins if q.name == p.name and q.layer == "li1"]
+            assert li, f"{name}: met1 pin {p.name} has no li1 pin"
+            pts = [(LI_GRID_X[1] + LI_GRID_X[0] * i, LI_GRID_Y[1] + LI_GRID_Y[0] * j) for i in range(200) for j in range(20)]
+            assert any(p.box.x0 - EPS <= x <= p.box.x1 + EPS and p.box.y0 - EPS <= y <= p.box.y1 + EPS
+                       and any(q.x0 - EPS <= x <= q.x1 + EPS and q.y0 - EPS <= y <= q.y1 + EPS for q in li)
+                       for x, y in pts), f"{name}: met1 pin {p.name} {p.box} shares no grid point with its li1 pin"
     # bias tracks: met2, own y each, full width
     for net in BIAS_TRACKS:
         p = pins[(net, "met2")]
