@@ -260,7 +260,7 @@ def liberty_section(cell: str) -> list[str]:
             L.append(f"| {c} | {x['timing_type']} | {' / '.join(f'{z:g}' for z in x['rise_constraint'])} | "
                      f"{' / '.join(f'{z:g}' for z in x['fall_constraint'])} |")
     L += ["", "Static power: MCML draws its tail current in every state (VPWR x the cell's DC supply current; "
-          "bias generator not included). Input C: large-signal (charge per 0.2 V event), mean of rise and fall; VBN/VBP small-signal."]
+          "bias generator not included). Input C: large-signal (charge per input step: 0.2 V MCML, VDD CMOS), mean of rise and fall; VBN/VBP small-signal."]
     return L
 
 

@@ -8,10 +8,12 @@ or single rails) and whose Verilog model is a combinational function is characte
 with no extra code (MCML gates, the interface cells crs_c2d/crs_d2c, the WDDL dual-rail CMOS
 gates). A cell whose bench.py defines
     characterise(cell, netlist, corner, work, settings) -> dict   (the corner record, see assemble)
-is characterised by that hook instead. Sequential or precharged MCML cells (latch, dmux2tt: the
-model gives x or equal rails for some input row) without that hook are reported as not
-covered and left out of the Liberty files. Cells without logic (taps, fillers, decap, crs_bias)
-get their static current only.
+is characterised by that hook instead. A latch is characterised by views/char_seq.py (bench.py
+CHAR_SEQ, or char_seq.SEQ until the bench declares it). A precharged gate (crs_dmux2tt) is a
+combinational function of its rails once its outputs are split into single rails (CHAR_PINS
+below, or CHAR_PINS in its bench.py: rails_out, cmos_pairs, window_ns). Other cells whose model
+is not a function of the inputs are reported as not covered and left out of the Liberty files.
+Cells without logic (taps, fillers, decap, crs_bias) get their static current only.
 
 Conventions (also written into the Liberty header):
 - Inputs: ideal differential linear ramps, true rail VDD-0.2 V -> VDD and complement
