@@ -45,7 +45,7 @@ at both ends, the input pair below, the tail above, VBP/VBN met2 tracks across.*
 
 ## Flow and folders
 
-rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issues)
+rules -> sizer -> netlist (CDL) -> layout -> verify -> views (LEF, Liberty, Verilog, datasheets) -> (tiler: later issue)
 
 | folder | what |
 |---|---|
@@ -75,8 +75,23 @@ rules -> sizer -> netlist (CDL) -> layout -> verify -> (views, tiler: later issu
 | crs_c2d, crs_d2c | CMOS single-rail input to MCML differential output; MCML differential input to a full-swing CMOS output (pair into a pfet mirror) |
 | crs_wddl_and2/or2 | the CMOS rival: WDDL dual-rail AND/OR, precharge to 0, static CMOS on the crs_dh template at 0.5 V |
 
-`lib/crtail.v` holds the behavioural model of every logic cell; the extracted benches
-take each row's expected outputs from it (Icarus Verilog, `verify/vmodel.py`).
+## Views
+
+- `lib/crtail.v` is assembled by `views/verilog.py` from every cell's behavioural model
+  (`cells/<cell>/model.v`; an x2 cell may say `` `CRS_SAME_AS(<x1 cell>) ``) with a
+  specify block per characterised cell (`views/timing.py`). The extracted benches take
+  every expected output from the same assembly (Icarus Verilog, `verify/vmodel.py`);
+  `tests/test_views_verilog.py` checks the committed file equals it.
+- `lib/crtail__tt_025C_0v50.lib`, `lib/crtail__ss_025C_0v50.lib`: NLDM 5 x 5 tables from
+  ngspice on the Magic-extracted netlists (`views/characterise.py`, latch: `views/char_seq.py`),
+  written by `views/liberty.py` from the committed cache `lib/crtail_char.json`. Conventions
+  (differential pins: each rail its own pin, arcs from both input rails to both output
+  rails, `complementary_pin` on the true input; delay at the differential crossing; static
+  power = VDD x the cell's own DC current per state) are in each file's header.
+  `make` re-characterises only cells whose extracted netlist changed (a full run:
+  77 min on 2 cores, 24 min on 8; reports/characterisation.md). Tests: OpenSTA reads both
+  files and times tests/cases/sta/*.v at tt and ss; one random arc per cell is re-simulated
+  (within 10 %; a halved delay is caught); an Icarus gate-level run follows the specify delays.
 `lib/crtail.lef` (SITE crs_dh and every cell, read from the GDS by `views/lef.py`)
 places in OpenROAD with `initialize_floorplan -site unithd -additional_sites crs_dh`
 (`tests/test_openroad_place.py`).
@@ -106,7 +121,15 @@ ngspice by `sizer/fit_devices.py`, weak-inversion G_m of 001_7ad5bfe73df6d193.tx
   `cells/<cell>/bench.py`): delay and energy into 5 and 50 fF at tt and ss, the
   triple-tail's off-pair residual against eq. 5a (within 10 %), minimum supply
   (simulated, beside eqs. 1 and 2), and 30 Monte Carlo samples at tt_mm.
-- Damage tests (`tests/test_damage.py`, `tests/test_damage_mux.py`: select devices at
+- Clocked and non-MCML cells bring their own extracted bench (`pex_sim` in `cells/<cell>/bench.py`):
+  the latch (`verify/latch_bench.py`: transparent and hold phases, D/CK -> Q, setup time, a
+  held value kept 1.8 us with D toggling, tt and ss), the precharged mux
+  (`verify/dmux_bench.py`: 16 precharge/evaluate cycles over every S, A, B row; precharge
+  level and rail match, evaluation against the model, charge per cycle and its spread over
+  the data), the interface and bias cells (`verify/xbench.py`), WDDL (`verify/wddl_bench.py`).
+- Damage tests per family: `tests/test_damage_seq.py` (latch: CK/D swapped, cross-coupling
+  cut; dmux: CK/CK_N swapped), `tests/test_damage_interface.py`, `tests/test_damage_wddl.py`, and
+  (`tests/test_damage.py`, `tests/test_damage_mux.py`: select devices at
   N = 1 caught by the swing check, S and A swapped caught by LVS and the bench, a
   tail's drain cut caught by LVS and the bench), and a spacing below rule (DRC), the only
   contact of a gate removed (LVS), A and A_N swapped (LVS and bench), the tail
