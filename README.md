@@ -13,7 +13,7 @@ current does not follow the data.
 under `build/` (never committed): `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`,
 `build/reports/<cell>/<check>.json`. A missing tool, an unset or wrong
 `$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
-`make` takes ~2.5 min on 8 cores; `make test` (184 tests) 3.4 min on 8 cores and 7.3 min on 2 cores (`taskset -c 0,1 bash .ci/run` on a fresh clone).
+`make` takes 9.5 min on 8 cores (20 cells; characterisation only for cells whose extracted netlist changed, a full one 77 min on 2 cores); `make test` (237 tests) 14 min on 8 cores on a fresh clone (`bash .ci/run`; the 2-core time was not re-measured after this session's 8 new cells: it was 7.3 min for 12 cells).
 
 Python packages (requirements.txt): numpy, scipy, pytest, pytest-xdist, jinja2,
 liberty-parser, klayout, gdstk — all from PyPI, installed into `.venv`.
