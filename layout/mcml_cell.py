@@ -22,9 +22,9 @@ from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
-from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame,
+from layout.template import (CELL_H, pin_pad_half, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame,
                              li_grid_y, nearest_li_x)
-from rules import R, snap, snap_up
+from rules import R, snap
 from sizer.table import device
 
 INPUT_PIN_ROW = 2  # li1 grid row of the input pins (y = 0.85: clear of the VGND rail's met1)
@@ -73,7 +73,7 @@ def _mcon_pad_dims() -> tuple[float, float]:
 def track_ys() -> list[float]:
     """Internal met1 track centres between the input pins' access pads and the VPWR rail."""
     _, py = _mcon_pad_dims()
-    pin_pad_top = li_grid_y(INPUT_PIN_ROW) + snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
+    pin_pad_top = li_grid_y(INPUT_PIN_ROW) + pin_pad_half()
     y = snap(pin_pad_top + R("m1.2") + py / 2)
     out = []
     while y + py / 2 + R("m1.2") <= ROW_H - RAIL_W / 2 + 1e-9:
@@ -341,7 +341,6 @@ def upper_wire(b, ctx: Context, pad: Box, column: Box) -> Box:
     b.rect("li1", riser)
     _mcon(b, pad.cx, y)
     _mcon(b, column.cx, y)
-    _, py = _mcon_pad_dims()
-    px, _ = _mcon_pad_dims()
+    px, py = _mcon_pad_dims()
     x0, x1 = sorted((pad.cx, column.cx))
     return b.rect("met1", Box(snap(x0 - px / 2), snap(y - py / 2), snap(x1 + px / 2), snap(y + py / 2)))

@@ -117,3 +117,16 @@ def _rail_mcon(b: CellBuilder, x: float, y: float) -> None:
     """One mcon joining a li1 rail strip to its met1 rail (the met1 rail encloses it)."""
     h = R("ct.1") / 2
     b.rect("mcon", Box(snap(x - h), snap(y - h), snap(x + h), snap(y + h)))
+
+
+def pin_pad_half() -> float:
+    """Half the side of the met1 pad a router lands on an li1 pin (mcon enclosure or m1 area)."""
+    return snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
+
+
+def pin_y_above_rail(y_rail_top: float) -> float:
+    """Lowest li1 grid y whose met1 access pad clears a rail ending at y_rail_top."""
+    j = 0
+    while li_grid_y(j) - pin_pad_half() < y_rail_top + R("m1.2"):
+        j += 1
+    return li_grid_y(j)

@@ -94,7 +94,8 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
     t0 = time.time()
     rep = {"kind": "precharged", "cell": cell, "netlist": str(pex), "vdd_v": vdd, "stated_swing_v": spec.swing_v, "load_f": C_LOAD_F,
            "t_phase_s": T_PHASE_S, "precharge_tol_v": PRECHARGE_TOL_V, "precharge_match_v": PRECHARGE_MATCH_V,
-           "rows": ROWS, "corners": {}}
+           "rows": ROWS, "delay_definition": "CK 50 % (differential) to |v(Y) - v(Y_N)| = 0.1 V with the model's sign",
+           "corners": {}}
     passed = True
     for corner, d, rt in _pmap(one, corners):
         t, vck, vckn, vy, vyn, idut = (d[:, j] for j in range(6))
@@ -120,8 +121,7 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
             q = float(np.trapezoid(isup[m], t[m]))
             cycles.append({"row_s_a_b": row, "precharge_v": [round(y_p, 4), round(yn_p, 4)], "precharge_ok": pre_ok,
                            "eval_diff_v": round(dv, 4), "want_y": ev[0], "eval_ok": ev_ok,
-                           "ck_to_y_s": None if tin is None or tout is None else tout - tin,
-                           "delay_definition": "CK 50 % (differential) to |v(Y) - v(Y_N)| = 0.1 V with the model's sign", "q_cycle_c": q,
+                           "ck_to_y_s": None if tin is None or tout is None else tout - tin, "q_cycle_c": q,
                            "i_precharge_a": float(np.mean(isup[(t > te - 50e-9) & (t < te)])),
                            "i_eval_a": float(np.mean(isup[(t > tend - 50e-9) & (t < tend)]))})
             passed &= (pre_ok or k < WARMUP) and ev_ok

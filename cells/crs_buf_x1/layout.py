@@ -14,9 +14,9 @@ from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
-from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, SITE_W, bias_y, frame, li_grid_x,
+from layout.template import (pin_y_above_rail, CELL_H, HD_LI_RAIL_H, RAIL_W, SITE_W, bias_y, frame, li_grid_x,
                              li_grid_y, nearest_li_x)
-from rules import R, snap, snap_up
+from rules import R, snap
 from sizer.table import device
 
 CELL = "crs_buf_x1"
@@ -24,13 +24,6 @@ GRID = SITE_W  # li1 x pitch = site width
 OUT_PIN_ROW = 5  # li1 grid row of the output pins (y = 1.87: clear of both rails' met1)
 
 
-def pin_y_above_rail(y_rail_top: float) -> float:
-    """Lowest li1 grid y whose met1 access pad clears a rail ending at y_rail_top."""
-    half = snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
-    j = 0
-    while li_grid_y(j) - half < y_rail_top + R("m1.2"):
-        j += 1
-    return li_grid_y(j)
 
 
 def build(cell: str = CELL) -> CellBuilder:

@@ -19,10 +19,10 @@ from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
-from layout.template import (CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame, li_grid_x,
+from layout.template import (pin_pad_half, pin_y_above_rail, CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame, li_grid_x,
                              li_grid_y, nearest_li_x)
 from layout.xcell import mcon_pad_dims, tail_implants, track
-from rules import R, snap, snap_up
+from rules import R, snap
 from sizer.table import device
 
 CELL = "crs_c2d"
@@ -32,12 +32,6 @@ A_TRACK_ROW = 4  # met1 track heights: li1 grid rows 4 (1.53) and 5 (1.87) + hal
 AB_TRACK_Y_ROWS = 5.5
 
 
-def pin_y_above_rail(y_rail_top: float) -> float:
-    half = snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
-    j = 0
-    while li_grid_y(j) - half < y_rail_top + R("m1.2"):
-        j += 1
-    return li_grid_y(j)
 
 
 def build(cell: str = CELL) -> CellBuilder:
@@ -78,7 +72,7 @@ def build(cell: str = CELL) -> CellBuilder:
     tail_yd1 = snap(CELL_H - HD_LI_RAIL_H / 2 - R("li.3") - R("li.5") + enc)
     pin_y = pin_y_above_rail(RAIL_W / 2)
     _, pyd = mcon_pad_dims()
-    pad_half = snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
+    pad_half = pin_pad_half()
     a_y = snap(li_grid_y(OUT_PIN_ROW) + pad_half + R("m1.2") + pyd / 2)  # clear of the output pins' access pads
     ab_y = snap(a_y + pyd + R("m1.2"))
     assert ab_y + pyd / 2 + R("m1.2") <= ROW_H - RAIL_W / 2 + 1e-9

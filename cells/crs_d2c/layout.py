@@ -16,10 +16,10 @@ from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
-from layout.template import (CELL_H, HD_LI_RAIL_H, HD_NWELL_OVERHANG, RAIL_W, ROW_H, SITE_W, bias_y, frame,
+from layout.template import (pin_pad_half, pin_y_above_rail, CELL_H, HD_LI_RAIL_H, HD_NWELL_OVERHANG, RAIL_W, ROW_H, SITE_W, bias_y, frame,
                              li_grid_x, li_grid_y, nearest_li_x)
 from layout.xcell import mcon_pad_dims, pisland, pisland_width, tail_implants, track
-from rules import R, snap, snap_up
+from rules import R, snap
 from sizer.table import device
 
 CELL = "crs_d2c"
@@ -28,12 +28,6 @@ Y_PIN_ROW = 3  # li1 grid row of the Y pin (y = 1.19)
 X_TRACK_ROW = 5  # the X met1 track sits on li1 grid row 5's height (y = 1.87)
 
 
-def pin_y_above_rail(y_rail_top: float) -> float:
-    half = snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
-    j = 0
-    while li_grid_y(j) - half < y_rail_top + R("m1.2"):
-        j += 1
-    return li_grid_y(j)
 
 
 def build(cell: str = CELL) -> CellBuilder:
@@ -110,7 +104,7 @@ def build(cell: str = CELL) -> CellBuilder:
     # --- X: MA's middle drain column -> island tap column, one met1 track -----------------
     ty = li_grid_y(X_TRACK_ROW)
     _, py = mcon_pad_dims()
-    assert ty - py / 2 >= oy + snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2 + R("m1.2") - 1e-9
+    assert ty - py / 2 >= oy + pin_pad_half() + R("m1.2") - 1e-9
     assert ty + py / 2 + R("m1.2") <= ROW_H - RAIL_W / 2 + 1e-9
     xcol = gr_dcols[len(gr_dcols) // 2]
     assert xcol.y0 <= ty - R("ct.1") / 2 and isl.tap.y0 <= ty - R("ct.1") / 2

@@ -19,8 +19,8 @@ from __future__ import annotations
 from layout.builder import Box
 from layout.mcml_cell import Context, Lower, Upper, _mcon, _mcon_pad_dims, build_two_row, met2_join, upper_wire_y
 from layout.primitives import mos, mos_width, tap, tap_min_box
-from layout.template import CELL_H, RAIL_W, li_grid_y, nearest_li_x
-from rules import R, snap, snap_up
+from layout.template import CELL_H, RAIL_W, li_grid_y, nearest_li_x, pin_pad_half
+from rules import R, snap
 from sizer.table import device
 
 LOWER = [
@@ -66,7 +66,7 @@ def _equaliser(b, ctx: Context) -> None:
     g = mos(b, x0=x0, y0=y0, w=d.w, l=d.l, nf=d.nf, kind="p", lvt=False, side="up", pads=("left",))
     pad = g.gate_pads["left"]
     # the pin: the li1 grid row nearest the pad whose met1 access pad clears the top VGND rail
-    half = snap_up(max(R("ct.1") + 2 * R("m1.5"), R("m1.6") ** 0.5)) / 2
+    half = pin_pad_half()
     rows = [j for j in range(40) if y_w + hy + R("m1.2") <= li_grid_y(j) - half
             and li_grid_y(j) + half + R("m1.2") <= CELL_H - RAIL_W / 2]
     py = li_grid_y(min(rows, key=lambda j: abs(li_grid_y(j) - pad.cy)))
