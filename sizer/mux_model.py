@@ -36,7 +36,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from verify.spice import run_ngspice
+from spice import run_ngspice
 
 HERE = Path(__file__).parent
 PARAMS = HERE / "fitted_params.json"

@@ -28,7 +28,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from verify.spice import run_ngspice
+from spice import run_ngspice
 
 import numpy as np
 

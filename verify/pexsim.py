@@ -24,7 +24,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from verify.spice import run_ngspice
+from spice import run_ngspice
 
 from sizer import table
 from verify.magic import subckt_ports

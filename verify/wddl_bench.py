@@ -34,7 +34,7 @@ import numpy as np
 
 from sizer import table
 from verify.magic import subckt_ports
-from verify.spice import run_ngspice
+from spice import run_ngspice
 
 CORNERS = ("tt", "ss")
 LOADS_F = (5e-15, 50e-15)

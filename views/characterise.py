@@ -514,7 +514,7 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
 
 
 def _run(deck: str, work: Path, name: str) -> str:
-    from verify.spice import run_ngspice
+    from spice import run_ngspice
 
     work.mkdir(parents=True, exist_ok=True)
     sp = work / f"{name}.sp"
