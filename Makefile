@@ -2,6 +2,7 @@
 #   make                 set up, rebuild and sign off every cell (summary table at the end)
 #   make test            the test suite (pytest), including every cell's sign-off and the damage tests
 #   make cell CELL=name  rebuild and sign off one cell
+# The orchestration is flow/ (python -m flow [CELL ...] --jobs N): progress per cell and check while it runs.
 PYTHON ?= python3.11
 VENV   := .venv
 PY     := $(VENV)/bin/python
@@ -12,7 +13,7 @@ export PYTHONPATH := $(CURDIR)
 .PHONY: all test cell preflight clean
 
 all: $(STAMP) preflight
-	$(PY) -m verify.signoff --jobs $(JOBS)
+	$(PY) -m flow --jobs $(JOBS)
 
 $(STAMP): requirements.txt
 	@command -v $(PYTHON) >/dev/null || { echo "error: $(PYTHON) not found — install Python 3.11 or run make PYTHON=/path/to/python3.11"; exit 2; }
@@ -28,7 +29,7 @@ test: $(STAMP) preflight
 
 cell: $(STAMP) preflight
 	@test -n "$(CELL)" || { echo "error: name the cell: make cell CELL=<name> (cells: $$(cut -d, -f1 sizer/cells.csv | tail -n +2 | tr '\n' ' '))"; exit 2; }
-	$(PY) -m verify.signoff --jobs 1 $(CELL)
+	$(PY) -m flow --jobs 1 $(CELL)
 
 clean:
 	rm -rf build

@@ -153,3 +153,23 @@ class MirroredView:
     def pin(self, name: str, layer: str, box: Box, use: str = "SIGNAL") -> Pin:
         self.target.pin(name, layer, self._m(box), use)
         return Pin(name, layer, box, use)
+
+
+class ShiftedView:
+    """Draw into `target` moved right by dx (x -> x + dx): a copy of a block placed beside
+    another in the same cell. Boxes returned are in the caller's (unshifted) coordinates."""
+
+    def __init__(self, target: CellBuilder, dx: float):
+        self.target = target
+        self.dx = dx
+        self.name = target.name
+        self.shapes = target.shapes
+        self.landmarks: dict[str, Box] = {}  # in the view's own coordinates; the caller moves what it keeps
+
+    def rect(self, layer: str, box: Box) -> Box:
+        self.target.rect(layer, box.moved(self.dx, 0))
+        return box
+
+    def pin(self, name: str, layer: str, box: Box, use: str = "SIGNAL") -> Pin:
+        self.target.pin(name, layer, box.moved(self.dx, 0), use)
+        return Pin(name, layer, box, use)

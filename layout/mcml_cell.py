@@ -22,7 +22,7 @@ from layout.builder import Box, CellBuilder, MirroredView
 from layout.common import edge_keepout_li
 from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
-from layout.template import (CELL_H, pin_pad_half, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame,
+from layout.template import (CELL_H, MET2_GRID, pin_pad_half, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame,
                              li_grid_y, nearest_li_x)
 from rules import R, snap
 from sizer.table import device
@@ -318,6 +318,16 @@ def met2_join(b, xs: list[float], y_pin: float, y_level: float | None = None, pi
         for x in xs:
             b.rect("met2", Box(snap(x - w / 2), min(y_pin, y), snap(x + w / 2), max(y_pin, y) + w / 2))
     b.rect("met2", Box(snap(min(xs) - w / 2), snap(y - w / 2), snap(max(xs) + w / 2), snap(y + w / 2)))
+
+
+def bridge_y() -> float:
+    """The met2 grid row just above the lower row's met1 tracks: the level of a met2_join whose
+    span encloses another join's (the outer join's bridge)."""
+    pitch, off = MET2_GRID
+    k = 0
+    while off + pitch * k < track_ys()[-1]:
+        k += 1
+    return round(off + pitch * k, 3)
 
 
 def upper_wire_y(ctx: Context) -> float:

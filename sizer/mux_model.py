@@ -23,7 +23,7 @@ Conventions (project terms -> paper terms)
 
     python -m sizer.mux_model            # print sizes, regimes
     python -m sizer.mux_model --write    # also update nf of the crs_mux2* rows of devices.csv
-    python -m sizer.mux_model --report   # simulate (pre-layout CDL, tt+ss) and write mux_report.md
+    python -m verify.mux_sim             # simulate (pre-layout CDL, tt+ss) and write mux_report.md
 """
 from __future__ import annotations
 
@@ -36,7 +36,6 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from spice import run_ngspice
 
 HERE = Path(__file__).parent
 PARAMS = HERE / "fitted_params.json"
@@ -454,103 +453,8 @@ def table_nf(path: Path = DEVICES_CSV) -> dict[tuple[str, str], int]:
         return {(r["cell"], r["device"]): int(r["nf"]) for r in csv.DictReader(fh) if r["cell"].startswith("crs_mux2")}
 
 
-# ---------------------------------------------------------------- simulation (pre-layout)
-SWEEP_HALF = 0.1   # single-ended input sweep around the common mode: differential +-0.2 V
-SWEEP_STEP = 0.0005
-
-
-def _gain_deck(cell: str, cdl: Path, corner: str, out_dir: Path) -> tuple[Path, list[str]]:
-    """verify/pexsim.deck (same replica bias) with the A_N/B_N sources made followers of A/B
-    (V(X_N) = 2 V_cm - V(X)) and DC sweeps of the selected input's differential voltage."""
-    from verify import pexsim
-    sp = out_dir / f"{cell}_{corner}_gain.sp"
-    text = pexsim.deck(cell, cdl, corner, [], sp)
-    head = text.split(".control")[0].splitlines()
-    vcm = VDD - V_S / 2
-    keep = [l for l in head if not (l.startswith("VA_N ") or l.startswith("VB_N "))]
-    keep += [f"VC2 VC2 0 {2 * vcm}", "EAN A_N 0 VC2 A 1", "EBN B_N 0 VC2 B 1"]
-    configs = []
-    ctl = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=8"]
-    hi, lo = VDD, VDD - V_S
-    for s in (1, 0):
-        sw, fixed = ("A", "B") if s else ("B", "A")
-        for fb in (0, 1):
-            tag = f"s{s}_{fixed.lower()}{fb}"
-            configs.append(tag)
-            ctl += [f"alter VS dc = {hi if s else lo}", f"alter VS_N dc = {lo if s else hi}",
-                    f"alter V{fixed} dc = {hi if fb else lo}",
-                    f"dc V{sw} {vcm - SWEEP_HALF} {vcm + SWEEP_HALF} {SWEEP_STEP}",
-                    f"wrdata {out_dir}/{tag}.dat v(Y) v(Y_N) v(VBP)"]
-    ctl += ["quit", ".endc", ".end"]
-    sp.write_text("\n".join(keep + ctl) + "\n")
-    return sp, configs
-
-
-def _analyse(vin, vd_out) -> dict:
-    import numpy as np
-    vd_in = 2 * (vin - (VDD - V_S / 2))
-    g = np.gradient(vd_out, vd_in)
-    k = int(np.argmin(np.abs(vd_out)))
-    # interpolate the crossing
-    j = k if k + 1 < len(vd_out) else k - 1
-    if (vd_out[j] > 0) == (vd_out[j + 1] > 0):
-        j = max(0, j - 1)
-    gain = float(np.interp(0.0, vd_out[j:j + 2], g[j:j + 2])) if vd_out[j + 1] != vd_out[j] else float(g[k])
-    # unity-gain points either side of the crossing
-    # unity-gain points either side of the peak gain (none -> no regeneration, NM = 0)
-    pk = int(np.argmax(g))
-    if g[pk] < 1:
-        return {"gain": gain, "nm": 0.0, "voh": float(vd_out[-1]), "vol": float(vd_out[0]), "max_gain": float(g[pk])}
-    up = next((i for i in range(pk, len(g)) if g[i] < 1), len(g) - 1)
-    dn = next((i for i in range(pk, -1, -1) if g[i] < 1), 0)
-    nm_h = vd_out[-1] - vd_in[up]
-    nm_l = vd_in[dn] - vd_out[0]
-    return {"gain": gain, "nm": float(min(nm_h, nm_l)), "voh": float(vd_out[-1]), "vol": float(vd_out[0]),
-            "max_gain": float(g.max())}
-
-
-def simulate(cell: str, work: Path) -> dict:
-    """Pre-layout (CDL) runs at tt and ss: the pexsim static bench (swing, all 8 rows) and
-    the differential DC sweeps (gain at the crossing, noise margin from the unity-gain points)."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    import numpy as np
-
-    from netlist import cdl
-    from verify import pexsim
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    path = cdl.write_cdl(cell, work)
-
-    def one(corner):
-        d = work / f"gain_{corner}"
-        d.mkdir(exist_ok=True)
-        sp, cfgs = _gain_deck(cell, path, corner, d)
-        run_ngspice(sp, d, timeout=600)
-        res = {}
-        for t in cfgs:
-            a = np.loadtxt(d / f"{t}.dat", skiprows=1)
-            res[t] = _analyse(a[:, 0], a[:, 1] - a[:, 2])
-            res[t]["vbp"] = float(a[len(a) // 2, 3])
-        return corner, res
-
-    with ThreadPoolExecutor(max_workers=3) as ex:
-        fut_static = ex.submit(pexsim.run, cell, path, work / "static")
-        sweeps = dict(ex.map(one, CORNERS))
-        static = fut_static.result()
-    out = {"passed": static["passed"], "corners": {}}
-    for c in CORNERS:
-        sc = static["corners"][c]
-        g = sweeps[c]
-        out["corners"][c] = {"swing": sc["worst_swing_v"],
-                             "swing_max": max(abs(o["diff_v"]) for r in sc["rows"] for o in r["outputs"]),
-                             "vbp": sc["rows"][0]["vbp"],
-                             "gain": min(v["gain"] for v in g.values()),
-                             "nm": min(v["nm"] for v in g.values()), "sweeps": g}
-    return out
-
-
-def _err(pred: float, sim: float) -> float:
+def err_pct(pred: float, sim: float) -> float:
+    """Model error relative to simulation, %."""
     return 100.0 * (pred - sim) / sim
 
 
@@ -562,7 +466,7 @@ def report(sizes: dict[str, CellSize], sims: dict[str, dict], params: dict) -> s
     o = io.StringIO()
     w = o.write
     w("# Mux static model vs pre-layout simulation\n\n")
-    w("Generated by `python -m sizer.mux_model --report` (sizer/mux_model.py). Model: eqs 3, 4, 8, 9, 10, 14, 15, 16 of "
+    w("Generated by `python -m verify.mux_sim` (model: sizer/mux_model.py, simulation: verify/mux_sim.py). Model: eqs 3, 4, 8, 9, 10, 14, 15, 16 of "
       "references/000 with the weak-inversion G_m of references/001; parameters from sizer/fitted_params.json "
       "(ngspice fits, sizer/fit_devices.py). Simulation: the cell's CDL (no parasitics) at 0.5 V, 27 C, with the bias "
       "of verify/pexsim.py (VBN from I_SS into a tail copy, VBP from the replica held at VDD - 0.2 V). Swing: worst "
@@ -593,12 +497,12 @@ def report(sizes: dict[str, CellSize], sims: dict[str, dict], params: dict) -> s
     for c, s in sizes.items():
         for k in CORNERS:
             p, m = s.predict[k], sims[c]["corners"][k]
-            es, eg, en = _err(p["swing"], m["swing"]), _err(p["gain"], m["gain"]), _err(p["nm"], m["nm"])
+            es, eg, en = err_pct(p["swing"], m["swing"]), err_pct(p["gain"], m["gain"]), err_pct(p["nm"], m["nm"])
             worst["swing"] = max(worst["swing"], abs(es))
             worst["gain"] = max(worst["gain"], abs(eg))
             worst["nm"] = max(worst["nm"], abs(en))
             w(f"| {c} | {k} | {p['vbp']:.3f} / {m['vbp']:.3f} | {p['swing']:.3f} / {m['swing']:.3f} | {es:+.1f} % | "
-              f"{_err(p['swing_eq8_ideal'], m['swing']):+.1f} % | {p['gain']:.2f} / {m['gain']:.2f} | {eg:+.1f} % | "
+              f"{err_pct(p['swing_eq8_ideal'], m['swing']):+.1f} % | {p['gain']:.2f} / {m['gain']:.2f} | {eg:+.1f} % | "
               f"{p['gain_ideal_tail']:.2f} / {p['gain_eq9']:.1f} | {p['nm'] * 1e3:.0f} / {m['nm'] * 1e3:.0f} | {en:+.1f} % | "
               f"{'pass' if sims[c]['passed'] else 'FAIL'} |\n")
     w(f"\nWorst |error|: swing {worst['swing']:.1f} %, gain {worst['gain']:.1f} %, NM {worst['nm']:.1f} % "
@@ -635,8 +539,6 @@ Notes
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--write", action="store_true", help="update nf of the crs_mux2* rows of sizer/devices.csv")
-    ap.add_argument("--report", action="store_true", help="simulate pre-layout and write sizer/mux_report.md")
-    ap.add_argument("--work", type=Path, default=Path("build/mux_model"))
     a = ap.parse_args(argv)
     params = load_params()
     sizes = size_all(params)
@@ -648,13 +550,6 @@ def main(argv: list[str] | None = None) -> int:
             print("   ", k, {x: (round(y, 4) if isinstance(y, float) else y) for x, y in p.items()})
     if a.write:
         print("devices.csv rows changed:", write_devices(sizes))
-    if a.report:
-        from concurrent.futures import ThreadPoolExecutor
-        with ThreadPoolExecutor(max_workers=4) as ex:
-            sims = dict(zip(CELLS, ex.map(lambda c: simulate(c, a.work / c), CELLS)))
-        (a.work / "sims.json").write_text(json.dumps(sims, indent=1))
-        REPORT.write_text(report(sizes, sims, params))
-        print(REPORT.read_text())
     return 0
 
 

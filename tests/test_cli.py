@@ -1,5 +1,6 @@
 """A library user's mistakes get one clear line and a non-zero exit."""
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,9 +17,30 @@ def run(args, env=None):
 
 
 def test_unknown_cell():
-    r = run(["-m", "verify.signoff", "crs_nosuch"])
+    r = run(["-m", "flow", "crs_nosuch"])
     assert r.returncode == 2
     assert "unknown cell 'crs_nosuch'" in r.stderr and "crs_buf_x1" in r.stderr
+
+
+def test_make_cell_prints_each_check_as_it_starts_and_ends(tmp_path):
+    """`make cell` (python -m flow CELL): a start and an end line per check from the worker, with the
+    elapsed time, before the summary table; the reports land in the given build tree."""
+    r = run(["-m", "flow", "crs_fill_1", "--jobs", "1", "--build", str(tmp_path)])
+    print(r.stdout, r.stderr)
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    table_at = next(i for i, l in enumerate(lines) if l.startswith("| cell"))
+    for check in ("drc_magic", "drc_klayout", "lvs", "pex_sim", "xor"):
+        start = [i for i, l in enumerate(lines) if re.match(rf"\[\s*\d+:\d\d\] crs_fill_1\s+{check}\s+start$", l)]
+        end = [i for i, l in enumerate(lines) if re.match(rf"\[\s*\d+:\d\d\] crs_fill_1\s+{check}\s+(pass|n/a)\s+\d+ s$", l)]
+        assert len(start) == 1 and len(end) == 1 and start[0] < end[0] < table_at, (check, r.stdout)
+        assert (tmp_path / "reports" / "crs_fill_1" / f"{check}.json").exists()
+    assert lines[-1].endswith("done: all passed")
+
+
+def test_bad_jobs_count():
+    r = run(["-m", "flow", "crs_fill_1", "--jobs", "0"])
+    assert r.returncode == 2 and "--jobs must be at least 1" in r.stderr
 
 
 def test_unknown_cell_cdl():

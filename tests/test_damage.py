@@ -2,7 +2,8 @@
 
 Each test builds the cell into a temporary folder, damages the GDS there with
 klayout.db at a place the layout script names (its landmarks), and runs the
-sign-off checks on the damaged copy.
+sign-off checks on the damaged copy. Every LVS failure is asserted by the cause netgen
+names (verify.netgen.CAUSES); the same edit path with a no-op edit passes LVS.
 """
 from __future__ import annotations
 
@@ -14,9 +15,9 @@ import cells
 from layout.gds import write_gds
 from layout.layers import LAYERS
 from netlist.cdl import write_cdl
-from tests.damage_util import dbox, edit, relabel
+from tests.damage_util import assert_lvs_fails_by, pex_sim, dbox, edit, relabel, round_trip_passes_lvs
 from rules import R
-from verify.signoff import check_drc_klayout, check_drc_magic, check_lvs, check_pex_sim
+from verify.signoff import check_drc_klayout, check_drc_magic, check_lvs
 
 CELL = "crs_buf_x1"
 
@@ -33,9 +34,10 @@ def built(tmp_path_factory):
 
 
 
-def test_intact_copy_passes(built, tmp_path):
-    """The undamaged copy passes LVS: the faults below are the only difference."""
-    assert check_lvs(built["gds"], CELL, built["cdl"], tmp_path)["passed"]
+def test_round_trip_passes_lvs(built, tmp_path):
+    """The no-op edit through `edit` leaves the GDS as it was and passes LVS: the faults
+    below are the only difference."""
+    round_trip_passes_lvs(built["gds"], CELL, built["cdl"], tmp_path)
 
 
 def test_spacing_below_rule_caught_by_drc(built, tmp_path):
@@ -57,7 +59,9 @@ def test_spacing_below_rule_caught_by_drc(built, tmp_path):
 
 
 def test_missing_only_contact_caught_by_lvs(built, tmp_path):
-    """The only licon of gate pad A removed: gate A floats, LVS fails."""
+    """The only licon of gate pad A removed: the gate floats off its pin, LVS fails on an open.
+    netgen reports it as a pin left on a net of its own ("(no pin, node is a_..#)"); which of
+    the symmetric A / A_N it names is its choice, so the test asserts the open, not the name."""
     pad = built["landmarks"]["gate_pad_A"]
 
     def cut(ly, c):
@@ -70,18 +74,27 @@ def test_missing_only_contact_caught_by_lvs(built, tmp_path):
 
     bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut)
     res = check_lvs(bad, CELL, built["cdl"], tmp_path)
-    assert not res["passed"]
+    assert_lvs_fails_by(res, {"open"}, {"short", "devices", "properties"})
 
 
 def test_swapped_inputs_caught_by_lvs_and_bench(built, tmp_path):
-    """A and A_N exchanged in layout (their pins swapped): LVS fails on pins, the bench on sign."""
-
-    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, relabel({"A": "A_N", "A_N": "A"}))
+    """A and A_N exchanged in layout (their labels swapped): netgen finds the nets swapped
+    (the buffer cannot tell A from A_N without the labels, so it names no pin: "Probably
+    connections are swapped."), and the bench sees every row inverted at full swing."""
+    ren = relabel({"A": "A_N", "A_N": "A"})
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, ren)
+    assert ren.renamed == {"A": 1, "A_N": 1}
     lv = check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")
-    assert not lv["passed"]
-    sim = check_pex_sim(bad, CELL, tmp_path / "sim")
+    assert_lvs_fails_by(lv, {"swapped"}, {"nets", "open", "short", "devices", "properties"})
+    sim = pex_sim(bad, CELL, tmp_path / "sim")
     assert sim["passed"] is False
-    assert all(not o["ok"] for c in sim["corners"].values() for r in c["rows"] for o in r["outputs"])
+    for corner, c in sim["corners"].items():
+        assert c["swing_ok"] is False, corner  # the swing check is the one that fails
+        for r in c["rows"]:
+            for o in r["outputs"]:
+                # the output has the opposite sign of the model's, with the stated swing
+                got = o["diff_v"] if o["want"] == 0 else -o["diff_v"]
+                assert not o["ok"] and got >= sim["stated_swing_v"], (corner, r)
 
 
 def test_cut_tail_drain_caught_by_lvs_and_bench(built, tmp_path):
@@ -97,5 +110,13 @@ def test_cut_tail_drain_caught_by_lvs_and_bench(built, tmp_path):
         c.shapes(li).insert(r - gap)
 
     bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut)
-    assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
-    assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False
+    assert_lvs_fails_by(check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs"), {"nets", "open"},
+                        {"short", "devices", "properties"})
+    sim = pex_sim(bad, CELL, tmp_path / "sim")
+    assert sim["passed"] is False
+    for corner, c in sim["corners"].items():
+        assert c["swing_ok"] is False, corner  # the swing check is the one that fails
+        for r in c["rows"]:
+            for o in r["outputs"]:
+                # no tail current: both rails sit at the top, less than half the stated swing apart
+                assert not o["ok"] and abs(o["diff_v"]) < sim["stated_swing_v"] / 2, (corner, r)

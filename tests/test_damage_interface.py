@@ -1,9 +1,12 @@
 """Damage tests for the interface/bias family: each fault is caught.
 
-- crs_d2c with A and A_N swapped in layout: LVS fails, and the extracted bench (expected
-  outputs from the Verilog model) finds Y on the wrong rail.
+- crs_d2c with A and A_N swapped in layout: LVS fails (the two stages' nets exchanged), and the
+  extracted bench (expected outputs from the Verilog model) finds Y on the wrong rail.
 - crs_bias with its VBP column cut (the inner node joining the OTA output MO2, the mirror
-  output MP2 and the VBP track): LVS fails, and the DC bench finds the bias out of its limits.
+  output MP2 and the VBP track): LVS finds a net opened, and the DC bench finds the bias out
+  of its limits.
+Every LVS failure is asserted by the cause netgen names (verify.netgen.CAUSES); the same edit
+path with a no-op edit passes LVS.
 """
 from __future__ import annotations
 
@@ -12,8 +15,8 @@ import pytest
 import cells
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
-from tests.damage_util import cut_riser, edit, relabel
-from verify.signoff import check_lvs, check_pex_sim
+from tests.damage_util import assert_lvs_fails_by, cut_riser, edit, pex_sim, relabel, round_trip_passes_lvs
+from verify.signoff import check_lvs
 
 
 def _built(tmp_path_factory, cell):
@@ -32,19 +35,34 @@ def bias(tmp_path_factory):
     return _built(tmp_path_factory, "crs_bias")
 
 
-def test_intact_copies_pass_lvs(d2c, bias, tmp_path):
-    assert check_lvs(d2c["gds"], "crs_d2c", d2c["cdl"], tmp_path / "d2c")["passed"]
-    assert check_lvs(bias["gds"], "crs_bias", bias["cdl"], tmp_path / "bias")["passed"]
+def test_round_trips_pass_lvs(d2c, bias, tmp_path):
+    round_trip_passes_lvs(d2c["gds"], "crs_d2c", d2c["cdl"], tmp_path / "d2c")
+    round_trip_passes_lvs(bias["gds"], "crs_bias", bias["cdl"], tmp_path / "bias")
 
 
 def test_d2c_swapped_inputs_caught(d2c, tmp_path):
-    bad = edit(d2c["gds"], tmp_path / "crs_d2c.gds", "crs_d2c", relabel({"A": "A_N", "A_N": "A"}))
-    assert not check_lvs(bad, "crs_d2c", d2c["cdl"], tmp_path / "lvs")["passed"]
-    assert check_pex_sim(bad, "crs_d2c", tmp_path / "sim")["passed"] is False
+    """A and A_N relabelled: the Y stage and its twin exchange roles, which netgen sees as
+    nets swapped (equal counts, no local mismatch); Y sits on the wrong rail in both rows."""
+    ren = relabel({"A": "A_N", "A_N": "A"})
+    bad = edit(d2c["gds"], tmp_path / "crs_d2c.gds", "crs_d2c", ren)
+    assert ren.renamed == {"A": 2, "A_N": 2}  # li1 pin and the met1 pad of its met2 join
+    assert_lvs_fails_by(check_lvs(bad, "crs_d2c", d2c["cdl"], tmp_path / "lvs"), {"swapped"},
+                        {"nets", "open", "short", "devices", "properties"})
+    sim = pex_sim(bad, "crs_d2c", tmp_path / "sim")
+    assert sim["passed"] is False
+    vdd = sim["vdd_v"]
+    for corner, c in sim["corners"].items():
+        for r in c["vdd"][f"{vdd:g}"]["rows"]:
+            for o in r["outputs"]:  # on the other rail: more than VDD - 50 mV from the wanted one
+                assert not o["ok"] and abs(o["v"] - (vdd if o["want"] else 0.0)) > vdd - 0.05, (corner, r)
 
 
 def test_bias_vbp_column_cut_caught(bias, tmp_path):
     col = bias["landmarks"]["vbp_column"]
     bad = edit(bias["gds"], tmp_path / "crs_bias.gds", "crs_bias", cut_riser(col, from_top=(1.2, 1.0)))
-    assert not check_lvs(bad, "crs_bias", bias["cdl"], tmp_path / "lvs")["passed"]
-    assert check_pex_sim(bad, "crs_bias", tmp_path / "sim")["passed"] is False
+    assert_lvs_fails_by(check_lvs(bad, "crs_bias", bias["cdl"], tmp_path / "lvs"), {"nets", "open"},
+                        {"short", "devices", "properties"})
+    sim = pex_sim(bad, "crs_bias", tmp_path / "sim")
+    assert sim["passed"] is False
+    for corner, c in sim["corners"].items():
+        assert all(not p["checks"]["vbp"] and not p["ok"] for p in c["points"]), corner

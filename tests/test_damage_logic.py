@@ -1,4 +1,8 @@
-"""Damage tests for an asymmetric MCML logic cell (crs_and2_x1): each fault is caught."""
+"""Damage tests for an asymmetric MCML logic cell (crs_and2_x1): each fault is caught.
+
+Every LVS failure is asserted by the cause netgen names (verify.netgen.CAUSES); the same
+edit path with a no-op edit passes LVS.
+"""
 from __future__ import annotations
 
 import pytest
@@ -6,8 +10,8 @@ import pytest
 import cells
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
-from tests.damage_util import cut_riser, edit, relabel
-from verify.signoff import check_lvs, check_pex_sim
+from tests.damage_util import assert_lvs_fails_by, cut_riser, edit, pex_sim, relabel, round_trip_passes_lvs
+from verify.signoff import check_lvs
 
 CELL = "crs_and2_x1"
 
@@ -19,24 +23,35 @@ def built(tmp_path_factory):
     return {"gds": write_gds(b, d / f"{CELL}.gds"), "cdl": write_cdl(CELL, d), "landmarks": b.landmarks}
 
 
-
-
-def test_intact_copy_passes(built, tmp_path):
-    assert check_lvs(built["gds"], CELL, built["cdl"], tmp_path)["passed"]
+def test_round_trip_passes_lvs(built, tmp_path):
+    """The no-op edit through `edit` leaves the GDS as it was and passes LVS."""
+    round_trip_passes_lvs(built["gds"], CELL, built["cdl"], tmp_path)
 
 
 def test_swapped_inputs_caught_by_lvs(built, tmp_path):
     """A and B exchanged in layout. A & B is symmetric in function, so the truth-table bench
-    cannot see it; the circuit is not (B steers the tail, A sits on top): LVS must."""
-
-    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, relabel({"A": "B", "B": "A", "A_N": "B_N", "B_N": "A_N"}))
-    assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
+    cannot see it (and the balanced stack draws the same current either way); the circuit is
+    not (B steers the tail, A sits on top): LVS finds the pins exchanged, as relabelled."""
+    swaps = {"A": "B", "B": "A", "A_N": "B_N", "B_N": "A_N"}
+    ren = relabel(swaps)
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, ren)
+    # A and A_N are pins on li1 and on the met1 pad of their met2 join, B and B_N on li1
+    assert ren.renamed == {"A": 2, "A_N": 2, "B": 1, "B_N": 1}
+    assert_lvs_fails_by(check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs"), {"pins"},
+                        {"nets", "open", "short", "devices", "properties"}, swaps=swaps)
 
 
 def test_tail_node_cut_caught_by_lvs_and_bench(built, tmp_path):
-    """The tail's drain riser (node TAIL) cut: LVS fails, and the bench finds no swing."""
-    r_ = built["landmarks"]["riser_MT"]
-
-    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut_riser(r_))
-    assert not check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs")["passed"]
-    assert check_pex_sim(bad, CELL, tmp_path / "sim")["passed"] is False
+    """The tail's drain riser (node TAIL, MT up to the select devices) cut: LVS finds a net
+    opened, and the bench no swing and no supply current in any row."""
+    bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut_riser(built["landmarks"]["riser_MT"]))
+    assert_lvs_fails_by(check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs"), {"nets", "open"},
+                        {"short", "devices", "properties"})
+    sim = pex_sim(bad, CELL, tmp_path / "sim")
+    assert sim["passed"] is False
+    for corner, c in sim["corners"].items():
+        assert c["swing_ok"] is False and c["mean_ok"] is False, corner
+        for r in c["rows"]:
+            assert r["i_supply_a"] < 0.01 * sim["iss_a"], (corner, r)
+            for o in r["outputs"]:
+                assert not o["ok"] and abs(o["diff_v"]) < sim["stated_swing_v"] / 2, (corner, r)

@@ -2,11 +2,15 @@
 
 - the committed lib/*.lib equal a fresh writer run from the committed cache lib/crtail_char.json
   (the writer rounds to 4 significant digits; the cache holds those rounded numbers);
-- every logic cell is characterised, from its CURRENT extracted netlist (fingerprint);
+- every logic cell is characterised, from its CURRENT extracted netlist and the library's
+  current bias (fingerprint: a cache made on another bias is stale);
 - liberty-parser and OpenSTA read every Liberty file with no error or warning, and OpenSTA times
   tests/cases/sta/chain.v (buf -> mux2tt -> and2) at tt and ss;
-- one table point per cell, picked at random (seed printed), re-simulated in a deck of its own
-  agrees with the committed Liberty within 10 % (delay and transition, rise and fall);
+- one table point per cell, picked at random (a new seed each run, printed; CRTAIL_RESIM_SEED
+  overrides it), re-simulated by tests/liberty_resim.py: a deck written independently of the
+  characterisation's, on the same library bias, driven from what the Liberty file says (pins,
+  `when`, transition, load, thresholds), agrees with the committed Liberty within 10 % (delay
+  and transition, rise and fall);
 - damage: a Liberty delay halved at the picked point is caught by that re-simulation check;
 - Icarus gate-level simulation of the same netlist with the specify delays (tests in
   tests/test_specify_sim.py).
@@ -16,7 +20,6 @@ from __future__ import annotations
 import os
 import random
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,17 +27,28 @@ from pathlib import Path
 import pytest
 
 from sizer import table
+from tests import liberty_resim as resim_mod
 from views import characterise as ch
 from views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sta"
 TOL = 0.10
-SEED = int(os.environ.get("CRS_RESIM_SEED", "5"))
+SEED = int(os.environ.get("CRTAIL_RESIM_SEED") or random.SystemRandom().randrange(2 ** 31))
 
 
 def logic_cells() -> list[str]:
     return [c for c in sorted(table.load_cells()) if ch.kind(c) in ("logic", "hook", "seq")]
+
+
+def test_resim_seed_is_fresh_or_given():
+    """The re-simulation picks a new point each run unless CRTAIL_RESIM_SEED names one."""
+    print(f"re-simulation seed {SEED} (CRTAIL_RESIM_SEED={os.environ.get('CRTAIL_RESIM_SEED', '')!r})")
+    if os.environ.get("CRTAIL_RESIM_SEED"):
+        assert SEED == int(os.environ["CRTAIL_RESIM_SEED"])
+    else:
+        draws = {random.SystemRandom().randrange(2 ** 31) for _ in range(4)} | {SEED}
+        assert len(draws) > 1
 
 
 def test_committed_liberty_is_current():
@@ -49,13 +63,39 @@ def test_committed_liberty_is_current():
 def test_every_cell_characterised():
     data = ch.load_cache()
     assert data["settings"] == ch.settings(), "cache made with other settings: run python -m views.characterise"
-    missing = [c for c in table.load_cells() if ch.kind(c) != "uncovered" and c not in data["cells"]]
+    missing = [c for c in table.load_cells() if c not in data["cells"]]
     assert not missing, f"not characterised: {missing} (run python -m views.characterise)"
     for c in logic_cells():
         keys = {a["key"] for a in data["cells"][c]["corners"]["tt"]["arcs"]}
         assert {ch.arc_key(a) for a in ch.check_arcs(c)} <= keys, f"{c}: arcs differ from the bench's"
         if ch.kind(c) == "logic":
             assert keys == {ch.arc_key(a) for a in ch.arcs(c)}, f"{c}: arcs differ from the bench's"
+
+
+def test_fingerprint_follows_the_bias(tmp_path):
+    """A characterisation made on another bias is stale: the fingerprint changes with the bias
+    netlist (one parasitic capacitor of crs_bias changed), not with Magic's element order."""
+    from dataclasses import replace
+
+    from verify.library import library_bias
+
+    bias = library_bias(ROOT / "build")
+    net = Path("/dev/null")  # a cell without devices: only settings and bias enter
+    base = ch.fingerprint("crs_fill_1", net, bias)
+    lines = bias.bias_netlist.read_text().splitlines()
+    caps = [i for i, l in enumerate(lines) if l[:1] in "Cc" and len(l.split()) >= 4]
+    assert caps, "no parasitic capacitor in the extracted crs_bias"
+    shuffled = lines[:caps[0]] + [lines[i] for i in reversed(caps)] + \
+        [l for i, l in enumerate(lines) if i > caps[0] and i not in caps]
+    (tmp_path / "order.spice").write_text("\n".join(shuffled) + "\n")
+    assert ch.fingerprint("crs_fill_1", net, replace(bias, bias_netlist=tmp_path / "order.spice")) == base
+    t = lines[caps[0]].split()
+    t[3] = "7.77f" if t[3] != "7.77f" else "8.88f"
+    changed = list(lines)
+    changed[caps[0]] = " ".join(t)
+    (tmp_path / "other.spice").write_text("\n".join(changed) + "\n")
+    assert ch.fingerprint("crs_fill_1", net, replace(bias, bias_netlist=tmp_path / "other.spice")) != base
+    assert ch.fingerprint("crs_fill_1", net, replace(bias, gates=bias.gates - 1)) != base
 
 
 def test_liberty_parser_reads_every_file():
@@ -82,7 +122,7 @@ def test_liberty_functions_match_the_verilog_models():
             env = dict(zip(names, row))
             for j, g in enumerate(p.OUTPUTS):
                 expr = fns[g[0]].replace("!", " not ").replace("&", " and ").replace("|", " or ")
-                assert int(eval(expr, {}, env)) == ch._expected(c, row)[j], (c, g[0], row, fns[g[0]])
+                assert int(eval(expr, {}, env)) == ch.expected(c, row)[j], (c, g[0], row, fns[g[0]])
 
 
 def _sta(script: str, tmp: Path) -> str:
@@ -167,82 +207,97 @@ report_checks -from [get_ports A] -to [get_ports Y] -digits 3
 
 
 # ----------------------------------------------------------------------------- re-simulation
+def _extract(c: str, w: Path) -> Path:
+    """A fresh GDS from the cell's layout code and its Magic extraction (C), in w."""
+    import cells
+    from layout.gds import write_gds
+    from verify import magic_extract
+
+    return magic_extract(write_gds(cells.builder(c), w / f"{c}.gds"), c, w / "ext_pex", "pex")
+
+
+def _gates(c: str) -> int:
+    from testbench.deck import dut_gates
+
+    try:
+        return dut_gates(c, 1)
+    except ValueError:  # no VBN tail (WDDL): it takes none of the bias
+        return 0
+
+
 @pytest.fixture(scope="module")
 def resim(tmp_path_factory):
-    """Per logic cell: a fresh GDS and Magic extraction (own directory), the fingerprint, one
-    random point re-simulated. Sessions run in parallel (one ngspice thread each)."""
-    from verify import magic_extract
-    from verify.signoff import build_cell
+    """Per cell with timing in the Liberty files: a fresh GDS and Magic extraction (own
+    directory), the fingerprint on the library's bias, one random table point of a random
+    timing group re-simulated by tests/liberty_resim.py. Sessions in parallel (at most 4)."""
+    from verify.library import library_bias
 
     rng = random.Random(SEED)
-    cells = logic_cells()
-    picks = {c: ch.pick(c, rng) for c in cells}
-    print(f"re-simulation seed {SEED} (set CRS_RESIM_SEED to change):")
+    texts = {corner: liberty.lib_path(corner).read_text() for corner in ch.CORNERS}
+    cells = resim_mod.cells_with_timing(resim_mod.parse(texts["tt"]))
+    picks = {c: resim_mod.point(texts[rng.choice(sorted(texts))], c, rng) for c in cells}
+    print(f"re-simulation seed {SEED} (set CRTAIL_RESIM_SEED to repeat it):")
     for c, p in picks.items():
-        print(f"  {c}: {p['corner']} {ch.arc_key(p['arc'])} -> {p['output']} at "
-              f"{ch.SLEWS_NS[p['si']]:g} ns, {ch.LOADS_FF[p['li']]:g} fF")
+        print(f"  {p.key()}")
     base = tmp_path_factory.mktemp("resim")
+    bias = library_bias(ROOT / "build")
 
     def one(c):
-        w = base / c
-        gds, _ = build_cell(c, w / "build")
-        net = magic_extract(gds, c, w / "ext_pex", "pex")
-        return c, {"fingerprint": ch.fingerprint(c, net), "point": picks[c],
-                   "sim": ch.resimulate(c, net, picks[c], w / "sim")}
+        net = _extract(c, base / c)
+        return c, {"fingerprint": ch.fingerprint(c, net, bias), "point": picks[c],
+                   "sim": resim_mod.resimulate(picks[c], net, bias, _gates(c), base / c / "sim")}
 
     def phys(c):  # cells without logic: only their fingerprint (static power depends on the netlist)
-        w = base / c
-        gds, _ = build_cell(c, w / "build")
-        return c, {"fingerprint": ch.fingerprint(c, magic_extract(gds, c, w / "ext_pex", "pex"))}
+        return c, {"fingerprint": ch.fingerprint(c, _extract(c, base / c), bias)}
 
     others = [c for c in sorted(table.load_cells()) if ch.kind(c) == "physical" and table.devices(c)]
-    with ThreadPoolExecutor(max_workers=max(1, min(len(cells), os.cpu_count() or 2))) as ex:
+    with ThreadPoolExecutor(max_workers=4) as ex:
         out = dict(ex.map(one, cells))
         out.update(ex.map(phys, others))
         return out
 
 
-def check_resim(text: str, cell: str, r: dict) -> list[str]:
+def check_resim(text: str, r: dict) -> list[str]:
+    """The file's four tables at the picked point against the re-simulation: the entries off by more than TOL."""
+    p = r["point"]
+    lib = resim_mod.values(text, p)
     bad = []
-    for row in liberty.compare_point(text, cell, r["point"], r["sim"]):
-        print(f"  {cell} {row['table']}: liberty {row['liberty']:.4g} ns, re-simulated {row['resim']:.4g} ns, "
-              f"{row['rel_err'] * 100:.2f} %")
-        if row["rel_err"] > TOL:
-            bad.append(f"{cell} {row['table']}: liberty {row['liberty']:.4g} vs {row['resim']:.4g} ns")
+    for k in resim_mod.TABLES:
+        err = abs(lib[k] - r["sim"][k]) / abs(r["sim"][k])
+        print(f"  {p.key()} {k}: liberty {lib[k]:.4g} ns, re-simulated {r['sim'][k]:.4g} ns, {err * 100:.2f} %")
+        if err > TOL:
+            bad.append(f"{p.key()} {k}: liberty {lib[k]:.4g} vs {r['sim'][k]:.4g} ns")
     return bad
 
 
 def test_resimulation_agrees_and_catches_a_halved_delay(resim):
     """One test (the re-simulation runs once, on one xdist worker):
-    1. every cell was characterised from its current extracted netlist (fingerprint);
+    1. every cell was characterised from its current extracted netlist and bias (fingerprint);
     2. each cell's picked point, re-simulated, agrees with the committed Liberty within 10 %;
     3. damage: the Liberty cell_rise at each picked point halved is caught by the same check."""
     data = ch.load_cache()
     problems = []
     stale = [c for c, r in resim.items() if data["cells"].get(c, {}).get("fingerprint") != r["fingerprint"]]
     if stale:
-        problems.append(f"extracted netlist or settings changed since characterisation: {stale} "
+        problems.append(f"extracted netlist, bias or settings changed since characterisation: {stale} "
                         f"(run python -m views.characterise)")
-    texts = {corner: liberty.lib_path(corner).read_text() for corner in ch.CORNERS}
-    fresh = {corner: liberty.liberty_text(corner, data) for corner in ch.CORNERS}
+    texts = {ch.CORNERS[corner]: liberty.lib_path(corner).read_text() for corner in ch.CORNERS}
     for c, r in resim.items():
         if "point" not in r:
             continue
         p = r["point"]
-        problems += check_resim(texts[p["corner"]], c, r)
-        damaged = halve_entry(texts[p["corner"]], c, p, "cell_rise")
-        assert damaged != texts[p["corner"]]
-        if damaged == fresh[p["corner"]]:
-            problems.append(f"{c}: the regeneration check would not catch a halved delay")
-        if not any("cell_rise" in b for b in check_resim(damaged, c, r)):
-            problems.append(f"{c}: a halved cell_rise at the picked point was NOT caught")
+        text = next(t for name, t in texts.items() if name.startswith(p.corner + "_"))
+        problems += check_resim(text, r)
+        damaged = halve_entry(text, p, "cell_rise")
+        assert damaged != text
+        if not any(" cell_rise:" in b for b in check_resim(damaged, r)):
+            problems.append(f"{p.key()}: a halved cell_rise at the picked point was NOT caught")
     assert not problems, "\n".join(problems)
 
 
-def halve_entry(text: str, cell: str, p: dict, kind: str) -> str:
-    """The Liberty text with one table entry (the picked point of one arc) halved."""
-    a = p["arc"]
-    w = liberty.when_expr(a["when"]) if a["when"] else ""
+def halve_entry(text: str, p, kind: str) -> str:
+    """The Liberty text with one table entry (the picked point of the picked timing group) halved."""
+    want_when = "&".join(k if v else f"!{k}" for k, v in p.when.items())
     lines = text.splitlines(keepends=True)
     cur = pin = rel = when = None
     for i, ln in enumerate(lines):
@@ -251,16 +306,18 @@ def halve_entry(text: str, cell: str, p: dict, kind: str) -> str:
             cur = m.group(1)
         if m := re.match(r"pin \((\w+)\)", s):
             pin = m.group(1)
+        if s.startswith("timing ()"):
+            rel, when = None, ""
         if m := re.match(r'related_pin : "(\w+)"', s):
-            rel, when = m.group(1), ""
+            rel = m.group(1)
         if m := re.match(r'when : "([^"]*)"', s):
             when = m.group(1)
-        if s.startswith(f"{kind} (") and (cur, pin, rel, when) == (cell, p["output"], a["input"], w):
-            j = i + 1 + p["si"]
+        if s.startswith(f"{kind} (") and (cur, pin, rel, when) == (p.cell, p.pin, p.related, want_when):
+            j = i + 1 + p.si
             rows = re.findall(r'"([^"]*)"', lines[j])
             vals = [float(x) for x in rows[0].split(",")]
-            vals[p["li"]] /= 2
-            new = '"' + ", ".join(liberty._n(v) for v in vals) + '"'
+            vals[p.li] /= 2
+            new = '"' + ", ".join(f"{v:.4g}" for v in vals) + '"'
             lines[j] = lines[j].replace(f'"{rows[0]}"', new, 1)
             return "".join(lines)
-    raise KeyError(f"{cell}: {kind} table not found")
+    raise KeyError(f"{p.key()}: {kind} table not found")

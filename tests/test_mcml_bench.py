@@ -1,6 +1,6 @@
-"""verify/mcml_bench.py on the sizer's CDLs (pre-layout): delay/energy, off-pair residual
-(eq. 5a), minimum supply, mismatch Monte Carlo. ~1 min on 2 cores (ngspice sessions
-run in parallel threads inside each bench)."""
+"""verify/mcml_bench.py on the sizer's CDLs (pre-layout), biased by the library's own extracted
+crs_bias (verify.library): delay/energy, off-pair residual (eq. 5a), minimum supply, mismatch
+Monte Carlo, and that their checks can fail (a stated limit below the measured figure)."""
 from __future__ import annotations
 
 import math
@@ -11,11 +11,18 @@ from pathlib import Path
 import pytest
 
 from sizer import table
+from testbench.deck import dut_line
 from verify import mcml_bench as mb
+from verify.library import library_bias
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("crs_buf_x1", "crs_mux2tt_x1", "crs_mux2t_x1")
 
+
+
+@pytest.fixture(scope="module")
+def bias():
+    return library_bias(ROOT / "build")
 
 
 @pytest.fixture(scope="module")
@@ -29,28 +36,32 @@ def cdl(tmp_path_factory):
 def _check_delay(rep, cell):
     spec = table.cell(cell)
     assert rep["passed"]
-    nin = len(mb._bench(cell).INPUTS)
+    assert rep["delay_max_s"] == mb.delay_limits(cell) is not None
+    nin = len(mb.bench(cell).INPUTS)
     for corner, cr in rep["corners"].items():
         assert len(cr["arcs"]) == nin * len(rep["loads_f"])  # every input has a sensitising arc
         by = {}
         for a in cr["arcs"]:
             assert a["delay_rise_s"] > 0 and a["delay_fall_s"] > 0, (corner, a)
-            assert a["delay_worst_s"] < 1e-6, (corner, a)
+            assert a["delay_worst_s"] <= rep["delay_max_s"][corner][f"{a['load_f'] * 1e15:g}fF"], (corner, a)
+            assert a["within_limit"]
             # settled swing before each event, both polarities
             assert min(abs(v) for v in a["swing_final_v"]) >= spec.swing_v, (corner, a)
-            # static current: positive, at most I_SS (tails are not above their reference)
+            # static current on crs_bias: within 20 % of I_SS
             for i in a["i_static_a"]:
-                assert 0.5 * spec.iss_a < i <= 1.05 * spec.iss_a, (corner, a)
+                assert 0.8 * spec.iss_a < i <= 1.2 * spec.iss_a, (corner, a)
             assert a["pdp_j"] > 0
             by.setdefault(a["arc"], {})[a["load_f"]] = a["delay_worst_s"]
         for arc, d in by.items():
             assert d[50e-15] > d[5e-15] * 1.2, (corner, arc, d)  # 50 fF clearly slower than 5 fF
-        # bias held steady through the transient (filtered replica)
+            assert cr["load_order_ok"][arc]
+        # crs_bias holds its tracks through the transient (every copy switching at once)
         assert cr["vbp_v"][1] - cr["vbp_v"][0] < 5e-3
+        assert cr["vbn_v"][1] - cr["vbn_v"][0] < 5e-3
 
 
-def test_buf_delay_energy(cdl, tmp_path):
-    rep = mb.delay_energy("crs_buf_x1", cdl["crs_buf_x1"], tmp_path)
+def test_buf_delay_energy(cdl, bias, tmp_path):
+    rep = mb.delay_energy("crs_buf_x1", cdl["crs_buf_x1"], tmp_path, bias=bias)
     _check_delay(rep, "crs_buf_x1")
     assert set(rep["corners"]) == {"tt", "ss"}
     # the buffer's supply current does not follow the data: < 0.1 % between the two states
@@ -59,24 +70,39 @@ def test_buf_delay_energy(cdl, tmp_path):
             assert a["i_static_row_diff_rel"] < 1e-3
 
 
-def test_mux2t_delay_energy(cdl, tmp_path):
-    rep = mb.delay_energy("crs_mux2t_x1", cdl["crs_mux2t_x1"], tmp_path, corners=("tt",))
+def test_mux2t_delay_energy(cdl, bias, tmp_path):
+    rep = mb.delay_energy("crs_mux2t_x1", cdl["crs_mux2t_x1"], tmp_path, corners=("tt",), bias=bias)
     _check_delay(rep, "crs_mux2t_x1")
     assert {a["arc"] for a in rep["corners"]["tt"]["arcs"]} == {"S->Y", "A->Y", "B->Y"}
 
 
-def test_buf_monte_carlo(cdl, tmp_path):
-    rep = mb.monte_carlo("crs_buf_x1", cdl["crs_buf_x1"], tmp_path, samples=10, seed=1)
+def test_delay_limit_can_fail(cdl, bias, tmp_path, monkeypatch):
+    """A stated delay limit below the simulated delay fails the bench (and the table missing fails it too)."""
+    c = "crs_buf_x1"
+    tight = {k: {ld: 1e-9 for ld in v} for k, v in mb.delay_limits(c).items()}
+    monkeypatch.setattr(mb, "delay_limits", lambda cell: tight)
+    rep = mb.delay_energy(c, cdl[c], tmp_path / "tight", corners=("tt",), bias=bias)
+    assert not rep["passed"] and not any(a["within_limit"] for a in rep["corners"]["tt"]["arcs"])
+    assert all(rep["corners"]["tt"]["load_order_ok"].values())  # only the limit failed
+    monkeypatch.setattr(mb, "delay_limits", lambda cell: None)
+    rep = mb.delay_energy(c, cdl[c], tmp_path / "none", corners=("tt",), bias=bias)
+    assert not rep["passed"] and rep["delay_max_source"].startswith("none")
+
+
+def test_buf_monte_carlo(cdl, bias, tmp_path):
+    rep = mb.monte_carlo("crs_buf_x1", cdl["crs_buf_x1"], tmp_path, samples=10, seed=1, bias=bias)
     assert rep["samples"] == 10
     assert rep["distinct_draws"] == 10  # reset really re-draws the mismatch
     assert rep["samples_wrong_sign"] == 0
     assert rep["passed"], rep["worst_margin_v"]
     assert rep["worst_margin_v"] >= 0.1
     assert rep["std_margin_v"] > 0
+    # the bias is mismatched too: VBN differs from sample to sample
+    assert len({x["vbn"] for x in rep["per_sample"]}) == 10
 
 
-def test_mux2tt_off_pair_residual(cdl, tmp_path):
-    rep = mb.off_pair_residual("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path, corners=("tt", "ss"))
+def test_mux2tt_off_pair_residual(cdl, bias, tmp_path):
+    rep = mb.off_pair_residual("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path, corners=("tt", "ss"), bias=bias)
     assert rep["N"] == pytest.approx(8.0)
     assert rep["eq5a_fraction"] == pytest.approx(1 / 9)
     for corner, cr in rep["corners"].items():
@@ -89,17 +115,19 @@ def test_mux2tt_off_pair_residual(cdl, tmp_path):
 
         for r in cr["rows"]:
             assert r["ok"], (corner, r)
-            assert 0.5 * rep["i_tail_nominal_a"] < r["i_tail_a"] <= 1.05 * rep["i_tail_nominal_a"]
+            assert 0.8 * rep["i_tail_nominal_a"] < r["i_tail_a"] <= 1.2 * rep["i_tail_nominal_a"]
 
 
-def test_residual_rejects_series_gated(cdl, tmp_path):
+def test_residual_rejects_series_gated(cdl, bias, tmp_path):
     with pytest.raises(ValueError):
-        mb.off_pair_residual("crs_mux2t_x1", cdl["crs_mux2t_x1"], tmp_path)
+        mb.off_pair_residual("crs_mux2t_x1", cdl["crs_mux2t_x1"], tmp_path, bias=bias)
 
 
-def test_mux2tt_min_supply(cdl, tmp_path):
-    rep = mb.min_supply("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path)
+def test_mux2tt_min_supply(cdl, bias, tmp_path, monkeypatch):
+    rep = mb.min_supply("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path, bias=bias)
     assert rep["passed"]
+    assert rep["vdd_min_stated_v"] == mb.stated_vdd_min("crs_mux2tt_x1") is not None
+    assert rep["vdd_min_v"] <= rep["vdd_min_stated_v"]
     assert rep["levels"] == 2 and rep["paper_equation"].startswith("eq. 2")
     assert 0.15 <= rep["vdd_min_v"] <= 0.5
     assert rep["vdd_min_current_mode_v"] is None or rep["vdd_min_current_mode_v"] >= rep["vdd_min_v"]
@@ -112,6 +140,25 @@ def test_mux2tt_min_supply(cdl, tmp_path):
     assert 0.2 < rep["vt_tail_v"] < 0.8 and 0.2 < rep["vt_pair_v"] < 0.8
     assert 0.2 < rep["v_bias_v"] < 0.5
     assert math.isfinite(rep["vdd_min_paper_v"])
+    # the check can fail: a stated minimum below the simulated one, or none stated
+    floor = round(rep["vdd_min_v"] - 0.03, 2)  # a shorter sweep that still reaches below the minimum
+    monkeypatch.setattr(mb, "stated_vdd_min", lambda cell: rep["vdd_min_v"] - 0.01)
+    low = mb.min_supply("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path / "low", bias=bias, vdd_min=floor)
+    assert low["vdd_min_v"] == rep["vdd_min_v"] and not low["passed"]
+    monkeypatch.setattr(mb, "stated_vdd_min", lambda cell: None)
+    assert not mb.min_supply("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path / "none", bias=bias, vdd_min=floor)["passed"]
+
+
+def test_stated_vdd_min_column():
+    """sizer/cells.csv vdd_min_v: stated for every cell with an MCML bench (mcml_bench), none for the rest."""
+    from verify import pexsim
+
+    for c, spec in table.load_cells().items():
+        v = mb.stated_vdd_min(c)
+        mcml = spec.kind == "mcml" and pexsim.has_bench(c) and not hasattr(pexsim.bench(c), "pex_sim")
+        assert (v is not None) == mcml, (c, v)
+        if v is not None:
+            assert 0.15 < v < spec.vdd_v and round(v * 100) == pytest.approx(v * 100, abs=1e-9), (c, v)
 
 
 def test_port_order_by_name(cdl, tmp_path):
@@ -120,6 +167,6 @@ def test_port_order_by_name(cdl, tmp_path):
                                                 ".SUBCKT crs_buf_x1 VGND VPWR VBN VBP A_N Y A Y_N")
     p = tmp_path / "perm.spice"
     p.write_text(src)
-    line = mb._dut_line("crs_buf_x1", p)
+    line = dut_line("crs_buf_x1", p)
     assert line == "Xdut VGND VPWR_DUT VBN VBP A_N Y A Y_N crs_buf_x1"
     assert {d["g"] for d in mb.mos_instances(p, "crs_buf_x1")} == {"VBN", "A", "A_N", "VBP"}

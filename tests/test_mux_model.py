@@ -18,6 +18,7 @@ import math
 import pytest
 
 from sizer import fit_devices, mux_model
+from verify import mux_sim
 
 FIT_RTOL = 0.01  # ngspice is deterministic; 1 % covers the 6-digit rounding and solver noise
 SWING_BOUND, GAIN_BOUND = 20.0, 30.0
@@ -59,7 +60,7 @@ def sims(tmp_path_factory):
     from concurrent.futures import ThreadPoolExecutor
     w = tmp_path_factory.mktemp("mux")
     with ThreadPoolExecutor(max_workers=4) as ex:
-        return dict(zip(mux_model.CELLS, ex.map(lambda c: mux_model.simulate(c, w / c), mux_model.CELLS)))
+        return dict(zip(mux_model.CELLS, ex.map(lambda c: mux_sim.simulate(c, w / c), mux_model.CELLS)))
 
 
 def test_model_vs_simulation(sims):
@@ -69,6 +70,6 @@ def test_model_vs_simulation(sims):
         for k in mux_model.CORNERS:
             p, m = s.predict[k], sims[c]["corners"][k]
             assert m["vbp"] >= 0.0, (c, k, "VBP < 0")
-            assert abs(mux_model._err(p["swing"], m["swing"])) <= SWING_BOUND, (c, k, p["swing"], m["swing"])
-            assert abs(mux_model._err(p["gain"], m["gain"])) <= GAIN_BOUND, (c, k, p["gain"], m["gain"])
+            assert abs(mux_model.err_pct(p["swing"], m["swing"])) <= SWING_BOUND, (c, k, p["swing"], m["swing"])
+            assert abs(mux_model.err_pct(p["gain"], m["gain"])) <= GAIN_BOUND, (c, k, p["gain"], m["gain"])
             assert m["nm"] > 0 and p["nm"] < m["nm"], (c, k, p["nm"], m["nm"])

@@ -6,7 +6,9 @@ tmp_path; pins are li1 pin shapes (67/16) with li1 labels (67/5).
 
 from __future__ import annotations
 
+import json
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -20,6 +22,7 @@ from verify import (  # noqa: E402
     lvs,
     magic_drc,
     magic_extract,
+    parse_netgen_report,
     pdk_dir,
     subckt_ports,
 )
@@ -267,3 +270,54 @@ def test_timeout(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     with pytest.raises(ToolError, match="timed out"):
         magic_drc(gds, "top", tmp_path / "x", timeout=0.01)
+
+
+# LVS diagnosis: real netgen runs on the small SPICE pairs in tests/cases/lvs/ (sch.spice is
+# the schematic of an MCML buffer, lay_<case>.spice a "layout" with one fault).
+LVS_CASES = Path(__file__).parent / "cases" / "lvs"
+LVS_DIAGNOSIS = {
+    # case: (causes netgen's report gives, pin pairs (layout pin, schematic pin))
+    "match": ([], set()),
+    "swap": (["swapped"], set()),  # A <-> A_N: symmetric, netgen says "connections are swapped"
+    "pins": (["pins"], {("VBN", "A"), ("A", "VBN")}),  # A <-> VBN: netgen pairs them
+    "open": (["pins", "nets", "open"], None),  # TAIL split: 10 nets vs 9
+    "pinopen": (["pins", "open"], set()),  # pin A on a dangling wire: "(no pin, node is a_5_60#)"
+    "short": (["pins", "nets", "short"], None),  # A_N merged into Y_N: 8 nets vs 9
+    "device": (["pins", "devices"], None),  # one load missing
+    "width": (["properties"], set()),  # tail W 0.84 vs 0.42
+}
+
+
+@need_tools
+@pytest.mark.parametrize("case", sorted(LVS_DIAGNOSIS))
+def test_lvs_names_the_cause(case, tmp_path):
+    """Each fault's netgen report names its cause, and only the causes it has."""
+    causes, pairs = LVS_DIAGNOSIS[case]
+    r = lvs(LVS_CASES / f"lay_{case}.spice", "buf", LVS_CASES / "sch.spice", "buf", tmp_path)
+    assert r.passed == (case == "match"), r
+    assert r.causes == causes, (r.causes, r.evidence)
+    assert bool(r.evidence) == bool(causes)
+    if pairs is not None:
+        assert set(r.pin_pairs) == pairs, r.pin_pairs
+    saved = json.loads((tmp_path / "lvs.json").read_text())
+    assert saved["causes"] == causes
+
+
+@need_tools
+def test_lvs_evidence_says_which(tmp_path):
+    """The evidence carries the lines a reader needs: net counts of an open/short, the W of
+    a property error."""
+    def run(case):
+        return lvs(LVS_CASES / f"lay_{case}.spice", "buf", LVS_CASES / "sch.spice", "buf", tmp_path / case)
+
+    assert any(re.match(r"Number of nets: 10\b.*\|Number of nets: 9\b", e) for e in run("open").evidence)
+    assert any(re.match(r"Number of nets: 8\b.*\|Number of nets: 9\b", e) for e in run("short").evidence)
+    assert any("(no pin, node is a_5_60#)" in e for e in run("pinopen").evidence)
+    assert any(re.search(r"W circuit1: 0\.84\s+circuit2: 0\.42", e) for e in run("width").evidence)
+
+
+def test_diagnose_unknown_failure():
+    """A report that fails for none of the known reasons says "other", with its final line."""
+    text = "Final result: Netlists do not match.\n"
+    r = parse_netgen_report(text)
+    assert not r["passed"] and r["causes"] == ["other"] and r["evidence"] == ["Final result: Netlists do not match."]

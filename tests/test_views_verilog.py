@@ -10,6 +10,18 @@ from views import verilog
 ROOT = Path(__file__).resolve().parent.parent
 
 
+def test_shipped_file_is_the_models_plus_timing():
+    """lib/crtail.v = the models the benches simulate (netlist/verilog_models.py) with specify blocks:
+    removing the specify blocks gives back exactly that text."""
+    import re
+
+    from netlist.verilog_models import models_text
+
+    shipped = verilog.verilog_text()
+    stripped = re.sub(r"  specify\n.*?  endspecify\n", "", shipped, flags=re.S)
+    assert "specify" in shipped and stripped == models_text()
+
+
 def test_committed_verilog_is_current():
     assert (ROOT / "lib" / "crtail.v").read_text() == verilog.verilog_text(), \
         "lib/crtail.v is stale: run python -m views.verilog"
@@ -27,9 +39,11 @@ def test_same_as_renames_the_module():
 
 
 def test_wrong_module_name_is_refused(tmp_path, monkeypatch):
+    from netlist import verilog_models
+
     (tmp_path / "crs_buf_x1").mkdir()
     (tmp_path / "crs_buf_x1" / "model.v").write_text("module crs_other (input A);\nendmodule\n")
-    monkeypatch.setattr(verilog, "model_path", lambda c: tmp_path / c / "model.v")
-    monkeypatch.setattr(verilog, "ROOT", tmp_path)
+    monkeypatch.setattr(verilog_models, "model_path", lambda c: tmp_path / c / "model.v")
+    monkeypatch.setattr(verilog_models, "ROOT", tmp_path)
     with pytest.raises(verilog.ModelSourceError, match="exactly one module named crs_buf_x1"):
         verilog.model_source("crs_buf_x1")

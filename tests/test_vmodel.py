@@ -52,3 +52,29 @@ def test_wddl_rails_precharge_and_evaluate():
         for r in evals:
             y = tt[(r[0][0], r[1][0])][0]
             assert t[r] == ((y, 1 - y),)
+
+
+def test_a_failing_model_stops_the_characterisation(tmp_path, monkeypatch):
+    """A logic cell whose Verilog model gives x is an error naming the cell and its model.v, not a
+    cell silently left out of the Liberty files (views/characterise.py)."""
+    from netlist import verilog_models
+    from verify import vmodel
+    from views import characterise as ch
+
+    good = verilog_models.model_path
+    (tmp_path / "crs_buf_x1").mkdir()
+    (tmp_path / "crs_buf_x1" / "model.v").write_text(
+        "module crs_buf_x1(input A, input A_N, output Y, output Y_N, inout VBN, inout VBP, inout VPWR, inout VGND);\n"
+        "  assign Y = 1'bx; assign Y_N = 1'bx;\nendmodule\n")
+    monkeypatch.setattr(verilog_models, "model_path",
+                        lambda c: tmp_path / c / "model.v" if c == "crs_buf_x1" else good(c))
+    for f in (vmodel.truth_table, vmodel.level_table, vmodel.rail_table):
+        f.cache_clear()
+    monkeypatch.setattr(ch, "_TRUTH", {})
+    try:
+        with pytest.raises(ch.CharacterisationError, match=r"crs_buf_x1: its Verilog model \(cells/crs_buf_x1/model.v\)"):
+            ch.kind("crs_buf_x1")
+        assert ch.kind("crs_mux2tt_x1") == "logic"  # the other cells still characterise
+    finally:
+        for f in (vmodel.truth_table, vmodel.level_table, vmodel.rail_table):
+            f.cache_clear()

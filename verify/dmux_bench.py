@@ -11,10 +11,15 @@ Checks, against the rails the shipped Verilog model gives (verify/vmodel.rail_ta
 - end of every precharge: both rails within PRECHARGE_TOL_V of VDD (the model's
   1/1) and within PRECHARGE_MATCH_V of each other;
 - end of every evaluation: v(Y) - v(Y_N) has the model's sign and >= the stated swing.
-Figures: CK -> Y delay (50 % differential crossing from the CK edge) per cycle; the
-charge drawn from VPWR in every cycle (one precharge + one evaluation) and its spread
-over the data (the point of the cell: it should not follow the data); the supply
+- constant current over the data: the settled VPWR current at the end of every precharge,
+  and at the end of every evaluation, over all rows — each phase's spread (max - min) / mean at
+  most verify.pexsim.spread_limit (1 %), the evaluation mean within verify.pexsim.supply_window
+  (the two phases differ by design and with the clock only: reported, not bounded);
+- the charge drawn from VPWR in every cycle (one precharge + one evaluation): its spread over
+  the data (max - min) / mean at most the bench's Q_SPREAD_MAX (cells/<cell>/bench.py).
+Figures: CK -> Y delay (50 % differential crossing from the CK edge) per cycle; the supply
 current in both phases.
+Bias: the library's (testbench.bias.LibraryBias: extracted crs_bias, one ideal I_REF).
 """
 from __future__ import annotations
 
@@ -24,8 +29,10 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
-from verify.latch_bench import _diff_sources
-from verify.mcml_bench import _bias_lines, _cross, _dut_line, _kit, _pmap, _run
+from testbench.bias import LibraryBias, deck_head
+from testbench.deck import cross, dut_gates, dut_line, dut_netlist, pmap, run_deck
+from verify import pexsim
+from verify.latch_bench import diff_sources
 from verify.pexsim import SWING_TARGET_V
 from verify.vmodel import rail_table
 
@@ -47,18 +54,18 @@ def _times():
     return out
 
 
-def _deck(cell: str, netlist: Path, corner: str, wr: Path) -> str:
+def deck(cell: str, netlist: Path, corner: str, wr: Path, bias: LibraryBias) -> str:
     vdd = table.cell(cell).vdd_v
-    L = [f"* {cell} precharge/evaluate bench {corner}", f".lib {_kit()} {corner}", f".include {Path(netlist).resolve()}"]
-    L += _bias_lines(cell, vdd, filtered=True)
+    L = deck_head(f"{cell} precharge/evaluate bench on crs_bias, {corner}", corner, [netlist], bias)
+    L += bias.lines(vdd, dut_gates=dut_gates(cell))
     tm = _times()
     ck = [(0.0, 0)] + [(t_ev, 1) for _, _, t_ev, _ in tm] + [(t_end, 0) for *_, t_end in tm[:-1]]
     ck.sort()
-    L += _diff_sources("CK", "CK_N", ck, "", vdd, low=0.0)  # the clock is CMOS: 0 / VDD
+    L += diff_sources("CK", "CK_N", ck, "", vdd, low=0.0)  # the clock is CMOS: 0 / VDD
     for j, name in enumerate(("S", "A", "B")):
         bits = [(0.0, ROWS[0][j])] + [(tm[k][1], ROWS[k][j]) for k in range(1, len(ROWS))]
-        L += _diff_sources(name, f"{name}_N", bits, "", vdd)
-    L += [f"VDUT VPWR_DUT 0 {vdd}", _dut_line(cell, netlist), f"CY Y 0 {C_LOAD_F:g}", f"CYN Y_N 0 {C_LOAD_F:g}",
+        L += diff_sources(name, f"{name}_N", bits, "", vdd)
+    L += [f"VDUT VPWR_DUT 0 {vdd}", dut_line(cell, netlist), f"CY Y 0 {C_LOAD_F:g}", f"CYN Y_N 0 {C_LOAD_F:g}",
           ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
           f"tran 0.2n {2 * len(ROWS) * T_PHASE_S:g} 0 1n",
           f"wrdata {wr} v(CK) v(CK_N) v(Y) v(Y_N) i(VDUT)", "echo @@DONE", "quit", ".endc", ".end"]
@@ -76,17 +83,24 @@ def expected_rails(cell: str) -> dict:
     return rail_table(cell, ins, outs, tuple(settings))
 
 
-def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
+def q_spread_limit(cell: str) -> float | None:
+    return getattr(pexsim.bench(cell), "Q_SPREAD_MAX", None)
+
+
+def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss"), *, bias: LibraryBias) -> dict:
     spec = table.cell(cell)
+    qmax = q_spread_limit(cell)
     vdd = spec.vdd_v
     want = expected_rails(cell)
     work = Path(work)
+    pex = dut_netlist(cell, pex, bias, work)
 
     def one(corner):
         w = (work / corner).resolve()
         w.mkdir(parents=True, exist_ok=True)
         wr = w / f"{cell}_pe.dat"
-        out, rt = _run(_deck(cell, pex, corner, wr), w, f"{cell}_pe")
+        wr.unlink(missing_ok=True)
+        out, rt = run_deck(deck(cell, pex, corner, wr, bias), w, f"{cell}_pe")
         if "@@DONE" not in out or not wr.exists():
             raise RuntimeError(f"ngspice precharge bench {corner} failed; see {w}/{cell}_pe.log")
         return corner, np.loadtxt(wr, skiprows=1), rt
@@ -94,10 +108,13 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
     t0 = time.time()
     rep = {"kind": "precharged", "cell": cell, "netlist": str(pex), "vdd_v": vdd, "stated_swing_v": spec.swing_v, "load_f": C_LOAD_F,
            "t_phase_s": T_PHASE_S, "precharge_tol_v": PRECHARGE_TOL_V, "precharge_match_v": PRECHARGE_MATCH_V,
+           "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA",
+           "q_cycle_spread_max": qmax, "q_cycle_spread_source": f"cells/{cell}/bench.py Q_SPREAD_MAX" if qmax is not None
+           else f"none: cells/{cell}/bench.py states no Q_SPREAD_MAX (the check fails)",
            "rows": ROWS, "delay_definition": "CK 50 % (differential) to |v(Y) - v(Y_N)| = 0.1 V with the model's sign",
            "corners": {}}
     passed = True
-    for corner, d, rt in _pmap(one, corners):
+    for corner, d, rt in pmap(one, corners):
         t, vck, vckn, vy, vyn, idut = (d[:, j] for j in range(6))
         isup = -idut
         cycles = []
@@ -112,11 +129,11 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
             if ev not in ((1, 0), (0, 1)):
                 raise ValueError(f"{cell}: model evaluates to rails {ev} for row {row}")
             ev_ok = (dv if ev == (1, 0) else -dv) >= spec.swing_v
-            tin = _cross(t, vck - vckn, te - 1e-12, True)
+            tin = cross(t, vck - vckn, te - 1e-12, True)
             # the rails start equal (precharged): the output has switched when their difference
             # reaches half the 0.2 V swing target, with the model's sign
             sgn = 1 if ev == (1, 0) else -1
-            tout = _cross(t, sgn * (vy - vyn) - SWING_TARGET_V / 2, te - 1e-12, True)
+            tout = cross(t, sgn * (vy - vyn) - SWING_TARGET_V / 2, te - 1e-12, True)
             m = (t >= tp) & (t <= tend)
             q = float(np.trapezoid(isup[m], t[m]))
             cycles.append({"row_s_a_b": row, "precharge_v": [round(y_p, 4), round(yn_p, 4)], "precharge_ok": pre_ok,
@@ -126,13 +143,22 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
                            "i_eval_a": float(np.mean(isup[(t > tend - 50e-9) & (t < tend)]))})
             passed &= (pre_ok or k < WARMUP) and ev_ok
         qs = [c["q_cycle_c"] for c in cycles[WARMUP:]]
+        q_spread = float((max(qs) - min(qs)) / np.mean(qs))
+        q_ok = qmax is not None and q_spread <= qmax
+        cc = pexsim.current_checks(cell, [c["i_eval_a"] for c in cycles[WARMUP:]])
+        cp = pexsim.current_checks(cell, [c["i_precharge_a"] for c in cycles[WARMUP:]])
+        both = [c[k] for c in cycles[WARMUP:] for k in ("i_precharge_a", "i_eval_a")]
         delays = [c["ck_to_y_s"] for c in cycles]
-        passed &= all(x is not None and x > 0 for x in delays)
+        passed &= all(x is not None and x > 0 for x in delays) and q_ok and cc["spread_ok"] and cc["mean_ok"]
+        passed &= cp["spread_ok"]
         rep["corners"][corner] = {
             "cycles": cycles, "runtime_s": rt,
             "ck_to_y_s": [min(x for x in delays if x), max(x for x in delays if x)] if any(delays) else None,
             "q_cycle_mean_c": float(np.mean(qs)), "q_cycle_spread_c": float(max(qs) - min(qs)),
-            "q_cycle_spread_rel": float((max(qs) - min(qs)) / np.mean(qs)),
+            "q_cycle_spread_rel": q_spread, "q_cycle_spread_ok": q_ok, **cc,
+            "precharge": {k: cp[k] for k in ("i_supply_min_a", "i_supply_max_a", "i_supply_mean_a",
+                                             "i_supply_spread_rel", "i_supply_spread_max", "spread_ok")},
+            "i_supply_both_phases_spread_rel": pexsim.spread(both),
             "precharge_worst_v": min(min(c["precharge_v"]) for c in cycles[WARMUP:]),
             "precharge_mismatch_worst_v": max(abs(c["precharge_v"][0] - c["precharge_v"][1]) for c in cycles[WARMUP:]),
             "eval_worst_v": min(abs(c["eval_diff_v"]) for c in cycles)}

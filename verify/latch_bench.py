@@ -9,8 +9,13 @@ One ngspice session per corner holds every copy of the latch the bench needs:
 Expected outputs come from the shipped Verilog model (verify/vmodel.py, the event
 sequence applied in order): at every check time the differential output must have the
 model's sign and at least the cell's stated swing.
-Bias: the replica bias of verify/mcml_bench.py (filtered for transients). Inputs are
-ideal differential PWL sources, VDD and VDD - 0.2 V, T_TRANS_S transitions.
+Bias: the library's (testbench.bias.LibraryBias: extracted crs_bias, one ideal I_REF, the
+latch copies standing for their share of its gates). Inputs are ideal differential PWL
+sources, VDD and VDD - 0.2 V, T_TRANS_S transitions.
+Constant current: the sequence copy's static VPWR current at the end of every phase
+(transparent with D = 0 and D = 1, hold of Q = 1 and Q = 0 with either D) — spread
+(max - min) / mean at most verify.pexsim.spread_limit (1 %), mean within
+verify.pexsim.supply_window, at tt and ss.
 """
 from __future__ import annotations
 
@@ -20,9 +25,11 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
-from verify.mcml_bench import _bias_lines, _cross, _dut_line, _kit, _pmap, _run
+from testbench.bias import LibraryBias, deck_head
+from testbench.deck import cross, dut_gates, dut_line, dut_netlist, mean, pmap, run_deck
+from verify import pexsim
 from verify.pexsim import SWING_TARGET_V
-from verify.vmodel import _simulate
+from verify.vmodel import simulate
 
 T_TRANS_S = 2e-9
 C_LOAD_F = 5e-15
@@ -46,6 +53,7 @@ T_STOP_S = 5.4e-6
 SETUP_CK_FALL_S = 0.5e-6
 SETUP_OFFSETS_S = (10e-9, 25e-9, 30e-9, 35e-9, 40e-9, 45e-9, 55e-9, 75e-9)
 SETUP_CHECK_S = 1.3e-6
+STATIC_WIN_S = (60e-9, 5e-9)  # static current: mean over [phase end - 60 ns, phase end - 5 ns]
 
 
 def _pwl(points: list[tuple[float, float]], vstart: float) -> str:
@@ -59,7 +67,7 @@ def _pwl(points: list[tuple[float, float]], vstart: float) -> str:
     return "PWL(" + " ".join(out) + ")"
 
 
-def _diff_sources(name: str, comp: str, bits: list[tuple[float, int]], prefix: str, vdd: float,
+def diff_sources(name: str, comp: str, bits: list[tuple[float, int]], prefix: str, vdd: float,
                   low: float | None = None) -> list[str]:
     """A differential input as two PWL sources; MCML levels (VDD, VDD - 0.2 V) unless `low` is given."""
     lo = vdd - SWING_TARGET_V if low is None else low
@@ -79,22 +87,22 @@ def _setup_copies() -> list[tuple[str, float, int]]:
     return out
 
 
-def _deck(cell: str, netlist: Path, corner: str, wrfile: Path) -> tuple[str, list[str]]:
+def deck(cell: str, netlist: Path, corner: str, wrfile: Path, bias: LibraryBias) -> tuple[str, list[str]]:
     vdd = table.cell(cell).vdd_v
-    L = [f"* {cell} latch bench {corner}", f".lib {_kit()} {corner}", f".include {Path(netlist).resolve()}"]
-    L += _bias_lines(cell, vdd, filtered=True)
+    L = deck_head(f"{cell} latch bench on crs_bias, {corner}", corner, [netlist], bias)
+    L += bias.lines(vdd, dut_gates=dut_gates(cell, 1 + len(_setup_copies())))
     vecs = []
     # the sequence copy
     p = "q_"
-    L += _diff_sources("CK", "CK_N", [(t, ck) for t, ck, _ in SEQUENCE], p, vdd)
-    L += _diff_sources("D", "D_N", [(t, d) for t, _, d in SEQUENCE], p, vdd)
-    L += [f"V{p}DUT {p}VPWR 0 {vdd}", _dut_line(cell, netlist, f"X{p}dut", p, f"{p}VPWR"),
+    L += diff_sources("CK", "CK_N", [(t, ck) for t, ck, _ in SEQUENCE], p, vdd)
+    L += diff_sources("D", "D_N", [(t, d) for t, _, d in SEQUENCE], p, vdd)
+    L += [f"V{p}DUT {p}VPWR 0 {vdd}", dut_line(cell, netlist, f"X{p}dut", p, f"{p}VPWR"),
           f"C{p}Q {p}Q 0 {C_LOAD_F:g}", f"C{p}QN {p}Q_N 0 {C_LOAD_F:g}"]
     vecs += [f"v({p}CK)", f"v({p}CK_N)", f"v({p}D)", f"v({p}D_N)", f"v({p}Q)", f"v({p}Q_N)", f"i(V{p}DUT)"]
     for p, off, new in _setup_copies():
-        L += _diff_sources("CK", "CK_N", [(0.0, 1), (SETUP_CK_FALL_S, 0)], p, vdd)
-        L += _diff_sources("D", "D_N", [(0.0, 1 - new), (SETUP_CK_FALL_S - off, new)], p, vdd)
-        L += [f"V{p}DUT {p}VPWR 0 {vdd}", _dut_line(cell, netlist, f"X{p}dut", p, f"{p}VPWR"),
+        L += diff_sources("CK", "CK_N", [(0.0, 1), (SETUP_CK_FALL_S, 0)], p, vdd)
+        L += diff_sources("D", "D_N", [(0.0, 1 - new), (SETUP_CK_FALL_S - off, new)], p, vdd)
+        L += [f"V{p}DUT {p}VPWR 0 {vdd}", dut_line(cell, netlist, f"X{p}dut", p, f"{p}VPWR"),
               f"C{p}Q {p}Q 0 {C_LOAD_F:g}", f"C{p}QN {p}Q_N 0 {C_LOAD_F:g}"]
         vecs += [f"v({p}Q)", f"v({p}Q_N)"]
     L += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
@@ -105,7 +113,7 @@ def _deck(cell: str, netlist: Path, corner: str, wrfile: Path) -> tuple[str, lis
 def expected_sequence(cell: str) -> list[int]:
     """The model's Q after each event of SEQUENCE (events applied in order)."""
     assigns = [(ck, 1 - ck, d, 1 - d) for _, ck, d in SEQUENCE]
-    got = _simulate(cell, ["CK", "CK_N", "D", "D_N"], ["Q", "Q_N"], assigns, None)
+    got = simulate(cell, ["CK", "CK_N", "D", "D_N"], ["Q", "Q_N"], assigns)
     out = []
     for bits in got:
         if bits not in ("10", "01"):
@@ -118,29 +126,31 @@ def _at(t: np.ndarray, y: np.ndarray, when: float) -> float:
     return float(np.interp(when, t, y))
 
 
-def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
-    """Transparent, hold (>= 1 us) and setup benches; see the module docstring."""
+def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss"), *, bias: LibraryBias) -> dict:
+    """Transparent, hold (>= 1 us), setup and constant-current benches; see the module docstring."""
     spec = table.cell(cell)
     want = expected_sequence(cell)
     work = Path(work)
+    pex = dut_netlist(cell, pex, bias, work)
 
     def one(corner):
         w = (work / corner).resolve()
         w.mkdir(parents=True, exist_ok=True)
         wr = w / f"{cell}_latch.dat"
-        deck, vecs = _deck(cell, pex, corner, wr)
-        out, rt = _run(deck, w, f"{cell}_latch")
+        text, vecs = deck(cell, pex, corner, wr, bias)
+        out, rt = run_deck(text, w, f"{cell}_latch")
         if "@@DONE" not in out or not wr.exists():
             raise RuntimeError(f"ngspice latch bench {corner} failed; see {w}/{cell}_latch.log")
         return corner, np.loadtxt(wr, skiprows=1), vecs, rt
 
     t0 = time.time()
     rep = {"kind": "latch", "cell": cell, "netlist": str(pex), "vdd_v": spec.vdd_v, "stated_swing_v": spec.swing_v,
-           "load_f": C_LOAD_F, "input_drive": f"ideal differential PWL, {T_TRANS_S * 1e9:g} ns edges, VDD / VDD-{SWING_TARGET_V} V",
+           "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA",
+           "static_window_s": list(STATIC_WIN_S), "load_f": C_LOAD_F, "input_drive": f"ideal differential PWL, {T_TRANS_S * 1e9:g} ns edges, VDD / VDD-{SWING_TARGET_V} V",
            "hold_long_s": HOLD_LONG_S, "check": "at the end of every sequence phase (just before the next event) "
            "v(Q)-v(Q_N) has the model's sign and >= the stated swing", "corners": {}}
     passed = True
-    for corner, d, vecs, rt in _pmap(one, ("tt", "ss")):
+    for corner, d, vecs, rt in pmap(one, corners):
         t = d[:, 0]
         col = {v: d[:, 1 + k] for k, v in enumerate(vecs)}
         dq = col["v(q_Q)"] - col["v(q_Q_N)"]
@@ -165,11 +175,21 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
             src = "CK" if ck != SEQUENCE[k - 1][1] else "D"
             sig = dck if src == "CK" else dd
             rising_in = (ck if src == "CK" else dv) == 1
-            tin = _cross(t, sig, ev - 1e-12, rising_in)
-            tout = _cross(t, dq, ev - 1e-12, bool(want[k]))
+            tin = cross(t, sig, ev - 1e-12, rising_in)
+            tout = cross(t, dq, ev - 1e-12, bool(want[k]))
             name = f"{src}->Q {'rise' if want[k] else 'fall'}"
             delays.setdefault(name, []).append(None if tin is None or tout is None else tout - tin)
         isup = -col["i(Vq_DUT)"]
+        # static current per phase (settled, before the next event): every (CK, D, Q) state of the sequence
+        states = []
+        for k, (ev, ck, dv) in enumerate(SEQUENCE):
+            if k == 0:
+                continue  # power-up phase
+            i = mean(t, isup, ends[k] - STATIC_WIN_S[0], ends[k] - STATIC_WIN_S[1])
+            states.append({"phase_start_s": ev, "state": "transparent" if ck else "hold", "ck": ck, "d": dv,
+                           "q": want[k], "i_supply_a": i})
+        cc = pexsim.current_checks(cell, [x["i_supply_a"] for x in states])
+        passed &= cc["spread_ok"] and cc["mean_ok"]
         # setup: smallest offset that still captures the new D, per direction
         setup = {}
         for new in (1, 0):
@@ -191,7 +211,7 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss")) -> dict:
             passed &= t_setup is not None and t_setup < max(SETUP_OFFSETS_S)
         hold_ok = all(c["ok"] for c in checks if c["ck"] == 0)
         rep["corners"][corner] = {
-            "checks": checks, "delays_s": delays, "setup": setup,
+            "checks": checks, "delays_s": delays, "setup": setup, "static_states": states, **cc,
             "setup_time_s": max((s["setup_s"] for s in setup.values() if s["setup_s"] is not None), default=None),
             "hold_survives_s": HOLD_LONG_S if hold_ok else None,
             "i_supply_a": [float(isup[t > 0.2e-6].min()), float(isup[t > 0.2e-6].max())],

@@ -1,23 +1,27 @@
-"""Benches for MCML cells at 0.5 V on a netlist given as a path (sizer CDL or Magic-extracted).
+"""Benches for MCML cells at 0.5 V on a netlist given as a path (sizer CDL or Magic-extracted), on the library's bias.
 
-The bias is pexsim's replica bias (verify/pexsim.py): VBN from I_SS per tail into a
-diode-connected copy of the tail, VBP from a replica half-circuit whose output an
-ideal amplifier (gain 1e4) holds at VDD - 0.2 V. It is part of every deck, so VBN and
-VBP are regenerated per corner, per VDD and (Monte Carlo) per mismatch sample.
-The DUT is connected by port name (verify.magic.subckt_ports), so CDL and extracted
-netlists (Magic's port order) both work; the DUT has its own supply source VDUT.
-Inputs are differential: true at VDD, complement at VDD - 0.2 V (and vice versa).
+Bias: testbench.bias.LibraryBias (the Magic-extracted crs_bias fed by one ideal I_REF, its
+VBN/VBP loaded by the rest of the GATES_PER_BIAS gates a crs_bias serves; the benched
+copies of the cell stand for testbench.deck.dut_gates of them). No other element touches
+VBN or VBP. The DUT is connected by port name (CDL and Magic's port order both work) and
+has its own supply source. Inputs are differential: true at VDD, complement at VDD - 0.2 V
+(and vice versa).
 
-Functions (each returns a JSON-able dict; ngspice sessions run in parallel threads):
-  delay_energy      transient, ideal PWL inputs (2 ns 0-100 %), per input arc and load
-  off_pair_residual deselected-pair current of crs_mux2tt vs eq. 5a of the paper
-  min_supply        lowest VDD with every row right by >= margin; eqs. 1/2 of the paper
-  monte_carlo       tt_mm mismatch (MC_MM_SWITCH=1), `reset` per sample, seeded by `setseed`
+Functions (each returns a JSON-able dict; one ngspice session per corner, sessions in parallel threads):
+  delay_energy      transient, ideal PWL inputs (2 ns 0-100 %), per input arc and load; passes when every
+                    delay is at most the cell's DELAY_MAX (cells/<cell>/bench.py, per corner and load) and
+                    the 50 fF delay exceeds the 5 fF delay on every arc (rise and fall)
+  off_pair_residual deselected-pair current of crs_mux2tt vs eq. 5a of the paper (within 10 %)
+  min_supply        lowest VDD (all supplies moved: LibraryBias.alter_vdd) with every row right by >= margin;
+                    passes when it is at most the cell's vdd_min_v (sizer/cells.csv); eqs. 1/2 of the paper beside
+  monte_carlo       tt_mm mismatch (MC_MM_SWITCH=1) of the cell, the bias cell and the load together,
+                    `reset` per sample, seeded by `setseed`; passes with no failing sample and distinct_draws == samples
 
-    PYTHONPATH=. .venv/bin/python -m verify.mcml_bench CELL NETLIST [WORK] [--what delay,residual,vmin,mc]
+    PYTHONPATH=. .venv/bin/python -m verify.mcml_bench CELL NETLIST [WORK] [--what delay,residual,vmin,mc] [--build build]
 """
 from __future__ import annotations
 
+import csv
 import itertools
 import json
 import math
@@ -25,72 +29,59 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-
-from spice import run_ngspice
 
 import numpy as np
 
 from sizer import table
-from verify.magic import subckt_ports
+from spice import parse_echo, subckt_lines
+from testbench.bias import LibraryBias, deck_head
+from testbench.deck import (DUT_SUFFIX, cross, dut_gates, dut_line, dut_netlist, input_alters, input_levels,
+                            input_sources, integral, mean, pmap, run_deck, stack_levels)
 from verify import pexsim
-from verify.pexsim import SWING_TARGET_V, _bench, _bias_devices
+from verify.pexsim import SWING_TARGET_V, bench
 
 T_TRANS_S = 2e-9        # input PWL transition time (0-100 %), ideal sources
 T_EVENT_S = (0.3e-6, 1.3e-6)  # input toggles (0->1, then 1->0)
 T_STOP_S = 2.3e-6
 T_STEP_MAX_S = 1e-9
 STATIC_WIN_S = 100e-9   # I_static = mean supply current over this window before an event
-NGSPICE_TIMEOUT_S = 900
+LOADS_F = (5e-15, 50e-15)
 FITTED = Path(__file__).parent.parent / "sizer" / "fitted_params.json"
-GLOBAL_NETS = {"VBN", "VBP", "VGND"}
-ALIASES = {"VSUBS": "VGND", "VNB": "VGND", "VPB": "VPWR"}  # ports Magic may add
-
-
-def _kit() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+CELLS_CSV = Path(__file__).parent.parent / "sizer" / "cells.csv"
 
 
 def _rows(cell: str) -> list[tuple[int, ...]]:
-    return list(itertools.product((0, 1), repeat=len(_bench(cell).INPUTS)))
+    return pexsim.rows(cell)
 
 
-def _num(s: str) -> float:
-    return float(s)
+def _load_key(cl: float) -> str:
+    return f"{cl * 1e15:g}fF"
+
+
+def stated_vdd_min(cell: str) -> float | None:
+    """The cell's stated minimum supply, sizer/cells.csv column vdd_min_v (None when empty or absent)."""
+    with open(CELLS_CSV, newline="") as fh:
+        for row in csv.DictReader(fh):
+            if row["cell"] == cell:
+                v = (row.get("vdd_min_v") or "").strip()
+                return float(v) if v else None
+    raise table.UnknownCell(cell)
+
+
+def delay_limits(cell: str) -> dict | None:
+    """The cell's stated delay limits, cells/<cell>/bench.py DELAY_MAX = {corner: {"5fF": s, "50fF": s}}."""
+    return getattr(bench(cell), "DELAY_MAX", None)
 
 
 # ----------------------------------------------------------------------------- netlist helpers
-def _subckt_lines(netlist: Path, cell: str) -> list[str]:
-    """Body lines of .subckt cell with '+' continuations joined."""
-    raw = Path(netlist).read_text().splitlines()
-    joined: list[str] = []
-    for line in raw:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    body, inside = [], False
-    for line in joined:
-        t = line.split()
-        if not t:
-            continue
-        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == cell:
-            inside = True
-            continue
-        if inside and t[0].lower() == ".ends":
-            break
-        if inside:
-            body.append(line)
-    if not body:
-        raise ValueError(f"no .subckt {cell} body in {netlist}")
-    return body
-
-
 def mos_instances(netlist: Path, cell: str) -> list[dict]:
     """X lines of the cell: name, d, g, s, b, model, m (multiplier), w, l."""
     out = []
-    for line in _subckt_lines(netlist, cell):
+    text = Path(netlist).read_text()
+    if re.search(rf"(?im)^\.subckt\s+{re.escape(cell + DUT_SUFFIX)}\s", text):
+        cell = cell + DUT_SUFFIX  # a testbench.deck.dut_netlist copy
+    for line in subckt_lines(netlist, cell):
         t = line.split()
         if not t[0][0] in "xX" or len(t) < 6 or "fet" not in t[5]:
             continue
@@ -132,100 +123,10 @@ def expand_multipliers(netlist: Path, cell: str, out: Path) -> Path:
     return out
 
 
-# ----------------------------------------------------------------------------- deck pieces
-def _bias_lines(cell: str, vdd: float, expand: bool = False, filtered: bool = False,
-                clamped: bool = False) -> list[str]:
-    """pexsim's replica bias (same devices, same amplifier), VPWR source included.
-
-    filtered=True (transient): the amplifier drives VBP through 1 MOhm into 1 nF and VBN
-    gets 1 nF to VGND, as a library's bias distribution would be decoupled. DC is the same;
-    without it the instantaneous gain-1e4 loop rings and kicks the outputs through the
-    load gates (outputs at 2.6 V in a 0.5 V cell).
-    clamped=True (supply sweep): the amplifier output is limited to the rails [VGND, VPWR]
-    like a real amplifier; unclamped, VBP reaches 22 V .. 1000 V once the replica cannot
-    reach VDD - 0.2 V (VDD <= 0.2 V)."""
-    spec = table.cell(cell)
-    tails, load, chain = _bias_devices(cell)
-    tail = tails[0]
-    iss = spec.iss_a / len(tails)
-
-    def x(name, nodes, d):
-        k = d.nf * d.m
-        if expand and k > 1:
-            return [f"{name}_f{j} {nodes} {d.model} W={d.w:g} L={d.l:g}" for j in range(k)]
-        return [f"{name} {nodes} {d.model} W={d.w:g} L={d.l:g} m={k}"]
-
-    L = [f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"Iref VPWR VBN {iss:g}"]
-    L += x("Xbn", "VBN VBN VGND VGND", tail)
-    L += x("Xrl", "REP VBP VPWR REP", load)
-    for k, d in enumerate(chain):
-        top = "REP" if k == 0 else f"RC{k}"
-        bot = f"RC{k + 1}" if k + 1 < len(chain) else "RT"
-        L += x(f"Xrp{k}", f"{top} VPWR {bot} VGND", d)
-    L += x("Xrt", "RT VBN VGND VGND", tail)
-    L += ["Etgt TGT 0 VPWR 0 1", f"Vset TGT TGTS {SWING_TARGET_V}"]
-    if filtered:
-        L += ["Ebp VBPA 0 REP TGTS 1e4", "Rbp VBPA VBP 1e6", "Cbp VBP 0 1n", "Cbn VBN VGND 1n"]
-    elif clamped:
-        L += ["Bbp VBP 0 V = max(0, min(V(VPWR), 1e4*(V(REP)-V(TGTS))))"]
-    else:
-        L += ["Ebp VBP 0 REP TGTS 1e4"]
-    return L
-
-
-def _dut_line(cell: str, netlist: Path, inst: str = "Xdut", prefix: str = "", vpwr: str = "VPWR_DUT") -> str:
-    nodes = []
-    for p in subckt_ports(netlist, cell):
-        q = ALIASES.get(p, p)
-        if q == "VPWR":
-            nodes.append(vpwr)
-        elif q in GLOBAL_NETS:
-            nodes.append(q)
-        else:
-            nodes.append(prefix + q)
-    return f"{inst} {' '.join(nodes)} {cell}"
-
-
-def _input_alters(cell: str, row, vdd: float, prefix: str = "") -> list[str]:
-    """Input levels VDD and VDD - 0.2 V, the low level clipped at VGND (matters below 0.2 V)."""
-    out = []
-    low = max(0.0, vdd - SWING_TARGET_V)
-    for (t, c), bit in zip(_bench(cell).INPUTS, row):
-        hi, lo = (vdd, low) if bit else (low, vdd)
-        out += [f"alter V{prefix}{t} dc = {hi:.6g}", f"alter V{prefix}{c} dc = {lo:.6g}"]
-    return out
-
-
-def _run(deck: str, work: Path, name: str) -> tuple[str, float]:
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    sp = work / f"{name}.sp"
-    sp.write_text(deck)
-    t0 = time.time()
-    p = run_ngspice(sp, work, timeout=NGSPICE_TIMEOUT_S)
-    (work / f"{name}.log").write_text(p.stdout + p.stderr)
-    return p.stdout, round(time.time() - t0, 1)
-
-
-def _parse(stdout: str, tag: str) -> list[list[str]]:
-    out = []
-    for line in stdout.splitlines():
-        t = line.split()
-        if t and t[0] == tag:
-            out.append(t[1:])
-    return out
-
-
-def _pmap(fn, items, workers=None):
-    items = list(items)
-    with ThreadPoolExecutor(max_workers=workers or max(1, min(len(items), os.cpu_count() or 2))) as ex:
-        return list(ex.map(fn, items))
-
-
 # ----------------------------------------------------------------------------- 1. delay / energy
 def _arcs(cell: str) -> list[dict]:
     """For each input: a setting of the other inputs for which the outputs follow it."""
-    b = _bench(cell)
+    b = bench(cell)
     arcs = []
     for i, (t, _) in enumerate(b.INPUTS):
         for row in itertools.product((0, 1), repeat=len(b.INPUTS)):
@@ -240,13 +141,17 @@ def _arcs(cell: str) -> list[dict]:
     return arcs
 
 
-def _delay_deck(cell, netlist, corner, arcs, loads):
+def delay_deck(cell: str, netlist: Path, corner: str, bias: LibraryBias, arcs=None, loads=LOADS_F,
+               wrfile: str = "{WRFILE}") -> tuple[str, list]:
+    """One transient: a copy of the cell per (arc, load), all on one crs_bias; returns (deck, copies)."""
     spec = table.cell(cell)
-    b = _bench(cell)
-    vdd, lo = spec.vdd_v, spec.vdd_v - SWING_TARGET_V
-    L = [f"* {cell} delay/energy {corner}", f".lib {_kit()} {corner}", f".include {Path(netlist).resolve()}"]
-    L += _bias_lines(cell, vdd, filtered=True)
-    copies, vecs = [], ["time"]
+    b = bench(cell)
+    arcs = _arcs(cell) if arcs is None else arcs
+    vdd, lo = input_levels(spec.vdd_v)
+    ncopies = len(arcs) * len(loads)
+    L = deck_head(f"{cell} delay/energy on crs_bias, {corner}", corner, [netlist], bias)
+    L += bias.lines(vdd, dut_gates=dut_gates(cell, ncopies))
+    copies, vecs = [], []
     e1, e2 = T_EVENT_S
     tr = T_TRANS_S
     for a in arcs:
@@ -262,7 +167,7 @@ def _delay_deck(cell, netlist, corner, arcs, loads):
                     bit = a["row_low"][j]
                     L += [f"V{p}{t} {p}{t} 0 {vdd if bit else lo}", f"V{p}{c} {p}{c} 0 {lo if bit else vdd}"]
             L.append(f"V{p}DUT {p}VPWR 0 {vdd}")
-            L.append(_dut_line(cell, netlist, f"X{p}dut", p, f"{p}VPWR"))
+            L.append(dut_line(cell, netlist, f"X{p}dut", p, f"{p}VPWR"))
             for t, c in b.OUTPUTS:
                 L += [f"C{p}{t} {p}{t} 0 {cl:g}", f"C{p}{c} {p}{c} 0 {cl:g}"]
             yt, yc = b.OUTPUTS[0]
@@ -270,120 +175,116 @@ def _delay_deck(cell, netlist, corner, arcs, loads):
             vecs += [f"v({p}{it})", f"v({p}{ic})", f"v({p}{yt})", f"v({p}{yc})", f"i(V{p}DUT)"]
     L += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
           f"tran 0.2n {T_STOP_S:g} 0 {T_STEP_MAX_S:g}",
-          f"wrdata {{WRFILE}} {' '.join(vecs[1:])} v(VBN) v(VBP)", "echo @@DONE", "quit", ".endc", ".end"]
+          f"wrdata {wrfile} {' '.join(vecs)} v(VBN) v(VBP)", "echo @@DONE", "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", copies
 
 
-def _cross(t, y, t0, rising):
-    """First time after t0 at which y crosses 0 in the given direction (linear interpolation)."""
-    k0 = np.searchsorted(t, t0)
-    s = y[k0:]
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    if not len(idx):
-        return None
-    k = k0 + idx[0]
-    return float(t[k] + (t[k + 1] - t[k]) * (0 - y[k]) / (y[k + 1] - y[k]))
-
-
-def _mean(t, y, a, b):
-    m = (t >= a) & (t <= b)
-    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-def _integral(t, y, a, b):
-    m = (t >= a) & (t <= b)
-    return float(np.trapezoid(y[m], t[m]))
-
-
-def delay_energy(cell: str, netlist, work, corners=("tt", "ss"), loads_f=(5e-15, 50e-15)) -> dict:
+def delay_energy(cell: str, netlist, work, *, bias: LibraryBias, corners=("tt", "ss"), loads_f=LOADS_F) -> dict:
     """Transient delay and energy per input arc, load and corner.
 
     Inputs: ideal differential PWL, VDD <-> VDD-0.2 V, 2 ns 0-100 % transition (not buffer-driven).
     Delay: 50 % differential crossing, from v(in)-v(in_N)=0 to v(Y)-v(Y_N)=0; rise and fall, worst reported.
-    Load: C to ground on each output rail. Supply: the DUT's own source VDUT.
+    Load: C to ground on each output rail. Supply: the DUT's own source.
     I_static: mean DUT supply current over 100 ns before each event (both input states).
     PDP: VDD * I_static(mean of the two states) * worst delay.
     Q_event: integral of (i_supply - I_static,before) over [event, next event) (1 us),
-    i.e. the extra charge the cell draws from VPWR per switching event (signed)."""
+    i.e. the extra charge the cell draws from VPWR per switching event (signed).
+    Pass: every delay found, positive, at most DELAY_MAX[corner][load] of cells/<cell>/bench.py
+    (no table: fails), and on every arc the 50 fF rise and fall delays exceed the 5 fF ones."""
     netlist, work = Path(netlist), Path(work)
+    netlist = dut_netlist(cell, netlist, bias, work)
     spec = table.cell(cell)
     arcs = _arcs(cell)
+    limits = delay_limits(cell)
 
     def one(corner):
-        deck, copies = _delay_deck(cell, netlist, corner, arcs, loads_f)
+        deck, copies = delay_deck(cell, netlist, corner, bias, arcs, loads_f)
         wr = (work / corner).resolve() / f"{cell}_tran.dat"
-        out, rt = _run(deck.replace("{WRFILE}", str(wr)), work / corner, f"{cell}_tran")
+        wr.unlink(missing_ok=True)
+        out, rt = run_deck(deck.replace("{WRFILE}", str(wr)), work / corner, f"{cell}_tran")
         if "@@DONE" not in out or not wr.exists():
             raise RuntimeError(f"ngspice transient {corner} failed; see {work / corner}/{cell}_tran.log")
         d = np.loadtxt(wr, skiprows=1)
         return corner, copies, d, rt
 
     t0 = time.time()
-    res = _pmap(one, corners)
+    res = pmap(one, corners)
     rep = {"cell": cell, "netlist": str(netlist), "vdd_v": spec.vdd_v, "iss_a": spec.iss_a,
+           "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA; the {len(arcs) * len(loads_f)} copies "
+                   f"stand for {dut_gates(cell, len(arcs) * len(loads_f))} of its {bias.gates} gates",
            "input_drive": f"ideal differential PWL, {T_TRANS_S * 1e9:g} ns 0-100 % transition, "
                           f"levels VDD and VDD-{SWING_TARGET_V} V",
            "delay_definition": "50 % differential crossing (v(in)-v(in_N)=0 to v(Y)-v(Y_N)=0); worst of rise/fall",
            "energy_definition": "pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_static_before) "
                                  "over the 1 us after the event; e_event_j = VDD*q_event_c",
+           "delay_max_s": limits, "delay_max_source": f"cells/{cell}/bench.py DELAY_MAX" if limits else
+           f"none: cells/{cell}/bench.py states no DELAY_MAX (the check fails)",
            "loads_f": list(loads_f), "corners": {}}
+    passed = limits is not None
     for corner, copies, d, rt in res:
         t = d[:, 0]
         arcs_out = []
         vbn, vbp = d[:, -2], d[:, -1]
+        lim = (limits or {}).get(corner, {})
         for k, (a, cl, p) in enumerate(copies):
             vi, vin, vy, vyn, idut = (d[:, 1 + 5 * k + j] for j in range(5))
             isup = -idut
             din, dout = vi - vin, vy - vyn
             e1, e2 = T_EVENT_S
-            r = {"arc": f"{a['input']}->{_bench(cell).OUTPUTS[0][0]}", "others": a["others"], "load_f": cl}
+            r = {"arc": f"{a['input']}->{bench(cell).OUTPUTS[0][0]}", "others": a["others"], "load_f": cl}
             delays = {}
             for ev, rising_in in ((e1, True), (e2, False)):
-                tin = _cross(t, din, ev - 1e-12, rising_in)
+                tin = cross(t, din, ev - 1e-12, rising_in)
                 out_rising = rising_in == a["out_rises_with_input"]
-                tout = _cross(t, dout, ev - 1e-12, out_rising)
+                tout = cross(t, dout, ev - 1e-12, out_rising)
                 delays["rise" if out_rising else "fall"] = None if (tin is None or tout is None) else tout - tin
-            ib1 = _mean(t, isup, e1 - STATIC_WIN_S, e1 - 1e-9)
-            ib2 = _mean(t, isup, e2 - STATIC_WIN_S, e2 - 1e-9)
-            q1 = _integral(t, isup - ib1, e1, e2 - 1e-9)
-            q2 = _integral(t, isup - ib2, e2, t[-1])
-            ok = all(v is not None and v > 0 for v in delays.values())
-            worst = max(delays.values()) if ok else None
+            ib1 = mean(t, isup, e1 - STATIC_WIN_S, e1 - 1e-9)
+            ib2 = mean(t, isup, e2 - STATIC_WIN_S, e2 - 1e-9)
+            q1 = integral(t, isup - ib1, e1, e2 - 1e-9)
+            q2 = integral(t, isup - ib2, e2, t[-1])
+            found = all(v is not None and v > 0 for v in delays.values())
+            worst = max(delays.values()) if found else None
+            dmax = lim.get(_load_key(cl))
+            within = found and dmax is not None and worst <= dmax
             istat = (ib1 + ib2) / 2
             r.update({"delay_rise_s": delays.get("rise"), "delay_fall_s": delays.get("fall"), "delay_worst_s": worst,
+                      "delay_max_s": dmax, "within_limit": within,
                       "i_static_a": [ib1, ib2], "i_static_row_diff_rel": abs(ib1 - ib2) / istat,
                       "swing_final_v": [float(dout[np.searchsorted(t, e2) - 1]), float(dout[-1])],
-                      "pdp_j": spec.vdd_v * istat * worst if ok else None,
-                      "q_event_c": [q1, q2], "e_event_j": [spec.vdd_v * q1, spec.vdd_v * q2], "ok": ok})
+                      "pdp_j": spec.vdd_v * istat * worst if found else None,
+                      "q_event_c": [q1, q2], "e_event_j": [spec.vdd_v * q1, spec.vdd_v * q2], "ok": within})
             arcs_out.append(r)
-        rep["corners"][corner] = {"arcs": arcs_out, "runtime_s": rt, "vbn_v": [float(vbn.min()), float(vbn.max())],
+            passed &= within
+        # load ordering: on every arc the larger load is slower, rise and fall
+        order = {}
+        if len(loads_f) > 1:
+            small, big = min(loads_f), max(loads_f)
+            for arc in dict.fromkeys(x["arc"] for x in arcs_out):
+                ds = {x["load_f"]: x for x in arcs_out if x["arc"] == arc}
+                ok = all(ds[big][e] is not None and ds[small][e] is not None and ds[big][e] > ds[small][e]
+                         for e in ("delay_rise_s", "delay_fall_s"))
+                order[arc] = ok
+                passed &= ok
+        rep["corners"][corner] = {"arcs": arcs_out, "load_order_ok": order, "runtime_s": rt,
+                                  "vbn_v": [float(vbn.min()), float(vbn.max())],
                                   "vbp_v": [float(vbp.min()), float(vbp.max())],
                                   "worst_delay_s": {f"{cl:g}": max((x["delay_worst_s"] or math.inf) for x in arcs_out
                                                                    if x["load_f"] == cl) for cl in loads_f}}
     rep["runtime_s"] = round(time.time() - t0, 1)
-    rep["passed"] = all(x["ok"] for c in rep["corners"].values() for x in c["arcs"])
+    rep["passed"] = bool(passed)
     return rep
 
 
 # ----------------------------------------------------------------------------- 2. off-pair residual
-def off_pair_residual(cell: str, netlist, work, corners=("tt", "ss"), tol=0.10) -> dict:
-    """Current in the deselected pair of a triple-tail mux vs eq. 5a: i = I_tail / (1 + N).
-
-    Deselected pair = devices whose gate is B/B_N when S=1 (A selected) and A/A_N when S=0.
-    I_tail = measured current of the tail feeding that pair (sum |id| of the VBN-gated devices
-    on the pair's common-source net); N = select W / pair W (sizer/devices.csv).
-    Also reported against the nominal I_tail = I_SS / (number of tails)."""
-    netlist, work = Path(netlist), Path(work)
+def _residual_groups(cell: str, netlist: Path):
     devs = table.devices(cell)
     sel = [d for d in devs if d.g in ("S", "S_N")]
     pair = [d for d in devs if d.g == "A"]
     if not sel or not pair or sel[0].d != "VPWR":
         raise ValueError(f"{cell} is not a triple-tail mux (select devices with drain on VPWR)")
     n_ratio = sel[0].total_w / pair[0].total_w
-    spec = table.cell(cell)
-    ntails = len([d for d in devs if d.g == "VBN"])
     inst = mos_instances(netlist, cell)
-    outs = {n for o in _bench(cell).OUTPUTS for n in o}
+    outs = {n for o in bench(cell).OUTPUTS for n in o}
 
     def group(gates):
         g = [x for x in inst if x["g"] in gates]
@@ -391,24 +292,44 @@ def off_pair_residual(cell: str, netlist, work, corners=("tt", "ss"), tol=0.10) 
         tail = [x for x in inst if x["g"] == "VBN" and (x["d"] in cs or x["s"] in cs)]
         return g, tail
 
-    groups = {1: group({"B", "B_N"}), 0: group({"A", "A_N"})}  # S value -> deselected pair, its tail
-    rows = [r for r in _rows(cell)]
-    vdd = spec.vdd_v
+    return n_ratio, {1: group({"B", "B_N"}), 0: group({"A", "A_N"})}  # S value -> deselected pair, its tail
+
+
+def residual_deck(cell: str, netlist: Path, corner: str, bias: LibraryBias) -> str:
+    _, groups = _residual_groups(cell, netlist)
+    b = bench(cell)
+    vdd = table.cell(cell).vdd_v
+    rows = _rows(cell)
+    L = deck_head(f"{cell} off-pair residual on crs_bias, {corner}", corner, [netlist], bias)
+    L += bias.lines(vdd, dut_gates=dut_gates(cell))
+    L += input_sources(b.INPUTS, rows[0], vdd)
+    L += [f"VDUT VPWR_DUT 0 {vdd}", dut_line(cell, netlist), ".control", "set noaskquit", "option numdgt=9"]
+    for k, row in enumerate(rows):
+        g, tail = groups[row[0]]
+        L += input_alters(b.INPUTS, row, vdd) + ["op"]
+        L.append(f"echo @@R {k} " + " ".join(f"$&{_id_vec(x['name'], x['model'])}" for x in g)
+                 + " @T " + " ".join(f"$&{_id_vec(x['name'], x['model'])}" for x in tail) + " @V $&v(VBN) $&v(VBP)")
+    L += ["quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def off_pair_residual(cell: str, netlist, work, *, bias: LibraryBias, corners=("tt", "ss"), tol=0.10) -> dict:
+    """Current in the deselected pair of a triple-tail mux vs eq. 5a: i = I_tail / (1 + N).
+
+    Deselected pair = devices whose gate is B/B_N when S=1 (A selected) and A/A_N when S=0.
+    I_tail = measured current of the tail feeding that pair (sum |id| of the VBN-gated devices
+    on the pair's common-source net); N = select W / pair W (sizer/devices.csv).
+    Also reported against the nominal I_tail = I_SS / (number of tails)."""
+    netlist, work = Path(netlist), Path(work)
+    netlist = dut_netlist(cell, netlist, bias, work)
+    n_ratio, groups = _residual_groups(cell, netlist)
+    spec = table.cell(cell)
+    ntails = len([d for d in table.devices(cell) if d.g == "VBN"])
+    rows = _rows(cell)
 
     def one(corner):
-        L = [f"* {cell} off-pair residual {corner}", f".lib {_kit()} {corner}", f".include {netlist.resolve()}"]
-        L += _bias_lines(cell, vdd)
-        for t, c in _bench(cell).INPUTS:
-            L += [f"V{t} {t} 0 {vdd}", f"V{c} {c} 0 {vdd - SWING_TARGET_V}"]
-        L += [f"VDUT VPWR_DUT 0 {vdd}", _dut_line(cell, netlist), ".control", "set noaskquit"]
-        for k, row in enumerate(rows):
-            g, tail = groups[row[0]]
-            L += _input_alters(cell, row, vdd) + ["op"]
-            L.append(f"echo @@R {k} " + " ".join(f"$&{_id_vec(x['name'], x['model'])}" for x in g)
-                     + " @T " + " ".join(f"$&{_id_vec(x['name'], x['model'])}" for x in tail) + " @V $&v(VBN) $&v(VBP)")
-        L += ["quit", ".endc", ".end"]
-        out, rt = _run("\n".join(L) + "\n", work / corner, f"{cell}_residual")
-        got = _parse(out, "@@R")
+        out, rt = run_deck(residual_deck(cell, netlist, corner, bias), work / corner, f"{cell}_residual")
+        got = parse_echo(out, "@@R")
         if len(got) != len(rows):
             raise RuntimeError(f"residual {corner}: {len(got)} of {len(rows)} rows; see {work / corner}")
         return corner, got, rt
@@ -416,17 +337,18 @@ def off_pair_residual(cell: str, netlist, work, corners=("tt", "ss"), tol=0.10) 
     t0 = time.time()
     rep = {"cell": cell, "netlist": str(netlist), "N": n_ratio, "eq5a_fraction": 1 / (1 + n_ratio),
            "i_tail_nominal_a": spec.iss_a / ntails, "tolerance": tol,
+           "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA",
            "devices": {("S=1 (B pair off)" if s else "S=0 (A pair off)"): {"pair": [x["name"] for x in g], "tail": [x["name"] for x in tl]}
                        for s, (g, tl) in groups.items()},
            "corners": {}}
     passed = True
-    for corner, got, rt in _pmap(one, corners):
+    for corner, got, rt in pmap(one, corners):
         cr = []
         for k, vals in enumerate(got):
             i = vals.index("@T")
             j = vals.index("@V")
-            ipair = sum(abs(_num(v)) for v in vals[1:i])
-            itail = sum(abs(_num(v)) for v in vals[i + 1:j])
+            ipair = sum(abs(float(v)) for v in vals[1:i])
+            itail = sum(abs(float(v)) for v in vals[i + 1:j])
             exp = itail / (1 + n_ratio)
             ratio = ipair / exp
             ok = abs(ratio - 1) <= tol
@@ -434,7 +356,7 @@ def off_pair_residual(cell: str, netlist, work, corners=("tt", "ss"), tol=0.10) 
             cr.append({"inputs": rows[k], "i_off_pair_a": ipair, "i_tail_a": itail, "expected_a": exp,
                        "measured_over_expected": round(ratio, 4),
                        "measured_over_expected_nominal_tail": round(ipair / (rep["i_tail_nominal_a"] / (1 + n_ratio)), 4),
-                       "vbn": _num(vals[j + 1]), "vbp": _num(vals[j + 2]), "ok": ok})
+                       "vbn": float(vals[j + 1]), "vbp": float(vals[j + 2]), "ok": ok})
         rep["corners"][corner] = {"rows": cr, "runtime_s": rt,
                                   "ratio_range": [min(r["measured_over_expected"] for r in cr),
                                                   max(r["measured_over_expected"] for r in cr)]}
@@ -467,44 +389,56 @@ def _fitted_vt(corner):
         return None
 
 
-def min_supply(cell: str, netlist, work, corner="tt", margin_v=0.1, vdd_min=0.15, step_v=0.01,
-               i_hold_frac=0.8) -> dict:
-    """Lowest VDD (10 mV steps down from the cell's VDD) with every input row right by >= margin_v.
+def _vdd_points(vdd: float, vdd_min: float, step_v: float) -> list[float]:
+    return [round(vdd - k * step_v, 4) for k in range(int(round((vdd - vdd_min) / step_v)) + 1)]
 
-    Bias (VBN, VBP) regenerated at each VDD (replica target VDD - 0.2 V; I_ref fixed);
-    inputs at VDD / VDD-0.2 V. Also eq. 1 (series-gated, 3 levels) / eq. 2 (triple-tail,
-    2 levels) of the paper in the general form k*V_BIAS - k*V_T1 + V_T (k = stacked levels:
-    tail + replica chain), with V_BIAS = simulated VBN at the cell's VDD.
-    vdd_min_current_mode_v: the same, but the DUT supply current must also stay >=
-    i_hold_frac of its value at the cell's VDD (below that the loads are cut off by the
-    clamped VBP and the "logic" is a high-impedance leakage divider, not MCML)."""
-    netlist, work = Path(netlist), Path(work)
+
+def vmin_deck(cell: str, netlist: Path, corner: str, bias: LibraryBias, vdds: list[float], wdir: str = "{W}") -> str:
+    """Every row at every supply of vdds (all supplies moved together), then the V_T sweeps of tail and pair."""
     spec = table.cell(cell)
-    b = _bench(cell)
+    b = bench(cell)
     rows = _rows(cell)
-    tails, _, chain = _bias_devices(cell)
+    tail = next(d for d in table.devices(cell) if d.g == "VBN")
     pairdev = next(d for d in table.devices(cell) if d.g == b.INPUTS[-1][0])
-    vdds = [round(spec.vdd_v - k * step_v, 4) for k in range(int(round((spec.vdd_v - vdd_min) / step_v)) + 1)]
-    L = [f"* {cell} min supply {corner}", f".lib {_kit()} {corner}", f".include {netlist.resolve()}"]
-    L += _bias_lines(cell, spec.vdd_v, clamped=True)
-    for t, c in b.INPUTS:
-        L += [f"V{t} {t} 0 {spec.vdd_v}", f"V{c} {c} 0 {spec.vdd_v - SWING_TARGET_V}"]
-    L += [f"VDUT VPWR_DUT 0 {spec.vdd_v}", _dut_line(cell, netlist)]
-    L += _vt_lines("t", tails[0]) + _vt_lines("p", pairdev)
+    L = deck_head(f"{cell} min supply on crs_bias, {corner}", corner, [netlist], bias)
+    L += bias.lines(spec.vdd_v, dut_gates=dut_gates(cell))
+    L += input_sources(b.INPUTS, rows[0], spec.vdd_v)
+    L += [f"VDUT VPWR_DUT 0 {spec.vdd_v}", dut_line(cell, netlist)]
+    L += _vt_lines("t", tail) + _vt_lines("p", pairdev)
     outs = " ".join(f"$&v({n})" for o in b.OUTPUTS for n in o)
     L += [".control", "set noaskquit", "set wr_singlescale", "option numdgt=9"]
     for v in vdds:
-        L += [f"alter VPWR dc = {v}", f"alter VDUT dc = {v}"]
+        L += bias.alter_vdd(v) + [f"alter VDUT dc = {v:.6g}"]
         for k, row in enumerate(rows):
-            L += _input_alters(cell, row, v) + ["op", f"echo @@V {v} {k} {outs} $&v(VBN) $&v(VBP) $&i(VDUT)"]
+            L += input_alters(b.INPUTS, row, v) + ["op", f"echo @@V {v} {k} {outs} $&v(VBN) $&v(VBP) $&i(VDUT)"]
     for tag in "tp":
-        L += [f"dc Vg{tag} 0 1.2 0.005", f"wrdata {{W}}/vt_{tag}.dat i(Vd{tag})"]
+        L += [f"dc Vg{tag} 0 1.2 0.005", f"wrdata {wdir}/vt_{tag}.dat i(Vd{tag})"]
     L += ["echo @@DONE", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def min_supply(cell: str, netlist, work, *, bias: LibraryBias, corner="tt", margin_v=0.1, vdd_min=0.15,
+               step_v=0.01, i_hold_frac=0.8) -> dict:
+    """Lowest VDD (10 mV steps down from the cell's VDD) with every input row right by >= margin_v.
+
+    Every supply of the bench moves together (the cell's, crs_bias's and the load's: LibraryBias.alter_vdd);
+    I_REF fixed; inputs at VDD / VDD-0.2 V. Passes when that VDD is at most the cell's stated
+    vdd_min_v (sizer/cells.csv; none stated: fails). Also eq. 1 (series-gated, 3 levels) / eq. 2
+    (triple-tail, 2 levels) of the paper in the general form k*V_BIAS - k*V_T1 + V_T
+    (k = nfet levels from an output to VGND), with V_BIAS = simulated VBN at the cell's VDD.
+    vdd_min_current_mode_v: the same, but the DUT supply current must also stay >=
+    i_hold_frac of its value at the cell's VDD."""
+    netlist, work = Path(netlist), Path(work)
+    netlist = dut_netlist(cell, netlist, bias, work)
+    spec = table.cell(cell)
+    b = bench(cell)
+    rows = _rows(cell)
+    vdds = _vdd_points(spec.vdd_v, vdd_min, step_v)
     w = (work / corner).resolve()
     w.mkdir(parents=True, exist_ok=True)
     t0 = time.time()
-    out, rt = _run("\n".join(L).replace("{W}", str(w)) + "\n", w, f"{cell}_vmin")
-    got = _parse(out, "@@V")
+    out, rt = run_deck(vmin_deck(cell, netlist, corner, bias, vdds, str(w)), w, f"{cell}_vmin")
+    got = parse_echo(out, "@@V")
     if len(got) != len(vdds) * len(rows) or "@@DONE" not in out:
         raise RuntimeError(f"min_supply: {len(got)} of {len(vdds) * len(rows)} points; see {w}/{cell}_vmin.log")
     per = {}
@@ -529,7 +463,6 @@ def min_supply(cell: str, netlist, work, corner="tt", margin_v=0.1, vdd_min=0.15
         if not (per[v]["all_ok"] and np.mean(per[v]["i_supply_a"]) >= i_hold_frac * i0):
             break
         vmin_i = v
-    # V_T: own max-gm fit (same method as sizer/fit_devices.py), or the fitted file
     own = {}
     for tag, key in (("t", "tail"), ("p", "pair")):
         dd = np.loadtxt(w / f"vt_{tag}.dat")
@@ -537,12 +470,16 @@ def min_supply(cell: str, netlist, work, corner="tt", margin_v=0.1, vdd_min=0.15
     fitted = _fitted_vt(corner)
     vt = fitted or {**own, "source": "own max-gm tangent fit in this deck (|V_DS|=0.05 V, W/L of tail and pair); "
                                      "sizer/fitted_params.json absent"}
-    k = 1 + len(chain)
+    k = stack_levels(cell, b.OUTPUTS)
     vbias = per[spec.vdd_v]["vbn"]
     eq = k * vbias - k * vt["tail"] + vt["pair"]
+    stated = stated_vdd_min(cell)
     rep = {"cell": cell, "netlist": str(netlist), "corner": corner, "margin_v": margin_v, "step_v": step_v,
-           "vdd_min_v": vmin, "levels": k,
-           "vdd_min_current_mode_v": vmin_i, "i_hold_frac": i_hold_frac,
+           "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA; every supply swept together",
+           "vdd_min_v": vmin, "vdd_min_stated_v": stated,
+           "vdd_min_stated_source": "sizer/cells.csv vdd_min_v" if stated is not None else
+           "none: sizer/cells.csv states no vdd_min_v for this cell (the check fails)",
+           "levels": k, "vdd_min_current_mode_v": vmin_i, "i_hold_frac": i_hold_frac,
            "input_levels": "VDD and max(0, VDD-0.2 V) (ideal sources)",
            "paper_equation": {2: "eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T",
                               3: "eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T"}.get(k, f"{k} V_BIAS - {k} V_T1 + V_T"),
@@ -552,51 +489,59 @@ def min_supply(cell: str, netlist, work, corner="tt", margin_v=0.1, vdd_min=0.15
                       "i_supply_spread_rel": (max(per[v]["i_supply_a"]) - min(per[v]["i_supply_a"])) / max(1e-30, abs(np.mean(per[v]["i_supply_a"]))),
                       "i_supply_a": float(np.mean(per[v]["i_supply_a"])),
                       "i_supply_rel": float(np.mean(per[v]["i_supply_a"])) / i0} for v in vdds],
-           "runtime_s": rt, "passed": vmin is not None}
+           "runtime_s": rt, "passed": vmin is not None and stated is not None and vmin <= stated + 1e-9}
     rep["total_runtime_s"] = round(time.time() - t0, 1)
     return rep
 
 
 # ----------------------------------------------------------------------------- 4. Monte Carlo
-def monte_carlo(cell: str, netlist, work, samples=30, seed=1, corner="tt_mm", margin_v=0.1, sessions=None) -> dict:
+def mc_deck(cell: str, expanded: Path, corner: str, bias: LibraryBias, n: int, seed: int, tag: str = "") -> str:
+    """n samples: `reset` re-draws the mismatch of every device (cell, crs_bias, load), then every row at .op."""
+    b = bench(cell)
+    vdd = table.cell(cell).vdd_v
+    rows = _rows(cell)
+    outs = " ".join(f"$&v({n_})" for o in b.OUTPUTS for n_ in o)
+    L = deck_head(f"{cell} Monte Carlo on crs_bias, {corner} {tag}", corner, [expanded], bias)
+    L += bias.lines(vdd, dut_gates=dut_gates(cell))
+    L += input_sources(b.INPUTS, rows[0], vdd)
+    L += [f"VDUT VPWR_DUT 0 {vdd}", dut_line(cell, expanded), ".control", "set noaskquit", "option numdgt=9",
+          f"setseed {seed}", "let k = 0", f"while k < {n}", "reset"]
+    for r, row in enumerate(rows):
+        L += input_alters(b.INPUTS, row, vdd) + ["op", f"echo @@MC $&k {r} {outs} $&v(VBN) $&v(VBP) $&i(VDUT)"]
+    L += ["let k = k + 1", "end", "echo @@DONE", "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def monte_carlo(cell: str, netlist, work, *, bias: LibraryBias, samples=30, seed=1, corner="tt_mm", margin_v=0.1,
+                sessions=None) -> dict:
     """Mismatch Monte Carlo: the combined lib's tt_mm section sets MC_MM_SWITCH=1, so each
     kit MOSFET gets delvto += sw_mm_vth0 * AGAUSS(0,1,1)/sqrt(l*w*mult) (and similar). The
     draw is made when ngspice expands the netlist: one draw per instance, and `reset`
     re-expands the circuit with new draws without reloading the models (~0 s per sample).
-    `setseed` makes the sequence reproducible. Samples are split over parallel sessions
-    (seeds seed*1000+s). Bias circuit devices are mismatched too (per sample).
-    Netlist multipliers are expanded to separate instances (see expand_multipliers).
-    A row is correct when the output difference has the right sign and >= margin_v."""
+    The bias cell and the load gate are part of the mismatched circuit (their extracted
+    netlists have one X line per finger); the cell's multipliers are expanded to separate
+    instances (expand_multipliers). `setseed` makes the sequence reproducible; samples are
+    split over parallel sessions (seeds seed*1000+s).
+    A row is correct when the output difference has the right sign and >= margin_v.
+    Pass: no failing sample, all samples simulated, and every sample a distinct draw."""
     netlist, work = Path(netlist), Path(work).resolve()
-    spec = table.cell(cell)
-    b = _bench(cell)
+    b = bench(cell)
     rows = _rows(cell)
-    vdd = spec.vdd_v
     work.mkdir(parents=True, exist_ok=True)
-    exp = expand_multipliers(netlist, cell, work / f"{cell}_mc_netlist.spice")
+    exp = dut_netlist(cell, expand_multipliers(netlist, cell, work / f"{cell}_mc_netlist.spice"), bias, work)
     nsess = sessions or max(1, min(os.cpu_count() or 2, math.ceil(samples / 15)))
     counts = [samples // nsess + (1 if s < samples % nsess else 0) for s in range(nsess)]
-    outs = " ".join(f"$&v({n})" for o in b.OUTPUTS for n in o)
 
     def one(s):
         n = counts[s]
-        L = [f"* {cell} Monte Carlo {corner} session {s}", f".lib {_kit()} {corner}", f".include {exp}"]
-        L += _bias_lines(cell, vdd, expand=True)
-        for t, c in b.INPUTS:
-            L += [f"V{t} {t} 0 {vdd}", f"V{c} {c} 0 {vdd - SWING_TARGET_V}"]
-        L += [f"VDUT VPWR_DUT 0 {vdd}", _dut_line(cell, exp), ".control", "set noaskquit",
-              f"setseed {seed * 1000 + s}", "let k = 0", f"while k < {n}", "reset"]
-        for r, row in enumerate(rows):
-            L += _input_alters(cell, row, vdd) + ["op", f"echo @@MC $&k {r} {outs} $&v(VBN) $&v(VBP) $&i(VDUT)"]
-        L += ["let k = k + 1", "end", "echo @@DONE", "quit", ".endc", ".end"]
-        out, rt = _run("\n".join(L) + "\n", work, f"{cell}_mc{s}")
-        got = _parse(out, "@@MC")
+        out, rt = run_deck(mc_deck(cell, exp, corner, bias, n, seed * 1000 + s, f"session {s}"), work, f"{cell}_mc{s}")
+        got = parse_echo(out, "@@MC")
         if len(got) != n * len(rows):
             raise RuntimeError(f"monte_carlo session {s}: {len(got)} of {n * len(rows)} points; see {work}")
         return s, got, rt
 
     t0 = time.time()
-    res = _pmap(one, range(nsess))
+    res = pmap(one, range(nsess))
     samp = []
     for s, got, rt in res:
         by = {}
@@ -619,39 +564,48 @@ def monte_carlo(cell: str, netlist, work, samples=30, seed=1, corner="tt_mm", ma
                          "i_supply_row_spread_rel": float((max(isup) - min(isup)) / np.mean(isup)),
                          "ok": worst >= margin_v})
     margins = [x["worst_margin_v"] for x in samp]
-    rep = {"cell": cell, "netlist": str(netlist), "corner": corner, "samples": len(samp), "seed": seed,
-           "sessions": nsess, "margin_v": margin_v, "worst_margin_v": min(margins),
+    rep = {"cell": cell, "netlist": str(netlist), "corner": corner, "samples": len(samp), "samples_asked": samples,
+           "seed": seed, "sessions": nsess, "margin_v": margin_v,
+           "bias": "extracted crs_bias and load gate, mismatched with the cell", "worst_margin_v": min(margins),
            "mean_margin_v": float(np.mean(margins)), "std_margin_v": float(np.std(margins)),
            "samples_failing": sum(not x["ok"] for x in samp),
            "samples_wrong_sign": sum(x["wrong_sign_rows"] > 0 for x in samp),
            "max_i_supply_row_spread_rel": max(x["i_supply_row_spread_rel"] for x in samp),
            "distinct_draws": len({round(x["i_supply_mean_a"], 15) for x in samp}),
            "per_sample": samp, "session_runtimes_s": [r[2] for r in res]}
-    rep["passed"] = rep["samples_failing"] == 0 and rep["samples"] == samples
+    rep["passed"] = (rep["samples_failing"] == 0 and rep["samples"] == samples
+                     and rep["distinct_draws"] == samples)
     rep["runtime_s"] = round(time.time() - t0, 1)
     return rep
 
 
 def main(argv=None) -> int:
     import argparse
+    from verify.library import library_bias
+
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
     ap.add_argument("netlist")
     ap.add_argument("work", nargs="?", default=None)
     ap.add_argument("--what", default="delay,vmin,mc")
     ap.add_argument("--samples", type=int, default=30)
+    ap.add_argument("--build", type=Path, default=Path("build"), help="build tree of the library bias netlists")
     a = ap.parse_args(argv)
+    bias = library_bias(a.build)
     work = Path(a.work or f"build/work/{a.cell}/mcml_bench")
     out = {}
     for w in a.what.split(","):
         if w == "delay":
-            out[w] = delay_energy(a.cell, a.netlist, work / "delay")
+            out[w] = delay_energy(a.cell, a.netlist, work / "delay", bias=bias)
         elif w == "residual":
-            out[w] = off_pair_residual(a.cell, a.netlist, work / "residual")
+            out[w] = off_pair_residual(a.cell, a.netlist, work / "residual", bias=bias)
         elif w == "vmin":
-            out[w] = min_supply(a.cell, a.netlist, work / "vmin")
+            out[w] = min_supply(a.cell, a.netlist, work / "vmin", bias=bias)
         elif w == "mc":
-            out[w] = monte_carlo(a.cell, a.netlist, work / "mc", samples=a.samples)
+            out[w] = monte_carlo(a.cell, a.netlist, work / "mc", samples=a.samples, bias=bias)
+        else:
+            print(f"error: unknown bench {w!r} (delay, residual, vmin, mc)", file=sys.stderr)
+            return 2
     print(json.dumps(out, indent=1, default=float))
     return 0
 

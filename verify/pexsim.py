@@ -1,160 +1,279 @@
-"""ngspice benches on Magic-extracted netlists (with parasitic C) at 0.5 V, tt and ss.
+"""The DC row check of an MCML cell on its extracted netlist (parasitic C), tt and ss, on the library's own bias.
 
 A cell has a bench when cells/<cell>/bench.py defines
     INPUTS  = [("A", "A_N"), ...]        differential input pairs (true, complement)
     OUTPUTS = [("Y", "Y_N"), ...]
 and the expected outputs of every row come from the cell's Verilog model in
 lib/crtail.v (verify/vmodel.py), the same model the library ships.
-The bench biases the cell as a library user would: VBN from a reference current
-I_SS (sizer table) into a diode-connected copy of the cell's tail; VBP from a
-replica half-circuit (load with bulk on drain, pair device with its gate at VDD,
-tail at VBN) whose output an ideal high-gain amplifier holds at VDD - swing
-target, so the swing tracks the tail's real current at every corner (the
-replica bias of ../shared/FEASIBILITY.md). Inputs are driven at VDD (high)
-and VDD - swing target (low). Every input row is solved at DC (.op) in one ngspice
-session per corner; the outputs must have the right sign and reach the stated swing.
+
+Bias: testbench.bias.LibraryBias — the Magic-extracted crs_bias fed by one ideal I_REF,
+VBN/VBP loaded by the rest of its GATES_PER_BIAS gates (the cell under test stands for
+testbench.deck.dut_gates(cell) of them). No other element touches VBN or VBP.
+Inputs at VDD (high) and VDD - 0.2 V (low). Every input row is solved at DC (.op) in one
+ngspice session per corner. The cell's VPWR is a source of its own (VDUT).
+
+Pass, at tt and ss:
+  - every row: each output pair has the model's sign and at least the stated swing (sizer/cells.csv);
+  - constant current: the cell's static VPWR current over all rows, spread = (max - min) / mean,
+    at most spread_limit(cell) (1 % for every MCML logic cell: I_SPREAD_MAX);
+  - the mean VPWR current within supply_window(cell): +-I_WINDOW_REL of the cell's nominal
+    current (iss_a of crs_buf_x1 per crs_buf_x1 tail width, testbench.deck.tail_units), or
+    the bench's LIMITS["i_supply_window_a"] — a dead tail or a doubled current fails.
+
+The ideal replica bias (replica_bias_lines, replica_deck, replica_run) stays here only
+for sizer/mux_model.py's model-vs-simulation comparison; it is never a sign-off condition.
 """
 from __future__ import annotations
 
 import importlib
 import itertools
-import os
-import re
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from spice import run_ngspice
+import numpy as np
 
 from sizer import table
-from verify.magic import subckt_ports
+from spice import kit_lib, parse_echo, subckt_ports
+from testbench.bias import INPUT_LOW_DROP_V, LOAD_CELL, LibraryBias, deck_head
+from testbench.deck import dut_gates, dut_line, dut_netlist, input_alters, input_sources, pmap, run_deck, tail_units
 
 CORNERS = ("tt", "ss")
-SWING_TARGET_V = 0.2  # the replica's set point (FEASIBILITY.md: 0.2 V single-ended)
+SWING_TARGET_V = INPUT_LOW_DROP_V  # MCML input low level is VDD - this; the replica's set point
+I_SPREAD_MAX = 0.01   # (max - min) / mean of the static VPWR current over the input states, MCML logic cells
+I_SPREAD_DEFAULT = {"crs_c2d": 0.01, "crs_d2c": 0.05}  # used when the bench's LIMITS state none
+I_WINDOW_REL = 0.20   # mean VPWR current within +-20 % of the nominal (tail width x I_SS per width)
 
 
 def has_bench(cell: str) -> bool:
     return (Path(__file__).parent.parent / "cells" / cell / "bench.py").exists()
 
 
-def _bench(cell: str):
+def bench(cell: str):
+    """cells/<cell>/bench.py (INPUTS, OUTPUTS, BENCHES, LIMITS, DELAY_MAX ...)."""
     return importlib.import_module(f"cells.{cell}.bench")
+
+
+def rows(cell: str) -> list[tuple[int, ...]]:
+    return list(itertools.product((0, 1), repeat=len(bench(cell).INPUTS)))
 
 
 def expected(cell: str, row: tuple[int, ...]) -> tuple[int, ...]:
     """The Verilog model's output bits for one input row."""
     from verify.vmodel import truth_table
 
-    b = _bench(cell)
+    b = bench(cell)
     return truth_table(cell, tuple(map(tuple, b.INPUTS)), tuple(map(tuple, b.OUTPUTS)))[tuple(row)]
 
 
-def _bias_devices(cell: str):
-    """The cell's tail, load and the chain of 'on' devices between them (replica half-circuit).
-
-    bench.REPLICA names that chain from the output down (default: the device driven
-    by the first input); the number of tails splits the reference current."""
-    devs = table.devices(cell)
-    bench = _bench(cell)
-    tails = [d for d in devs if d.g == "VBN"]
-    load = next(d for d in devs if d.g == "VBP")
-    names = getattr(bench, "REPLICA", None)
-    chain = ([next(d for d in devs if d.name == n) for n in names] if names
-             else [next(d for d in devs if d.g == bench.INPUTS[0][0])])
-    return tails, load, chain
+# ----------------------------------------------------------------------------- current bounds
+def is_mcml_logic(cell: str) -> bool:
+    return table.cell(cell).kind == "mcml"
 
 
-def deck(cell: str, pex: Path, corner: str, rows: list[tuple[int, ...]], out: Path) -> str:
+def spread_limit(cell: str) -> float | None:
+    """Bound on (max - min) / mean of the static VPWR current: the bench's LIMITS["i_supply_spread_max"],
+    else I_SPREAD_DEFAULT, else I_SPREAD_MAX for an MCML logic cell, else none."""
+    lim = getattr(bench(cell), "LIMITS", {}) if has_bench(cell) else {}
+    if "i_supply_spread_max" in lim:
+        return float(lim["i_supply_spread_max"])
+    if cell in I_SPREAD_DEFAULT:
+        return I_SPREAD_DEFAULT[cell]
+    return I_SPREAD_MAX if is_mcml_logic(cell) else None
+
+
+def nominal_current_a(cell: str) -> float:
+    """The cell's nominal VPWR current: crs_buf_x1's I_SS per unit of its tail width x the cell's tail width."""
+    return tail_units(cell) * table.cell(LOAD_CELL).iss_a
+
+
+def supply_window(cell: str) -> tuple[float, float, str]:
+    """(low, high, how stated) for the cell's mean static VPWR current."""
+    lim = getattr(bench(cell), "LIMITS", {}) if has_bench(cell) else {}
+    if "i_supply_window_a" in lim:
+        lo, hi = lim["i_supply_window_a"]
+        return float(lo), float(hi), f"cells/{cell}/bench.py LIMITS['i_supply_window_a']"
+    i0 = nominal_current_a(cell)
+    return ((1 - I_WINDOW_REL) * i0, (1 + I_WINDOW_REL) * i0,
+            f"+-{I_WINDOW_REL:.0%} of {i0 * 1e9:.0f} nA ({tail_units(cell):g} x crs_buf_x1 tail width x its I_SS)")
+
+
+def spread(currents) -> float:
+    c = np.asarray(list(currents), dtype=float)
+    return float((c.max() - c.min()) / c.mean())
+
+
+def current_checks(cell: str, currents: list[float]) -> dict:
+    """Spread and mean-window checks of one corner's static VPWR currents (one per input state)."""
+    lim = spread_limit(cell)
+    lo, hi, how = supply_window(cell)
+    s, m = spread(currents), float(np.mean(currents))
+    return {"i_supply_min_a": float(min(currents)), "i_supply_max_a": float(max(currents)), "i_supply_mean_a": m,
+            "i_supply_spread_rel": s, "i_supply_spread_max": lim, "spread_ok": lim is None or s <= lim,
+            "i_supply_window_a": [lo, hi], "i_supply_window_source": how, "mean_ok": lo <= m <= hi}
+
+
+# ----------------------------------------------------------------------------- the DC row check
+def deck(cell: str, pex: Path, corner: str, rows_: list[tuple[int, ...]], bias: LibraryBias,
+         i_ref_a: float | None = None) -> str:
+    """One session: every row at .op; echoes @@ROW k <outputs> v(VBN) v(VBP) i(VDUT) i(VBIAS)."""
     spec = table.cell(cell)
-    bench = _bench(cell)
-    tails, load, chain = _bias_devices(cell)
-    tail = tails[0]
-    vdd, iss = spec.vdd_v, spec.iss_a / len(tails)  # current of one tail
-    ports = subckt_ports(pex, cell)
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [f"* {cell} extracted DC bench, {corner}",
-             f".lib {kit} {corner}",
-             f".include {pex.resolve()}",
-             f"VPWR VPWR 0 {vdd}",
-             "VGND VGND 0 0",
-             f"Iref VPWR VBN {iss:g}",
-             f"Xbn VBN VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
-             # replica half-circuit: load, on pair device (gate at VDD), tail at VBN
-             f"Xrl REP VBP VPWR REP {load.model} W={load.w:g} L={load.l:g} m={load.nf * load.m}",
-             *[f"Xrp{k} {'REP' if k == 0 else f'RC{k}'} VPWR {f'RC{k + 1}' if k + 1 < len(chain) else 'RT'} VGND "
-               f"{d.model} W={d.w:g} L={d.l:g} m={d.nf * d.m}" for k, d in enumerate(chain)],
-             f"Xrt RT VBN VGND VGND {tail.model} W={tail.w:g} L={tail.l:g} m={tail.nf * tail.m}",
-             "Etgt TGT 0 VPWR 0 1",
-             "Ebp VBP 0 REP TGTS 1e4",
-             f"Vset TGT TGTS {SWING_TARGET_V}",
-             ]
-    for t, c in bench.INPUTS:
-        lines += [f"V{t} {t} 0 {vdd}", f"V{c} {c} 0 {vdd - SWING_TARGET_V}"]
-    # the cell gets a supply of its own so its current is measured alone
-    lines.append(f"VDUT VPWR_DUT 0 {vdd}")
-    lines.append(f"Xdut {' '.join('VPWR_DUT' if p == 'VPWR' else p for p in ports)} {cell}")
-    meas = []
-    for t, c in bench.OUTPUTS:
-        meas += [t, c]
-    ctl = [".control", "set noaskquit", f"echo @@ROWS {len(rows)}"]
-    for k, row in enumerate(rows):
-        for (t, c), bit in zip(bench.INPUTS, row):
-            hi, lo = (vdd, vdd - SWING_TARGET_V) if bit else (vdd - SWING_TARGET_V, vdd)
-            ctl += [f"alter V{t} dc = {hi}", f"alter V{c} dc = {lo}"]
-        ctl.append("op")
-        vals = " ".join(f"v({n})" for n in meas) + " v(VBN) v(VBP) i(VDUT)"
-        ctl.append(f"echo @@ROW {k} $&v({meas[0]}) " + " ".join(f"$&{v}" for v in vals.split()[1:]))
+    b = bench(cell)
+    vdd = spec.vdd_v
+    L = deck_head(f"{cell} extracted DC bench on crs_bias, {corner}", corner, [pex], bias)
+    L += bias.lines(vdd, dut_gates=dut_gates(cell), i_ref_a=i_ref_a)
+    L += input_sources(b.INPUTS, rows_[0] if rows_ else (0,) * len(b.INPUTS), vdd)
+    L += [f"VDUT VPWR_DUT 0 {vdd}", dut_line(cell, pex)]
+    outs = [n for o in b.OUTPUTS for n in o]
+    ctl = [".control", "set noaskquit", "option numdgt=9"]
+    for k, row in enumerate(rows_):
+        ctl += input_alters(b.INPUTS, row, vdd) + ["op"]
+        ctl.append(f"echo @@ROW {k} " + " ".join(f"$&v({n})" for n in outs) + " $&v(VBN) $&v(VBP) $&i(VDUT) $&i(VBIAS)")
     ctl += ["quit", ".endc", ".end"]
-    text = "\n".join(lines + ctl) + "\n"
-    out.write_text(text)
-    return text
+    return "\n".join(L + ctl) + "\n"
 
 
-def _run_corner(cell: str, pex: Path, corner: str, rows, work: Path) -> dict:
-    work = work.resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    sp = work / f"{cell}_{corner}.sp"
-    deck(cell, pex, corner, rows, sp)
-    t0 = time.time()
-    p = run_ngspice(sp, work, timeout=900)
-    (work / f"{cell}_{corner}.log").write_text(p.stdout + p.stderr)
-    got = {}
-    for line in p.stdout.splitlines():
-        m = re.match(r"@@ROW (\d+) (.*)", line.strip())
-        if m:
-            got[int(m.group(1))] = [float(x) for x in m.group(2).split()]
-    if len(got) != len(rows):
-        raise RuntimeError(f"ngspice {corner}: got {len(got)} of {len(rows)} operating points; see {work}/{cell}_{corner}.log")
-    return {"values": got, "runtime_s": round(time.time() - t0, 1)}
-
-
-def run(cell: str, pex: Path, work: Path) -> dict:
-    bench = _bench(cell)
+def run(cell: str, pex: Path, work: Path, bias: LibraryBias, i_ref_a: float | None = None,
+        corners=CORNERS) -> dict:
+    """The sign-off's DC check (see the module docstring); i_ref_a overrides I_REF (damage tests)."""
+    b = bench(cell)
     spec = table.cell(cell)
-    rows = list(itertools.product((0, 1), repeat=len(bench.INPUTS)))
-    nout = len(bench.OUTPUTS)
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as ex:
-        res = dict(zip(CORNERS, ex.map(lambda c: _run_corner(cell, pex, c, rows, work / c), CORNERS)))
-    report = {"cell": cell, "stated_swing_v": spec.swing_v, "i_ref_per_tail_a": spec.iss_a / len(_bias_devices(cell)[0]), "swing_target_v": SWING_TARGET_V,
-              "vdd_v": spec.vdd_v, "iss_a": spec.iss_a, "corners": {}, "passed": True}
-    for corner, r in res.items():
-        cr = []
-        worst = None
-        for k, row in enumerate(rows):
-            v = r["values"][k]
+    rs = rows(cell)
+    nout = len(b.OUTPUTS)
+    work = Path(work)
+    pex = dut_netlist(cell, pex, bias, work)
+
+    def one(corner):
+        out, rt = run_deck(deck(cell, pex, corner, rs, bias, i_ref_a), work / corner, f"{cell}_{corner}")
+        got = {int(t[0]): [float(x) for x in t[1:]] for t in parse_echo(out, "@@ROW")}
+        if len(got) != len(rs):
+            raise RuntimeError(f"ngspice {corner}: got {len(got)} of {len(rs)} operating points; "
+                               f"see {work / corner}/{cell}_{corner}.log")
+        return corner, got, rt
+
+    t0 = time.time()
+    report = {"cell": cell, "stated_swing_v": spec.swing_v, "vdd_v": spec.vdd_v, "iss_a": spec.iss_a,
+              "bias": f"extracted crs_bias, I_REF {(i_ref_a or bias.i_ref_a) * 1e9:.0f} nA, {bias.gates} gates per bias, "
+                      f"the cell standing for {dut_gates(cell)}",
+              "i_ref_a": i_ref_a or bias.i_ref_a, "input_levels": f"VDD / VDD-{SWING_TARGET_V} V",
+              "corners": {}, "passed": True}
+    for corner, got, rt in pmap(one, corners):
+        cr, worst, cur = [], None, []
+        swing_ok = True
+        for k, row in enumerate(rs):
+            v = got[k]
             want = expected(cell, row)
             outs = []
             for j in range(nout):
                 vt, vc = v[2 * j], v[2 * j + 1]
                 diff = vt - vc
-                ok = (diff >= spec.swing_v) if want[j] else (-diff >= spec.swing_v)
                 margin = diff if want[j] else -diff
+                ok = margin >= spec.swing_v
                 worst = margin if worst is None else min(worst, margin)
-                outs.append({"out": bench.OUTPUTS[j][0], "want": want[j], "v_true": round(vt, 4),
-                             "v_comp": round(vc, 4), "diff_v": round(diff, 4), "ok": ok})
-                report["passed"] &= ok
-            vbn, vbp, ivdd = v[2 * nout], v[2 * nout + 1], v[2 * nout + 2]
-            cr.append({"inputs": row, "outputs": outs, "vbn": round(vbn, 4), "vbp": round(vbp, 4),
-                       "i_supply_a": ivdd})
-        report["corners"][corner] = {"rows": cr, "worst_swing_v": round(worst, 4), "runtime_s": r["runtime_s"]}
+                outs.append({"out": b.OUTPUTS[j][0], "want": want[j], "v_true": round(vt, 4),
+                             "v_comp": round(vc, 4), "diff_v": round(diff, 4), "swing_v": round(margin, 4), "ok": ok})
+                swing_ok &= ok
+            vbn, vbp, idut, ibias = v[2 * nout:2 * nout + 4]
+            cur.append(-idut)
+            cr.append({"inputs": row, "outputs": outs, "swing_v": round(min(o["swing_v"] for o in outs), 4),
+                       "vbn": round(vbn, 4), "vbp": round(vbp, 4), "i_supply_a": -idut, "i_bias_cell_a": -ibias})
+        cc = current_checks(cell, cur)
+        ok = swing_ok and cc["spread_ok"] and cc["mean_ok"]
+        report["passed"] &= ok
+        report["corners"][corner] = {"rows": cr, "worst_swing_v": round(worst, 4), "swing_ok": swing_ok, **cc,
+                                     "passed": ok, "runtime_s": rt}
+    report["runtime_s"] = round(time.time() - t0, 1)
     return report
+
+
+# ----------------------------------------------------------------------------- the ideal replica (comparison only)
+def replica_devices(cell: str):
+    """The cell's tail, load and the chain of 'on' devices between them (replica half-circuit).
+
+    bench.REPLICA names that chain from the output down (default: the device driven
+    by the first input); the number of tails splits the reference current."""
+    devs = table.devices(cell)
+    b = bench(cell)
+    tails = [d for d in devs if d.g == "VBN"]
+    load = next(d for d in devs if d.g == "VBP")
+    names = getattr(b, "REPLICA", None)
+    chain = ([next(d for d in devs if d.name == n) for n in names] if names
+             else [next(d for d in devs if d.g == b.INPUTS[0][0])])
+    return tails, load, chain
+
+
+def replica_bias_lines(cell: str, vdd: float) -> list[str]:
+    """The old ideal bias (comparison only): VBN from I_SS per tail into a tail diode, VBP from a
+    replica half-circuit held at VDD - 0.2 V by an ideal amplifier (gain 1e4). VPWR/VGND included."""
+    spec = table.cell(cell)
+    tails, load, chain = replica_devices(cell)
+    tail = tails[0]
+    iss = spec.iss_a / len(tails)
+
+    def x(name, nodes, d):
+        return f"{name} {nodes} {d.model} W={d.w:g} L={d.l:g} m={d.nf * d.m}"
+
+    L = [f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"Iref VPWR VBN {iss:g}", x("Xbn", "VBN VBN VGND VGND", tail),
+         x("Xrl", "REP VBP VPWR REP", load)]
+    for k, d in enumerate(chain):
+        top = "REP" if k == 0 else f"RC{k}"
+        bot = f"RC{k + 1}" if k + 1 < len(chain) else "RT"
+        L.append(x(f"Xrp{k}", f"{top} VPWR {bot} VGND", d))
+    L += [x("Xrt", "RT VBN VGND VGND", tail), "Etgt TGT 0 VPWR 0 1", f"Vset TGT TGTS {SWING_TARGET_V}",
+          "Ebp VBP 0 REP TGTS 1e4"]
+    return L
+
+
+def replica_deck(cell: str, pex: Path, corner: str, rows_: list[tuple[int, ...]], out: Path) -> str:
+    """The DC deck on the ideal replica bias (sizer/mux_model.py compares its model with it)."""
+    spec = table.cell(cell)
+    b = bench(cell)
+    vdd = spec.vdd_v
+    ports = subckt_ports(pex, cell)
+    L = [f"* {cell} DC bench on the ideal replica bias, {corner}", f".lib {kit_lib()} {corner}",
+         f".include {Path(pex).resolve()}"] + replica_bias_lines(cell, vdd)
+    L += input_sources(b.INPUTS, (1,) * len(b.INPUTS), vdd)
+    L += [f"VDUT VPWR_DUT 0 {vdd}", f"Xdut {' '.join('VPWR_DUT' if p == 'VPWR' else p for p in ports)} {cell}"]
+    meas = [n for o in b.OUTPUTS for n in o]
+    ctl = [".control", "set noaskquit"]
+    for k, row in enumerate(rows_):
+        ctl += input_alters(b.INPUTS, row, vdd) + ["op"]
+        ctl.append(f"echo @@ROW {k} " + " ".join(f"$&v({n})" for n in meas) + " $&v(VBN) $&v(VBP) $&i(VDUT)")
+    ctl += ["quit", ".endc", ".end"]
+    text = "\n".join(L + ctl) + "\n"
+    Path(out).write_text(text)
+    return text
+
+
+def replica_run(cell: str, pex: Path, work: Path) -> dict:
+    """Every row on the ideal replica bias, tt and ss: swing per row (comparison only, never a pass condition
+    of the sign-off; "passed" says whether the stated swing is reached on that ideal bias)."""
+    spec = table.cell(cell)
+    b = bench(cell)
+    rs = rows(cell)
+    nout = len(b.OUTPUTS)
+    work = Path(work).resolve()
+
+    def one(corner):
+        w = work / corner
+        w.mkdir(parents=True, exist_ok=True)
+        out, rt = run_deck(replica_deck(cell, pex, corner, rs, w / f"{cell}_{corner}.sp"), w, f"{cell}_{corner}")
+        got = {int(t[0]): [float(x) for x in t[1:]] for t in parse_echo(out, "@@ROW")}
+        if len(got) != len(rs):
+            raise RuntimeError(f"ngspice {corner}: got {len(got)} of {len(rs)} operating points; see {w}")
+        return corner, got, rt
+
+    rep = {"cell": cell, "bias": "ideal replica (comparison only)", "stated_swing_v": spec.swing_v,
+           "corners": {}, "passed": True}
+    for corner, got, rt in pmap(one, CORNERS):
+        cr, worst = [], None
+        for k, row in enumerate(rs):
+            v = got[k]
+            want = expected(cell, row)
+            m = min((v[2 * j] - v[2 * j + 1]) * (1 if want[j] else -1) for j in range(nout))
+            worst = m if worst is None else min(worst, m)
+            cr.append({"inputs": row, "swing_v": round(m, 4), "vbn": v[2 * nout], "vbp": v[2 * nout + 1],
+                       "i_supply_a": -v[2 * nout + 2]})
+        rep["passed"] &= worst >= spec.swing_v
+        rep["corners"][corner] = {"rows": cr, "worst_swing_v": round(worst, 4), "runtime_s": rt}
+    return rep
+

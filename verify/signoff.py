@@ -1,22 +1,15 @@
-"""Sign-off of cells: build, DRC (Magic, KLayout) in context, LVS, extracted simulation, kit XOR.
+"""Sign-off of one cell: build, DRC (Magic, KLayout) in context, LVS, extracted simulation, kit XOR.
 
-    python -m verify.signoff [CELL ...] [--jobs N] [--build build]
-
-Each check writes build/reports/<cell>/<check>.json; the summary table printed at
-the end is made from those files (verify/summary.py), one row per cell.
-Exit status: 0 all passed, 1 some check failed, 2 bad input (unknown cell,
-missing tool or kit).
+signoff_cell(cell, build) runs every check; each writes build/reports/<cell>/<check>.json.
+Every cell in parallel, the summary table and the views: `make` / `python -m flow` (flow/make.py).
 """
 from __future__ import annotations
 
-import argparse
+import inspect
 import json
 import os
 import shutil
-import sys
 import time
-import traceback
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from layout.gds import write_gds
@@ -101,45 +94,53 @@ def check_lvs(gds: Path, cell: str, cdl: Path, work: Path) -> dict:
     return compare_deviceless(ext, cell, table.cell(cell).pins)
 
 
-def check_pex_sim(gds: Path, cell: str, work: Path) -> dict:
-    """ngspice on the extracted netlist with parasitic C, tt and ss (cells with a bench)."""
+def _call_bench(fn, cell: str, pex: Path, work: Path, bias_of):
+    """A bench function of cells/<cell>/bench.py: fn(cell, pex, work[, bias=LibraryBias])."""
+    if "bias" in inspect.signature(fn).parameters:
+        return fn(cell, pex, work, bias=bias_of())
+    return fn(cell, pex, work)
+
+
+def check_pex_sim(gds: Path, cell: str, work: Path, bias_of) -> dict:
+    """ngspice on the extracted netlist with parasitic C, tt and ss (cells with a bench), on the library's
+    bias (bias_of() -> testbench.bias.LibraryBias of the build tree the sign-off runs in)."""
     from verify import pexsim
 
     if not pexsim.has_bench(cell):
         return {"passed": None, "note": f"{table.cell(cell).kind} cell: no logic to simulate"}
     pex = magic_extract(gds, cell, work / "ext_pex", "pex")
-    own = getattr(pexsim._bench(cell), "pex_sim", None)  # a cell that is not a DC-solvable MCML gate
+    own = getattr(pexsim.bench(cell), "pex_sim", None)  # a cell that is not a DC-solvable MCML gate
     if own is not None:
-        return own(cell, pex, work / "sim")
-    return pexsim.run(cell, pex, work / "sim")
+        return _call_bench(own, cell, pex, work / "sim", bias_of)
+    return pexsim.run(cell, pex, work / "sim", bias_of())
 
 
 BENCH_FNS = ("delay", "residual", "vmin", "mc")
 
 
-def check_benches(gds: Path, cell: str, work: Path, rep: Path) -> dict[str, bool]:
-    """The cell's extra extracted benches (cells/<cell>/bench.py: BENCHES), one JSON each."""
+def check_benches(gds: Path, cell: str, work: Path, rep: Path, bias_of) -> dict[str, bool]:
+    """The cell's extra extracted benches (cells/<cell>/bench.py: BENCHES), one JSON each, on the library's bias."""
     from verify import mcml_bench as mb
     from verify import pexsim
 
     if not pexsim.has_bench(cell):
         return {}
-    wanted = getattr(pexsim._bench(cell), "BENCHES", ())
+    bench = pexsim.bench(cell)
+    wanted = getattr(bench, "BENCHES", ())
     if not wanted:
         return {}
     pex = work / "ext_pex" / f"{cell}_pex.spice"
     if not pex.exists():
         pex = magic_extract(gds, cell, work / "ext_pex", "pex")
-    runs = {"delay": lambda: mb.delay_energy(cell, pex, work / "b_delay"),
-            "residual": lambda: mb.off_pair_residual(cell, pex, work / "b_residual"),
-            "vmin": lambda: mb.min_supply(cell, pex, work / "b_vmin"),
-            "mc": lambda: mb.monte_carlo(cell, pex, work / "b_mc", samples=30)}
-    bench = pexsim._bench(cell)
+    runs = {"delay": lambda: mb.delay_energy(cell, pex, work / "b_delay", bias=bias_of()),
+            "residual": lambda: mb.off_pair_residual(cell, pex, work / "b_residual", bias=bias_of()),
+            "vmin": lambda: mb.min_supply(cell, pex, work / "b_vmin", bias=bias_of()),
+            "mc": lambda: mb.monte_carlo(cell, pex, work / "b_mc", samples=30, bias=bias_of())}
     out = {}
     for name in wanted:
-        own = getattr(bench, f"bench_{name}", None)  # a cell's own extracted bench: bench_<name>(cell, pex, work)
+        own = getattr(bench, f"bench_{name}", None)  # a cell's own extracted bench: bench_<name>(cell, pex, work[, bias])
         if own is not None:
-            data = own(cell, pex, work / f"b_{name}")
+            data = _call_bench(own, cell, pex, work / f"b_{name}", bias_of)
         elif name in runs:
             data = runs[name]()
         else:
@@ -147,6 +148,20 @@ def check_benches(gds: Path, cell: str, work: Path, rep: Path) -> dict[str, bool
         _write(rep / f"bench_{name}.json", data)
         out[f"bench_{name}"] = bool(data["passed"])
     return out
+
+
+def _bias_getter(build: Path):
+    """bias_of(): verify.library.library_bias(build), made on first use (cells without a bench never build it)."""
+    made = []
+
+    def bias_of():
+        if not made:
+            from verify.library import library_bias
+
+            made.append(library_bias(build))
+        return made[0]
+
+    return bias_of
 
 
 def signoff_cell(cell: str, build: Path) -> dict:
@@ -176,79 +191,13 @@ def signoff_cell(cell: str, build: Path) -> dict:
     data = check_lvs(gds, cell, cdl, work)
     _write(rep / "lvs.json", data)
     results["lvs"] = data["passed"]
-    data = check_pex_sim(gds, cell, work)
+    bias_of = _bias_getter(build)
+    data = check_pex_sim(gds, cell, work, bias_of)
     _write(rep / "pex_sim.json", data)
     if data["passed"] is not None:
         results["pex_sim"] = data["passed"]
     x = check_not_kit_copy(gds, cell, rep / "xor.json")
     results["xor"] = x.passed
-    results.update(check_benches(gds, cell, work, rep))
+    results.update(check_benches(gds, cell, work, rep, bias_of))
     _write(rep / "signoff.json", {"cell": cell, "results": results, "runtime_s": round(time.time() - t0, 1)})
     return results
-
-
-def _job(cell: str, build: str) -> tuple[str, dict | None, str]:
-    try:
-        return cell, signoff_cell(cell, Path(build)), ""
-    except Exception as e:  # report, don't hide: the summary marks the cell failed
-        return cell, None, f"{type(e).__name__}: {e}\n{traceback.format_exc()}"
-
-
-def main(argv: list[str] | None = None) -> int:
-    from verify import preflight
-    from verify.summary import summary_table
-
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("cells", nargs="*", help="cells to sign off (default: all in sizer/cells.csv)")
-    ap.add_argument("--jobs", type=int, default=max(1, min(os.cpu_count() or 2, 8)))
-    ap.add_argument("--build", type=Path, default=Path("build"))
-    a = ap.parse_args(argv)
-    for p in preflight.problems():
-        print(f"error: {p}", file=sys.stderr)
-        return 2
-    known = table.load_cells()
-    cells = a.cells or sorted(known)
-    for c in cells:
-        if c not in known:
-            print(f"error: unknown cell {c!r}; known cells: {' '.join(sorted(known))}", file=sys.stderr)
-            return 2
-    t0 = time.time()
-    # the tap cell is every harness's neighbour: build it first
-    build_cell(TAP, a.build)
-    failed = False
-    print(f"sign-off of {len(cells)} cell(s), {a.jobs} job(s) in parallel", flush=True)
-    with ProcessPoolExecutor(max_workers=a.jobs) as ex:
-        futs = [ex.submit(_job, c, str(a.build)) for c in cells]
-        for f in as_completed(futs):
-            cell, res, err = f.result()
-            if res is None:
-                failed = True
-                print(f"  {cell}: ERROR {err}", flush=True)
-            else:
-                bad = [k for k, v in res.items() if v is False]
-                failed |= bool(bad)
-                print(f"  {cell}: {'ok' if not bad else 'FAILED ' + ', '.join(bad)}", flush=True)
-    print(summary_table(a.build / "reports", cells))
-    if not a.cells:  # a full run refreshes the committed report
-        from verify.summary import write_report
-
-        write_report(a.build / "reports", cells, Path("reports/signoff.md"), time.time() - t0, a.jobs)
-        print("report: reports/signoff.md")
-        from verify import datasheet, kitref
-
-        if not (a.build / "reports" / "kit_mux2_1.json").exists():
-            print("characterising the kit's sky130_fd_sc_hd__mux2_1 (reference for reports/mux_comparison.md) ...", flush=True)
-            kitref.main([])
-        from views import characterise, lef, verilog
-
-        lef.main(["--gds", str(a.build / "gds")])
-        # Liberty characterisation of cells whose extracted netlist changed (or "every cell current"),
-        # then lib/*.lib and lib/crtail.v (specify blocks) from lib/crtail_char.json
-        failed |= characterise.main(["--jobs", str(a.jobs), "--build", str(a.build)]) != 0
-        verilog.main([])
-        datasheet.main(["--reports", str(a.build / "reports")])
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

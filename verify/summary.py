@@ -5,7 +5,8 @@ import json
 from pathlib import Path
 
 
-def _load(p: Path) -> dict | None:
+def load_report(p: Path) -> dict | None:
+    """A JSON report, or None if it is missing or unreadable."""
     try:
         return json.loads(p.read_text())
     except (OSError, ValueError):
@@ -25,12 +26,12 @@ def summary_table(reports: Path, cells: list[str]) -> str:
     rows = [head]
     for c in cells:
         r = reports / c
-        b = _load(r / "build.json") or {}
+        b = load_report(r / "build.json") or {}
         benches = sorted(r.glob("bench_*.json"))
-        marks = [_mark(_load(p)) for p in benches]
+        marks = [_mark(load_report(p)) for p in benches]
         bench = ("FAIL" if "FAIL" in marks or "missing" in marks else "pass " + "/".join(p.stem[6:] for p in benches)) \
             if benches else "n/a"
-        rows.append([c] + [_mark(_load(r / f"{k}.json")) for k in
+        rows.append([c] + [_mark(load_report(r / f"{k}.json")) for k in
                            ("drc_magic", "drc_klayout", "lvs", "pex_sim", "xor")] + [bench, str(b.get("area_um2", "?"))])
     w = [max(len(row[i]) for row in rows) for i in range(len(head))]
     lines = ["| " + " | ".join(x.ljust(w[i]) for i, x in enumerate(row)) + " |" for row in rows]
@@ -47,12 +48,12 @@ def figures(reports: Path, cells: list[str]) -> str:
     out = []
     for c in cells:
         r = reports / c
-        b = _load(r / "build.json") or {}
-        x = _load(r / "xor.json") or {}
+        b = load_report(r / "build.json") or {}
+        x = load_report(r / "xor.json") or {}
         out.append(f"- **{c}**: {b.get('width_um', '?'):.2f} x {b.get('height_um', '?'):.2f} um "
                    f"({b.get('sites', '?')} sites), kit XOR comparisons {x.get('comparisons', 0)}, "
                    f"equal to {x.get('equal_to') or 'none'}")
-        sim = _load(r / "pex_sim.json") or {}
+        sim = load_report(r / "pex_sim.json") or {}
         if sim.get("kind") == "wddl":  # transient precharge/evaluate bench (verify/wddl_bench.py)
             for corner, cr in sim["corners"].items():
                 x = cr["loads"][f"{sim['loads_f'][0] * 1e15:g}fF"]
@@ -108,7 +109,7 @@ def _xcell_figures(sim: dict) -> list[str]:
 
 
 def write_report(reports: Path, cells: list[str], out: Path, runtime_s: float, jobs: int) -> None:
-    text = ("# Sign-off report\n\nWritten by `make` (verify/signoff.py) from build/reports/*/*.json.\n\n"
+    text = ("# Sign-off report\n\nWritten by `make` (flow/, `python -m flow`) from build/reports/*/*.json.\n\n"
             + summary_table(reports, cells) + "\n\n## Measured figures\n\n" + figures(reports, cells)
             + f"\n\nSign-off of {len(cells)} cells took {runtime_s:.0f} s with {jobs} parallel jobs.\n")
     out.parent.mkdir(parents=True, exist_ok=True)

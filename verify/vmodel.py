@@ -1,8 +1,9 @@
 """Truth tables from the library's Verilog models, run in Icarus Verilog.
 
-The models are the text views/verilog.py assembles into lib/crtail.v (the shipped
-file; tests/test_views_verilog.py checks the committed file equals it), so the
-extracted benches and the shipped model cannot drift apart (no second hand-written table).
+The models are the text netlist/verilog_models.py assembles from cells/<cell>/model.v,
+the same text views/verilog.py ships as lib/crtail.v with specify blocks added
+(tests/test_views_verilog.py checks the committed file equals it), so the extracted
+benches and the shipped model cannot drift apart (no second hand-written table).
 """
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ import tempfile
 from functools import lru_cache
 from pathlib import Path
 
-
+from netlist.verilog_models import ModelSourceError, models_text
 
 SETTLE_NS = 100000  # 100 us per row
 
@@ -22,9 +23,11 @@ class ModelError(RuntimeError):
     pass
 
 
-def _simulate(cell: str, regs: list[str], outs: list[str], assigns: list[tuple[int, ...]],
-              model: Path | None) -> list[str]:
-    """Drive `regs` with each assignment in turn, return the output bits (strings) per assignment."""
+def simulate(cell: str, regs: list[str], outs: list[str], assigns: list[tuple[int, ...]],
+             model: Path | None = None) -> list[str]:
+    """Drive `regs` with each assignment in turn, return the output bits (strings) per assignment.
+
+    model: a Verilog file holding the module `cell` (default: the library's models)."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ModelError(f"missing tool: {tool} is not on PATH (Icarus Verilog)")
@@ -38,11 +41,9 @@ def _simulate(cell: str, regs: list[str], outs: list[str], assigns: list[tuple[i
     tb += ["    $finish;", "  end", "endmodule"]
     with tempfile.TemporaryDirectory() as d:
         if model is None:
-            from views.verilog import ModelSourceError, verilog_text
-
             model = Path(d) / "crtail.v"
             try:
-                model.write_text(verilog_text())
+                model.write_text(models_text())
             except ModelSourceError as e:
                 raise ModelError(str(e)) from e
         src = Path(d) / "tb.v"
@@ -71,7 +72,7 @@ def truth_table(cell: str, inputs: tuple[tuple[str, str], ...], outputs: tuple[t
     regs = [n for pair in inputs for n in pair]
     outs = [n for pair in outputs for n in pair]
     assigns = [tuple(v for bit in row for v in (bit, 1 - bit)) for row in rows]
-    got = _simulate(cell, regs, outs, assigns, model)
+    got = simulate(cell, regs, outs, assigns, model)
     table = {}
     for k, row in enumerate(rows):
         bits = got[k]
@@ -96,7 +97,7 @@ def rail_table(cell: str, inputs: tuple[tuple[str, str], ...], outputs: tuple[tu
     regs = [n for pair in inputs for n in pair]
     outs = [n for pair in outputs for n in pair]
     assigns = [tuple(v for pair in r for v in pair) for r in rails]
-    got = _simulate(cell, regs, outs, assigns, model)
+    got = simulate(cell, regs, outs, assigns, model)
     table = {}
     for r, bits in zip(rails, got):
         if any(ch not in "01" for ch in bits):
@@ -121,7 +122,7 @@ def level_table(cell: str, inputs: tuple[tuple[str, ...], ...], outputs: tuple[t
     outs = [n for g in outputs for n in g]
     assigns = [tuple(v for bit, g in zip(row, inputs) for v in ((bit, 1 - bit) if len(g) == 2 else (bit,)))
                for row in rows]
-    got = _simulate(cell, regs, outs, assigns, model)
+    got = simulate(cell, regs, outs, assigns, model)
     table = {}
     for row, bits in zip(rows, got):
         if any(ch not in "01" for ch in bits):

@@ -19,13 +19,14 @@ Latch (transparent while enable = 1), per corner:
 """
 from __future__ import annotations
 
-import itertools
 import time
 from pathlib import Path
 
 import numpy as np
 
 from sizer import table
+from testbench.bias import LibraryBias
+from testbench.deck import cross, integral, mean
 from views import characterise as ch
 
 SEQ = {"crs_latch_x1": {"type": "latch", "enable": "CK", "data": "D", "out": "Q"}}
@@ -74,53 +75,46 @@ def _pwl_vec(pts) -> str:
 
 
 def scenario_session(cell: str, netlist: Path, corner: str, copies: list[dict], slews: list[float],
-                     tstop_ns: float, work: Path, name: str) -> list[np.ndarray]:
-    """Copies of the DUT driven by event sequences; one transient per slew (PWLs altered).
+                     tstop_ns: float, work: Path, name: str, bias: LibraryBias) -> list[list[np.ndarray]]:
+    """Scenarios run one after the other on ONE DUT copy on the library bias (copies switching
+    together would kick the shared bias nets): a transient per (slew, scenario), the PWL sources
+    and the load capacitors altered between them.
 
     copies[k]: {"load": fF, "waves": fn(slew) -> {group index: (start bit, [(t50, bit, slew)])}}.
-    Columns per copy: output rails, i(VDUT), every input rail's current."""
+    Returns data[si][k]: time, then output rails, i(VDUT), every input rail's current (copy 0 of _cols)."""
     b = ch.pins(cell)
     vdd = table.cell(cell).vdd_v
-    L = [f"* {cell} clocked characterisation {corner}", f".lib {ch._kit()} {corner}", f".temp {ch.TEMP_C}",
-         f".include {Path(netlist).resolve()}"]
-    L += ch._bias(cell, vdd, True)
-    vecs, alters = [], {si: [] for si in range(len(slews))}
-    for k, c in enumerate(copies):
-        p = f"q{k}_"
-        nodes = {"VPWR": f"{p}VPWR", "VGND": "VGND", "VBN": "VBN", "VBP": "VBP"}
-        for si, s in enumerate(slews):
-            waves = c["waves"](s)
-            for j, g in enumerate(b.INPUTS):
-                lo, hi = b.levels(g, vdd)
-                start, ev = waves[j]
-                rails = [(g[0], lo, hi, start, ev)]
-                if len(g) == 2:
-                    rails.append((g[1], hi, lo, start, ev))
-                for n, a, bb, st, e in rails:
-                    pts = _pwl_events(a, bb, st, e)
-                    if si == 0:
-                        L.append(f"V{p}{n} {p}{n} 0 {_pwl_text(pts)}")
-                    else:
-                        alters[si].append(f"alter @V{p}{n}[pwl] = {_pwl_vec(pts)}")
-        for g in b.INPUTS + b.OUTPUTS:
-            for n in g:
-                nodes[n] = p + n
-        for g in b.OUTPUTS:
-            for n in g:
-                L.append(f"C{p}{n} {p}{n} 0 {c['load']}f")
-        L += [f"V{p}DUT {p}VPWR 0 {vdd}", ch._dut(cell, netlist, f"X{p}dut", nodes)]
-        vecs += [f"v({p}{o})" for g in b.OUTPUTS for o in g] + [f"i(V{p}DUT)"] + \
-                [f"i(V{p}{n})" for g in b.INPUTS for n in g]
+    L = ch.head(cell, "clocked characterisation", corner, netlist, bias, 1)
+    p = "q0_"
+    rails = []  # (source, rail's low, high, group index, complement?)
+    for j, g in enumerate(b.INPUTS):
+        lo, hi = b.levels(g, vdd)
+        rails.append((f"V{p}{g[0]}", lo, hi, j))
+        if len(g) == 2:
+            rails.append((f"V{p}{g[1]}", hi, lo, j))
+    runs = [(si, k) for si in range(len(slews)) for k in range(len(copies))]
+
+    def pwl(si, k, lo, hi, j):
+        start, ev = copies[k]["waves"](slews[si])[j]
+        return _pwl_events(lo, hi, start, ev)
+
+    L += [f"{v} {v[1:]} 0 {_pwl_text(pwl(0, 0, lo, hi, j))}" for v, lo, hi, j in rails]
+    loads = [f"C{p}{n}" for g in b.OUTPUTS for n in g]
+    L += [f"{c} {c[1:]} 0 {copies[0]['load']:g}f" for c in loads]
+    L += [f"V{p}DUT {p}VPWR 0 {vdd}", ch.dut(cell, netlist, p)]
+    vecs = [f"v({p}{o})" for g in b.OUTPUTS for o in g] + [f"i(V{p}DUT)"] + \
+           [f"i(V{p}{n})" for g in b.INPUTS for n in g]
     work = Path(work).resolve()
     wrbase = str(work / name)
     ctl = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for si in range(len(slews)):
-        ctl += alters[si]
-        ctl += [f"tran 0.5n {tstop_ns}n 0 {ch.tstep_ns(cell)}n", f"wrdata {wrbase}_{si}.dat {' '.join(vecs)}",
-                f"echo @@T {si}", "destroy all"]
+    for si, k in runs:
+        ctl += [f"alter @{v}[pwl] = {_pwl_vec(pwl(si, k, lo, hi, j))}" for v, lo, hi, j in rails]
+        ctl += [f"alter {c} = {copies[k]['load']:g}e-15" for c in loads]
+        ctl += [f"tran 0.5n {tstop_ns}n 0 {ch.tstep_ns(cell)}n", f"wrdata {wrbase}_{si}_{k}.dat {' '.join(vecs)}",
+                f"echo @@T {si} {k}", "destroy all"]
     ctl += ["echo @@DONE", "quit", ".endc", ".end"]
-    ch._run("\n".join(L + ctl) + "\n", work, name)
-    return [np.loadtxt(f"{wrbase}_{si}.dat", skiprows=1) for si in range(len(slews))]
+    ch.run_checked("\n".join(L + ctl) + "\n", work, name)
+    return [[np.loadtxt(f"{wrbase}_{si}_{k}.dat", skiprows=1) for k in range(len(copies))] for si in range(len(slews))]
 
 
 def _cols(cell: str, d: np.ndarray, k: int, vdd: float) -> dict:
@@ -144,16 +138,16 @@ def _cols(cell: str, d: np.ndarray, k: int, vdd: float) -> dict:
 
 def _edge(t, dy, ev, end, want_rising, what):
     """Delay crossing time, 20/80 % times, levels of an output event between ev and end."""
-    l0 = ch._mean(t, dy, ev - ch.BASE_NS, ev - 0.5)
-    l1 = ch._mean(t, dy, end - 20.0, end)
+    l0 = mean(t, dy, ev - ch.BASE_NS, ev - 0.5)
+    l1 = mean(t, dy, end - 20.0, end)
     if (l1 > l0) != want_rising or abs(l1 - l0) < 0.5 * ch.SWING_V:
         raise RuntimeError(f"{what}: output did not switch as expected ({l0:.3f} -> {l1:.3f} V)")
     tail = dy[(t >= end - 100.0) & (t <= end)]
     if np.ptp(tail) > ch.SETTLE_REL * abs(l1 - l0):
         raise RuntimeError(f"{what}: output not settled ({np.ptp(tail) * 1e3:.2f} mV in the last 100 ns)")
-    tx = ch._first_cross(t, dy, 0.0, ev, want_rising)
-    t20 = ch._first_cross(t, dy, l0 + ch.SLEW_LO * (l1 - l0), ev, want_rising)
-    t80 = ch._first_cross(t, dy, l0 + ch.SLEW_HI * (l1 - l0), ev, want_rising)
+    tx = cross(t, dy, ev, want_rising, 0.0)
+    t20 = cross(t, dy, ev, want_rising, l0 + ch.SLEW_LO * (l1 - l0))
+    t80 = cross(t, dy, ev, want_rising, l0 + ch.SLEW_HI * (l1 - l0))
     if None in (tx, t20, t80):
         raise RuntimeError(f"{what}: no crossing")
     return tx, t80 - t20
@@ -173,17 +167,17 @@ def latch_arcs(cell: str) -> list[dict]:
              "when": {s["enable"]: 1}, "outputs": {s["out"]: "positive_unate"}}]
 
 
-def latch_tasks(cell: str, netlist: Path, corner: str, work: Path) -> dict:
-    """The latch's independent ngspice sessions (run in the characteriser's pool)."""
+def latch_tasks(cell: str, netlist: Path, corner: str, work: Path, bias: LibraryBias) -> dict:
+    """The latch's independent ngspice sessions on the library bias (run in the characteriser's pool)."""
     b = ch.pins(cell)
     s = spec(cell)
     names = [g[0] for g in b.INPUTS]
     ie, idd = names.index(s["enable"]), names.index(s["data"])
     work = Path(work)
     return {"dq": lambda: ch.run_session(cell, netlist, corner, latch_arcs(cell), ch.LOADS_FF, ch.SLEWS_NS, True,
-                                         work, "dq"),
-            "ckq": lambda: enable_to_q(cell, netlist, corner, work, ie, idd),
-            "setup": lambda: _timed(lambda: {"constraints": setup_hold(cell, netlist, corner, work, ie, idd)})}
+                                         work, "dq", bias),
+            "ckq": lambda: enable_to_q(cell, netlist, corner, work, ie, idd, bias),
+            "setup": lambda: _timed(lambda: {"constraints": setup_hold(cell, netlist, corner, work, ie, idd, bias)})}
 
 
 def _timed(fn) -> dict:
@@ -204,12 +198,12 @@ def latch_assemble(cell: str, res: dict) -> dict:
     return rec
 
 
-def latch(cell: str, netlist: Path, corner: str, work: Path) -> dict:
+def latch(cell: str, netlist: Path, corner: str, work: Path, bias: LibraryBias) -> dict:
     """All of a latch's corner record in one call (sessions one after the other)."""
-    return latch_assemble(cell, {k: f() for k, f in latch_tasks(cell, netlist, corner, work).items()})
+    return latch_assemble(cell, {k: f() for k, f in latch_tasks(cell, netlist, corner, work, bias).items()})
 
 
-def enable_to_q(cell, netlist, corner, work, ie, idd) -> dict:
+def enable_to_q(cell, netlist, corner, work, ie, idd, bias: LibraryBias) -> dict:
     """enable -> Q (rising_edge): hold Q=0, D -> 1 while held, enable rises (Q rises); again to Q=0."""
     t0 = time.time()
     s = spec(cell)
@@ -225,15 +219,15 @@ def enable_to_q(cell, netlist, corner, work, ie, idd) -> dict:
                 idd: (0, [(300.0, 1, FAST_NS), (e1 + w + 200.0, 0, FAST_NS)])}
 
     copies = [{"load": cl, "waves": waves_ck} for cl in ch.LOADS_FF]
-    data = scenario_session(cell, netlist, corner, copies, list(ch.SLEWS_NS), tstop, work, "ckq")
+    data = scenario_session(cell, netlist, corner, copies, list(ch.SLEWS_NS), tstop, work, "ckq", bias)
     tabs = {k: np.zeros((len(ch.SLEWS_NS), len(ch.LOADS_FF))) for k in
             ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "energy_rise", "energy_fall")}
     capr, capf = [], []
     for si, slew in enumerate(ch.SLEWS_NS):
-        d = data[si]
-        t = d[:, 0] * 1e9
         for li, cl in enumerate(ch.LOADS_FF):
-            c = _cols(cell, d, li, vdd)
+            d = data[si][li]
+            t = d[:, 0] * 1e9
+            c = _cols(cell, d, 0, vdd)
             for ev, rising in ((e1, True), (e2, False)):
                 end = ev + w - 1.0  # enable falls (fast) at ev + w
                 t_start = ev - _full(slew) / 2  # the enable ramp starts
@@ -242,9 +236,9 @@ def enable_to_q(cell, netlist, corner, work, ie, idd) -> dict:
                 edge = "rise" if rising else "fall"
                 tabs[f"cell_{edge}"][si, li] = tx - ev
                 tabs[f"{edge}_transition"][si, li] = tr
-                i0 = ch._mean(t, c["isup"], t_start - ch.BASE_NS, t_start - 0.5)
-                i1 = ch._mean(t, c["isup"], end - ch.BASE_NS, end)
-                q = ch._integral(t, c["isup"], t_start, end) * 1e-9 - (i0 * (tx - t_start) + i1 * (end - tx)) * 1e-9
+                i0 = mean(t, c["isup"], t_start - ch.BASE_NS, t_start - 0.5)
+                i1 = mean(t, c["isup"], end - ch.BASE_NS, end)
+                q = integral(t, c["isup"], t_start, end) * 1e-9 - (i0 * (tx - t_start) + i1 * (end - tx)) * 1e-9
                 tabs[f"energy_{edge}"][si, li] = vdd * q * 1e15
             # enable pin C (rise of the true rail at e1)
             g = b.INPUTS[ie]
@@ -252,13 +246,13 @@ def enable_to_q(cell, netlist, corner, work, ie, idd) -> dict:
             for ev in (e1, e2):
                 t_start = ev - _full(slew) / 2
                 i_src = c[f"i:{g[0]}"]
-                i0 = ch._mean(t, i_src, t_start - ch.BASE_NS, t_start - 0.5)
-                q = -ch._integral(t, i_src - i0, ev - _full(slew), ev + _full(slew) + 200.0) * 1e-9
+                i0 = mean(t, i_src, t_start - ch.BASE_NS, t_start - 0.5)
+                q = -integral(t, i_src - i0, ev - _full(slew), ev + _full(slew) + 200.0) * 1e-9
                 capr.append(q / (hi - lo) * 1e15)
                 if len(g) == 2:
                     i_src = c[f"i:{g[1]}"]
-                    i0 = ch._mean(t, i_src, t_start - ch.BASE_NS, t_start - 0.5)
-                    q = -ch._integral(t, i_src - i0, ev - _full(slew), ev + _full(slew) + 200.0) * 1e-9
+                    i0 = mean(t, i_src, t_start - ch.BASE_NS, t_start - 0.5)
+                    q = -integral(t, i_src - i0, ev - _full(slew), ev + _full(slew) + 200.0) * 1e-9
                     capf.append(-q / (hi - lo) * 1e15)
     R = lambda m: [[ch.rnd(float(x)) for x in row] for row in m]  # noqa: E731
     g = b.INPUTS[ie]
@@ -275,7 +269,7 @@ def enable_to_q(cell, netlist, corner, work, ie, idd) -> dict:
     return {"arc": arc, "pins": pins, "runtime_s": round(time.time() - t0, 1)}
 
 
-def setup_hold(cell, netlist, corner, work, ie, idd) -> list[dict]:
+def setup_hold(cell, netlist, corner, work, ie, idd, bias: LibraryBias) -> list[dict]:
     """setup_falling / hold_falling of D (rise and fall) against enable, per enable transition."""
     s = spec(cell)
     spec_swing = table.cell(cell).swing_v
@@ -292,13 +286,12 @@ def setup_hold(cell, netlist, corner, work, ie, idd) -> list[dict]:
                     return {ie: (1, [(tf, 0, slew)]), idd: (1 - new, [(tf + offs[(slew, new)][m], new, D_SLEW_NS)])}
                 copies.append({"load": SETUP_LOAD_FF, "waves": waves, "new": new, "m": m})
         data = scenario_session(cell, netlist, corner, copies, list(ch.SLEWS_NS), tf + CAPTURE_CHECK_NS + 50.0,
-                                work, name)
+                                work, name, bias)
         res = {}
         for si, slew in enumerate(ch.SLEWS_NS):
-            d = data[si]
-            t = d[:, 0] * 1e9
             for k, c in enumerate(copies):
-                v = float(np.interp(tf + CAPTURE_CHECK_NS, t, _cols(cell, d, k, vdd)[s["out"]]))
+                d = data[si][k]
+                v = float(np.interp(tf + CAPTURE_CHECK_NS, d[:, 0] * 1e9, _cols(cell, d, 0, vdd)[s["out"]]))
                 ok = (v if c["new"] else -v) >= spec_swing
                 res.setdefault((slew, c["new"]), []).append((offs[(slew, c["new"])][c["m"]], ok))
         return res

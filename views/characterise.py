@@ -11,9 +11,16 @@ gates). A cell whose bench.py defines
 is characterised by that hook instead. A latch is characterised by views/char_seq.py (bench.py
 CHAR_SEQ, or char_seq.SEQ until the bench declares it). A precharged gate (crs_dmux2tt) is a
 combinational function of its rails once its outputs are split into single rails (CHAR_PINS
-below, or CHAR_PINS in its bench.py: rails_out, cmos_pairs, window_ns). Other cells whose model
-is not a function of the inputs are reported as not covered and left out of the Liberty files.
+below, or CHAR_PINS in its bench.py: rails_out, cmos_pairs, window_ns). A logic cell that none
+of these covers, or whose Verilog model does not run or is not a function of its inputs, stops
+the characterisation with an error naming the cell (no cell is silently left out).
 Cells without logic (taps, fillers, decap, crs_bias) get their static current only.
+
+Bias: every deck biases the cells under test from the library's own bias (testbench.bias.
+LibraryBias, made by verify.library.library_bias: the Magic-extracted crs_bias fed by one ideal
+I_REF, its VBN/VBP loaded by the rest of a block's GATES_PER_BIAS gates); the DUT copies of a
+session count as that many of those gates (testbench.deck.dut_gates). The bias method and the
+bias/load netlists enter every cell's fingerprint, so a cache made on another bias is stale.
 
 Conventions (also written into the Liberty header):
 - Inputs: ideal differential linear ramps, true rail VDD-0.2 V -> VDD and complement
@@ -34,9 +41,9 @@ Conventions (also written into the Liberty header):
   small and may be negative. Rail-to-rail (CMOS) outputs: the load's C x VDD x dV on a rising
   output is subtracted (switching power, counted by the tools).
 - Static power: MCML draws a constant tail current: per input state, VDD x DC current of
-  the cell's own VPWR (from a separate DC operating point), reported as leakage_power per
-  state and cell_leakage_power as their mean. The bias generator (reference current,
-  replica) is not part of any cell.
+  the cell's own VPWR on the library bias (a DC operating point), reported as leakage_power
+  per state and cell_leakage_power as their mean. crs_bias: VDD x its supply current with
+  I_REF drawn from that same supply (LibraryBias's i(VBIAS)), i.e. I_REF is in its power.
 - Pin capacitance: charge into the rail during an input event / 0.2 V (large-signal, Miller
   included), mean over all table points: rise_ / fall_capacitance per rail; VBN / VBP:
   small-signal (AC at 100 kHz) at the first input state.
@@ -60,10 +67,17 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spice import subckt_lines
+from testbench.bias import LibraryBias, deck_head
+from testbench.deck import cross, dut_gates, dut_line, integral, mean, run_deck
+
+ROOT_BUILD = Path(__file__).resolve().parent.parent / "build"
 
 ROOT = Path(__file__).resolve().parent.parent
 CACHE = ROOT / "lib" / "crtail_char.json"
-VERSION = 1
+VERSION = 2
+# how the cells under test are biased: part of every fingerprint (with the bias netlists' bodies)
+BIAS_METHOD = "LibraryBias: extracted crs_bias, ideal I_REF, GATES_PER_BIAS-gate block load"
 CORNERS = {"tt": "tt_025C_0v50", "ss": "ss_025C_0v50"}
 SWING_V = 0.2                                  # input levels VDD and VDD - SWING_V
 SLEWS_NS = (2.0, 10.0, 30.0, 80.0, 200.0)      # index_1: input transition, 20-80 % of the differential input
@@ -88,7 +102,7 @@ ARCS_PER_SESSION = 2
 def settings() -> dict:
     return {"version": VERSION, "swing_v": SWING_V, "slews_ns": list(SLEWS_NS), "loads_ff": list(LOADS_FF),
             "slew_thresholds": [SLEW_LO, SLEW_HI], "temp_c": TEMP_C, "t0_ns": T0_NS, "window_ns": WINDOW_NS,
-            "tstep_max_ns": TSTEP_MAX_NS, "base_ns": BASE_NS, "ac_hz": AC_HZ, "digits": DIGITS}
+            "tstep_max_ns": TSTEP_MAX_NS, "base_ns": BASE_NS, "ac_hz": AC_HZ, "digits": DIGITS, "bias": BIAS_METHOD}
 
 
 def rnd(x: float, digits: int = DIGITS) -> float:
@@ -107,7 +121,10 @@ def bench(cell: str):
 
 COMBINATIONAL_KINDS = ("mcml", "interface", "cmos")  # sizer kinds characterised by the generic code
 RAIL_KINDS = ("cmos",)       # dual-rail CMOS (WDDL): every rail is a single-rail pin of its own
-REF_BIAS_CELL = "crs_buf_x1"  # library bias for cells that are not MCML gates themselves
+
+
+class CharacterisationError(RuntimeError):
+    """A cell cannot be characterised as declared (its model fails, no way to drive it)."""
 
 
 # Per-cell pin declarations a bench.py may give as CHAR_PINS (used here until it does):
@@ -148,9 +165,9 @@ def pins(cell: str) -> Pins:
 
 
 def kind(cell: str) -> str:
-    """'logic' (generic characterisation), 'hook' (the bench's own characterise), 'physical'
-    (no logic: static power only), 'uncovered' (logic the generic code cannot drive: not
-    combinational, e.g. a latch or a precharged MCML gate; needs a characterise hook)."""
+    """'logic' (generic characterisation), 'hook' (the bench's own characterise), 'seq' (a latch:
+    views/char_seq.py), 'physical' (no logic: static power only). Raises CharacterisationError
+    for a logic cell none of these covers or whose Verilog model fails."""
     b = bench(cell)
     spec = table.cell(cell)
     if b is None or spec.kind == "bias" or not hasattr(b, "INPUTS"):
@@ -162,23 +179,33 @@ def kind(cell: str) -> str:
     if char_seq.spec(cell):
         return "seq"
     if spec.kind not in COMBINATIONAL_KINDS:
-        return "uncovered"
-    try:
-        _truth(cell)
-    except Exception:  # the model is not a combinational function (latch, precharged): x or equal rails
-        return "uncovered"
+        raise CharacterisationError(
+            f"{cell}: sizer kind {spec.kind!r} is not characterised generically: declare CHAR_SEQ or CHAR_PINS, "
+            f"or define characterise() in cells/{cell}/bench.py")
+    truth(cell)
     return "logic"
 
 
 _TRUTH: dict = {}
 
 
-def _truth(cell: str) -> dict:
-    """{input bits (one per group of pins(cell).INPUTS): output bits (one per OUTPUTS group)}."""
+def truth(cell: str) -> dict:
+    """{input bits (one per group of pins(cell).INPUTS): output bits (one per OUTPUTS group)},
+    from the cell's Verilog model; CharacterisationError if the model does not run or is not a
+    function of the inputs (x, or equal rails of a pair)."""
+    from verify.vmodel import ModelError
+
+    if cell not in _TRUTH:
+        try:
+            _TRUTH[cell] = _model_table(cell)
+        except ModelError as e:
+            raise CharacterisationError(f"{cell}: its Verilog model (cells/{cell}/model.v) cannot be characterised: {e}") from e
+    return _TRUTH[cell]
+
+
+def _model_table(cell: str) -> dict:
     from verify.vmodel import level_table, rail_table
 
-    if cell in _TRUTH:
-        return _TRUTH[cell]
     p = pins(cell)
     if p.rails_out and not p.rails:  # pairs in, each output rail on its own
         rows = list(itertools.product((0, 1), repeat=len(p.INPUTS)))
@@ -192,12 +219,12 @@ def _truth(cell: str) -> dict:
         settings_ = tuple(tuple(zip(r[0::2], r[1::2])) for r in itertools.product((0, 1), repeat=n))
         raw = rail_table(cell, tuple(p.pairs_in), tuple(p.pairs_out), settings_)
         t = {tuple(v for pair in k for v in pair): tuple(v for pair in o for v in pair) for k, o in raw.items()}
-    _TRUTH[cell] = t
     return t
 
 
-def _expected(cell, row):
-    return _truth(cell)[tuple(row)]
+def expected(cell: str, row) -> tuple[int, ...]:
+    """The model's output bits for one row of input bits."""
+    return truth(cell)[tuple(row)]
 
 
 def levels(group: tuple[str, ...], vdd: float) -> tuple[float, float]:
@@ -218,7 +245,7 @@ def arcs(cell: str) -> list[dict]:
     def flips(i, r):
         hi = r[:i] + (1,) + r[i + 1:]
         lo = r[:i] + (0,) + r[i + 1:]
-        f0, f1 = _expected(cell, lo), _expected(cell, hi)
+        f0, f1 = expected(cell, lo), expected(cell, hi)
         return {j for j in range(no) if f0[j] != f1[j]}
 
     support = [{i for i in range(n) for r in rows if j in flips(i, r)} for j in range(no)]
@@ -232,7 +259,7 @@ def arcs(cell: str) -> list[dict]:
                 row[k] = v
             row = tuple(row)
             hi = row[:i] + (1,) + row[i + 1:]
-            f0, f1 = _expected(cell, row), _expected(cell, hi)
+            f0, f1 = expected(cell, row), expected(cell, hi)
             outs = {b.OUTPUTS[j][0]: ("positive_unate" if f1[j] else "negative_unate")
                     for j in range(no) if f0[j] != f1[j]}
             if outs:
@@ -251,25 +278,31 @@ _BUILD_LOCK = threading.Lock()
 
 
 def netlist_path(cell: str, build: Path) -> Path:
-    """The extracted (C) netlist of the cell's CURRENT layout: GDS built from the layout code
-    and extracted by Magic here (build/char/<cell>/), as the sign-off does (a few seconds)."""
+    """The extracted (C) netlist of the cell's CURRENT layout: GDS written from the layout code
+    (cells/<cell>/layout.py) and extracted by Magic here (build/char/<cell>/), a few seconds."""
+    import cells
+    from layout.gds import write_gds
     from verify import magic_extract
-    from verify.signoff import build_cell
 
     w = Path(build) / "char" / cell
     with _BUILD_LOCK:  # layout code in one thread at a time; Magic runs in parallel
-        gds, _ = build_cell(cell, w)
+        gds = write_gds(cells.builder(cell), w / "gds" / f"{cell}.gds")
     return magic_extract(gds, cell, w / "ext_pex", "pex")
+
+
+def library_bias(build: Path) -> LibraryBias:
+    """The library's bias netlists (extracted crs_bias and load gate) of this build tree."""
+    from verify.library import library_bias as make
+
+    return make(Path(build))
 
 
 def canonical_body(netlist: Path, cell: str) -> str:
     """The subckt body independent of Magic's element order and numbering (its parasitic C
     lines come out in a different order from run to run): element names dropped, the two
     nodes of a capacitor sorted, lines sorted."""
-    from verify.mcml_bench import _subckt_lines
-
     out = []
-    for line in _subckt_lines(netlist, cell):
+    for line in subckt_lines(netlist, cell):
         t = line.split()
         if t[0][0] in "cC" and len(t) >= 4:
             out.append("C " + " ".join(sorted(t[1:3])) + " " + " ".join(t[3:]))
@@ -278,11 +311,25 @@ def canonical_body(netlist: Path, cell: str) -> str:
     return "\n".join(sorted(out))
 
 
-def fingerprint(cell: str, netlist: Path) -> str:
+def bias_fingerprint(bias: LibraryBias) -> str:
+    """Hash of the bias every deck uses: the method, the gates per bias, the bias cell's and the
+    load gate's extracted bodies."""
+    from testbench.bias import BIAS_CELL, LOAD_CELL
+
+    h = hashlib.sha256()
+    h.update(f"{BIAS_METHOD} {bias.gates} {bias.i_ref_a:g}".encode())
+    h.update(canonical_body(bias.bias_netlist, BIAS_CELL).encode())
+    h.update(canonical_body(bias.load_netlist, LOAD_CELL).encode())
+    return h.hexdigest()[:16]
+
+
+def fingerprint(cell: str, netlist: Path, bias: LibraryBias) -> str:
     """Hash of what the characterisation depends on: the extracted netlist (its subckt body),
-    the settings, the cell's sizer row (I_SS, VDD) and its bench declarations."""
+    the bias (bias_fingerprint), the settings, the cell's sizer row (I_SS, VDD) and its bench
+    declarations."""
     h = hashlib.sha256()
     h.update(json.dumps(settings(), sort_keys=True).encode())
+    h.update(bias_fingerprint(bias).encode())
     s = table.cell(cell)
     h.update(f"{s.vdd_v} {s.iss_a} {s.pins}".encode())
     if window_ns(cell) != WINDOW_NS:
@@ -297,23 +344,29 @@ def fingerprint(cell: str, netlist: Path) -> str:
         h.update(json.dumps([char_seq.spec(cell), char_seq.settings()], sort_keys=True).encode())
     b = bench(cell)
     if b is not None:
-        h.update(repr((getattr(b, "INPUTS", None), getattr(b, "OUTPUTS", None), getattr(b, "REPLICA", None))).encode())
+        h.update(repr((getattr(b, "INPUTS", None), getattr(b, "OUTPUTS", None))).encode())
     if table.devices(cell):
         h.update(canonical_body(netlist, cell).encode())
     return h.hexdigest()[:16]
 
 
 # ----------------------------------------------------------------------------- decks
-def _kit() -> Path:
-    return Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+def bias_gates(cell: str, copies: int) -> int:
+    """Gates of the block's bias that `copies` instances of the cell take (0 without a VBN tail)."""
+    if not any(d.g == "VBN" and "nfet" in d.model for d in table.devices(cell)):
+        return 0
+    return dut_gates(cell, copies)
 
 
-def _dut(cell: str, netlist: Path, inst: str, nodes: dict[str, str]) -> str:
-    from verify.magic import subckt_ports
-    from verify.mcml_bench import ALIASES
+def head(cell: str, what: str, corner: str, netlist: Path | None, bias: LibraryBias, copies: int) -> list[str]:
+    """Title, models, temperature, includes, supplies and the library bias for `copies` DUT copies."""
+    L = deck_head(f"{cell} {what} {corner}", corner, [netlist] if netlist else [], bias) + [f".temp {TEMP_C}"]
+    return L + bias.lines(table.cell(cell).vdd_v, dut_gates=bias_gates(cell, copies) if netlist else 0)
 
-    names = [ALIASES.get(p, p) for p in subckt_ports(netlist, cell)]
-    return f"{inst} {' '.join(nodes.get(n, n) for n in names)} {cell}"
+
+def dut(cell: str, netlist: Path, prefix: str, rename: dict[str, str] | None = None) -> str:
+    """DUT copy X<prefix>dut: pins <prefix><pin>, VPWR on <prefix>VPWR (its own source), VBN/VBP/VGND shared."""
+    return dut_line(cell, netlist, f"X{prefix}dut", prefix=prefix, vpwr=f"{prefix}VPWR", rename=rename)
 
 
 def window_ns(cell: str) -> float:
@@ -336,12 +389,6 @@ def _pwl_vec(lo: float, hi: float, slew_ns: float, w: float = WINDOW_NS) -> str:
     return f"[ 0 {lo} {e1}n {lo} {e1 + t_full:.6g}n {hi} {e2}n {hi} {e2 + t_full:.6g}n {lo} ]"
 
 
-def _bias(cell: str, vdd: float, filtered: bool) -> list[str]:
-    from verify.mcml_bench import _bias_lines
-
-    return _bias_lines(cell if table.cell(cell).kind == "mcml" else REF_BIAS_CELL, vdd, filtered=filtered)
-
-
 def _sources(p: str, g: tuple[str, ...], bit: int, vdd: float, cell: str | None = None) -> list[str]:
     lo, hi = pins(cell).levels(g, vdd) if cell else levels(g, vdd)
     L = [f"V{p}{g[0]} {p}{g[0]} 0 {hi if bit else lo}"]
@@ -359,90 +406,78 @@ def out_columns(cell: str) -> list[int]:
     return [len(g) for g in pins(cell).OUTPUTS]
 
 
-def session_deck(cell: str, netlist: Path, corner: str, copies: list[tuple[dict, float]],
-                 slews_ns: list[float], static: bool, wrbase: str) -> str:
-    """One ngspice session: a DUT copy per (arc, load), transients looping over the slews
-    (alter of the PWL sources); optionally a static copy for DC states and AC bias-pin C."""
+def combos(arcs_: list[dict], loads_ff, slews_ns) -> list[tuple[dict, float, float]]:
+    """The transients of a session, in the order it runs them: (arc, load, slew)."""
+    return [(a, cl, s) for a in arcs_ for cl in loads_ff for s in slews_ns]
+
+
+def session_deck(cell: str, netlist: Path, corner: str, arcs_: list[dict], loads_ff, slews_ns,
+                 static: bool, wrbase: str, bias: LibraryBias) -> str:
+    """One ngspice session on the library bias with ONE switching DUT copy (copies switching
+    together would kick the shared bias nets): a transient per (arc, load, slew) of combos(),
+    the side inputs, load capacitors and input ramps altered between them (the arcs of a session
+    switch the same input); optionally a static copy, idle during the transients, for the DC
+    current of every input state and the AC admittance of its VBN / VBP pins."""
     b = pins(cell)
-    spec = table.cell(cell)
-    vdd = spec.vdd_v
+    vdd = table.cell(cell).vdd_v
     w = window_ns(cell)
-    L = [f"* {cell} characterisation {corner}", f".lib {_kit()} {corner}", f".temp {TEMP_C}",
-         f".include {Path(netlist).resolve()}"]
-    L += _bias(cell, vdd, True)
-    vecs, switching = [], []
-    for k, (a, cl) in enumerate(copies):
-        p = f"k{k}_"
-        nodes = {"VPWR": f"{p}VPWR", "VGND": "VGND", "VBN": "VBN", "VBP": "VBP"}
-        for j, g in enumerate(b.INPUTS):
-            for n in g:
-                nodes[n] = p + n
-            if j == a["index"]:
-                lo, hi = b.levels(g, vdd)
-                L.append(f"V{p}{g[0]} {p}{g[0]} 0 {_pwl(lo, hi, slews_ns[0], w)}")
-                switching.append((f"V{p}{g[0]}", lo, hi))
-                if len(g) == 2:
-                    L.append(f"V{p}{g[1]} {p}{g[1]} 0 {_pwl(hi, lo, slews_ns[0], w)}")
-                    switching.append((f"V{p}{g[1]}", hi, lo))
-            else:
-                L += _sources(p, g, a["row"][j], vdd, cell)
-        for g in b.OUTPUTS:
-            for n in g:
-                nodes[n] = p + n
-                L.append(f"C{p}{n} {p}{n} 0 {cl}f")
-        L += [f"V{p}DUT {p}VPWR 0 {vdd}", _dut(cell, netlist, f"X{p}dut", nodes)]
-        g = b.INPUTS[a["index"]]
-        vecs += [f"v({p}{o})" for oc in b.OUTPUTS for o in oc] + [f"i(V{p}DUT)"] + [f"i(V{p}{n})" for n in g]
+    runs = combos(arcs_, loads_ff, slews_ns)
+    idx = {a["index"] for a in arcs_}
+    if len(idx) != 1:
+        raise ValueError(f"{cell}: one session switches one input, got inputs {sorted(idx)}")
+    i_sw = idx.pop()
+    a0, cl0, s0 = runs[0]
+    L = head(cell, "characterisation", corner, netlist, bias, 2 if static else 1)
+    p = "k0_"
+    switching = []
+    for j, g in enumerate(b.INPUTS):
+        if j == i_sw:
+            lo, hi = b.levels(g, vdd)
+            L.append(f"V{p}{g[0]} {p}{g[0]} 0 {_pwl(lo, hi, s0, w)}")
+            switching.append((f"V{p}{g[0]}", lo, hi))
+            if len(g) == 2:
+                L.append(f"V{p}{g[1]} {p}{g[1]} 0 {_pwl(hi, lo, s0, w)}")
+                switching.append((f"V{p}{g[1]}", hi, lo))
+        else:
+            L += _sources(p, g, a0["row"][j], vdd, cell)
+    loads = [f"C{p}{n}" for g in b.OUTPUTS for n in g]
+    L += [f"{c} {c[1:]} 0 {cl0}f" for c in loads]
+    L += [f"V{p}DUT {p}VPWR 0 {vdd}", dut(cell, netlist, p)]
+    g = b.INPUTS[i_sw]
+    vecs = [f"v({p}{o})" for oc in b.OUTPUTS for o in oc] + [f"i(V{p}DUT)"] + [f"i(V{p}{n})" for n in g]
     ctl = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     if static:
-        p = "s_"
-        nodes = {"VPWR": f"{p}VPWR", "VGND": "VGND", "VBN": f"{p}VBN", "VBP": f"{p}VBP"}
+        q = "s_"
         for g in b.INPUTS:
-            for n in g:
-                nodes[n] = p + n
-            L += _sources(p, g, 1, vdd, cell)
-        for g in b.OUTPUTS:
-            for n in g:
-                nodes[n] = p + n
-        L += [f"V{p}DUT {p}VPWR 0 {vdd}", f"V{p}BN {p}VBN VBN dc 0 ac 1", f"V{p}BP {p}VBP VBP dc 0 ac 0",
-              _dut(cell, netlist, f"X{p}dut", nodes)]
+            L += _sources(q, g, 1, vdd, cell)
+        L += [f"V{q}DUT {q}VPWR 0 {vdd}", f"V{q}BN {q}VBN VBN dc 0 ac 1", f"V{q}BP {q}VBP VBP dc 0 ac 0",
+              dut(cell, netlist, q, rename={"VBN": f"{q}VBN", "VBP": f"{q}VBP"})]
         for r, row in enumerate(itertools.product((0, 1), repeat=len(b.INPUTS))):
             for g, bit in zip(b.INPUTS, row):
-                ctl += _alters(p, g, bit, vdd, cell)
-            ctl += ["op", f"echo @@S {r} $&i(V{p}DUT)"]
-        ctl += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{p}BN))", "echo @@AC VBN $&cac",
-                f"alter @V{p}BN[acmag] = 0", f"alter @V{p}BP[acmag] = 1",
-                f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{p}BP))", "echo @@AC VBP $&cac"]
-    for si, s in enumerate(slews_ns):
-        if si:
-            ctl += [f"alter @{name}[pwl] = {_pwl_vec(a, bb, s, w)}" for name, a, bb in switching]
+                ctl += _alters(q, g, bit, vdd, cell)
+            ctl += ["op", f"echo @@S {r} $&i(V{q}DUT)"]
+        # the pin's admittance: its current over the AC voltage AT the pin (the bias nets are not ideal)
+        ctl += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{q}BN) / v({q}VBN))", "echo @@AC VBN $&cac",
+                f"alter @V{q}BN[acmag] = 0", f"alter @V{q}BP[acmag] = 1",
+                f"ac lin 1 {AC_HZ:g} {AC_HZ:g}", f"let cac = imag(i(V{q}BP) / v({q}VBP))", "echo @@AC VBP $&cac"]
+    prev = (None, None, None)
+    for n, (a, cl, sl) in enumerate(runs):
+        if a is not prev[0]:
+            for j, g in enumerate(b.INPUTS):
+                if j != i_sw:
+                    ctl += _alters(p, g, a["row"][j], vdd, cell)
+        if cl != prev[1]:
+            ctl += [f"alter {c} = {cl:g}e-15" for c in loads]
+        if sl != prev[2]:
+            ctl += [f"alter @{name}[pwl] = {_pwl_vec(lo, hi, sl, w)}" for name, lo, hi in switching]
+        prev = (a, cl, sl)
         ctl += [f"tran 0.5n {T0_NS + 2 * w}n 0 {tstep_ns(cell)}n",
-                f"wrdata {wrbase}_{si}.dat {' '.join(vecs)}", f"echo @@T {si}", "destroy all"]
+                f"wrdata {wrbase}_{n}.dat {' '.join(vecs)}", f"echo @@T {n}", "destroy all"]
     ctl += ["echo @@DONE", "quit", ".endc", ".end"]
     return "\n".join(L + ctl) + "\n"
 
 
 # ----------------------------------------------------------------------------- measurement
-def _first_cross(t, y, level, t_from, rising):
-    k0 = int(np.searchsorted(t, t_from))
-    s = y[k0:] - level
-    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    if not len(idx):
-        return None
-    k = k0 + int(idx[0])
-    return float(t[k] + (t[k + 1] - t[k]) * (level - y[k]) / (y[k + 1] - y[k]))
-
-
-def _mean(t, y, a, b):
-    m = (t >= a) & (t <= b)
-    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
-
-
-def _integral(t, y, a, b):
-    m = (t >= a) & (t <= b)
-    return float(np.trapezoid(y[m], t[m]))
-
-
 def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: float, load_ff: float = 0.0) -> dict:
     """Delays, transitions, energy and input charge of copy k in one transient (columns of d).
 
@@ -476,8 +511,8 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
         for yt, dy in outs.items():
             if yt not in a["outputs"]:
                 continue
-            l0 = _mean(t, dy, ev - BASE_NS, ev - 0.5)
-            l1 = _mean(t, dy, end - 20.0, end)
+            l0 = mean(t, dy, ev - BASE_NS, ev - 0.5)
+            l1 = mean(t, dy, end - 20.0, end)
             rising = l1 > l0
             want = in_rising == (a["outputs"][yt] == "positive_unate")
             if rising != want or abs(l1 - l0) < min_swing:
@@ -488,18 +523,18 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
                 raise RuntimeError(f"{cell} {arc_key(a)} slew {slew_ns}: {yt} not settled at the end of the window "
                                    f"({np.ptp(tail) * 1e3:.2f} mV in the last 100 ns)")
             mid = 0.0 if len(b.OUTPUTS[[g[0] for g in b.OUTPUTS].index(yt)]) == 2 else (l0 + l1) / 2
-            tx = _first_cross(t, dy, mid, ev, rising)
-            t20 = _first_cross(t, dy, l0 + SLEW_LO * (l1 - l0), ev, rising)
-            t80 = _first_cross(t, dy, l0 + SLEW_HI * (l1 - l0), ev, rising)
+            tx = cross(t, dy, ev, rising, mid)
+            t20 = cross(t, dy, ev, rising, l0 + SLEW_LO * (l1 - l0))
+            t80 = cross(t, dy, ev, rising, l0 + SLEW_HI * (l1 - l0))
             if None in (tx, t20, t80):
                 raise RuntimeError(f"{cell} {arc_key(a)}: no crossing of {yt}")
             edge = "rise" if rising else "fall"
             res[f"{yt}:delay_{edge}"] = tx - t_in
             res[f"{yt}:trans_{edge}"] = t80 - t20
             if yt == first:
-                i0 = _mean(t, isup, ev - BASE_NS, ev - 0.5)
-                i1 = _mean(t, isup, end - BASE_NS, end)
-                q = _integral(t, isup, ev, end) * 1e-9 - (i0 * (tx - ev) + i1 * (end - tx)) * 1e-9
+                i0 = mean(t, isup, ev - BASE_NS, ev - 0.5)
+                i1 = mean(t, isup, end - BASE_NS, end)
+                q = integral(t, isup, ev, end) * 1e-9 - (i0 * (tx - ev) + i1 * (end - tx)) * 1e-9
                 e = vdd * q * 1e15  # fJ
                 if len(b.OUTPUTS[[g[0] for g in b.OUTPUTS].index(yt)]) == 1 and rising and abs(l1 - l0) > vdd / 2:
                     e -= load_ff * vdd * (l1 - l0)  # CMOS-level output: the load's C*VDD*dV is switching power
@@ -507,39 +542,33 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
         # input charge per rail: charge delivered into the pin / its voltage step
         for m, name in enumerate(g_in):
             rail_rising = in_rising if m == 0 else not in_rising
-            i0 = _mean(t, iin[name], ev - BASE_NS, ev - 0.5)
-            q = -_integral(t, iin[name] - i0, ev, end) * 1e-9
+            i0 = mean(t, iin[name], ev - BASE_NS, ev - 0.5)
+            q = -integral(t, iin[name] - i0, ev, end) * 1e-9
             res[f"{name}:cap_{'rise' if rail_rising else 'fall'}"] = q / (hi - lo) * 1e15 * (1 if rail_rising else -1)
     return res
 
 
-def _run(deck: str, work: Path, name: str) -> str:
-    from spice import run_ngspice
-
-    work.mkdir(parents=True, exist_ok=True)
-    sp = work / f"{name}.sp"
-    sp.write_text(deck)
-    p = run_ngspice(sp, work, timeout=TIMEOUT_S)
-    (work / f"{name}.log").write_text(p.stdout + p.stderr)
-    if "@@DONE" not in p.stdout:
+def run_checked(deck: str, work: Path, name: str) -> str:
+    """Run a deck that ends with `echo @@DONE`; its stdout, or RuntimeError naming the log."""
+    work = Path(work).resolve()
+    out, _ = run_deck(deck, work, name, timeout=TIMEOUT_S)
+    if "@@DONE" not in out:
         raise RuntimeError(f"ngspice session {work / name}.sp failed; see {work / name}.log")
-    return p.stdout
+    return out
 
 
 def run_session(cell: str, netlist: Path, corner: str, arcs_: list[dict], loads_ff, slews_ns, static: bool,
-                work: Path, name: str) -> dict:
-    """Simulate arcs_ x loads at every slew in one session; return raw per-point results."""
+                work: Path, name: str, bias: LibraryBias) -> dict:
+    """Simulate arcs_ x loads x slews in one session (one DUT copy); return raw per-point results."""
     work = Path(work).resolve()
-    copies = [(a, cl) for a in arcs_ for cl in loads_ff]
     wrbase = str(work / name)
     t0 = time.time()
-    out = _run(session_deck(cell, netlist, corner, copies, list(slews_ns), static, wrbase), work, name)
+    out = run_checked(session_deck(cell, netlist, corner, arcs_, loads_ff, slews_ns, static, wrbase, bias), work, name)
     vdd = table.cell(cell).vdd_v
     pts = []
-    for si, s in enumerate(slews_ns):
-        d = np.loadtxt(f"{wrbase}_{si}.dat", skiprows=1)
-        for k, (a, cl) in enumerate(copies):
-            pts.append({"arc": arc_key(a), "slew_ns": s, "load_ff": cl, **measure(cell, d, k, a, s, vdd, cl)})
+    for n, (a, cl, sl) in enumerate(combos(arcs_, loads_ff, slews_ns)):
+        d = np.loadtxt(f"{wrbase}_{n}.dat", skiprows=1)
+        pts.append({"arc": arc_key(a), "slew_ns": sl, "load_ff": cl, **measure(cell, d, 0, a, sl, vdd, cl)})
     rec = {"points": pts, "runtime_s": round(time.time() - t0, 1)}
     if static:
         st, ac = {}, {}
@@ -602,23 +631,28 @@ def assemble_from(cell: str, arcs_: list[dict], sessions: list[dict]) -> dict:
     return rec
 
 
-def static_only(cell: str, netlist: Path | None, corner: str, work: Path) -> dict:
-    """A cell without logic: DC supply current of its own VPWR (0 without devices), with the
-    library bias on VBN/VBP; the bias cell itself gets only its reference current I_SS into VBN
-    (from outside its VPWR) and drives VBP itself."""
+def static_only(cell: str, netlist: Path | None, corner: str, work: Path, bias: LibraryBias) -> dict:
+    """A cell without logic: DC supply current of its own VPWR (0 without devices) on the
+    library bias. The bias cell (sizer kind 'bias') is the library bias's own crs_bias: its
+    supply current with I_REF drawn from that supply (i(VBIAS)), its tracks loaded by a whole
+    block (GATES_PER_BIAS gates)."""
     if netlist is None or not table.devices(cell):
         return {"static_w": [0.0], "pins": {}, "runtime_s": 0.0}
-    spec = table.cell(cell)
-    vdd = spec.vdd_v
+    vdd = table.cell(cell).vdd_v
     t0 = time.time()
-    L = [f"* {cell} static {corner}", f".lib {_kit()} {corner}", f".temp {TEMP_C}", f".include {Path(netlist).resolve()}"]
-    if spec.kind == "bias":
-        L += [f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"Iref VPWR VBN {spec.iss_a:g}"]
+    ctl = [".control", "set noaskquit", "op"]
+    if table.cell(cell).kind == "bias":
+        from testbench.bias import BIAS_CELL
+
+        if cell != BIAS_CELL:
+            raise CharacterisationError(f"{cell}: a bias cell other than the library's {BIAS_CELL} has no bench")
+        L = head(cell, "static", corner, None, bias, 0)
+        ctl.append("echo @@S 0 $&i(VBIAS)")
     else:
-        L += _bias(REF_BIAS_CELL, vdd, False)
-    L += [f"VDUT VPWR_DUT 0 {vdd}", _dut(cell, netlist, "Xdut", {"VPWR": "VPWR_DUT"}),
-          ".control", "set noaskquit", "op", "echo @@S 0 $&i(VDUT)", "echo @@DONE", "quit", ".endc", ".end"]
-    out = _run("\n".join(L) + "\n", Path(work).resolve(), f"{cell}_static")
+        L = head(cell, "static", corner, netlist, bias, 1) + [f"VDUT VPWR_DUT 0 {vdd}",
+                                                             dut_line(cell, netlist, "Xdut", vpwr="VPWR_DUT")]
+        ctl.append("echo @@S 0 $&i(VDUT)")
+    out = run_checked("\n".join(L + ctl + ["echo @@DONE", "quit", ".endc", ".end"]) + "\n", Path(work), f"{cell}_static")
     i = next(-float(l.split()[2]) for l in out.splitlines() if l.startswith("@@S"))
     return {"static_w": [rnd(vdd * i)], "pins": {}, "runtime_s": round(time.time() - t0, 1)}
 
@@ -640,10 +674,10 @@ def pick(cell: str, rng) -> dict:
             "si": rng.randrange(len(SLEWS_NS)), "li": rng.randrange(len(LOADS_FF))}
 
 
-def resimulate(cell: str, netlist: Path, p: dict, work: Path) -> dict:
-    """Re-simulate one table point in a deck of its own (one DUT copy, one slew)."""
+def resimulate(cell: str, netlist: Path, p: dict, work: Path, bias: LibraryBias) -> dict:
+    """Re-simulate one table point with the characterisation's own deck (one DUT copy, one slew)."""
     r = run_session(cell, netlist, p["corner"], [p["arc"]], [LOADS_FF[p["li"]]], [SLEWS_NS[p["si"]]], False,
-                    work, f"resim_{p['corner']}")
+                    work, f"resim_{p['corner']}", bias)
     return r["points"][0]
 
 
@@ -682,45 +716,47 @@ def _size(netlist: Path) -> int:
     return sum(1 for l in Path(netlist).read_text().splitlines() if l[:1] in "XxCc")
 
 
-def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, log=print) -> dict:
-    """Characterise the stale cells of `cells` (all sessions of all cells in one pool)."""
-    data = load_cache()
+def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, log=print,
+                 cache: Path = CACHE) -> dict:
+    """Characterise the stale cells of `cells` (all sessions of all cells in one pool).
+
+    data["failed"] lists the cells whose netlist or a session failed (their records unchanged).
+    A cell that cannot be characterised as declared raises CharacterisationError first."""
+    data = load_cache(cache)
     build = Path(build)
-    todo, fps, nets = [], {}, {}
+    kinds = {c: kind(c) for c in cells}  # raises on a cell no method covers / a failing model
+    bias = library_bias(build)
+    todo, fps, nets, failed_nets = [], {}, {}, []
+
     def extract(c):
         try:
             return c, (netlist_path(c, build) if table.devices(c) else None), None
-        except Exception as e:  # a cell still being built by someone: say so, keep its old record
+        except Exception as e:  # a cell still being built by someone: say so, keep its old record, fail the run
             return c, None, e
 
-    wanted = [c for c in cells if kind(c) != "uncovered"]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        extracted = {c: (n, e) for c, n, e in ex.map(extract, wanted)}
+        extracted = {c: (n, e) for c, n, e in ex.map(extract, cells)}
     for c in cells:
-        k = kind(c)
-        if k == "uncovered":
-            log(f"  {c}: not characterised (not combinational: sequential or precharged; needs "
-                f"characterise() in its bench.py)")
-            data["cells"].pop(c, None)
-            continue
         nets[c], err = extracted[c]
         if err is not None:
-            log(f"  {c}: not characterised (no extracted netlist: {type(err).__name__}: {err})")
+            log(f"  {c}: FAILED, no extracted netlist ({type(err).__name__}: {err}); its record is unchanged")
+            failed_nets.append(c)
             continue
-        fps[c] = fingerprint(c, nets[c]) if nets[c] else fingerprint(c, Path("/dev/null"))
+        fps[c] = fingerprint(c, nets[c] or Path("/dev/null"), bias)
         old = data["cells"].get(c)
         if not force and old and old.get("fingerprint") == fps[c]:
             continue
         todo.append(c)
     if not todo:
-        log("characterisation: every cell current (lib/crtail_char.json)")
+        log(f"characterisation: every cell current ({cache.name})")
+        data["failed"] = failed_nets
         return data
     t0 = time.time()
     work = build / "char"
     tasks = []  # (weight, fn)
     results: dict = {}
     for c in todo:
-        k = kind(c)
+        k = kinds[c]
         for corner in CORNERS:
             w = work / c / corner
             if k == "logic":
@@ -728,17 +764,17 @@ def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, 
                     tasks.append((len(s["arcs"]) * _size(nets[c]),
                                   (c, corner, s["name"]),
                                   (lambda c=c, corner=corner, s=s, w=w: run_session(
-                                      c, nets[c], corner, s["arcs"], LOADS_FF, SLEWS_NS, s["static"], w, s["name"]))))
+                                      c, nets[c], corner, s["arcs"], LOADS_FF, SLEWS_NS, s["static"], w, s["name"], bias))))
             elif k == "seq":
                 from views import char_seq
 
-                for name, fn in char_seq.latch_tasks(c, nets[c], corner, w).items():
+                for name, fn in char_seq.latch_tasks(c, nets[c], corner, w, bias).items():
                     tasks.append((30 * _size(nets[c]), (c, corner, f"seq_{name}"), fn))
             elif k == "hook":
                 tasks.append((100, (c, corner, "hook"),
                               (lambda c=c, corner=corner, w=w: bench(c).characterise(c, nets[c], corner, w, settings()))))
             else:
-                tasks.append((1, (c, corner, "static"), (lambda c=c, corner=corner, w=w: static_only(c, nets[c], corner, w))))
+                tasks.append((1, (c, corner, "static"), (lambda c=c, corner=corner, w=w: static_only(c, nets[c], corner, w, bias))))
     tasks.sort(key=lambda x: -x[0])
     log(f"characterising {len(todo)} cell(s): {len(tasks)} ngspice session(s), {jobs} in parallel")
 
@@ -756,11 +792,11 @@ def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, 
         for key, r in ex.map(go, tasks):
             results[key] = r
     failed = sorted({k[0] for k, r in results.items() if r is None})
-    data["failed"] = failed
+    data["failed"] = sorted(set(failed) | set(failed_nets))
     for c in todo:
         if c in failed:
             continue
-        k = kind(c)
+        k = kinds[c]
         rec = {"fingerprint": fps[c], "kind": k, "corners": {}}
         for corner in CORNERS:
             if k == "logic":
@@ -781,14 +817,15 @@ def characterise(cells: list[str], build: Path, jobs: int, force: bool = False, 
     return data
 
 
-def stale(cells: list[str], build: Path) -> list[str]:
-    data = load_cache()
+def stale(cells: list[str], build: Path, cache: Path = CACHE) -> list[str]:
+    """Cells whose record is missing or was made from another netlist, bias or settings."""
+    data = load_cache(cache)
+    bias = library_bias(build)
     out = []
     for c in cells:
-        if kind(c) == "uncovered":
-            continue
+        kind(c)
         n = netlist_path(c, build) if table.devices(c) else None
-        fp = fingerprint(c, n) if n else fingerprint(c, Path("/dev/null"))
+        fp = fingerprint(c, n or Path("/dev/null"), bias)
         if data["cells"].get(c, {}).get("fingerprint") != fp:
             out.append(c)
     return out
@@ -802,6 +839,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--force", action="store_true", help="recharacterise even if current")
     ap.add_argument("--check", action="store_true", help="only report stale cells (exit 1 if any)")
     ap.add_argument("--no-views", action="store_true", help="do not rewrite lib/*.lib, lib/crtail.v")
+    ap.add_argument("--cache", type=Path, default=CACHE,
+                    help="characterisation cache (default lib/crtail_char.json; another file implies --no-views)")
     a = ap.parse_args(argv)
     known = table.load_cells()
     cells = a.cells or sorted(known)
@@ -809,16 +848,20 @@ def main(argv: list[str] | None = None) -> int:
         if c not in known:
             print(f"error: unknown cell {c!r}", file=sys.stderr)
             return 2
-    if a.check:
-        s = stale(cells, a.build)
-        print("stale: " + (" ".join(s) if s else "none"))
-        return 1 if s else 0
-    data = characterise(cells, a.build, a.jobs, a.force)
+    try:
+        if a.check:
+            s = stale(cells, a.build, a.cache)
+            print("stale: " + (" ".join(s) if s else "none"))
+            return 1 if s else 0
+        data = characterise(cells, a.build, a.jobs, a.force, cache=a.cache)
+    except CharacterisationError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     failed = data.pop("failed", [])
     data.pop("last_run", None)
     data.pop("runs", None)
-    save_cache(data)
-    if not a.no_views:
+    save_cache(data, a.cache)
+    if not a.no_views and a.cache.resolve() == CACHE.resolve():
         from views import liberty, verilog
 
         for p in liberty.write_all():

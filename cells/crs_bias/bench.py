@@ -1,17 +1,18 @@
-"""crs_bias bench: VBN from I_REF and VBP from a replica held by an OTA, for 32 gates (DC test of the extracted cell with real gates on its tracks).
+"""crs_bias bench: VBN from I_REF and VBP from a replica held by an OTA, for GATES_PER_BIAS gates (DC test of the extracted cell with real gates on its tracks).
 
-Set-up (one ngspice session per corner, tt and ss; VDD 0.45, 0.50, 0.55 V):
-- an ideal reference current I_REF = I_SS (0.3 uA, sizer table) from VPWR into VBN, the one
-  reference the cell takes; the cell's own VPWR on a source of its own (its current);
-- N_GATES crs_buf_x1 (sizer CDL) on VBN / VBP: three in a chain (the first driven at MCML
-  levels VDD / VDD - 0.2 V, both input rows), the rest with fixed inputs, each on its own supply
-  source, so the mirrored tail current is measured per gate;
-- measured: VBN, VBP, the tail current of every gate (its supply current), the output swing
-  of the third buffer in the chain (its inputs come from real buffers biased by the cell), the
-  cell's own supply current.
+Set-up (one ngspice session per corner, tt and ss; VDD 0.45, 0.50, 0.55 V, every supply moved together):
+the library's bench bias (testbench.bias.LibraryBias) with the cell under test as its bias cell:
+- an ideal reference current I_REF (sizer table, crs_bias iss_a) from the cell's supply into VBN, the one
+  reference the cell takes; the cell on a supply source of its own (VBIAS: its current + I_REF);
+- GATES_PER_BIAS (testbench.bias) extracted crs_buf_x1 on VBN / VBP: CHAIN of them in a chain (the first
+  driven at MCML levels VDD / VDD - 0.2 V, both input rows), each on its own supply source, and the rest
+  as the bench bias's load (one extracted gate whose pin currents are multiplied back onto the tracks,
+  on its own supply: its current is the tail current of each of those gates);
+- measured: VBN, VBP, the tail current of the chain gates and of the load gate, the output swing of the
+  last buffer in the chain (its inputs come from real buffers biased by the cell), the cell's own current.
 Limits (LIMITS below, in the datasheet), at every corner and supply point:
 VBN and VBP within their windows, every gate's current within +-TAIL_TOL of I_REF, the
-third buffer's |Y - Y_N| at least the library's stated swing (crs_buf_x1, 0.18 V) and at most
+last buffer's |Y - Y_N| at least the library's stated swing (crs_buf_x1, 0.18 V) and at most
 SWING_MAX, with the sign of its input, and the cell's own current at most I_CELL_MAX.
 """
 from __future__ import annotations
@@ -19,16 +20,17 @@ from __future__ import annotations
 import time
 from pathlib import Path
 
-from netlist.cdl import cdl_text
 from sizer import table
-from verify import mcml_bench as mb
+from spice import parse_echo
+from testbench.bias import GATES_PER_BIAS, LOAD_CELL, LibraryBias, deck_head, instance_line
+from testbench.deck import pmap, run_deck
 
 INPUTS: list = []
 OUTPUTS: list = []
 DIRECTIONS = {"VBN": "INOUT", "VBP": "OUTPUT"}
 CORNERS = ("tt", "ss")
 VDDS = (0.45, 0.50, 0.55)
-N_GATES = 32  # crs_buf_x1 gates (tails of I_SS) the cell is stated and tested to bias
+N_GATES = GATES_PER_BIAS  # crs_buf_x1 gates (tails of I_SS) the cell is stated and tested to bias
 CHAIN = 3
 LIMITS = {
     "vbn_v": (0.35, 0.52),  # the reference source's compliance must reach 0.52 V (ss, VDD 0.45 V: VBN > VDD)
@@ -40,54 +42,59 @@ LIMITS = {
 }
 
 
-def _deck(cell: str, pex: Path, corner: str, buf: Path) -> str:
-    spec = table.cell(cell)
-    vdd = spec.vdd_v
-    L = [f"* {cell} extracted DC bench, {corner}", f".lib {mb._kit()} {corner}", f".include {Path(pex).resolve()}",
-         f".include {buf.resolve()}", f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"Iref VPWR VBN {spec.iss_a:g}",
-         f"VDUT VPWR_DUT 0 {vdd}", mb._dut_line(cell, pex, "Xdut", "", "VPWR_DUT"),
-         f"VA A0 0 {vdd}", f"VAN AN0 0 {vdd - 0.2}"]
-    for k in range(N_GATES):
-        if k < CHAIN:
-            a, an = ("A0", "AN0") if k == 0 else (f"Y{k - 1}", f"YN{k - 1}")
-        else:
-            a, an = "A0", "AN0"
-        L += [f"VG{k} VPWR_G{k} 0 {vdd}", f"XG{k} {a} {an} Y{k} YN{k} VBN VBP VPWR_G{k} VGND crs_buf_x1"]
-    ctl = [".control", "set noaskquit", "option numdgt=7"]
+def bench_bias(pex: Path, bias: LibraryBias) -> LibraryBias:
+    """The library's bench bias with the cell under test (its extracted netlist) as the bias cell."""
+    return LibraryBias(bias_netlist=Path(pex), load_netlist=bias.load_netlist, gates=N_GATES)
+
+
+def deck(cell: str, pex: Path, corner: str, bias: LibraryBias) -> str:
+    vdd = table.cell(cell).vdd_v
+    bb = bench_bias(pex, bias)
+    L = deck_head(f"{cell} extracted DC bench with {N_GATES} gates, {corner}", corner, [], bb)
+    L += bb.lines(vdd, dut_gates=CHAIN)
+    L += [f"VA A0 0 {vdd}", f"VAN AN0 0 {vdd - 0.2}"]
+    for k in range(CHAIN):
+        a, an = ("A0", "AN0") if k == 0 else (f"Y{k - 1}", f"YN{k - 1}")
+        L += [f"VG{k} VPWR_G{k} 0 {vdd}",
+              instance_line(bb.load_netlist, LOAD_CELL, f"XG{k}", vpwr=f"VPWR_G{k}",
+                            rename={"A": a, "A_N": an, "Y": f"Y{k}", "Y_N": f"YN{k}"})]
+    gates = [f"VG{k}" for k in range(CHAIN)] + (["VLOAD"] if N_GATES > CHAIN else [])
+    ctl = [".control", "set noaskquit", "option numdgt=9"]
     for v in VDDS:
-        ctl += [f"alter VPWR dc = {v}", f"alter VDUT dc = {v}"] + [f"alter VG{k} dc = {v}" for k in range(N_GATES)]
+        ctl += bb.alter_vdd(v) + [f"alter VG{k} dc = {v}" for k in range(CHAIN)]
         for row in (1, 0):
             hi, lo = (v, v - 0.2) if row else (v - 0.2, v)
             ctl += [f"alter VA dc = {hi:.6g}", f"alter VAN dc = {lo:.6g}", "op",
-                    f"echo @@PT {v} {row} $&v(VBN) $&v(VBP) $&i(VDUT) $&v(Y{CHAIN - 1}) $&v(YN{CHAIN - 1}) "
-                    + " ".join(f"$&i(VG{k})" for k in range(N_GATES))]
+                    f"echo @@PT {v} {row} $&v(VBN) $&v(VBP) $&i(VBIAS) $&v(Y{CHAIN - 1}) $&v(YN{CHAIN - 1}) "
+                    + " ".join(f"$&i({g})" for g in gates)]
     ctl += ["quit", ".endc", ".end"]
     return "\n".join(L + ctl) + "\n"
 
 
-def pex_sim(cell: str, pex: Path, work: Path) -> dict:
-    spec = table.cell(cell)
+def pex_sim(cell: str, pex: Path, work: Path, *, bias: LibraryBias) -> dict:
+    """bias: the library's (verify.library.library_bias); its load gate (extracted crs_buf_x1) is used,
+    its bias cell replaced by the cell under test."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    buf = work / "crs_buf_x1.cdl"
-    buf.write_text(cdl_text("crs_buf_x1"))
-    iref = spec.iss_a
+    iref = bench_bias(pex, bias).i_ref_a
 
     def one(corner):
-        out, rt = mb._run(_deck(cell, pex, corner, buf), work / corner, f"{cell}_dc")
-        pts = mb._parse(out, "@@PT")
+        out, rt = run_deck(deck(cell, pex, corner, bias), work / corner, f"{cell}_dc")
+        pts = parse_echo(out, "@@PT")
         if len(pts) != 2 * len(VDDS):
             raise RuntimeError(f"ngspice {corner}: {len(pts)} of {2 * len(VDDS)} points; see {work / corner}")
         return corner, pts, rt
 
     t0 = time.time()
     rep = {"cell": cell, "reference": f"external I_REF = {iref * 1e9:.0f} nA into VBN", "n_gates": N_GATES,
-           "gate": "crs_buf_x1 (sizer CDL)", "chain": CHAIN, "limits": dict(LIMITS), "corners": {}, "passed": True}
-    for corner, pts, rt in mb._pmap(one, CORNERS):
+           "gate": f"{LOAD_CELL} (Magic-extracted; {N_GATES - CHAIN} of them as one gate whose track currents are "
+                   f"multiplied back)", "chain": CHAIN, "limits": dict(LIMITS), "corners": {}, "passed": True}
+    for corner, pts, rt in pmap(one, CORNERS):
         cr = {"runtime_s": rt, "points": []}
         for p in pts:
             v, row = float(p[0]), int(p[1])
-            vbn, vbp, icell, y, yn = (float(x) for x in p[2:7])
+            vbn, vbp, ibias, y, yn = (float(x) for x in p[2:7])
+            icell = ibias + iref  # i(VBIAS) carries the cell's current and I_REF (both negative: out of it)
             itail = [-float(x) for x in p[7:]]
             swing = (y - yn) if row else (yn - y)
             checks = {

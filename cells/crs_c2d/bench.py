@@ -1,9 +1,19 @@
 """crs_c2d bench set-up (expected outputs: lib/crtail.v): Y = A, CMOS single-rail in, MCML differential out.
 
-Extracted benches (verify/xbench.py), tt and ss at 0.5 V, library bias (VBN, VBP as from crs_bias):
+Design: a static CMOS inverter (MIN nfet_01v8_lvt 2 x 0.84/0.15, MIP pfet_01v8 10 x 1.5/0.15) makes
+AB = not A at full CMOS swing; A and AB drive crs_buf_x1's pair, so the tail current is fully
+steered in both states and the supply current does not follow A (the inverter adds only its
+leakage, < 0.2 nA). MIP is wide because the slow edge is A falling: the pair is then off on both
+sides until AB has risen to about the pair's threshold.
+
+Extracted benches (verify/xbench.py), tt and ss at 0.5 V, on the library's bias (extracted crs_bias):
 - DC (pex_sim): A at 0 and at VDD; Y - Y_N must have the model's sign and at least the stated
-  swing (sizer/cells.csv, 0.18 V), and the cell's supply current at most I_STATIC_MAX.
+  swing (sizer/cells.csv, 0.18 V); the cell's supply current at most i_static_max_a in either row,
+  its spread (max - min) / mean over the rows at most i_supply_spread_max.
+  Measured (extracted, crs_bias): 298.3 / 298.4 nA tt (spread 0.035 %), 294.7 / 294.7 nA ss
+  (0.005 %); swing 0.216 V tt, 0.230 V ss.
 - delay: A toggled 0 -> VDD -> 0 with 2 ns ramps into 5 fF and 50 fF on each output rail.
+  Measured worst of rise/fall: 34.9 / 56.0 ns tt, 67.7 / 93.4 ns ss (5 / 50 fF).
 """
 from sizer import table
 from verify import xbench
@@ -15,15 +25,16 @@ BENCHES = ("delay",)
 
 LIMITS = {
     "swing_min_v": table.cell("crs_c2d").swing_v,  # |Y - Y_N|, right sign, V
-    "i_static_max_a": 0.5e-6,                    # supply current, either row (I_SS + I_SS/2 when A = 1)
+    "i_static_max_a": 0.36e-6,                   # supply current, either row (I_SS + 20 %)
+    "i_supply_spread_max": 0.01,                 # (max - min) / mean of the supply current over the rows
     "delay_max_s": {"tt": {"5fF": 60e-9, "50fF": 100e-9},
                     "ss": {"5fF": 80e-9, "50fF": 130e-9}},
 }
 
 
-def pex_sim(cell, pex, work):
-    return xbench.dc(cell, pex, work)
+def pex_sim(cell, pex, work, *, bias=None):
+    return xbench.dc(cell, pex, work, bias=bias)
 
 
-def bench_delay(cell, pex, work):
-    return xbench.delay(cell, pex, work)
+def bench_delay(cell, pex, work, *, bias=None):
+    return xbench.delay(cell, pex, work, bias=bias)

@@ -1,17 +1,22 @@
 """crs_c2d: CMOS single-rail A (0 / VDD) to MCML differential Y = A, for 0.5 V.
 
-Circuit: an MCML half-circuit (MIL load at VBP with bulk on drain, MIA gate A, MIT tail
-of I_SS/2 at VBN) makes AB = not A at MCML levels (VDD, VDD - swing); A and AB drive the
-crs_buf_x1 core (pair MA/MB on the tail MT, loads MPY/MPN), so the pair always sees at
-least the MCML swing between its gates (A = VDD vs AB = VDD - swing; A = 0 vs AB = VDD).
+Circuit: a static CMOS inverter (MIN: nfet_01v8_lvt, MIP: pfet_01v8) makes AB = not A at
+full CMOS swing; A and AB drive the crs_buf_x1 core (pair MA/MB on the tail MT, loads
+MPY/MPN). Both pair gates always sit at opposite rails, so the tail current is fully
+steered in either state and the supply current does not follow A (the inverter draws only
+its leakage, pA, at rest).
 
 Floorplan (left to right):
   - crs_buf_x1's core: Y island | MB (gate AB) MA (gate A), pads meeting at the axis |
     Y_N island (mirrored about the axis); the tail MT over the pair, a p+ tap beside it
-  - MIA (lower row) with MIT over it (upper row), between the Y_N island and
-  - the AB island (mirrored: drain column on its inner end) at the right end
-  - two met1 tracks in the lower half: A (MA's gate riser to MIA's gate riser) and
-    AB (MB's gate riser, MIA's drain, the AB island's drain column)
+  - the inverter, right of the Y_N island (its own n-well a nwell.2a away from the
+    island's): MIN in the lower row, sources strapped below it onto the bottom VGND li strip,
+    gate bar and drain strap above; MIP in the upper row (an n-well tied
+    to VPWR by its own tap, sources on the VPWR rail), gate bar and drain strap above.
+    The two gate pads sit one above the other and are joined by one li1 column (A); the
+    drain straps run right, past MIP's well tap, to one li1 column (AB)
+  - two met1 tracks in the lower half: A (MA's gate riser to the A column) and
+    AB (MB's gate riser to the AB column)
 """
 from __future__ import annotations
 
@@ -21,23 +26,19 @@ from layout.mcml import island_edge_margin, island_width, load_island
 from layout.primitives import gate_pad_reach, li_to_met2, mos, mos_width, tap, tap_min_box
 from layout.template import (pin_pad_half, pin_y_above_rail, CELL_H, HD_LI_RAIL_H, RAIL_W, ROW_H, SITE_W, bias_y, frame, li_grid_x,
                              li_grid_y, nearest_li_x)
-from layout.xcell import mcon_pad_dims, tail_implants, track
+from layout.xcell import mcon_pad_dims, pisland, tail_implants, track
 from rules import R, snap
 from sizer.table import device
 
 CELL = "crs_c2d"
 GRID = SITE_W
 OUT_PIN_ROW = 3  # li1 grid row of the output pins (y = 1.19), below the met1 tracks
-A_TRACK_ROW = 4  # met1 track heights: li1 grid rows 4 (1.53) and 5 (1.87) + half a row
-AB_TRACK_Y_ROWS = 5.5
-
-
 
 
 def build(cell: str = CELL) -> CellBuilder:
     mt, ma, mb = device(cell, "MT"), device(cell, "MA"), device(cell, "MB")
-    py, pn, pl = device(cell, "MPY"), device(cell, "MPN"), device(cell, "MIL")
-    it, ia = device(cell, "MIT"), device(cell, "MIA")
+    py, pn = device(cell, "MPY"), device(cell, "MPN")
+    inn, inp = device(cell, "MIN"), device(cell, "MIP")
     assert (ma.w, ma.l, ma.nf) == (mb.w, mb.l, mb.nf) and (py.w, py.l, py.nf, py.m) == (pn.w, pn.l, pn.nf, pn.m)
     b = CellBuilder(cell)
     enc = R("licon.5c")
@@ -58,11 +59,13 @@ def build(cell: str = CELL) -> CellBuilder:
         j += 1
     axis = snap(pad_ab + j * GRID / 2)
     yn_well_x1 = snap(2 * axis - x_isl)  # right edge of the Y_N island's n-well
-    # MIA / MIT: gate pads on the left, difftap.9 from the Y_N island's n-well
-    x_inv = snap(yn_well_x1 + R("difftap.9") + reach)
-    it_w, ia_w = mos_width(it.l, it.nf), mos_width(ia.l, ia.nf)
-    ab_well_x0_min = snap(x_inv + max(it_w, ia_w) + R("difftap.9"))
-    need = ab_well_x0_min + island_width(pl) + x_isl
+    # the inverter: MIP's n-well (VPWR) a nwell.2a from the Y_N island's (Y_N); MIN's diffusion
+    # starts where MIP's does, so their gate pads line up
+    x_inv_diff = snap(yn_well_x1 + R("nwell.2a") + R("difftap.8"))
+    in_w = max(mos_width(inn.l, inn.nf), mos_width(inp.l, inp.nf))
+    inv_well_x1 = snap(x_inv_diff + mos_width(inp.l, inp.nf) + R("difftap.3") + R("licon.1") + R("difftap.10"))
+    assert x_inv_diff + in_w <= inv_well_x1
+    need = inv_well_x1 + x_isl  # the AB column sits in the edge margin, li.3 outside the tap
     n_sites = int(-(-round(need * 1000) // round(SITE_W * 1000)))
     f = frame(b, n_sites)
     width = f.width
@@ -116,30 +119,36 @@ def build(cell: str = CELL) -> CellBuilder:
     cover = tap(b, "p", tb)
     b.rect("li1", Box(cover.x0, cover.y0, cover.x1, CELL_H))
 
-    # --- the AB half-circuit: MIA (lower row), MIT over it, the AB island at the right end ---
-    mia = mos(b, x0=x_inv, y0=pair_y0, w=ia.w, l=ia.l, nf=ia.nf, kind="n", lvt=True, side="down", pads=("left",))
-    ab_isl = load_island(MirroredView(b, width / 2), x_nwell=x_isl, dev=pl, drain_down_to=snap(ab_y - R("ct.1")))
-    ab_drain = Box(width - ab_isl.drain.x1, ab_isl.drain.y0, width - ab_isl.drain.x0, ab_isl.drain.y1)
-    ab_well_x0 = snap(width - ab_isl.nwell.x1)
-    assert ab_well_x0 >= mia.diff.x1 + R("difftap.9") - 1e-9
-    mit = mos(b, x0=x_inv, y0=snap(tail_yd1 - it.w), w=it.w, l=it.l, nf=it.nf, kind="n", lvt=True,
-              side="down", pads=("left",))
-    assert ab_well_x0 >= mit.diff.x1 + R("difftap.9") - 1e-9
-    tail_implants(b, mit.diff, width)
-    rx = snap(mia.s_strap.cx)
-    b.rect("li1", Box(snap(rx - R("li.1") / 2), mit.d_strap.y0, mit.d_strap.x1, mit.d_strap.y1))
-    b.landmarks["riser_MIT"] = b.rect("li1", Box(snap(rx - R("li.1") / 2), mia.s_strap.y0,
-                                                 snap(rx + R("li.1") / 2), mit.d_strap.y1))
-    _vbn_gate(b, mit)
-    pad_ia = mia.gate_pads["left"]
-    b.rect("li1", Box(pad_ia.x0, pad_ia.y0, pad_ia.x1, snap(a_y + R("ct.1") / 2)))
-    b.landmarks["gate_pad_MIA"] = pad_ia
+    # --- the inverter: MIN (lower row) and MIP (upper row, its own VPWR n-well) ----------------
+    x_inv = snap(x_inv_diff)
+    # MIN's implants keep their full spacing from the bottom edge, where a row stacked below
+    # may end a band of its own (a tail's nsdm/lvtn); its source strap drops onto the VGND strip
+    yn0 = snap(max(R("nsd.5a") + R("nsd.2"), R("lvtn.3a") / 2 + R("lvtn.2")))
+    mn = mos(b, x0=x_inv, y0=yn0, w=inn.w, l=inn.l, nf=inn.nf, kind="n", lvt=True, side="up", pads=("left",))
+    b.rect("li1", Box(mn.s_strap.x0, 0, mn.s_strap.x1, mn.s_strap.y1))
+    pi = pisland(b, x_nwell=snap(x_inv - R("difftap.8")), high=inp, tap_to_vpwr=True)
+    mp = pi.rows["high"]
+    assert pi.nwell.x0 >= yn_well_x1 + R("nwell.2a") - 1e-9
+    assert mn.diff.y1 + R("difftap.9") <= pi.nwell.y0 + 1e-9
+    pad_n, pad_p = mn.gate_pads["left"], mp.gate_pads["left"]
+    assert abs(pad_n.x0 - pad_p.x0) < 1e-9
+    b.landmarks["gate_pad_MIN"] = pad_n
+    a_lo = min(pad_n.y0, snap(a_y - R("ct.1") / 2))
+    assert a_lo >= mn.s_strap.y1 + R("li.3") - 1e-9
+    b.landmarks["a_column"] = a_col = b.rect("li1", Box(pad_n.x0, a_lo, pad_n.x1, pad_p.y1))
+    assert a_col.x1 + R("li.3") <= mp.s_strap.x0 + 1e-9
+    # AB: both drain straps run right, past the well tap column, to one li1 column
+    abx0 = snap(pi.tap.x1 + R("li.3"))
+    ab_col = b.rect("li1", Box(abx0, mn.d_strap.y0, snap(abx0 + R("li.1")), mp.d_strap.y1))
+    assert mp.d_strap.y0 >= pi.tap.y1 + R("li.3") - 1e-9
+    for g in (mn, mp):
+        b.rect("li1", Box(g.d_strap.x0, g.d_strap.y0, ab_col.x1, g.d_strap.y1))
+    b.landmarks["ab_column"] = ab_col
+    assert ab_col.x1 <= width - R("li.3") and ab_col.y0 <= ab_y - R("ct.1") / 2 and a_col.y0 <= a_y - R("ct.1") / 2
 
     # --- met1 tracks ----------------------------------------------------------------------
-    b.landmarks["track_A"] = track(b, a_y, [pad_a.cx, pad_ia.cx])
-    d_ia = mia.d_cols[len(mia.d_cols) // 2]
-    assert d_ia.y0 <= ab_y - R("ct.1") / 2 <= d_ia.y1 and ab_drain.y0 <= ab_y - R("ct.1") / 2
-    b.landmarks["track_AB"] = track(b, ab_y, [pad_b.cx, d_ia.cx, ab_drain.cx])
+    b.landmarks["track_A"] = track(b, a_y, [pad_a.cx, a_col.cx])
+    b.landmarks["track_AB"] = track(b, ab_y, [pad_b.cx, ab_col.cx])
     return b
 
 

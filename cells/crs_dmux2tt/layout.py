@@ -17,7 +17,8 @@ runs round the device's right end down to the same height.
 from __future__ import annotations
 
 from layout.builder import Box
-from layout.mcml_cell import Context, Lower, Upper, _mcon, _mcon_pad_dims, build_two_row, met2_join, upper_wire_y
+from layout.mcml_cell import Context, Lower, Upper, build_two_row, met2_join, upper_wire_y
+from layout.xcell import mcon_pad, mcon_pad_dims
 from layout.primitives import mos, mos_width, tap, tap_min_box
 from layout.template import CELL_H, RAIL_W, li_grid_y, nearest_li_x, pin_pad_half
 from rules import R, snap
@@ -57,7 +58,7 @@ def _equaliser(b, ctx: Context) -> None:
     p = _eq_plan(cell)
     d = p["dev"]
     y_w = upper_wire_y(ctx)
-    hx, hy = (v / 2 for v in _mcon_pad_dims())
+    hx, hy = (v / 2 for v in mcon_pad_dims())
     # diffusion y so that the source strap (below it, side 'up') is centred on the wire
     y0 = snap(y_w - R("licon.5c") + R("li.5") + R("li.3") + R("li.1") / 2)
     # gate pad (left end) centred on the li1 grid: the CK pin column
@@ -74,9 +75,9 @@ def _equaliser(b, ctx: Context) -> None:
     b.landmarks["gate_pad_CK"] = pad
     # Y: source strap -> met1 wire -> left island's drain column
     xs = g.s_cols[0].cx
-    _mcon(b, xs, y_w)
+    mcon_pad(b, xs, y_w)
     col_l = ctx.drains["Y"]
-    _mcon(b, col_l.cx, y_w)
+    mcon_pad(b, col_l.cx, y_w)
     b.rect("met1", Box(snap(col_l.cx - hx), snap(y_w - hy), snap(xs + hx), snap(y_w + hy)))
     # Y_N: drain strap -> right past the last source column -> down to the wire's height
     dx0 = snap(x0 + p["drop_x0"])
@@ -84,9 +85,9 @@ def _equaliser(b, ctx: Context) -> None:
     b.rect("li1", Box(g.d_strap.x0, g.d_strap.y0, dx1, g.d_strap.y1))
     b.rect("li1", Box(dx0, snap(y_w - R("li.1") / 2), dx1, g.d_strap.y1))
     xd = snap((dx0 + dx1) / 2)
-    _mcon(b, xd, y_w)
+    mcon_pad(b, xd, y_w)
     col_r = ctx.drains["Y_N"]
-    _mcon(b, col_r.cx, y_w)
+    mcon_pad(b, col_r.cx, y_w)
     b.rect("met1", Box(snap(xd - hx), snap(y_w - hy), snap(col_r.cx + hx), snap(y_w + hy)))
     # n-tap on VPWR: its li1 drops onto the VPWR-strapped lower devices below
     tb = tap_min_box(snap(x0 + p["tap_x0"]), g.diff.y0)

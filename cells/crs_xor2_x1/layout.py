@@ -8,8 +8,7 @@ A drives MA1 and MA3, A_N drives MA4 and MA2: the outer gate pads carry the pins
 the inner ones are joined to them on met2 (A_N along the pin row, A on a leg-and-
 bridge level above it, so the two joins cross nothing).
 """
-from layout.mcml_cell import Context, Lower, Upper, build_two_row, met2_join, track_ys
-from layout.template import MET2_GRID
+from layout.mcml_cell import Context, Lower, Upper, bridge_y, build_two_row, met2_join
 
 LOWER = [
     Lower("MA1", top="CSA", bottom="Y", gate="A"),
@@ -22,18 +21,9 @@ LOWER = [
 UPPER = [Upper("MT", drain="TAIL", over="MS1")]
 
 
-def _bridge_y() -> float:
-    """The met2 grid row just above the lower row's met1 tracks (the A join's bridge)."""
-    pitch, off = MET2_GRID
-    k = 0
-    while off + pitch * k < track_ys()[-1]:
-        k += 1
-    return round(off + pitch * k, 3)
-
-
 def _join_inputs(b, ctx: Context) -> None:
     met2_join(b, [ctx.pads["MA4"].cx, ctx.pads["MA2"].cx], ctx.pin_y, pin="A_N")
-    met2_join(b, [ctx.pads["MA1"].cx, ctx.pads["MA3"].cx], ctx.pin_y, _bridge_y(), pin="A")
+    met2_join(b, [ctx.pads["MA1"].cx, ctx.pads["MA3"].cx], ctx.pin_y, bridge_y(), pin="A")
 
 
 def build(cell: str = "crs_xor2_x1"):

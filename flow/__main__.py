@@ -1,0 +1,5 @@
+import sys
+
+from flow.make import main
+
+sys.exit(main())

@@ -56,3 +56,52 @@ finger each, L = 0.15 um (minimum):
 Off currents at 0.5 V: nfet_01v8_lvt 1.1 pA/um, pfet_01v8 11 pA/um (tt). Pre-layout,
 5 fF: evaluation 94 ns (tt), 435 ns (ss) with W_p = 0.75; extracted figures are in
 lib/datasheet/crs_wddl_*.md.
+
+## One bias for every stack, constant current (issue 9)
+
+Measured on the library's own bias (the Magic-extracted crs_bias fed by I_REF = 300 nA,
+its tracks loaded by 31 more crs_buf_x1 gates: testbench/bias.py), extracted cells, 0.5 V.
+
+**Rule: every device between a tail and its load has the reference pair's width per
+ampere** (crs_buf_x1: 8 um per side for 300 nA, i.e. 26.7 um/uA of the current that device
+carries), so one VBN serves 2-high and 3-high stacks alike (`tests/test_sizer_table.py`,
+`test_stacked_devices_at_the_reference_pair_width`). The series-gated cells (mux2t, and2,
+xor2) had their select and A/B devices at half that width (nf 2 of 2 um): those need more
+V_GS at the same current, the tail is left less V_DS, and on the shared VBN its current
+collapsed to 238 nA tt / 182 nA ss (crs_buf_x1: 298 / 295 nA), swing 0.157 V at ss against
+a stated 0.18 V. At the reference width (nf 4 for x1, nf 8 for x2):
+
+| xor2 devices (select, pair) | I tt / ss (nA) | swing tt / ss (V) |
+|---|---|---|
+| nf 2, nf 2 (before) | 238 / 182 | 0.181 / 0.157 |
+| nf 4, nf 4 (chosen: the rule) | 278 / 248 | 0.203 / 0.202 |
+| nf 8, nf 8 (twice the rule; pre-layout) | 299 / 296 | (twice the area) |
+
+The 3-high cells still draw 7 % (tt) / 16 % (ss) less than crs_buf_x1 (the third device's
+V_DS comes out of the tail's), well inside the stated swing; nf 8 would match the buffer's
+current but doubles the lower row for no swing the datasheet asks for.
+
+**crs_and2: both B branches the same stack.** B_N used to steer the tail through one device
+(MS2) straight onto Y, a 2-high stack beside the B branch's 3-high one: the cell drew 53 nA
+(tt) / 83 nA (ss) more with B = 0 (spread 15 % / 30 %). Now MS2 feeds a pair of its own,
+MA3 (gate A) and MA4 (gate A_N), both drains on Y: the same stack as the A pair's, so the
+tail, A and A_N see the same load whatever B is. Extracted: 278.45-278.49 nA tt (spread
+0.015 %), 247.56-247.64 nA ss (0.032 %), swing >= 0.203 / 0.202 V.
+
+**crs_c2d: a CMOS inverter, not an MCML half-circuit.** The old AB stage (an MCML
+half-circuit of I_SS/2) drew its current only while A = 1: 298 vs 448 nA. Now a static
+inverter (MIN nfet_01v8_lvt 2 x 0.84/0.15, MIP pfet_01v8 10 x 1.5/0.15) makes AB at full
+CMOS swing, so the pair is fully steered in both states: 298.3 / 298.4 nA tt, 294.7 / 294.7
+nA ss (spread 0.035 % / 0.005 %); the inverter adds only leakage (about 1 pA/um nfet,
+11 pA/um pfet). MIP is wide because A falling is the slow edge: both pair gates are then
+low (the pair off, TAIL at 0 V) until AB has risen to the pair's threshold, and at ss the
+pfet gives ~19 nA/um. Extracted worst delay A -> Y at ss: 5 fF 91 ns with 6 um (over the
+stated 80 ns), 74 ns with 12 um, 68 ns with 15 um (chosen); at tt 35 ns.
+
+**crs_d2c: a complementary twin.** A pair into a pfet mirror draws its tail current while
+its output is high but only a starved fraction while the output is pulled low (the low
+output leaves the tail no V_DS): 27 / 140 nA tt, 13 / 98 nA ss. The cell now has a second,
+identical stage with A and A_N swapped (its output YB an internal net): one stage is
+always high and the other low, so the supply current is I_high + I_low in both states:
+166.9 nA tt, 110.4 nA ss, spread < 0.001 % (bound 5 %). Its layout is the first stage's
+copied one stage width to the right, so both see the same parasitics.
