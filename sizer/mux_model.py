@@ -46,7 +46,7 @@ VDD = 0.5
 V_S = 0.2            # target single-ended swing (replica set point, verify/pexsim.py)
 A_TARGET = 1.4       # MCML needs A_v > 1.4 (paper, ref [31]); met at GAIN_CORNER, reported at both
 GAIN_CORNER = "tt"
-N_SEL = 8            # triple-tail select devices = N x pair (template rule)
+N_SEL = 16           # triple-tail select devices = N x pair (eq 5a: off-pair residual I_t/(1+N); see sizer/README.md)
 CORNERS = ("tt", "ss")
 SIZING_CORNER = "ss"  # loads: VBP >= 0 at ss
 # template geometry (um)
@@ -289,6 +289,18 @@ def _ref_load_w_per_amp() -> float:
     return w / iss
 
 
+def _ref_pair_w_per_amp() -> float:
+    """Width (um) per ampere of one device of the reference buffer's pair (crs_buf_x1 MA: the
+    current that device carries at full steering is the cell's I_SS)."""
+    cell = REF_TAIL[0]
+    with open(DEVICES_CSV, newline="") as fh:
+        r = next(r for r in csv.DictReader(fh) if r["cell"] == cell and r["device"] == "MA")
+    w = float(r["w"]) * int(r["nf"]) * int(r["m"])
+    with open(HERE / "cells.csv", newline="") as fh:
+        iss = next(float(r["iss_a"]) for r in csv.DictReader(fh) if r["cell"] == cell)
+    return w / iss
+
+
 def _even_ceil(x: float, lo: int = 2) -> int:
     n = max(lo, math.ceil(x - 1e-9))
     return n + (n % 2)
@@ -341,6 +353,16 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
             break
         nf_pair += 2
     notes.append(f"pair: smallest even nf with A_v({GAIN_CORNER}) >= {A_TARGET} (headroom-aware g_m R_p) -> {nf_pair}")
+    # the library's rule (sizer/README.md, issue 9): every device between a tail and its load has the
+    # reference pair's width per ampere of the current it carries, so one VBN serves 2- and 3-high stacks
+    nf_rule = _even_ceil(i_t * _ref_pair_w_per_amp() / PAIR_W)
+    if nf_pair > nf_rule:  # the rule wins (one VBN for the library); the report gives the gain it leaves
+        a_rule = predict_gain(kind, nf_rule, nf_tail, params, GAIN_CORNER, i_t)[0]
+        notes.append(f"pair: the model's A_v({GAIN_CORNER}) at the rule's nf {nf_rule} is {a_rule:.2f} < {A_TARGET} "
+                     f"(simulated gain: sizer/mux_report.md)")
+    nf_pair = nf_rule
+    notes.append(f"pair: shared VBN -> {_ref_pair_w_per_amp() * 1e-6:.1f} um/uA like {REF_TAIL[0]} MA "
+                 f"-> nf {nf_pair} (every device between tail and load, the series-gated SEL pair too)")
     devs: dict[str, DevSize] = {}
     if kind == "tt":
         for d in ("TA", "TB"):
@@ -473,6 +495,12 @@ def report(sizes: dict[str, CellSize], sims: dict[str, dict], params: dict) -> s
       "|V(Y) - V(Y_N)| over the 8 static rows; gain: d(V_Y - V_Y_N)/d(V_in - V_in_N) at the output crossing, worst of "
       "4 sweeps (A swept with S=1, B=0/1; B swept with S=0, A=0/1); NM: V_OH - V_IH at the unity-gain points "
       "(differential volts), worst side and sweep. Error = (model - sim)/sim.\n\n")
+    w(f"Sizing rules the model now follows (sizer/README.md): every device between a tail and its load at the "
+      f"reference pair's width per ampere (crs_buf_x1 MA: 26.7 um/uA; triple-tail pairs nf 2 / 4, series-gated "
+      f"SEL and data pairs nf 4 / 8 at x1 / x2), and triple-tail select devices N = {N_SEL} x the pair (the off "
+      f"pair's eq 5a residual I_t/(1+N) lands on the rail its own input picks and lowers the output high level when "
+      f"A != B; N = 16 halves the 8-row high-level range of N = 8). The model's gain falls below A_v = {A_TARGET} at "
+      f"these sizes where the simulation does not: see the gain columns.\n\n")
     w("## Fitted parameters (27 C)\n\n| corner | device | kp = mu C_ox (uA/V^2) | V_T lin (V) | n (op. range) | n steepest | V_T sat (V) | R_DSW (ohm um) | kp_eff (uA/V^2) | V_T,eff (V) |\n|---|---|---|---|---|---|---|---|---|---|\n")
     for c, v in params["corners"].items():
         for k, x in v["nfet"].items():
@@ -521,18 +549,22 @@ Notes
   column "eq 8 ideal tail", +16..20 % on the triple-tail). The model column uses eq 8 with the current
   that flows at 0.5 V: the fitted EKV devices squeeze the tail (V_DS 0.01-0.06 V), the triple-tail
   replica (the N-times-wider select device) passes more than the data path, and the off half's
-  residual (eq 5a/7b) subtracts. Series-gated: within 1 %. Triple-tail: -11/-17 % (model low), the rest
+  residual (eq 5a/7b) subtracts. Series-gated: within 1 %. Triple-tail: -8/-12 % (model low), the rest
   being the load's non-linearity (pfet with bulk on drain is not eq 3's linear R_p).
 - Gain: ideal-tail ref 001 gives 2.75 everywhere (+44..+170 %). At the crossing both data gates sit
   at V_DD - 0.1 V and the tail is squeezed hardest, so the current the pair steers drops to 36-75 %
-  of I_t; with that current the weak-inversion gain is within 27 % (tt, model low: the load's
-  small-signal resistance at the crossing exceeds its chord value) and 20 % (ss).
+  of I_t; with that current the weak-inversion gain is within 17 % except the series-gated cells at tt
+  (nf 4 / 8 since issue 9): model 1.84, simulation 2.68 (-31 %, outside the 30 % the tests hold the
+  model to): the model squeezes the tail at the crossing (I_cross/I_rep 0.67) where the simulation
+  shows almost none at tt (2.68 of the ideal-tail 2.75); at ss both agree (1.47 / 1.55). Unresolved.
 - NM: eq 10 is zero at A_v = sqrt(2) and negative below, while the simulated transfer curve keeps
   regenerating (its peak gain sits away from the crossing, where the tail recovers): eq 10 cannot
   predict NM for these cells (errors > 85 %); it is reported, not used for sizing.
 - Sizing rule used: loads eq 14 at ss with VBP = 0 (fewest even nf); pairs eq 15/16 (-> W_MIN), then
-  the fewest even nf with headroom-aware A_v >= 1.4 at tt (paper ref [31]); select = 8 x pair; tails at
-  the crs_buf_x1 current per finger (shared VBN). All 8 rows pass pre-layout at tt and ss.
+  the reference pair's width per ampere (crs_buf_x1 MA, shared VBN: nf 2 / 4 triple-tail, nf 4 / 8
+  series-gated; the model's own A_v >= 1.4 check is reported, not used: it asks nf 4 for the triple-tail
+  where the simulation gives 1.33 / 0.84 at nf 2); select = 16 x pair; tails at the crs_buf_x1 current
+  per finger (shared VBN). All 8 rows pass pre-layout at tt and ss.
 """
 
 

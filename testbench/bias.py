@@ -32,6 +32,8 @@ GATES_PER_BIAS = 32          # crs_bias is stated for 32 crs_buf_x1-sized tails 
 INPUT_LOW_DROP_V = 0.2       # MCML low input level: VDD - this (the library's nominal swing)
 ALIASES = {"VSUBS": "VGND", "VNB": "VGND", "VPB": "VPWR"}  # ports Magic may add
 GLOBAL_NETS = ("VBN", "VBP", "VGND")
+TEMP_C = 25               # every bench and the Liberty (tt_025C / ss_025C) at 25 C, not ngspice's 27 C
+LOOP_R_OHM = 1e3           # series resistance of the load copy's pins (see lines())
 
 
 @dataclass(frozen=True)
@@ -63,12 +65,7 @@ class LibraryBias:
              f"Iref VPWR_BIAS VBN {iref:g}",
              instance_line(self.bias_netlist, BIAS_CELL, "Xbias", vpwr="VPWR_BIAS")]
         if nload:
-            L += [f"VLOAD VPWR_LOAD 0 {vdd}", f"VLA LOAD_A 0 {vdd}", f"VLAN LOAD_AN 0 {vdd - INPUT_LOW_DROP_V:.6g}",
-                  "ELBN LBN_E 0 VBN 0 1", "VLBN LBN_E LBN 0", f"FLBN VBN 0 VLBN {nload}",
-                  "ELBP LBP_E 0 VBP 0 1", "VLBP LBP_E LBP 0", f"FLBP VBP 0 VLBP {nload}",
-                  instance_line(self.load_netlist, LOAD_CELL, "Xload", vpwr="VPWR_LOAD",
-                                rename={"A": "LOAD_A", "A_N": "LOAD_AN", "Y": "LOAD_Y", "Y_N": "LOAD_YN",
-                                        "VBN": "LBN", "VBP": "LBP"})]
+            L += block_load_lines(self.load_netlist, vdd, nload)
         return L
 
     def alter_vdd(self, vdd: float) -> list[str]:
@@ -78,6 +75,24 @@ class LibraryBias:
             L += [f"alter VLOAD dc = {vdd:.6g}", f"alter VLA dc = {vdd:.6g}",
                   f"alter VLAN dc = {max(0.0, vdd - INPUT_LOW_DROP_V):.6g}"]
         return L
+
+
+def block_load_lines(load_netlist: Path, vdd: float, gates: float, load_cell: str = LOAD_CELL) -> list[str]:
+    """`gates` idle crs_buf_x1 gates on VBN/VBP as ONE extracted copy: its bias pins hang on copies
+    of the tracks (E sources) and F sources draw `gates` times its pin currents from the tracks.
+
+    The copy's pins sit behind LOOP_R_OHM: it breaks the ideal E->F loop, on which ngspice's
+    step control fails at fast edges (a WDDL transient aborted with "timestep too small" on
+    vlbp#branch); the pins draw at most nA (gate leakage, C dV/dt), so the drop is microvolts.
+    Vectors: i(VLOAD) (the copy's supply, one gate)."""
+    return [f"VLOAD VPWR_LOAD 0 {vdd}", f"VLA LOAD_A 0 {vdd}", f"VLAN LOAD_AN 0 {vdd - INPUT_LOW_DROP_V:.6g}",
+            "ELBN LBN_E 0 VBN 0 1", f"RLBN LBN_E LBN_R {LOOP_R_OHM:g}", "VLBN LBN_R LBN 0",
+            f"FLBN VBN 0 VLBN {gates:.6g}",
+            "ELBP LBP_E 0 VBP 0 1", f"RLBP LBP_E LBP_R {LOOP_R_OHM:g}", "VLBP LBP_R LBP 0",
+            f"FLBP VBP 0 VLBP {gates:.6g}",
+            instance_line(load_netlist, load_cell, "Xload", vpwr="VPWR_LOAD",
+                          rename={"A": "LOAD_A", "A_N": "LOAD_AN", "Y": "LOAD_Y", "Y_N": "LOAD_YN",
+                                  "VBN": "LBN", "VBP": "LBP"})]
 
 
 def instance_line(netlist: Path, cell: str, inst: str, *, vpwr: str = "VPWR", prefix: str = "",
@@ -105,6 +120,6 @@ def deck_head(title: str, corner: str, netlists: list[Path], bias: LibraryBias) 
     """Title, the kit's corner, the bias/load includes and the DUT netlists (each once)."""
     inc = [str(Path(n).resolve()) for n in netlists]
     own = {str(Path(bias.bias_netlist).resolve()), str(Path(bias.load_netlist).resolve())}
-    L = [f"* {title}", f".lib {kit_lib()} {corner}"] + bias.includes()
+    L = [f"* {title}", f".lib {kit_lib()} {corner}", f".temp {TEMP_C:g}"] + bias.includes()
     L += [f".include {n}" for n in dict.fromkeys(inc) if n not in own]
     return L

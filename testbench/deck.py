@@ -163,14 +163,22 @@ def cross(t, y, t0: float, rising: bool, level: float = 0.0) -> float | None:
     return float(t[k] + (t[k + 1] - t[k]) * (level - y[k]) / (y[k + 1] - y[k]))
 
 
+def _window(t, y, a: float, b: float):
+    """Samples of y inside [a, b] with the end points interpolated (a simulator's step may skip the window)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    if not (t[0] <= a < b <= t[-1]):
+        raise ValueError(f"window [{a:g}, {b:g}] outside the trace [{t[0]:g}, {t[-1]:g}]")
+    m = (t > a) & (t < b)
+    return np.concatenate(([a], t[m], [b])), np.concatenate(([np.interp(a, t, y)], y[m], [np.interp(b, t, y)]))
+
+
 def mean(t, y, a: float, b: float) -> float:
-    """Time average of y over [a, b] (trapezoid on the samples inside)."""
-    m = (t >= a) & (t <= b)
-    if m.sum() < 2:
-        raise ValueError(f"fewer than 2 samples in [{a:g}, {b:g}]")
-    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+    """Time average of y over [a, b] (trapezoid; end points interpolated)."""
+    tw, yw = _window(t, y, a, b)
+    return float(np.trapezoid(yw, tw) / (b - a))
 
 
 def integral(t, y, a: float, b: float) -> float:
-    m = (t >= a) & (t <= b)
-    return float(np.trapezoid(y[m], t[m]))
+    """Integral of y over [a, b] (trapezoid; end points interpolated)."""
+    tw, yw = _window(t, y, a, b)
+    return float(np.trapezoid(yw, tw))

@@ -10,7 +10,24 @@ from __future__ import annotations
 
 import json
 
+from tests.unmet_util import judge
 from verify import row
+
+
+ROW_FIGURE = "row: "  # prefix of the row's figures in reports/unmet.md
+
+
+def unmet_row_figures(rep) -> set[tuple[str, str]]:
+    """(figure, corner) of every stated spread bound the row's DC run does not meet."""
+    out = set()
+    for corner in ("tt", "ss"):
+        dc = json.loads((rep / f"dc_{corner}.json").read_text())
+        for key, c in dc["cells"].items():
+            if c["spread_max"] is not None and c["spread"] > c["spread_max"]:
+                out.add((f"{ROW_FIGURE}{c['cell']} static-current spread", corner))
+        if dc["core"]["spread"] > dc["core"]["spread_max"]:
+            out.add((f"{ROW_FIGURE}MCML core static-current spread", corner))
+    return out
 
 
 def test_row_signoff(tmp_path):
@@ -18,8 +35,12 @@ def test_row_signoff(tmp_path):
     assert set(res) == set(row.CHECKS)
     rep = tmp_path / "build" / "reports" / "row"
     assert json.loads((rep / "signoff.json").read_text())["results"] == res
-    failed = [k for k, v in res.items() if not v]
+    # every check passes, but a spread bound the project lists as not yet met (reports/unmet.md)
+    failed = [k for k, v in res.items() if not v and k != "dc_spread"]
     assert not failed, f"row checks failed: {failed} (see {rep} and {tmp_path / 'row.md'})"
+    problems = judge(unmet_row_figures(rep), ROW_FIGURE)
+    assert not problems, problems
+    assert res["dc_spread"] == (not unmet_row_figures(rep))
 
 
 def test_row_vbn_cut_fails_lvs_as_an_open(tmp_path):

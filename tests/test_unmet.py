@@ -1,26 +1,10 @@
 """reports/unmet.md: the one committed list of stated figures not yet met (printed by .ci/run)."""
 from pathlib import Path
 
+from tests.unmet_util import unmet_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 UNMET = ROOT / "reports" / "unmet.md"
-HEADER = ["figure", "target", "measured", "corner"]
-
-
-def unmet_rows(text: str) -> list[list[str]]:
-    """The table rows under the header (figure, target, measured, corner); raises on a malformed table."""
-    lines = [l.strip() for l in text.splitlines() if l.strip().startswith("|")]
-    if not lines:
-        raise ValueError("no table")
-    head = [c.strip() for c in lines[0].strip("|").split("|")]
-    if head != HEADER:
-        raise ValueError(f"header {head} != {HEADER}")
-    rows = []
-    for l in lines[2:]:
-        cells = [c.strip() for c in l.strip("|").split("|")]
-        if len(cells) != 4 or not all(cells):
-            raise ValueError(f"row needs 4 non-empty cells: {l}")
-        rows.append(cells)
-    return rows
 
 
 def test_unmet_list_is_a_well_formed_table():

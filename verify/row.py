@@ -34,7 +34,7 @@ from pathlib import Path
 import klayout.db as db
 
 from layout.builder import DBU, Box, CellBuilder
-from layout.template import CELL_H, MET2_GRID, ROW_H
+from layout.template import CELL_H, MET2_GRID
 from netlist.cdl import cdl_text
 from rules import R, snap, snap_up
 from sizer import table

@@ -30,7 +30,7 @@ import numpy as np
 
 from sizer import table
 from spice import kit_lib, parse_echo, run_ngspice, subckt_lines, subckt_ports
-from testbench.bias import BIAS_CELL, GATES_PER_BIAS, INPUT_LOW_DROP_V, LOAD_CELL, instance_line
+from testbench.bias import BIAS_CELL, GATES_PER_BIAS, INPUT_LOW_DROP_V, LOAD_CELL, TEMP_C, block_load_lines
 from verify import row as rw
 
 CORNERS = ("tt", "ss")
@@ -244,9 +244,8 @@ def deck(sub: Path, ports: list[str], corner: str, load_netlist: Path, states, t
     if nload < 0:
         raise rw.RowError(f"the row's {row_gates():.2f} tails exceed the {GATES_PER_BIAS} one {BIAS_CELL} serves")
     frees = free_inputs()
-    drv = _drivers()
     nets = rw.pin_nets()
-    L = [f"* crs_row extracted bench, {corner}, {vdd} V", f".lib {kit_lib()} {corner}",
+    L = [f"* crs_row extracted bench, {corner}, {vdd} V", f".lib {kit_lib()} {corner}", f".temp {TEMP_C:g}",
          f".include {Path(sub).resolve()}", f".include {Path(load_netlist).resolve()}",
          f"VPWR VPWR 0 {vdd}", "VGND VGND 0 0", f"Iref VPWR VBN {iref:g}"]
     for inst, _ in powered():
@@ -269,12 +268,7 @@ def deck(sub: Path, ports: list[str], corner: str, load_netlist: Path, states, t
             L.append(f"VIN_{node} {node} 0 dc {dc:.6g} pwl({' '.join(pts)})")
     # the rest of the block on the tracks (testbench/bias.py's load copy)
     if nload > 0:
-        L += [f"VLOAD VPWR_LOAD 0 {vdd}", f"VLA LOAD_A 0 {vdd}", f"VLAN LOAD_AN 0 {vdd - INPUT_LOW_DROP_V:.6g}",
-              "ELBN LBN_E 0 VBN 0 1", "VLBN LBN_E LBN 0", f"FLBN VBN 0 VLBN {nload:.6g}",
-              "ELBP LBP_E 0 VBP 0 1", "VLBP LBP_E LBP 0", f"FLBP VBP 0 VLBP {nload:.6g}",
-              instance_line(load_netlist, LOAD_SUBCKT, "Xload", vpwr="VPWR_LOAD",
-                            rename={"A": "LOAD_A", "A_N": "LOAD_AN", "Y": "LOAD_Y", "Y_N": "LOAD_YN",
-                                    "VBN": "LBN", "VBP": "LBP"})]
+        L += block_load_lines(load_netlist, vdd, nload, LOAD_SUBCKT)
     L.append(f"Xrow {' '.join(ports)} {rw.TOP}_bench")
     outs = [nets[(g.inst, p)] for g in output_groups() for p in g.pins]
     vecs = " ".join(f"$&v({n})" for n in outs) + " $&v(VBN) $&v(VBP) " + " ".join(f"$&i(VI_{i})" for i, _ in powered())

@@ -118,7 +118,11 @@ def check_pex_sim(gds: Path, cell: str, work: Path, bias_of) -> dict:
 BENCH_FNS = ("delay", "residual", "vmin", "mc")
 
 
-def check_benches(gds: Path, cell: str, work: Path, rep: Path, bias_of) -> dict[str, bool]:
+def _quiet(check: str, event: str, seconds: float = 0.0, passed: bool | None = None) -> None:
+    """The default progress callback: says nothing."""
+
+
+def check_benches(gds: Path, cell: str, work: Path, rep: Path, bias_of, on_check=_quiet) -> dict[str, bool]:
     """The cell's extra extracted benches (cells/<cell>/bench.py: BENCHES), one JSON each, on the library's bias."""
     from verify import mcml_bench as mb
     from verify import pexsim
@@ -139,6 +143,8 @@ def check_benches(gds: Path, cell: str, work: Path, rep: Path, bias_of) -> dict[
     out = {}
     for name in wanted:
         own = getattr(bench, f"bench_{name}", None)  # a cell's own extracted bench: bench_<name>(cell, pex, work[, bias])
+        on_check(f"bench {name}", "start")
+        ts = time.time()
         if own is not None:
             data = _call_bench(own, cell, pex, work / f"b_{name}", bias_of)
         elif name in runs:
@@ -147,6 +153,7 @@ def check_benches(gds: Path, cell: str, work: Path, rep: Path, bias_of) -> dict[
             raise ValueError(f"{cell}: unknown bench {name!r} (known: {', '.join(runs)}, or define bench_{name} in cells/{cell}/bench.py)")
         _write(rep / f"bench_{name}.json", data)
         out[f"bench_{name}"] = bool(data["passed"])
+        on_check(f"bench {name}", "end", time.time() - ts, out[f"bench_{name}"])
     return out
 
 
@@ -164,9 +171,21 @@ def _bias_getter(build: Path):
     return bias_of
 
 
-def signoff_cell(cell: str, build: Path) -> dict:
-    """Run every check on one cell; return {check: passed} and write the JSON reports."""
+def signoff_cell(cell: str, build: Path, on_check=_quiet) -> dict:
+    """Run every check on one cell; return {check: passed} and write the JSON reports.
+
+    on_check(check, "start") before and on_check(check, "end", seconds, passed) after each check
+    and bench (flow/ prints them as progress lines)."""
     t0 = time.time()
+
+    def step(check: str, fn, *args):
+        on_check(check, "start")
+        ts = time.time()
+        data = fn(*args)
+        ok = data.passed if hasattr(data, "passed") else (data.get("passed") if isinstance(data, dict) else None)
+        on_check(check, "end", time.time() - ts, ok)
+        return data
+
     rep = build / "reports" / cell
     if rep.exists():
         shutil.rmtree(rep)  # no stale report may pass for a fresh one
@@ -185,19 +204,19 @@ def signoff_cell(cell: str, build: Path) -> dict:
                                 "area_um2": round(w * h, 4), "sites": round(w / 0.46)})
     results: dict[str, bool] = {}
     for check, fn in (("drc_magic", check_drc_magic), ("drc_klayout", check_drc_klayout)):
-        data = fn(gds, cell, tap_gds, work)
+        data = step(check, fn, gds, cell, tap_gds, work)
         _write(rep / f"{check}.json", data)
         results[check] = data["passed"]
-    data = check_lvs(gds, cell, cdl, work)
+    data = step("lvs", check_lvs, gds, cell, cdl, work)
     _write(rep / "lvs.json", data)
     results["lvs"] = data["passed"]
     bias_of = _bias_getter(build)
-    data = check_pex_sim(gds, cell, work, bias_of)
+    data = step("pex_sim", check_pex_sim, gds, cell, work, bias_of)
     _write(rep / "pex_sim.json", data)
     if data["passed"] is not None:
         results["pex_sim"] = data["passed"]
-    x = check_not_kit_copy(gds, cell, rep / "xor.json")
+    x = step("xor", check_not_kit_copy, gds, cell, rep / "xor.json")
     results["xor"] = x.passed
-    results.update(check_benches(gds, cell, work, rep, bias_of))
+    results.update(check_benches(gds, cell, work, rep, bias_of, on_check))
     _write(rep / "signoff.json", {"cell": cell, "results": results, "runtime_s": round(time.time() - t0, 1)})
     return results

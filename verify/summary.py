@@ -108,9 +108,64 @@ def _xcell_figures(sim: dict) -> list[str]:
     return out
 
 
+def _corner_figures(sim: dict, corner: str) -> dict | None:
+    """Worst swing, static-current spread and mean current of one corner of a pex_sim report
+    (the DC row check, xbench's DC at the cell's VDD, the latch and dmux benches)."""
+    c = (sim.get("corners") or {}).get(corner)
+    if c is None:
+        return None
+    if "vdd" in c:  # xbench: per supply point
+        c = c["vdd"].get(str(sim.get("vdd_v")), next(iter(c["vdd"].values())))
+    if "i_supply_spread_rel" not in c:
+        return None
+    swing = c.get("worst_swing_v")
+    if swing is None and c.get("rows") and isinstance(c["rows"][0], dict) and "outputs" in c["rows"][0]:
+        diffs = [abs(o["diff_v"]) for r in c["rows"] for o in r["outputs"] if "diff_v" in o]
+        swing = min(diffs) if diffs else None
+    return {"swing": swing, "spread": c["i_supply_spread_rel"], "bound": c.get("i_supply_spread_max"),
+            "i_mean": c.get("i_supply_mean_a")}
+
+
+def bias_table(reports: Path, cells: list[str]) -> str:
+    """Per cell on the library's own bias (extracted crs_bias, I_REF only): worst swing, static-current
+    spread over the input states, mean current, at tt and ss; and the Liberty-vs-row current error
+    of the cells in the abutted row (build/reports/row)."""
+    row_err = {}
+    for corner in ("tt", "ss"):
+        lib = load_report(reports / "row" / f"liberty_{corner}.json") or {}
+        for c in (lib.get("cells") or {}).values():
+            if isinstance(c, dict) and "cell" in c and c.get("error") is not None:
+                row_err[(c["cell"], corner)] = c["error"]
+    head = "| cell | swing tt (V) | swing ss (V) | stated | spread tt | spread ss | bound | I tt (nA) | I ss (nA) | Liberty vs row tt | ss |"
+    lines = [head, "|---" * (head.count("|") - 1) + "|"]
+    for cell in cells:
+        sim = load_report(reports / cell / "pex_sim.json") or {}
+        f = {k: _corner_figures(sim, k) for k in ("tt", "ss")}
+        if not any(f.values()):
+            continue
+
+        def g(k, key, fmt):
+            v = (f[k] or {}).get(key)
+            return "-" if v is None else fmt(v)
+        bound = next((x["bound"] for x in f.values() if x and x.get("bound") is not None), None)
+        err = [row_err.get((cell, k)) for k in ("tt", "ss")]
+        lines.append(f"| {cell} | {g('tt', 'swing', lambda v: f'{v:.3f}')} | {g('ss', 'swing', lambda v: f'{v:.3f}')} | "
+                     f"{sim.get('stated_swing_v', '-') or '-'} | {g('tt', 'spread', lambda v: f'{v * 100:.2f} %')} | "
+                     f"{g('ss', 'spread', lambda v: f'{v * 100:.2f} %')} | {'-' if bound is None else f'{bound * 100:.0f} %'} | "
+                     f"{g('tt', 'i_mean', lambda v: f'{v * 1e9:.1f}')} | {g('ss', 'i_mean', lambda v: f'{v * 1e9:.1f}')} | "
+                     + " | ".join("-" if e is None else f"{e * 100:+.1f} %" for e in err) + " |")
+    return "\n".join(lines)
+
+
 def write_report(reports: Path, cells: list[str], out: Path, runtime_s: float, jobs: int) -> None:
     text = ("# Sign-off report\n\nWritten by `make` (flow/, `python -m flow`) from build/reports/*/*.json.\n\n"
-            + summary_table(reports, cells) + "\n\n## Measured figures\n\n" + figures(reports, cells)
+            + summary_table(reports, cells)
+            + "\n\n## On the library's own bias\n\nExtracted cell on the extracted crs_bias (only I_REF ideal, "
+              "31 more gates on VBN/VBP), 0.5 V, inputs at VDD / VDD - 0.2 V: worst |Y - Y_N| over the input states, "
+              "static VPWR current spread (max - min) / mean over the states and its bound, mean current; "
+              "Liberty static power / VDD against the abutted row's measurement of that cell (reports/row.md), worst state.\n\n"
+            + bias_table(reports, cells)
+            + "\n\n## Measured figures\n\n" + figures(reports, cells)
             + f"\n\nSign-off of {len(cells)} cells took {runtime_s:.0f} s with {jobs} parallel jobs.\n")
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_suffix(".tmp")

@@ -35,6 +35,7 @@ import numpy as np
 from sizer import table
 from verify.magic import subckt_ports
 from spice import run_ngspice
+from testbench.bias import TEMP_C
 
 CORNERS = ("tt", "ss")
 LOADS_F = (5e-15, 50e-15)
@@ -100,7 +101,7 @@ def deck(cell: str, pex: Path, corner: str, evals: list[tuple[int, ...]]) -> tup
     b = _bench(cell)
     vdd, ph = spec.vdd_v, PHASE_S[corner]
     n, p = _driver(cell)
-    L = [f"* {cell} WDDL transient bench, {corner}", f".lib {_kit()} {corner}", f".include {Path(pex).resolve()}",
+    L = [f"* {cell} WDDL transient bench, {corner}", f".lib {_kit()} {corner}", f".temp {TEMP_C:g}", f".include {Path(pex).resolve()}",
          f"VDUT VPWR_DUT 0 {vdd}", f"VDRV VDRV 0 {vdd}", "VGND VGND 0 0", "VBN VBN 0 0", "VBP VBP 0 0",
          ".subckt drv in out vdd",
          f"Xn out in 0 0 {n.model} W={n.w:g} L={n.l:g}",

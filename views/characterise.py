@@ -68,7 +68,7 @@ import numpy as np
 
 from sizer import table
 from spice import subckt_lines
-from testbench.bias import LibraryBias, deck_head
+from testbench.bias import TEMP_C as BENCH_TEMP_C, LibraryBias, deck_head
 from testbench.deck import cross, dut_gates, dut_line, integral, mean, run_deck
 
 ROOT_BUILD = Path(__file__).resolve().parent.parent / "build"
@@ -83,13 +83,17 @@ SWING_V = 0.2                                  # input levels VDD and VDD - SWIN
 SLEWS_NS = (2.0, 10.0, 30.0, 80.0, 200.0)      # index_1: input transition, 20-80 % of the differential input
 LOADS_FF = (1.0, 3.0, 10.0, 30.0, 100.0)       # index_2: capacitance on each output rail
 SLEW_LO, SLEW_HI = 0.2, 0.8
-TEMP_C = 25
+TEMP_C = BENCH_TEMP_C  # the corners are named tt_025C / ss_025C; deck_head sets .temp
 T0_NS = 100.0          # first event (input rises); second event (input falls) at T0 + WINDOW
 WINDOW_NS = 1000.0     # time from an event to the next: output settled, energy integrated
 # CMOS-level outputs are slow at 0.5 V (a 0.3 uA mirror in crs_d2c; subthreshold static CMOS in the
 # WDDL cells: about 5 us into 100 fF at ss), so their windows are longer and their steps coarser
 WINDOW_BY_KIND_NS = {"interface": 4000.0, "cmos": 20000.0}
 TSTEP_BY_KIND_NS = {"cmos": 4.0}
+# integration method per kind: the WDDL cells' slow 0.5 V CMOS edges, on the library bias's
+# controlled-source load copy, stop trapezoidal integration ("timestep too small" on vlbp#branch
+# at the second input edge, every session); gear integrates them
+METHOD_BY_KIND = {"cmos": "gear"}
 TSTEP_MAX_NS = 2.0
 BASE_NS = 50.0         # static-current baseline before an event / at the end of a window
 SETTLE_REL = 0.01      # output must have settled to 1 % of its swing at the end of the window
@@ -318,6 +322,7 @@ def bias_fingerprint(bias: LibraryBias) -> str:
 
     h = hashlib.sha256()
     h.update(f"{BIAS_METHOD} {bias.gates} {bias.i_ref_a:g}".encode())
+    h.update("\n".join(bias.lines(0.5)).encode())  # any change of the bias deck re-characterises
     h.update(canonical_body(bias.bias_netlist, BIAS_CELL).encode())
     h.update(canonical_body(bias.load_netlist, LOAD_CELL).encode())
     return h.hexdigest()[:16]
@@ -336,6 +341,8 @@ def fingerprint(cell: str, netlist: Path, bias: LibraryBias) -> str:
         h.update(f"window {window_ns(cell)}".encode())
     if tstep_ns(cell) != TSTEP_MAX_NS:
         h.update(f"tstep {tstep_ns(cell)}".encode())
+    if method(cell):
+        h.update(f"method {method(cell)}".encode())
     if _decl(cell):
         h.update(json.dumps(_decl(cell), sort_keys=True).encode())
     if kind(cell) == "seq":
@@ -360,13 +367,20 @@ def bias_gates(cell: str, copies: int) -> int:
 
 def head(cell: str, what: str, corner: str, netlist: Path | None, bias: LibraryBias, copies: int) -> list[str]:
     """Title, models, temperature, includes, supplies and the library bias for `copies` DUT copies."""
-    L = deck_head(f"{cell} {what} {corner}", corner, [netlist] if netlist else [], bias) + [f".temp {TEMP_C}"]
+    L = deck_head(f"{cell} {what} {corner}", corner, [netlist] if netlist else [], bias)
+    if method(cell):
+        L.append(f".option method={method(cell)}")
     return L + bias.lines(table.cell(cell).vdd_v, dut_gates=bias_gates(cell, copies) if netlist else 0)
 
 
 def dut(cell: str, netlist: Path, prefix: str, rename: dict[str, str] | None = None) -> str:
     """DUT copy X<prefix>dut: pins <prefix><pin>, VPWR on <prefix>VPWR (its own source), VBN/VBP/VGND shared."""
     return dut_line(cell, netlist, f"X{prefix}dut", prefix=prefix, vpwr=f"{prefix}VPWR", rename=rename)
+
+
+def method(cell: str) -> str | None:
+    """ngspice integration method for the cell's decks (None: ngspice's default, trapezoidal)."""
+    return METHOD_BY_KIND.get(table.cell(cell).kind)
 
 
 def window_ns(cell: str) -> float:

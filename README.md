@@ -9,11 +9,19 @@ current does not follow the data.
     make          # venv + Python packages, rebuild and sign off every cell, summary table
     make test     # the test suite: every cell's sign-off, the damage tests, the rule-table check
 
-`.ci/run` runs `make test`. One cell: `make cell CELL=crs_buf_x1`. Outputs go
-under `build/` (never committed): `build/gds/<cell>.gds`, `build/cdl/<cell>.cdl`,
-`build/reports/<cell>/<check>.json`. A missing tool, an unset or wrong
-`$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
-`make` takes 9.5 min on 8 cores (20 cells; characterisation only for cells whose extracted netlist changed, a full one 77 min on 2 cores); `make test` (237 tests) 14 min on 8 cores on a fresh clone (`bash .ci/run`; the 2-core time was not re-measured after this session's 8 new cells: it was 7.3 min for 12 cells).
+`.ci/run` runs `make test`, then prints `reports/unmet.md`. One cell: `make cell CELL=crs_buf_x1`.
+`make` and `make cell` run `python -m flow` (folder `flow/`: sign-off of every cell in
+parallel with a progress line per check, summary, reports, LEF, characterisation,
+Verilog, datasheets). Outputs go under `build/` (never committed): `build/gds/<cell>.gds`,
+`build/cdl/<cell>.cdl`, `build/reports/<cell>/<check>.json`, `build/library/` (the
+extracted crs_bias and crs_buf_x1 every bench is biased by). A missing tool, an unset or
+wrong `$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
+Times: see "Run times" at the end.
+
+**No release is cut while `reports/unmet.md` holds a row.** It is the one list of
+figures the project states and does not yet meet (figure, target, measured, corner);
+a check whose figure is not met passes only if its row is there, and fails if a listed
+figure is met (the row must go). Nothing else is skipped, xfailed or waived.
 
 Python packages (requirements.txt): numpy, scipy, pytest, pytest-xdist, jinja2,
 liberty-parser, klayout, gdstk — all from PyPI, installed into `.venv`.
@@ -45,19 +53,25 @@ at both ends, the input pair below, the tail above, VBP/VBN met2 tracks across.*
 
 ## Flow and folders
 
-rules -> sizer -> netlist (CDL) -> layout -> verify -> views (LEF, Liberty, Verilog, datasheets) -> (tiler: later issue)
+rules -> sizer -> netlist (CDL) -> layout -> verify (DRC, LVS, extracted benches, row) -> views (LEF, Liberty, Verilog, datasheets) -> (tiler: later issue)
+
+Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, verify, views, flow (`tests/test_imports.py` checks the folder order and that no module imports another's underscore names).
 
 | folder | what |
 |---|---|
 | `rules/sky130A.csv` | rule table: name, layers, value, kit deck file and line (`tests/test_rules.py` re-reads each cited line) |
 | `sizer/` | `cells.csv`, `devices.csv`: the only source of device sizes; README says how they were chosen |
-| `netlist/` | CDL writer (jinja2) from the sizer tables alone |
+| `spice/` | ngspice runner (one thread per session), the kit's model library, SPICE netlist reading: the bottom of the flow |
+| `netlist/` | CDL writer (jinja2) from the sizer tables alone; assembly of the cells' Verilog models (`verilog_models.py`) |
 | `layout/` | klayout.db builder, device/contact/tap primitives, template, MCML blocks; every rule value via `R()` |
 | `cells/<cell>/` | per cell: `layout.py` (and `bench.py`, the function, for logic cells) |
-| `verify/` | Magic DRC and extraction, KLayout DRC, netgen LVS, extracted ngspice bench, kit XOR, harnesses, sign-off driver |
+| `testbench/` | what verify/ and views/ both put in a deck: `bias.py` (the library's own bias: extracted crs_bias, one ideal I_REF, the block's load on VBN/VBP), `deck.py` (DUT line, inputs, run/parse) |
+| `verify/` | Magic DRC and extraction, KLayout DRC, netgen LVS (with the failure's cause), extracted ngspice benches, kit XOR, harnesses, per-cell sign-off checks (`signoff.py`), the abutted row (`row.py`, `row_bench.py`), the library's bias netlists (`library.py`) |
+| `views/` | LEF, characterisation and Liberty, Verilog with specify, datasheets |
+| `flow/` | what `make` runs: every cell's sign-off in parallel with progress, then the views and reports |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` taken from elsewhere |
 | `reports/` | short committed reports of measured figures, rewritten by `make`: `signoff.md`, `mux_comparison.md` (triple-tail vs series-gated vs the kit's mux2_1), `kit_mux2_1.md` |
-| `lib/datasheet/` | one-page datasheet per cell, generated from the bench results (`verify/datasheet.py`) |
+| `lib/datasheet/` | one-page datasheet per cell, generated from the bench results (`views/datasheet.py`) |
 
 ## Cells
 
@@ -65,14 +79,14 @@ rules -> sizer -> netlist (CDL) -> layout -> verify -> views (LEF, Liberty, Veri
 |---|---|
 | crs_tapdh, crs_fill_1/2, crs_decap | physical: taps, fillers, VPWR-VGND decoupling |
 | crs_buf_x1 | MCML buffer, I_SS 0.3 uA |
-| crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Fig. 2 of 000_5c63abc952ea6d89.txt), tails I_SS/2, select devices N = 8 x pair |
-| crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail |
-| crs_buf_x2, crs_and2_x1/x2 | MCML buffer x2; MCML AND (B steers the tail to the A pair or straight to Y) |
+| crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Fig. 2 of 000_5c63abc952ea6d89.txt), tails I_SS/2, select devices N = 16 x pair (the off pair's eq. 5a residual, 1/(1+N), moves the output high level with the data: 6-7 mV at N = 16) |
+| crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail; select and pair devices at the reference pair's width (nf 4 / 8) so the 3-high stack draws its current from the shared VBN |
+| crs_buf_x2, crs_and2_x1/x2 | MCML buffer x2; MCML AND, balanced: B steers the tail to the A pair (Y = A) or to a second A pair whose drains both go to Y, so both branches are the same 3-high stack and the supply current does not follow B |
 | crs_xor2_x1 | MCML XOR (series-gated: B steers the tail to one of two A pairs of opposite polarity; the second gate pad of A and of A_N joined on met2) |
-| crs_latch_x1 | triple-tail MCML D latch, transparent while CK = 1: track pair on TA, cross-coupled hold pair on TB, CK/CK_N select devices (N = 8) |
+| crs_latch_x1 | triple-tail MCML D latch, transparent while CK = 1: track pair on TA, cross-coupled hold pair on TB, CK_N select devices N = 32, CK N = 16 (static current within 1 % in every state) |
 | crs_dmux2tt | precharged triple-tail mux: clock devices (gate CK_N, N = 8) steer both tails' current to VPWR while CK = 0, a pfet equaliser (gate CK) joins Y and Y_N; the supply current flows in both phases. CK/CK_N are a CMOS clock (0 / VDD) |
 | crs_bias | VBN from an external reference current into VBN, VBP from a replica half-circuit held at VREF (about VDD - 0.22 V) by a 5-transistor OTA; stated for 32 crs_buf_x1 gates |
-| crs_c2d, crs_d2c | CMOS single-rail input to MCML differential output; MCML differential input to a full-swing CMOS output (pair into a pfet mirror) |
+| crs_c2d, crs_d2c | CMOS single-rail A to MCML: a static CMOS inverter makes AB, A and AB (full swing) steer one crs_buf_x1 tail, so the current is the same for A = 0 and 1; MCML differential to a full-swing CMOS Y: a pair into a pfet mirror, plus its twin with the inputs swapped (internal output), so the two stages together draw the same current in both states |
 | crs_wddl_and2/or2 | the CMOS rival: WDDL dual-rail AND/OR, precharge to 0, static CMOS on the crs_dh template at 0.5 V |
 
 ## Views
@@ -112,15 +126,31 @@ ngspice by `sizer/fit_devices.py`, weak-inversion G_m of 001_7ad5bfe73df6d193.tx
 - netgen LVS of the Magic-extracted cell against the sizer's CDL: "Circuits match
   uniquely", no property errors, pins match. (Cells without devices: no extracted
   device and the same pin set; netgen does not compare empty cells.)
+- **Every extracted bench runs on the library's own bias** (`testbench/bias.py`): the
+  Magic-extracted crs_bias fed by one ideal I_REF (300 nA), its VBN/VBP loaded by the
+  other 31 gates it is stated for (one extracted crs_buf_x1 whose pin currents F sources
+  multiply), nothing else ideal on VBN/VBP (`tests/test_bench_bias.py` reads every
+  bench's deck). The old ideal replica survives only as a comparison in `verify/mux_sim.py`.
 - ngspice on the extracted netlist with parasitic C at tt and ss, 0.5 V, every input
-  row: output sign right and swing at least the stated swing (sizer table).
+  row: output sign right, swing at least the stated swing (sizer table), the cell's own
+  static VPWR current in every state with spread (max-min)/mean at most 1 % (MCML cells,
+  crs_c2d) or 5 % (crs_d2c), and its mean inside a stated window (a dead or doubled tail fails).
+- The abutted row `crs_tapdh | crs_bias | crs_c2d | crs_buf_x1 | crs_mux2tt_x1 | crs_and2_x1 |
+  crs_xor2_x1 | crs_d2c | crs_tapdh` (`verify/row.py`, `tests/test_row.py`, `reports/row.md`):
+  Magic and KLayout DRC in N, FN and stacked rows, netgen LVS against a CDL composed of the
+  cells' CDL, 32 input states at DC and one transient on the row's own crs_bias (only
+  I_REF ideal) at tt and ss: logic, swings, per-cell currents and their spread, and each
+  cell's Liberty static power against the row's measurement (within 5 %).
 - KLayout XOR (diff, poly, li1, met1) of the cell, and of each single-row half in N
   and FN (whole and in sliding windows), against every hd cell of matching width:
   no copy; the number of comparisons is reported and must be > 0.
 - MCML cells also run extracted benches (`verify/mcml_bench.py`, chosen in
   `cells/<cell>/bench.py`): delay and energy into 5 and 50 fF at tt and ss, the
   triple-tail's off-pair residual against eq. 5a (within 10 %), minimum supply
-  (simulated, beside eqs. 1 and 2), and 30 Monte Carlo samples at tt_mm.
+  (simulated, beside eqs. 1 and 2; must be at most the cell's `vdd_min_v` in
+  sizer/cells.csv), 30 Monte Carlo samples at tt_mm (bias cell mismatched too, every
+  draw distinct); every delay at most the cell's stated `DELAY_MAX` and the 50 fF delay
+  above the 5 fF one on every arc.
 - Clocked and non-MCML cells bring their own extracted bench (`pex_sim` in `cells/<cell>/bench.py`):
   the latch (`verify/latch_bench.py`: transparent and hold phases, D/CK -> Q, setup time, a
   held value kept 1.8 us with D toggling, tt and ss), the precharged mux
@@ -133,4 +163,16 @@ ngspice by `sizer/fit_devices.py`, weak-inversion G_m of 001_7ad5bfe73df6d193.tx
   N = 1 caught by the swing check, S and A swapped caught by LVS and the bench, a
   tail's drain cut caught by LVS and the bench), and a spacing below rule (DRC), the only
   contact of a gate removed (LVS), A and A_N swapped (LVS and bench), the tail
-  drain's wire cut (LVS and bench).
+  drain's wire cut (LVS and bench). Every LVS damage test asserts the cause netgen
+  names (`verify/netgen.py`: pins, swapped, nets open/short, devices, properties; pinned
+  by real netgen runs on tests/cases/lvs/) and first runs a no-op edit through the same
+  path, which must pass; label edits rename on every label layer and count the texts.
+
+## Run times
+
+Measured on this project's machines (`taskset -c 0,1` pins a run to 2 cores):
+
+| what | 2 cores | 8 cores |
+|---|---|---|
+| `bash .ci/run` (`make test`, fresh clone, with the venv install) | RUN2 | RUN8 |
+| full characterisation (`python -m views.characterise --force`, 20 cells) | - | CHAR |

@@ -14,23 +14,23 @@ Bias: the row's own crs_bias, I_REF = 300 nA ideal into VBN; the rest of a block
 | dc_swing | pass |
 | dc_spread | FAIL |
 | tran | pass |
-| liberty | FAIL |
+| liberty | pass |
 
 DRC errors (Magic drc(full) / KLayout feol+beol+offgrid): N 0 / 0, FN 0 / 0, stack 0 / 0 (FN: the whole row mirrored about its vertical axis, so the order is reversed; stack: the row and the row flipped in y above it, sharing the VGND rail).
 LVS (netgen, extracted N row vs composed CDL): Circuits match uniquely. pins match; VPWR/VGND/VBN/VBP one net each: yes.
 
 | cell | swing min tt (V) | swing min ss (V) | stated | I mean tt (nA) | I mean ss (nA) | spread tt | spread ss | bound | vs Liberty tt | vs Liberty ss |
 |---|---|---|---|---|---|---|---|---|---|---|
-| crs_bias | - | - | - | 326.3 | 304.1 | 0.00 % | 0.00 % | - | 93.53 % | 99.77 % |
-| crs_c2d | 0.216 | 0.230 | 0.18 | 298.4 | 294.7 | 0.02 % | 0.00 % | 1.00 % | 21.38 % | 29.48 % |
-| crs_buf_x1 | 0.215 | 0.230 | 0.18 | 298.4 | 294.8 | 0.00 % | 0.00 % | 1.00 % | 21.40 % | 29.42 % |
-| crs_mux2tt_x1 | 0.178 | 0.197 | 0.16 | 312.3 | 326.3 | 0.06 % | 0.13 % | 1.00 % | 22.05 % | 33.07 % |
-| crs_and2_x1 | 0.198 | 0.190 | 0.18 | 274.5 | 238.3 | 2.79 % | 7.55 % | 1.00 % | 34.54 % | 54.71 % |
-| crs_xor2_x1 | 0.202 | 0.200 | 0.18 | 278.0 | 246.9 | 0.42 % | 0.67 % | 1.00 % | 36.35 % | 60.52 % |
-| crs_d2c | - | - | - | 163.3 | 109.1 | 0.34 % | 0.46 % | 5.00 % | 555.77 % | 837.33 % |
-| MCML core (buf, mux, and2, xor2) | | | | 1163.2 | 1106.3 | 0.74 % | 1.71 % | 1.00 % | | |
+| crs_bias | - | - | - | 323.5 | 302.5 | 0.00 % | 0.00 % | - | -0.01 % | 0.01 % |
+| crs_c2d | 0.217 | 0.234 | 0.18 | 298.3 | 294.2 | 0.03 % | 0.00 % | 1.00 % | -0.03 % | 0.01 % |
+| crs_buf_x1 | 0.216 | 0.233 | 0.18 | 298.3 | 294.3 | 0.00 % | 0.00 % | 1.00 % | -0.03 % | -0.09 % |
+| crs_mux2tt_x1 | 0.180 | 0.203 | 0.16 | 315.0 | 331.2 | 0.05 % | 0.09 % | 1.00 % | -0.03 % | -0.08 % |
+| crs_and2_x1 | 0.200 | 0.198 | 0.18 | 275.3 | 240.1 | 1.42 % | 3.93 % | 1.00 % | -0.76 % | -2.07 % |
+| crs_xor2_x1 | 0.203 | 0.203 | 0.18 | 276.9 | 244.4 | 0.41 % | 0.63 % | 1.00 % | -0.37 % | -0.62 % |
+| crs_d2c | - | - | - | 154.6 | 101.7 | 0.31 % | 0.38 % | 5.00 % | -2.40 % | -2.13 % |
+| MCML core (buf, mux, and2, xor2) | | | | 1165.5 | 1110.0 | 0.41 % | 0.94 % | 1.00 % | | |
 
-swing: min over the states of |Y - Y_N| (the right sign in every state is dc_logic); spread: (max - min) / mean of the cell's own VPWR current over the states; vs Liberty: row / (leakage_power / VDD) - 1 in the Liberty `when` state furthest off (bound +-5.00 %); crs_bias: its own current plus I_REF against its cell_leakage_power (without I_REF: tt 0.83 %, ss 0.56 %).
-Transient (states held 2 us, 01111 -> 11111 -> 11110 -> 11100 -> 11000 -> 10000 -> 00000): settled right and in swing in every window: tt yes (slowest 274 ns), ss yes (slowest 342 ns).
+swing: min over the states of |Y - Y_N| (the right sign in every state is dc_logic); spread: (max - min) / mean of the cell's own VPWR current over the states; vs Liberty: row / (leakage_power / VDD) - 1 in the Liberty `when` state furthest off (bound +-5.00 %); crs_bias: its own current plus I_REF against its cell_leakage_power (without I_REF: tt 48.12 %, ss 49.79 %).
+Transient (states held 2 us, 01111 -> 11111 -> 11110 -> 11100 -> 11000 -> 10000 -> 00000): settled right and in swing in every window: tt yes (slowest 284 ns), ss yes (slowest 362 ns).
 
-signoff_row run time: 39 s (Magic/KLayout DRC and LVS on two threads beside the two ngspice sessions, tt and ss).
+signoff_row run time: 48 s (Magic/KLayout DRC and LVS on two threads beside the two ngspice sessions, tt and ss).

@@ -105,3 +105,44 @@ identical stage with A and A_N swapped (its output YB an internal net): one stag
 always high and the other low, so the supply current is I_high + I_low in both states:
 166.9 nA tt, 110.4 nA ss, spread < 0.001 % (bound 5 %). Its layout is the first stage's
 copied one stage width to the right, so both see the same parasitics.
+
+## Triple-tail select width: the off pair's residual (issue 9, item 3)
+
+The deselected pair of a triple-tail cell carries eq. 5a's I_t/(1+N) (paper 000, line 70; N = select
+width / pair width at equal L, which `verify/mcml_bench.off_pair_residual` checks within 10 %). That
+current goes to the rail its own input picks, so when A != B it lands on the *high* rail and lowers it;
+every MCML gate's supply current follows its input high level (crs_and2 -19 %/20 mV at ss), so the
+mux's data leaks into the next gate's current. Measured (extracted mux on testbench.bias, `python -m
+verify.mux_sim --downstream MUX AND2`: a crs_and2_x1 whose A and B pairs are driven by two
+crs_mux2tt_x1, S shared, 32 states; high-level range over both muxes and all states):
+
+| option (x1) | width (um) | mux high-level range tt / ss (mV) | and2 spread tt / ss | mux swing min tt / ss (V) |
+|---|---|---|---|---|
+| N = 8 (select nf 16; before), extracted | 45.08 | 12.3 / 14.5 | 5.4 % / 14.2 % | 0.178 / 0.197 |
+| **N = 16 (nf 32; chosen)**, extracted | 69.92 | 6.3 / 7.3 | 2.5 % / 6.8 % | 0.179 / 0.199 |
+| N = 24 (nf 48), CDL | 94.76 | 4.3 / 4.9 | 1.6 % / 4.4 % | 0.176 / 0.197 |
+| N = 32 (nf 64), CDL | 119.6 | 3.2 / 3.7 | 1.2 % / 3.3 % | 0.173 / 0.193 |
+| N = 8 + compensation stacks (below), CDL | ~64 (est.) | 0.0 / 0.0 | 0.03 % / 0.03 % | 0.192 / 0.212 |
+
+Other levers: pair L 0.25 or select L 1.0 halve the residual too (the short-channel V_T roll-up of the
+lvt device), but N is then no longer the width (or W/L, the paper's "aspect ratio") ratio and the
+eq. 5a check fails; select L 0.15 is worse (45 / 97 mV). Droop falls only as 1/(1+N), so no affordable N
+brings the next gate under 1 %.
+
+**Compensation (measured pre-layout, not adopted).** Per tail, a series device gated like that tail's
+select device (MSAc: S_N, MSBc: S; nf 4) feeds a pair with the data gates swapped (MAc1: A -> Y,
+MAc2: A_N -> Y_N, nf 4 each). It conducts only while its pair is deselected, and a 2-stack of two nf-4
+devices carries what one nf-2 device does (weak inversion), so the swapped pair returns exactly the
+deselected pair's residual to the other rail: both rails carry I_t/(1+N) in every state, the high
+level is flat (0.0 mV at tt and ss) and a driven crs_and2 holds 0.03 %. It is not in the cell because
+`off_pair_residual` sums every device gated by B/B_N (the compensation pair too) against I_t/(1+N):
+the check needs redefining first (the deselected pair = the devices on the select device's node).
+
+**crs_latch_x1**: the same residual, from the track pair in hold, lowered the hold device's gate
+(spread 1.41 % tt / 3.17 % ss at N = 8, extracted). The select devices are now MSA (gate CK_N,
+deselects the track pair) nf 64 (N = 32) and MSB (gate CK, deselects the hold pair) nf 32 (N = 16):
+extracted spread 0.68 % tt / 0.87 % ss. MSB's residual lands on the low rail (the hold pair follows Q),
+so it needs less N; a larger MSB (nf 64) slowed the falling setup at ss to 75 ns (the bench's largest
+offset: fail), nf 32 gives 55 ns (was 45 ns at N = 8); CK -> Q 59.6 ns at ss (was 52.2). Pre-layout
+(CDL) spreads: N 8/8 1.26 / 3.17 %, 32/32 0.50 / 0.93 %, 32/16 0.39 / 0.96 %, 24/24 0.57 / 1.15 %.
+crs_dmux2tt is unchanged (passes; same structure).

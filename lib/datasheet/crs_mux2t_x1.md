@@ -6,7 +6,7 @@ series-gated 2:1 mux Y = S ? A : B (SEL pair under the A and B pairs; one tail).
 |---|---|
 | function | Y = S ? A : B (differential pins). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
-| size | 24.38 x 5.44 um (53 sites of crs_dh), 132.6 um2 |
+| size | 29.90 x 5.44 um (65 sites of crs_dh), 162.7 um2 |
 | supply | 0.5 V |
 | I_SS (reference) | 300 nA |
 | stated swing | >= 0.18 V differential, every input row, tt and ss (target 0.2 V single-ended) |
@@ -28,30 +28,30 @@ series-gated 2:1 mux Y = S ? A : B (SEL pair under the A and B pairs; one tail).
 
 | corner | worst swing (V) | VBN (V) | VBP (V) | supply current (nA) |
 |---|---|---|---|---|
-| tt | 0.197 | 0.418 | 0.109 | 206 |
-| ss | 0.197 | 0.443 | 0.064 | 157 |
+| tt | 0.203 | 0.428 | 0.084 | 277 |
+| ss | 0.204 | 0.457 | 0.028 | 245 |
 
 ## Delay and energy (extracted, ideal differential PWL, 2 ns 0-100 % transition, levels VDD and VDD-0.2 V)
 
 | corner | arc | 5 fF (ns) | 50 fF (ns) | static I (nA) | PDP at 5 fF (fJ) | max charge per event (fC) |
 |---|---|---|---|---|---|---|
-| tt | A->Y | 20.9 | 53.3 | 206 | 2.16 | 0.492 |
-| tt | B->Y | 20.9 | 53.3 | 206 | 2.16 | 0.492 |
-| tt | S->Y | 31.9 | 64.5 | 206 | 3.29 | 0.492 |
-| ss | A->Y | 27.9 | 70.4 | 157 | 2.19 | 0.889 |
-| ss | B->Y | 27.9 | 70.3 | 157 | 2.19 | 0.889 |
-| ss | S->Y | 41.4 | 84.4 | 157 | 3.26 | 0.889 |
+| tt | A->Y | 20.1 | 45.0 | 278 | 2.79 | 0.458 |
+| tt | B->Y | 20.1 | 45.1 | 278 | 2.79 | 0.458 |
+| tt | S->Y | 34.7 | 60.0 | 278 | 4.82 | 0.458 |
+| ss | A->Y | 23.2 | 51.5 | 245 | 2.85 | 1.064 |
+| ss | B->Y | 23.2 | 51.5 | 245 | 2.85 | 1.064 |
+| ss | S->Y | 38.9 | 67.7 | 245 | 4.77 | 1.064 |
 
 Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_static_before) over the 1 us after the event; e_event_j = VDD*q_event_c
 
 ## Minimum supply (tt)
 
-- simulated: all rows right with >= 0.1 V margin down to 0.17 V; current-mode (>= 80 % of the 0.5 V current) down to 0.48 V
-- paper, eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T: 0.301 V (V_BIAS 0.418 V simulated, V_T 0.501 / 0.551 V fitted)
+- simulated: all rows right with >= 0.1 V margin down to 0.38 V; current-mode (>= 80 % of the 0.5 V current) down to 0.46 V
+- paper, eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T: 0.331 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
 ## Mismatch
 
-- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.169 V, mean 0.189 V
+- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.168 V, mean 0.196 V
 
 ## Liberty characterisation (lib/crtail__tt/ss_025C_0v50.lib, lib/crtail_char.json)
 
@@ -59,24 +59,24 @@ Extracted netlist, 25 C, ideal input ramps (differential, or 0-VDD on single-rai
 
 | corner | arc | when | delay rise / fall (ns) | transition rise / fall (ns) | at table corner: delay rise / fall (ns) | energy rise / fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt | S->Y (negative) | A=0, B=1 | 37.1 / 36.8 | 47.0 / 47.1 | 122.5 / 122.3 | -1.126 / -1.093 |
-| tt | S->Y (positive) | A=1, B=0 | 36.9 / 37.3 | 47.3 / 47.0 | 122.4 / 122.6 | -1.096 / -1.120 |
-| tt | A->Y (positive) | S=1, B=0 | 24.6 / 24.1 | 41.6 / 41.0 | 110.6 / 106.8 | -1.018 / -1.079 |
-| tt | A->Y (positive) | S=1, B=1 | 24.1 / 24.6 | 41.0 / 41.5 | 106.7 / 110.6 | -1.082 / -1.016 |
-| tt | B->Y (positive) | S=0, A=0 | 24.5 / 24.1 | 41.4 / 40.9 | 110.6 / 106.7 | -1.017 / -1.069 |
-| tt | B->Y (positive) | S=0, A=1 | 24.1 / 24.6 | 40.8 / 41.4 | 106.6 / 110.7 | -1.080 / -1.006 |
-| ss | S->Y (negative) | A=0, B=1 | 49.2 / 48.9 | 61.4 / 61.5 | 157.1 / 157.0 | -1.092 / -1.071 |
-| ss | S->Y (positive) | A=1, B=0 | 49.0 / 49.4 | 61.7 / 61.5 | 157.1 / 157.3 | -1.076 / -1.083 |
-| ss | A->Y (positive) | S=1, B=0 | 32.4 / 31.7 | 55.1 / 54.5 | 141.2 / 137.7 | -1.062 / -1.112 |
-| ss | A->Y (positive) | S=1, B=1 | 31.7 / 32.3 | 54.5 / 55.0 | 137.7 / 141.2 | -1.119 / -1.057 |
-| ss | B->Y (positive) | S=0, A=0 | 32.3 / 31.6 | 54.9 / 54.3 | 141.2 / 137.5 | -1.059 / -1.102 |
-| ss | B->Y (positive) | S=0, A=1 | 31.6 / 32.3 | 54.3 / 54.9 | 137.6 / 141.2 | -1.116 / -1.047 |
+| tt | S->Y (negative) | A=0, B=1 | 38.2 / 37.8 | 44.1 / 44.3 | 105.1 / 104.9 | -1.122 / -1.101 |
+| tt | S->Y (positive) | A=1, B=0 | 37.7 / 38.0 | 44.1 / 44.1 | 104.8 / 104.9 | -1.084 / -1.140 |
+| tt | A->Y (positive) | S=1, B=0 | 22.1 / 21.7 | 34.9 / 34.5 | 90.3 / 87.0 | -0.899 / -1.039 |
+| tt | A->Y (positive) | S=1, B=1 | 21.7 / 22.1 | 34.5 / 34.9 | 87.1 / 90.4 | -1.019 / -0.920 |
+| tt | B->Y (positive) | S=0, A=0 | 22.1 / 21.7 | 34.7 / 34.2 | 90.4 / 86.9 | -0.893 / -1.029 |
+| tt | B->Y (positive) | S=0, A=1 | 21.7 / 22.1 | 34.2 / 34.7 | 87.0 / 90.4 | -1.015 / -0.909 |
+| ss | S->Y (negative) | A=0, B=1 | 44.5 / 44.0 | 50.6 / 50.8 | 122.3 / 122.0 | -1.550 / -1.551 |
+| ss | S->Y (positive) | A=1, B=0 | 44.0 / 44.3 | 50.6 / 50.7 | 121.9 / 122.1 | -1.534 / -1.571 |
+| ss | A->Y (positive) | S=1, B=0 | 25.9 / 25.5 | 42.1 / 41.7 | 104.4 / 101.2 | -1.429 / -1.554 |
+| ss | A->Y (positive) | S=1, B=1 | 25.6 / 25.9 | 41.6 / 42.1 | 101.4 / 104.4 | -1.530 / -1.455 |
+| ss | B->Y (positive) | S=0, A=0 | 25.9 / 25.5 | 41.9 / 41.4 | 104.5 / 101.2 | -1.421 / -1.541 |
+| ss | B->Y (positive) | S=0, A=1 | 25.5 / 25.9 | 41.5 / 41.9 | 101.3 / 104.4 | -1.524 / -1.442 |
 
 | corner | C S (fF) | C S_N (fF) | C A (fF) | C A_N (fF) | C B (fF) | C B_N (fF) | C VBN (fF) | C VBP (fF) | static power per state (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 8.70 | 8.72 | 8.02 | 8.05 | 8.05 | 8.06 | 41.33 | 38.66 | 102.0 / 102.0 / 102.0 / 102.0 / 102.0 / 102.0 / 102.0 / 102.0 |
-| ss | 8.47 | 8.49 | 7.84 | 7.86 | 7.87 | 7.87 | 40.39 | 38.50 | 77.0 / 77.0 / 77.0 / 77.0 / 77.0 / 77.0 / 77.0 / 77.0 |
+| tt | 16.84 | 16.88 | 15.71 | 15.75 | 15.77 | 15.75 | 41.82 | 39.43 | 138.7 / 138.7 / 138.7 / 138.7 / 138.7 / 138.7 / 138.7 / 138.7 |
+| ss | 16.55 | 16.59 | 15.44 | 15.49 | 15.50 | 15.48 | 42.25 | 39.38 | 122.5 / 122.6 / 122.6 / 122.5 / 122.5 / 122.6 / 122.6 / 122.5 |
 
 Static power: MCML draws its tail current in every state (VPWR x the cell's DC supply current; bias generator not included). Input C: large-signal (charge per input step: 0.2 V MCML, VDD CMOS), mean of rise and fall; VBN/VBP small-signal.
 
-Generated by verify/datasheet.py from build/reports; regenerate with `make`.
+Generated by views/datasheet.py from build/reports; regenerate with `make`.

@@ -6,7 +6,7 @@ series-gated 2:1 mux Y = S ? A : B (x2).
 |---|---|
 | function | the same as crs_mux2t_x1's (expected outputs: lib/crtail.v). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
-| size | 35.42 x 5.44 um (77 sites of crs_dh), 192.7 um2 |
+| size | 51.98 x 5.44 um (113 sites of crs_dh), 282.8 um2 |
 | supply | 0.5 V |
 | I_SS (reference) | 600 nA |
 | stated swing | >= 0.18 V differential, every input row, tt and ss (target 0.2 V single-ended) |
@@ -28,30 +28,30 @@ series-gated 2:1 mux Y = S ? A : B (x2).
 
 | corner | worst swing (V) | VBN (V) | VBP (V) | supply current (nA) |
 |---|---|---|---|---|
-| tt | 0.197 | 0.418 | 0.109 | 413 |
-| ss | 0.197 | 0.443 | 0.064 | 314 |
+| tt | 0.203 | 0.428 | 0.084 | 555 |
+| ss | 0.204 | 0.457 | 0.028 | 490 |
 
 ## Delay and energy (extracted, ideal differential PWL, 2 ns 0-100 % transition, levels VDD and VDD-0.2 V)
 
 | corner | arc | 5 fF (ns) | 50 fF (ns) | static I (nA) | PDP at 5 fF (fJ) | max charge per event (fC) |
 |---|---|---|---|---|---|---|
-| tt | A->Y | 18.4 | 34.6 | 413 | 3.80 | 0.758 |
-| tt | B->Y | 18.4 | 34.7 | 413 | 3.80 | 0.758 |
-| tt | S->Y | 28.4 | 44.8 | 413 | 5.86 | 0.758 |
-| ss | A->Y | 24.6 | 45.9 | 314 | 3.86 | 1.399 |
-| ss | B->Y | 24.6 | 45.9 | 314 | 3.87 | 1.399 |
-| ss | S->Y | 36.8 | 58.4 | 314 | 5.79 | 1.399 |
+| tt | A->Y | 18.2 | 30.6 | 555 | 5.04 | 0.832 |
+| tt | B->Y | 18.2 | 30.7 | 555 | 5.05 | 0.832 |
+| tt | S->Y | 32.0 | 44.8 | 555 | 8.89 | 0.832 |
+| ss | A->Y | 21.0 | 35.2 | 491 | 5.15 | 1.900 |
+| ss | B->Y | 21.0 | 35.2 | 491 | 5.16 | 1.900 |
+| ss | S->Y | 35.9 | 50.3 | 491 | 8.80 | 1.900 |
 
 Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_static_before) over the 1 us after the event; e_event_j = VDD*q_event_c
 
 ## Minimum supply (tt)
 
-- simulated: all rows right with >= 0.1 V margin down to 0.17 V; current-mode (>= 80 % of the 0.5 V current) down to 0.48 V
-- paper, eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T: 0.301 V (V_BIAS 0.418 V simulated, V_T 0.501 / 0.551 V fitted)
+- simulated: all rows right with >= 0.1 V margin down to 0.38 V; current-mode (>= 80 % of the 0.5 V current) down to 0.46 V
+- paper, eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T: 0.331 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
 ## Mismatch
 
-- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.173 V, mean 0.192 V
+- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.175 V, mean 0.201 V
 
 ## Liberty characterisation (lib/crtail__tt/ss_025C_0v50.lib, lib/crtail_char.json)
 
@@ -59,24 +59,24 @@ Extracted netlist, 25 C, ideal input ramps (differential, or 0-VDD on single-rai
 
 | corner | arc | when | delay rise / fall (ns) | transition rise / fall (ns) | at table corner: delay rise / fall (ns) | energy rise / fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt | S->Y (negative) | A=0, B=1 | 32.0 / 31.8 | 39.8 / 40.0 | 82.8 / 82.7 | -2.265 / -2.234 |
-| tt | S->Y (positive) | A=1, B=0 | 31.7 / 32.0 | 39.8 / 39.8 | 82.6 / 82.7 | -2.218 / -2.284 |
-| tt | A->Y (positive) | S=1, B=0 | 21.4 / 21.0 | 35.0 / 34.6 | 73.0 / 69.5 | -2.056 / -2.197 |
-| tt | A->Y (positive) | S=1, B=1 | 21.0 / 21.4 | 34.6 / 35.0 | 69.6 / 73.0 | -2.175 / -2.077 |
-| tt | B->Y (positive) | S=0, A=0 | 21.4 / 20.9 | 34.9 / 34.5 | 73.0 / 69.4 | -2.050 / -2.185 |
-| tt | B->Y (positive) | S=0, A=1 | 20.9 / 21.4 | 34.5 / 34.9 | 69.5 / 73.0 | -2.168 / -2.067 |
-| ss | S->Y (negative) | A=0, B=1 | 42.4 / 42.0 | 51.7 / 51.8 | 107.5 / 107.2 | -2.222 / -2.214 |
-| ss | S->Y (positive) | A=1, B=0 | 42.0 / 42.2 | 51.7 / 51.8 | 107.2 / 107.4 | -2.197 / -2.244 |
-| ss | A->Y (positive) | S=1, B=0 | 27.6 / 27.1 | 46.1 / 45.7 | 93.1 / 89.9 | -2.149 / -2.280 |
-| ss | A->Y (positive) | S=1, B=1 | 27.1 / 27.6 | 45.7 / 46.2 | 90.0 / 93.1 | -2.255 / -2.175 |
-| ss | B->Y (positive) | S=0, A=0 | 27.6 / 27.1 | 46.0 / 45.5 | 93.2 / 89.9 | -2.142 / -2.268 |
-| ss | B->Y (positive) | S=0, A=1 | 27.1 / 27.6 | 45.6 / 46.0 | 90.0 / 93.2 | -2.249 / -2.162 |
+| tt | S->Y (negative) | A=0, B=1 | 34.4 / 34.1 | 38.6 / 38.7 | 74.5 / 74.3 | -2.255 / -2.175 |
+| tt | S->Y (positive) | A=1, B=0 | 34.1 / 34.4 | 38.6 / 38.6 | 74.2 / 74.4 | -2.162 / -2.270 |
+| tt | A->Y (positive) | S=1, B=0 | 19.8 / 19.5 | 30.1 / 29.8 | 61.7 / 58.8 | -1.828 / -2.069 |
+| tt | A->Y (positive) | S=1, B=1 | 19.5 / 19.8 | 29.8 / 30.1 | 58.8 / 61.7 | -2.066 / -1.834 |
+| tt | B->Y (positive) | S=0, A=0 | 19.8 / 19.4 | 29.9 / 29.6 | 61.8 / 58.7 | -1.811 / -2.060 |
+| tt | B->Y (positive) | S=0, A=1 | 19.5 / 19.8 | 29.6 / 30.0 | 58.8 / 61.8 | -2.050 / -1.825 |
+| ss | S->Y (negative) | A=0, B=1 | 40.2 / 39.8 | 44.8 / 44.9 | 87.1 / 86.8 | -3.148 / -3.101 |
+| ss | S->Y (positive) | A=1, B=0 | 39.8 / 40.1 | 44.8 / 44.9 | 86.7 / 87.0 | -3.089 / -3.165 |
+| ss | A->Y (positive) | S=1, B=0 | 23.4 / 23.0 | 36.6 / 36.3 | 70.5 / 67.6 | -2.906 / -3.115 |
+| ss | A->Y (positive) | S=1, B=1 | 23.0 / 23.4 | 36.3 / 36.6 | 67.7 / 70.5 | -3.105 / -2.921 |
+| ss | B->Y (positive) | S=0, A=0 | 23.4 / 23.0 | 36.5 / 36.1 | 70.6 / 67.6 | -2.886 / -3.100 |
+| ss | B->Y (positive) | S=0, A=1 | 23.0 / 23.4 | 36.1 / 36.5 | 67.7 / 70.6 | -3.087 / -2.905 |
 
 | corner | C S (fF) | C S_N (fF) | C A (fF) | C A_N (fF) | C B (fF) | C B_N (fF) | C VBN (fF) | C VBP (fF) | static power per state (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 17.26 | 17.28 | 15.89 | 15.95 | 15.96 | 15.95 | 80.82 | 74.28 | 204.0 / 204.1 / 204.1 / 204.0 / 204.0 / 204.1 / 204.1 / 204.0 |
-| ss | 16.80 | 16.83 | 15.52 | 15.57 | 15.57 | 15.57 | 78.96 | 73.94 | 154.0 / 154.0 / 154.0 / 154.0 / 154.0 / 154.0 / 154.0 / 154.0 |
+| tt | 33.42 | 33.52 | 31.21 | 31.27 | 31.32 | 31.31 | 82.48 | 76.37 | 277.4 / 277.4 / 277.4 / 277.4 / 277.4 / 277.4 / 277.4 / 277.4 |
+| ss | 32.84 | 32.95 | 30.69 | 30.74 | 30.80 | 30.77 | 83.32 | 76.24 | 245.1 / 245.1 / 245.1 / 245.1 / 245.1 / 245.1 / 245.1 / 245.1 |
 
 Static power: MCML draws its tail current in every state (VPWR x the cell's DC supply current; bias generator not included). Input C: large-signal (charge per input step: 0.2 V MCML, VDD CMOS), mean of rise and fall; VBN/VBP small-signal.
 
-Generated by verify/datasheet.py from build/reports; regenerate with `make`.
+Generated by views/datasheet.py from build/reports; regenerate with `make`.

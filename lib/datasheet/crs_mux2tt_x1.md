@@ -1,12 +1,12 @@
 # crs_mux2tt_x1
 
-triple-tail 2:1 mux Y = S ? A : B (two tails of I_SS/2; select devices N=8 x pair).
+triple-tail 2:1 mux Y = S ? A : B (two tails of I_SS/2; select devices N=16 x pair).
 
 | | |
 |---|---|
 | function | Y = S ? A : B (differential pins). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
-| size | 45.08 x 5.44 um (98 sites of crs_dh), 245.2 um2 |
+| size | 69.92 x 5.44 um (152 sites of crs_dh), 380.4 um2 |
 | supply | 0.5 V |
 | I_SS (reference) | 300 nA |
 | stated swing | >= 0.16 V differential, every input row, tt and ss (target 0.2 V single-ended) |
@@ -29,35 +29,35 @@ triple-tail 2:1 mux Y = S ? A : B (two tails of I_SS/2; select devices N=8 x pai
 
 | corner | worst swing (V) | VBN (V) | VBP (V) | supply current (nA) |
 |---|---|---|---|---|
-| tt | 0.173 | 0.418 | 0.101 | 257 |
-| ss | 0.168 | 0.443 | 0.037 | 246 |
+| tt | 0.180 | 0.428 | 0.084 | 315 |
+| ss | 0.203 | 0.457 | 0.028 | 331 |
 
 ## Delay and energy (extracted, ideal differential PWL, 2 ns 0-100 % transition, levels VDD and VDD-0.2 V)
 
 | corner | arc | 5 fF (ns) | 50 fF (ns) | static I (nA) | PDP at 5 fF (fJ) | max charge per event (fC) |
 |---|---|---|---|---|---|---|
-| tt | A->Y | 28.8 | 88.4 | 257 | 3.70 | 0.397 |
-| tt | B->Y | 28.8 | 88.3 | 257 | 3.69 | 0.397 |
-| tt | S->Y | 23.3 | 77.0 | 257 | 3.00 | 0.397 |
-| ss | A->Y | 30.5 | 92.6 | 246 | 3.76 | 0.601 |
-| ss | B->Y | 30.5 | 92.5 | 246 | 3.75 | 0.601 |
-| ss | S->Y | 25.6 | 81.3 | 246 | 3.15 | 0.601 |
+| tt | A->Y | 23.3 | 71.1 | 315 | 3.67 | 0.307 |
+| tt | B->Y | 23.3 | 71.1 | 315 | 3.67 | 0.307 |
+| tt | S->Y | 22.2 | 68.2 | 315 | 3.50 | 0.307 |
+| ss | A->Y | 26.0 | 79.1 | 331 | 4.30 | 0.455 |
+| ss | B->Y | 26.0 | 79.1 | 331 | 4.30 | 0.455 |
+| ss | S->Y | 25.8 | 76.8 | 331 | 4.28 | 0.455 |
 
 Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_static_before) over the 1 us after the event; e_event_j = VDD*q_event_c
 
 ## Minimum supply (tt)
 
-- simulated: all rows right with >= 0.1 V margin down to 0.4 V; current-mode (>= 80 % of the 0.5 V current) down to 0.42 V
-- paper, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.384 V (V_BIAS 0.418 V simulated, V_T 0.501 / 0.551 V fitted)
+- simulated: all rows right with >= 0.1 V margin down to 0.42 V; current-mode (>= 80 % of the 0.5 V current) down to 0.42 V
+- paper, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.404 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
 ## Off-pair residual (eq. 5a)
 
-- tt: measured / (I_tail/(1+N)) = 0.916 .. 0.998 (N = 8)
-- ss: measured / (I_tail/(1+N)) = 0.924 .. 0.999 (N = 8)
+- tt: measured / (I_tail/(1+N)) = 0.912 .. 1.000 (N = 16)
+- ss: measured / (I_tail/(1+N)) = 0.904 .. 1.000 (N = 16)
 
 ## Mismatch
 
-- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.121 V, mean 0.156 V
+- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.140 V, mean 0.166 V
 
 ## Liberty characterisation (lib/crtail__tt/ss_025C_0v50.lib, lib/crtail_char.json)
 
@@ -65,24 +65,24 @@ Extracted netlist, 25 C, ideal input ramps (differential, or 0-VDD on single-rai
 
 | corner | arc | when | delay rise / fall (ns) | transition rise / fall (ns) | at table corner: delay rise / fall (ns) | energy rise / fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt | S->Y (negative) | A=0, B=1 | 28.3 / 28.3 | 50.8 / 51.0 | 150.5 / 150.8 | -0.084 / -0.010 |
-| tt | S->Y (positive) | A=1, B=0 | 28.5 / 28.5 | 51.1 / 51.2 | 151.0 / 150.8 | 0.001 / -0.093 |
-| tt | A->Y (positive) | S=1, B=0 | 29.3 / 24.7 | 42.8 / 38.0 | 156.5 / 121.0 | -0.117 / -0.244 |
-| tt | A->Y (positive) | S=1, B=1 | 24.7 / 29.3 | 38.0 / 42.6 | 121.2 / 156.3 | -0.229 / -0.131 |
-| tt | B->Y (positive) | S=0, A=0 | 29.3 / 24.8 | 42.5 / 38.0 | 156.4 / 121.0 | -0.121 / -0.238 |
-| tt | B->Y (positive) | S=0, A=1 | 24.7 / 29.4 | 37.9 / 42.6 | 121.2 / 156.4 | -0.233 / -0.125 |
-| ss | S->Y (negative) | A=0, B=1 | 30.4 / 30.4 | 53.5 / 53.6 | 156.7 / 157.1 | -0.080 / -0.007 |
-| ss | S->Y (positive) | A=1, B=0 | 30.6 / 30.6 | 53.8 / 53.9 | 157.3 / 157.0 | 0.004 / -0.088 |
-| ss | A->Y (positive) | S=1, B=0 | 31.5 / 26.0 | 46.6 / 41.2 | 165.8 / 127.2 | -0.262 / -0.429 |
-| ss | A->Y (positive) | S=1, B=1 | 26.0 / 31.5 | 41.3 / 46.4 | 127.6 / 165.6 | -0.415 / -0.276 |
-| ss | B->Y (positive) | S=0, A=0 | 31.5 / 26.1 | 46.3 / 41.2 | 165.8 / 127.3 | -0.266 / -0.421 |
-| ss | B->Y (positive) | S=0, A=1 | 26.1 / 31.6 | 41.1 / 46.5 | 127.7 / 165.6 | -0.419 / -0.268 |
+| tt | S->Y (negative) | A=0, B=1 | 26.9 / 26.9 | 43.7 / 44.0 | 132.8 / 132.9 | -0.120 / 0.057 |
+| tt | S->Y (positive) | A=1, B=0 | 27.1 / 27.1 | 44.1 / 43.9 | 133.1 / 133.0 | 0.068 / -0.130 |
+| tt | A->Y (positive) | S=1, B=0 | 26.3 / 24.1 | 36.0 / 34.4 | 132.2 / 113.9 | -0.165 / -0.262 |
+| tt | A->Y (positive) | S=1, B=1 | 24.1 / 26.3 | 34.5 / 36.0 | 114.0 / 132.2 | -0.251 / -0.176 |
+| tt | B->Y (positive) | S=0, A=0 | 26.3 / 24.1 | 35.9 / 34.4 | 132.3 / 114.0 | -0.166 / -0.261 |
+| tt | B->Y (positive) | S=0, A=1 | 24.1 / 26.4 | 34.4 / 36.0 | 114.0 / 132.3 | -0.252 / -0.174 |
+| ss | S->Y (negative) | A=0, B=1 | 30.2 / 30.3 | 49.8 / 50.0 | 145.5 / 145.7 | -0.058 / 0.119 |
+| ss | S->Y (positive) | A=1, B=0 | 30.5 / 30.4 | 50.1 / 50.0 | 145.9 / 145.8 | 0.132 / -0.065 |
+| ss | A->Y (positive) | S=1, B=0 | 29.5 / 26.6 | 42.8 / 40.0 | 153.0 / 132.0 | -0.479 / -0.572 |
+| ss | A->Y (positive) | S=1, B=1 | 26.6 / 29.5 | 40.1 / 42.7 | 132.1 / 152.9 | -0.560 / -0.491 |
+| ss | B->Y (positive) | S=0, A=0 | 29.6 / 26.7 | 42.7 / 40.0 | 153.0 / 132.1 | -0.481 / -0.567 |
+| ss | B->Y (positive) | S=0, A=1 | 26.6 / 29.6 | 40.0 / 42.8 | 132.1 / 153.0 | -0.562 / -0.486 |
 
 | corner | C S (fF) | C S_N (fF) | C A (fF) | C A_N (fF) | C B (fF) | C B_N (fF) | C VBN (fF) | C VBP (fF) | static power per state (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 51.35 | 51.43 | 9.68 | 9.71 | 9.72 | 9.72 | 37.36 | 24.39 | 128.0 / 128.0 / 128.0 / 128.0 / 128.0 / 128.0 / 128.0 / 128.0 |
-| ss | 51.17 | 51.25 | 9.55 | 9.57 | 9.58 | 9.58 | 38.91 | 24.38 | 122.6 / 122.7 / 122.7 / 122.6 / 122.6 / 122.7 / 122.7 / 122.6 |
+| tt | 96.08 | 96.28 | 9.78 | 9.81 | 9.81 | 9.81 | 40.75 | 27.07 | 157.5 / 157.5 / 157.5 / 157.5 / 157.5 / 157.5 / 157.5 / 157.5 |
+| ss | 96.21 | 96.40 | 9.86 | 9.89 | 9.89 | 9.89 | 42.65 | 26.87 | 165.6 / 165.7 / 165.7 / 165.6 / 165.6 / 165.7 / 165.7 / 165.6 |
 
 Static power: MCML draws its tail current in every state (VPWR x the cell's DC supply current; bias generator not included). Input C: large-signal (charge per input step: 0.2 V MCML, VDD CMOS), mean of rise and fall; VBN/VBP small-signal.
 
-Generated by verify/datasheet.py from build/reports; regenerate with `make`.
+Generated by views/datasheet.py from build/reports; regenerate with `make`.

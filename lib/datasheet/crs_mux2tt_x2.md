@@ -6,7 +6,7 @@ triple-tail 2:1 mux Y = S ? A : B (x2: twice the current).
 |---|---|
 | function | the same as crs_mux2tt_x1's (expected outputs: lib/crtail.v). |
 | pins | S S_N A A_N B B_N Y Y_N VBN VBP VPWR VGND |
-| size | 80.50 x 5.44 um (175 sites of crs_dh), 437.9 um2 |
+| size | 130.18 x 5.44 um (283 sites of crs_dh), 708.2 um2 |
 | supply | 0.5 V |
 | I_SS (reference) | 600 nA |
 | stated swing | >= 0.16 V differential, every input row, tt and ss (target 0.2 V single-ended) |
@@ -29,35 +29,35 @@ triple-tail 2:1 mux Y = S ? A : B (x2: twice the current).
 
 | corner | worst swing (V) | VBN (V) | VBP (V) | supply current (nA) |
 |---|---|---|---|---|
-| tt | 0.173 | 0.418 | 0.101 | 514 |
-| ss | 0.168 | 0.443 | 0.037 | 493 |
+| tt | 0.180 | 0.428 | 0.084 | 630 |
+| ss | 0.203 | 0.457 | 0.028 | 663 |
 
 ## Delay and energy (extracted, ideal differential PWL, 2 ns 0-100 % transition, levels VDD and VDD-0.2 V)
 
 | corner | arc | 5 fF (ns) | 50 fF (ns) | static I (nA) | PDP at 5 fF (fJ) | max charge per event (fC) |
 |---|---|---|---|---|---|---|
-| tt | A->Y | 24.5 | 54.4 | 514 | 6.30 | 0.544 |
-| tt | B->Y | 24.6 | 54.5 | 514 | 6.32 | 0.544 |
-| tt | S->Y | 19.1 | 45.7 | 514 | 4.91 | 0.544 |
-| ss | A->Y | 26.0 | 57.1 | 493 | 6.42 | 0.810 |
-| ss | B->Y | 26.1 | 57.2 | 493 | 6.43 | 0.810 |
-| ss | S->Y | 21.1 | 48.9 | 493 | 5.20 | 0.810 |
+| tt | A->Y | 19.9 | 43.7 | 630 | 6.27 | 0.439 |
+| tt | B->Y | 19.9 | 43.8 | 630 | 6.28 | 0.439 |
+| tt | S->Y | 18.5 | 41.7 | 630 | 5.83 | 0.439 |
+| ss | A->Y | 22.2 | 48.7 | 663 | 7.35 | 0.733 |
+| ss | B->Y | 22.2 | 48.7 | 663 | 7.36 | 0.733 |
+| ss | S->Y | 21.6 | 47.4 | 663 | 7.17 | 0.733 |
 
 Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_static_before) over the 1 us after the event; e_event_j = VDD*q_event_c
 
 ## Minimum supply (tt)
 
-- simulated: all rows right with >= 0.1 V margin down to 0.4 V; current-mode (>= 80 % of the 0.5 V current) down to 0.42 V
-- paper, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.384 V (V_BIAS 0.418 V simulated, V_T 0.501 / 0.551 V fitted)
+- simulated: all rows right with >= 0.1 V margin down to 0.42 V; current-mode (>= 80 % of the 0.5 V current) down to 0.42 V
+- paper, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.404 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
 ## Off-pair residual (eq. 5a)
 
-- tt: measured / (I_tail/(1+N)) = 0.916 .. 0.998 (N = 8)
-- ss: measured / (I_tail/(1+N)) = 0.924 .. 0.999 (N = 8)
+- tt: measured / (I_tail/(1+N)) = 0.912 .. 1.000 (N = 16)
+- ss: measured / (I_tail/(1+N)) = 0.904 .. 1.000 (N = 16)
 
 ## Mismatch
 
-- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.140 V, mean 0.163 V
+- 30 Monte Carlo samples (tt_mm): failing 0, worst margin 0.123 V, mean 0.170 V
 
 ## Liberty characterisation (lib/crtail__tt/ss_025C_0v50.lib, lib/crtail_char.json)
 
@@ -65,24 +65,24 @@ Extracted netlist, 25 C, ideal input ramps (differential, or 0-VDD on single-rai
 
 | corner | arc | when | delay rise / fall (ns) | transition rise / fall (ns) | at table corner: delay rise / fall (ns) | energy rise / fall (fJ) |
 |---|---|---|---|---|---|---|
-| tt | S->Y (negative) | A=0, B=1 | 22.9 / 22.9 | 39.5 / 39.6 | 94.2 / 94.4 | -0.171 / -0.026 |
-| tt | S->Y (positive) | A=1, B=0 | 22.9 / 22.9 | 39.5 / 39.4 | 94.3 / 94.2 | -0.014 / -0.184 |
-| tt | A->Y (positive) | S=1, B=0 | 25.1 / 21.0 | 32.7 / 30.2 | 102.7 / 74.6 | -0.269 / -0.468 |
-| tt | A->Y (positive) | S=1, B=1 | 21.1 / 25.1 | 30.1 / 32.8 | 74.6 / 102.7 | -0.453 / -0.284 |
-| tt | B->Y (positive) | S=0, A=0 | 25.1 / 21.1 | 32.6 / 30.1 | 102.7 / 74.6 | -0.269 / -0.464 |
-| tt | B->Y (positive) | S=0, A=1 | 21.1 / 25.1 | 30.1 / 32.7 | 74.6 / 102.7 | -0.452 / -0.280 |
-| ss | S->Y (negative) | A=0, B=1 | 24.6 / 24.6 | 41.7 / 41.7 | 98.9 / 99.0 | -0.169 / -0.027 |
-| ss | S->Y (positive) | A=1, B=0 | 24.5 / 24.5 | 41.6 / 41.6 | 98.9 / 98.8 | -0.015 / -0.183 |
-| ss | A->Y (positive) | S=1, B=0 | 26.6 / 22.3 | 36.0 / 33.0 | 109.9 / 77.6 | -0.578 / -0.834 |
-| ss | A->Y (positive) | S=1, B=1 | 22.3 / 26.6 | 32.9 / 36.1 | 77.7 / 109.9 | -0.819 / -0.593 |
-| ss | B->Y (positive) | S=0, A=0 | 26.7 / 22.3 | 35.9 / 32.9 | 110.0 / 77.7 | -0.575 / -0.830 |
-| ss | B->Y (positive) | S=0, A=1 | 22.4 / 26.6 | 32.9 / 36.0 | 77.8 / 109.9 | -0.816 / -0.588 |
+| tt | S->Y (negative) | A=0, B=1 | 22.4 / 22.4 | 35.4 / 35.6 | 85.2 / 85.2 | -0.246 / 0.103 |
+| tt | S->Y (positive) | A=1, B=0 | 22.4 / 22.4 | 35.6 / 35.4 | 85.2 / 85.1 | 0.114 / -0.258 |
+| tt | A->Y (positive) | S=1, B=0 | 23.0 / 20.6 | 30.6 / 30.0 | 86.7 / 70.4 | -0.364 / -0.506 |
+| tt | A->Y (positive) | S=1, B=1 | 20.7 / 23.0 | 29.9 / 30.7 | 70.4 / 86.7 | -0.511 / -0.358 |
+| tt | B->Y (positive) | S=0, A=0 | 23.0 / 20.7 | 30.6 / 29.9 | 86.8 / 70.5 | -0.342 / -0.526 |
+| tt | B->Y (positive) | S=0, A=1 | 20.7 / 23.0 | 29.9 / 30.7 | 70.5 / 86.8 | -0.490 / -0.379 |
+| ss | S->Y (negative) | A=0, B=1 | 25.0 / 25.1 | 39.7 / 39.9 | 93.7 / 93.8 | -0.136 / 0.210 |
+| ss | S->Y (positive) | A=1, B=0 | 25.0 / 25.0 | 39.9 / 39.7 | 93.7 / 93.6 | 0.222 / -0.152 |
+| ss | A->Y (positive) | S=1, B=0 | 25.5 / 23.1 | 34.8 / 33.3 | 102.5 / 82.9 | -1.003 / -1.140 |
+| ss | A->Y (positive) | S=1, B=1 | 23.1 / 25.5 | 33.2 / 34.9 | 83.0 / 102.5 | -1.145 / -0.998 |
+| ss | B->Y (positive) | S=0, A=0 | 25.6 / 23.1 | 34.8 / 33.2 | 102.6 / 82.9 | -0.977 / -1.163 |
+| ss | B->Y (positive) | S=0, A=1 | 23.1 / 25.5 | 33.2 / 34.8 | 83.0 / 102.6 | -1.119 / -1.020 |
 
 | corner | C S (fF) | C S_N (fF) | C A (fF) | C A_N (fF) | C B (fF) | C B_N (fF) | C VBN (fF) | C VBP (fF) | static power per state (nW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 102.45 | 102.60 | 19.20 | 19.25 | 19.27 | 19.26 | 72.91 | 46.22 | 255.9 / 256.0 / 256.0 / 255.9 / 255.9 / 256.0 / 256.0 / 255.9 |
-| ss | 102.10 | 102.25 | 18.92 | 18.96 | 18.99 | 18.98 | 75.99 | 46.21 | 245.2 / 245.3 / 245.3 / 245.2 / 245.2 / 245.3 / 245.3 / 245.2 |
+| tt | 191.95 | 192.30 | 19.39 | 19.43 | 19.45 | 19.45 | 79.70 | 51.59 | 315.0 / 315.1 / 315.1 / 315.0 / 315.0 / 315.1 / 315.1 / 315.0 |
+| ss | 192.20 | 192.55 | 19.55 | 19.59 | 19.62 | 19.61 | 83.51 | 51.19 | 331.2 / 331.3 / 331.3 / 331.2 / 331.2 / 331.3 / 331.3 / 331.2 |
 
 Static power: MCML draws its tail current in every state (VPWR x the cell's DC supply current; bias generator not included). Input C: large-signal (charge per input step: 0.2 V MCML, VDD CMOS), mean of rise and fall; VBN/VBP small-signal.
 
-Generated by verify/datasheet.py from build/reports; regenerate with `make`.
+Generated by views/datasheet.py from build/reports; regenerate with `make`.
