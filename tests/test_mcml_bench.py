@@ -103,8 +103,11 @@ def test_buf_monte_carlo(cdl, bias, tmp_path):
 
 def test_mux2tt_off_pair_residual(cdl, bias, tmp_path):
     rep = mb.off_pair_residual("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path, corners=("tt", "ss"), bias=bias)
-    assert rep["N"] == pytest.approx(8.0)
-    assert rep["eq5a_fraction"] == pytest.approx(1 / 9)
+    devs = {d.name: d for d in table.devices("crs_mux2tt_x1")}
+    n = devs["MSA"].total_w / devs["MA1"].total_w  # the sizer's N (select / pair width), 16 since issue 9
+    assert n == pytest.approx(16.0)
+    assert rep["N"] == pytest.approx(n)
+    assert rep["eq5a_fraction"] == pytest.approx(1 / (1 + n))
     for corner, cr in rep["corners"].items():
         ratios = [r["measured_over_expected"] for r in cr["rows"]]
         assert len(ratios) == 8

@@ -29,13 +29,14 @@ def test_template(name):
     assert [round(y, 3) for y, _ in rails] == [0, ROW_H, CELL_H]
     for p in supplies:
         assert abs(p.box.h - RAIL_W) < EPS and p.box.x0 == 0 and abs(p.box.x1 - bnd.x1) < EPS
+    nx = int(bnd.x1 / LI_GRID_X[0]) + 2  # li1 grid columns across the whole cell
     # a signal pin may add a met1 pad (a stack on its li1 pin): it covers a met1 track point
     # of the kit's grid (x as li1, y 0.17 + 0.34 k) inside the net's li1 pin
     for p in b.pins:
         if p.layer == "met1" and p.name not in ("VPWR", "VGND"):
             li = [q.box for q in b.pins if q.name == p.name and q.layer == "li1"]
             assert li, f"{name}: met1 pin {p.name} has no li1 pin"
-            pts = [(LI_GRID_X[1] + LI_GRID_X[0] * i, LI_GRID_Y[1] + LI_GRID_Y[0] * j) for i in range(200) for j in range(20)]
+            pts = [(LI_GRID_X[1] + LI_GRID_X[0] * i, LI_GRID_Y[1] + LI_GRID_Y[0] * j) for i in range(nx) for j in range(20)]
             assert any(p.box.x0 - EPS <= x <= p.box.x1 + EPS and p.box.y0 - EPS <= y <= p.box.y1 + EPS
                        and any(q.x0 - EPS <= x <= q.x1 + EPS and q.y0 - EPS <= y <= q.y1 + EPS for q in li)
                        for x, y in pts), f"{name}: met1 pin {p.name} {p.box} shares no grid point with its li1 pin"
@@ -49,7 +50,7 @@ def test_template(name):
     for p in b.pins:
         if p.layer != "li1":
             continue
-        xs = [LI_GRID_X[1] + LI_GRID_X[0] * i for i in range(200)]
+        xs = [LI_GRID_X[1] + LI_GRID_X[0] * i for i in range(nx)]
         ys = [LI_GRID_Y[1] + LI_GRID_Y[0] * j for j in range(20)]
         hit = [(x, y) for x in xs for y in ys
                if p.box.x0 - EPS <= x <= p.box.x1 + EPS and p.box.y0 - EPS <= y <= p.box.y1 + EPS]
