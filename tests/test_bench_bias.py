@@ -9,8 +9,6 @@
 from __future__ import annotations
 
 import importlib
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -20,7 +18,7 @@ from testbench.bias import GATES_PER_BIAS
 from testbench.deck import DUT_SUFFIX
 from verify import dmux_bench, latch_bench, pexsim, xbench
 from verify import mcml_bench as mb
-from verify.library import library_bias
+from netlist.cdl import write_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("crs_buf_x1", "crs_mux2tt_x1", "crs_latch_x1", "crs_dmux2tt", "crs_c2d", "crs_d2c")
@@ -28,16 +26,9 @@ BIAS_ELEMENTS = {"Iref", "ELBN", "ELBP", "FLBN", "FLBP"}  # testbench.bias: I_RE
 
 
 @pytest.fixture(scope="module")
-def bias():
-    return library_bias(ROOT / "build")
-
-
-@pytest.fixture(scope="module")
 def cdl(tmp_path_factory):
     out = tmp_path_factory.mktemp("cdl")
-    subprocess.run([sys.executable, "-m", "netlist.cdl", *CELLS, "-o", str(out)], cwd=ROOT, check=True,
-                   capture_output=True, env={**__import__("os").environ, "PYTHONPATH": str(ROOT)})
-    return {c: out / f"{c}.cdl" for c in CELLS}
+    return {c: write_cdl(c, out) for c in CELLS}
 
 
 def bias_net_users(deck: str) -> dict[str, list[str]]:

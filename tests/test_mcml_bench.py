@@ -4,8 +4,6 @@ Monte Carlo, and that their checks can fail (a stated limit below the measured f
 from __future__ import annotations
 
 import math
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -13,7 +11,7 @@ import pytest
 from sizer import table
 from testbench.deck import dut_line
 from verify import mcml_bench as mb
-from verify.library import library_bias
+from netlist.cdl import write_cdl
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("crs_buf_x1", "crs_mux2tt_x1", "crs_mux2t_x1")
@@ -21,16 +19,9 @@ CELLS = ("crs_buf_x1", "crs_mux2tt_x1", "crs_mux2t_x1")
 
 
 @pytest.fixture(scope="module")
-def bias():
-    return library_bias(ROOT / "build")
-
-
-@pytest.fixture(scope="module")
 def cdl(tmp_path_factory):
     out = tmp_path_factory.mktemp("cdl")
-    subprocess.run([sys.executable, "-m", "netlist.cdl", *CELLS, "-o", str(out)], cwd=ROOT, check=True,
-                   capture_output=True, env={**__import__("os").environ, "PYTHONPATH": str(ROOT)})
-    return {c: out / f"{c}.cdl" for c in CELLS}
+    return {c: write_cdl(c, out) for c in CELLS}
 
 
 def _check_delay(rep, cell):
