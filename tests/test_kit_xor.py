@@ -2,15 +2,18 @@ import json
 import sys
 from pathlib import Path
 
-import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from verify.kit_xor import (LAYERS, PR_BOUNDARY, check_not_kit_copy,  # noqa: E402
                             kit_cells_per_width, kit_gds_path)
 
-pytestmark = pytest.mark.skipif(not kit_gds_path().exists(), reason="sky130 hd GDS not installed")
+
+
+def test_kit_gds_is_installed():
+    """The XOR checks compare against the kit's hd GDS: a missing kit fails, never skips."""
+    assert kit_gds_path().exists(), f"sky130 hd GDS not found: {kit_gds_path()}"
 
 H = 5440  # nm, dbu 0.001
 

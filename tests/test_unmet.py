@@ -24,3 +24,11 @@ def test_parser_rejects_a_short_row():
     except ValueError:
         return
     raise AssertionError("a 3-cell row was accepted")
+
+
+def test_no_test_is_skipped_or_xfailed():
+    """A figure not met is a row of reports/unmet.md; a check is never skipped or xfailed."""
+    words = ("pytest.skip", "importorskip", "mark.skip", "xfail")
+    hits = [f"{p.name}:{i}" for p in (ROOT / "tests").glob("*.py") if p.name != "test_unmet.py"
+            for i, line in enumerate(p.read_text().splitlines(), 1) if any(w in line for w in words)]
+    assert not hits, hits

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db  # noqa: E402  (requirements.txt installs it)
 
 from verify import (  # noqa: E402
     ToolError,
@@ -28,11 +28,13 @@ from verify import (  # noqa: E402
 )
 
 TOOLS = ("magic", "netgen", "klayout")
-need_tools = pytest.mark.skipif(
-    any(shutil.which(t) is None for t in TOOLS)
-    or not (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir(),
-    reason="magic/netgen/klayout or $PDK_ROOT/sky130A missing",
-)
+
+
+def test_tools_and_kit_are_installed():
+    """The suite needs Magic, netgen, KLayout and the kit: their absence is a failure, never a skip."""
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    assert not missing, f"not on PATH: {missing}"
+    assert (Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A").is_dir(), "$PDK_ROOT/sky130A missing"
 
 
 def make_nfet_gds(
@@ -119,7 +121,6 @@ def write_sch(path: Path, body: str, top: str = "top") -> Path:
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 
 
-@need_tools
 def test_magic_and_klayout_drc_clean(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     m = magic_drc(gds, "top", tmp_path / "mdrc")
@@ -130,7 +131,6 @@ def test_magic_and_klayout_drc_clean(tmp_path):
     assert (tmp_path / "kdrc" / "klayout_drc.json").is_file()
 
 
-@need_tools
 def test_drc_finds_errors(tmp_path):
     gds = make_nfet_gds(tmp_path / "bad.gds", extra_bad=True)
     m = magic_drc(gds, "top", tmp_path / "mdrc")
@@ -142,7 +142,6 @@ def test_drc_finds_errors(tmp_path):
     assert dict(k.errors).get("m1.1", 0) >= 1, k.errors
 
 
-@need_tools
 def test_extract_and_lvs_match(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     net = magic_extract(gds, "top", tmp_path / "ext", "lvs")
@@ -153,7 +152,6 @@ def test_extract_and_lvs_match(tmp_path):
     assert (tmp_path / "lvs" / "lvs.json").is_file()
 
 
-@need_tools
 def test_lvs_wrong_w_fails(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     net = magic_extract(gds, "top", tmp_path / "ext", "lvs")
@@ -162,7 +160,6 @@ def test_lvs_wrong_w_fails(tmp_path):
     assert r.property_errors and not r.passed
 
 
-@need_tools
 def test_lvs_units_with_suffix_fail(tmp_path):
     """netgen vs Magic: W/L in plain microns; 'u' suffixes give property errors."""
     gds = make_nfet_gds(tmp_path / "t.gds")
@@ -172,7 +169,6 @@ def test_lvs_units_with_suffix_fail(tmp_path):
     assert not r.passed and r.property_errors
 
 
-@need_tools
 def test_lvs_pin_mismatch(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     net = magic_extract(gds, "top", tmp_path / "ext", "lvs")
@@ -182,7 +178,6 @@ def test_lvs_pin_mismatch(tmp_path):
     assert not r.pins_match and not r.passed and r.pin_mismatches
 
 
-@need_tools
 def test_labels_without_pins(tmp_path):
     """67/5 text alone names nets but makes no ports, unless ports='all_labels'."""
     gds = make_nfet_gds(tmp_path / "lab.gds", pins="lab")
@@ -192,7 +187,6 @@ def test_labels_without_pins(tmp_path):
     assert sorted(subckt_ports(net2, "top")) == ["B", "D", "G", "S"]
 
 
-@need_tools
 def test_two_fingers_vs_m2(tmp_path):
     gds = make_nfet_gds(tmp_path / "f2.gds", nf=2)
     assert magic_drc(gds, "top", tmp_path / "mdrc").count == 0
@@ -210,7 +204,6 @@ def test_two_fingers_vs_m2(tmp_path):
     assert r84.passed, r84  # netgen merges parallel devices: one W=0.84 == two W=0.42
 
 
-@need_tools
 def test_pex_modes(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     pex = magic_extract(gds, "top", tmp_path / "ext", "pex")
@@ -221,7 +214,6 @@ def test_pex_modes(tmp_path):
     assert rc.is_file() and NFET in rc.read_text()
 
 
-@need_tools
 def test_missing_cell_and_file(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     with pytest.raises(ToolError, match="cell not found"):
@@ -247,7 +239,6 @@ def test_missing_tool_and_pdk(tmp_path, monkeypatch):
         pdk_dir()
 
 
-@need_tools
 def test_hierarchy_and_flatten(tmp_path):
     sub = make_nfet_gds(tmp_path / "sub.gds", top="sub", extra_bad=True)
     ly = db.Layout()
@@ -265,7 +256,6 @@ def test_hierarchy_and_flatten(tmp_path):
     assert ".subckt sub" not in text and text.count(NFET) == 2
 
 
-@need_tools
 def test_timeout(tmp_path):
     gds = make_nfet_gds(tmp_path / "t.gds")
     with pytest.raises(ToolError, match="timed out"):
@@ -288,7 +278,6 @@ LVS_DIAGNOSIS = {
 }
 
 
-@need_tools
 @pytest.mark.parametrize("case", sorted(LVS_DIAGNOSIS))
 def test_lvs_names_the_cause(case, tmp_path):
     """Each fault's netgen report names its cause, and only the causes it has."""
@@ -303,7 +292,6 @@ def test_lvs_names_the_cause(case, tmp_path):
     assert saved["causes"] == causes
 
 
-@need_tools
 def test_lvs_evidence_says_which(tmp_path):
     """The evidence carries the lines a reader needs: net counts of an open/short, the W of
     a property error."""
