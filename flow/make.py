@@ -103,12 +103,11 @@ def main(argv: list[str] | None = None) -> int:
     for p in preflight.problems():
         print(f"error: {p}", file=sys.stderr)
         return 2
-    known = table.load_cells()
-    cells = a.cells or sorted(known)
-    for c in cells:
-        if c not in known:
-            print(f"error: unknown cell {c!r}; known cells: {' '.join(sorted(known))}", file=sys.stderr)
-            return 2
+    try:
+        cells = table.selected(a.cells)
+    except table.UnknownCell as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     t0 = time.time()
     failed = signoff_all(cells, a.build, a.jobs, t0)
     print(summary_table(a.build / "reports", cells))

@@ -278,23 +278,13 @@ def _ref_tail_current_per_finger() -> float:
     return iss / nf
 
 
-def _ref_load_w_per_amp() -> float:
-    """Load width (um) per ampere of output current in the reference cell (shared VBP)."""
+def _ref_w_per_amp(device: str) -> float:
+    """Width (um) per ampere of one device of the reference buffer (crs_buf_x1): its load MPY carries
+    the output current, its pair device MA the whole I_SS at full steering; cells that share VBN and
+    VBP with it keep the same width per ampere."""
     cell = REF_TAIL[0]
     with open(DEVICES_CSV, newline="") as fh:
-        r = next(r for r in csv.DictReader(fh) if r["cell"] == cell and r["device"] == "MPY")
-    w = float(r["w"]) * int(r["nf"]) * int(r["m"])
-    with open(HERE / "cells.csv", newline="") as fh:
-        iss = next(float(r["iss_a"]) for r in csv.DictReader(fh) if r["cell"] == cell)
-    return w / iss
-
-
-def _ref_pair_w_per_amp() -> float:
-    """Width (um) per ampere of one device of the reference buffer's pair (crs_buf_x1 MA: the
-    current that device carries at full steering is the cell's I_SS)."""
-    cell = REF_TAIL[0]
-    with open(DEVICES_CSV, newline="") as fh:
-        r = next(r for r in csv.DictReader(fh) if r["cell"] == cell and r["device"] == "MA")
+        r = next(r for r in csv.DictReader(fh) if r["cell"] == cell and r["device"] == device)
     w = float(r["w"]) * int(r["nf"]) * int(r["m"])
     with open(HERE / "cells.csv", newline="") as fh:
         iss = next(float(r["iss_a"]) for r in csv.DictReader(fh) if r["cell"] == cell)
@@ -323,8 +313,8 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
     nf_eq14 = nf_load
     # the library shares one VBP track: every cell's loads carry the same current per um as the
     # reference buffer's, or one replica cannot set the swing of all of them
-    nf_load = max(nf_eq14, _even_ceil(i_t * _ref_load_w_per_amp() / (LOAD_M * wl)))
-    notes.append(f"load: shared VBP -> {_ref_load_w_per_amp() * 1e-6:.1f} um/uA like {REF_TAIL[0]} "
+    nf_load = max(nf_eq14, _even_ceil(i_t * _ref_w_per_amp("MPY") / (LOAD_M * wl)))
+    notes.append(f"load: shared VBP -> {_ref_w_per_amp('MPY') * 1e-6:.1f} um/uA like {REF_TAIL[0]} "
                  f"-> nf {nf_load} (eq 14 alone: nf {nf_eq14})")
     w_load = nf_eq14 * LOAD_M * wl
     notes.append(f"load: eq 14 at {SIZING_CORNER}, V_SG = V_DD: L_p(W={w_load:g} um) = "
@@ -355,13 +345,13 @@ def size_cell(cell: str, params: dict | None = None) -> CellSize:
     notes.append(f"pair: smallest even nf with A_v({GAIN_CORNER}) >= {A_TARGET} (headroom-aware g_m R_p) -> {nf_pair}")
     # the library's rule (sizer/README.md, issue 9): every device between a tail and its load has the
     # reference pair's width per ampere of the current it carries, so one VBN serves 2- and 3-high stacks
-    nf_rule = _even_ceil(i_t * _ref_pair_w_per_amp() / PAIR_W)
+    nf_rule = _even_ceil(i_t * _ref_w_per_amp("MA") / PAIR_W)
     if nf_pair > nf_rule:  # the rule wins (one VBN for the library); the report gives the gain it leaves
         a_rule = predict_gain(kind, nf_rule, nf_tail, params, GAIN_CORNER, i_t)[0]
         notes.append(f"pair: the model's A_v({GAIN_CORNER}) at the rule's nf {nf_rule} is {a_rule:.2f} < {A_TARGET} "
                      f"(simulated gain: sizer/mux_report.md)")
     nf_pair = nf_rule
-    notes.append(f"pair: shared VBN -> {_ref_pair_w_per_amp() * 1e-6:.1f} um/uA like {REF_TAIL[0]} MA "
+    notes.append(f"pair: shared VBN -> {_ref_w_per_amp('MA') * 1e-6:.1f} um/uA like {REF_TAIL[0]} MA "
                  f"-> nf {nf_pair} (every device between tail and load, the series-gated SEL pair too)")
     devs: dict[str, DevSize] = {}
     if kind == "tt":

@@ -94,6 +94,15 @@ def cell(name: str) -> CellSpec:
     return cells[name]
 
 
+def selected(names: list[str]) -> list[str]:
+    """The cells named (all of sizer/cells.csv, sorted, if none); raises UnknownCell on an unknown name."""
+    known = load_cells()
+    for n in names:
+        if n not in known:
+            raise UnknownCell(n)
+    return list(names) or sorted(known)
+
+
 def devices(name: str) -> list[Device]:
     cell(name)
     return load_devices()[name]

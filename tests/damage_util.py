@@ -136,3 +136,10 @@ def cut_li(box, width: float = 0.05):
         c.shapes(li).clear()
         c.shapes(li).insert(reg - db.Region(gap))
     return fn
+
+
+def assert_net_opened(gds: Path, cell: str, cdl: Path, work: Path) -> dict:
+    """LVS of a layout with a wire cut fails because netgen finds a net opened (and nothing else)."""
+    from verify.signoff import check_lvs
+
+    return assert_lvs_fails_by(check_lvs(gds, cell, cdl, work), {"nets", "open"}, {"short", "devices", "properties"})

@@ -15,7 +15,7 @@ import pytest
 import cells
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
-from tests.damage_util import assert_lvs_fails_by, cut_riser, edit, pex_sim, relabel, round_trip_passes_lvs
+from tests.damage_util import assert_lvs_fails_by, cut_riser, edit, pex_sim, relabel, round_trip_passes_lvs, assert_net_opened
 from verify.signoff import check_lvs
 
 
@@ -60,8 +60,7 @@ def test_d2c_swapped_inputs_caught(d2c, tmp_path):
 def test_bias_vbp_column_cut_caught(bias, tmp_path):
     col = bias["landmarks"]["vbp_column"]
     bad = edit(bias["gds"], tmp_path / "crs_bias.gds", "crs_bias", cut_riser(col, from_top=(1.2, 1.0)))
-    assert_lvs_fails_by(check_lvs(bad, "crs_bias", bias["cdl"], tmp_path / "lvs"), {"nets", "open"},
-                        {"short", "devices", "properties"})
+    assert_net_opened(bad, "crs_bias", bias["cdl"], tmp_path / "lvs")
     sim = pex_sim(bad, "crs_bias", tmp_path / "sim")
     assert sim["passed"] is False
     for corner, c in sim["corners"].items():

@@ -10,7 +10,7 @@ import pytest
 import cells
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
-from tests.damage_util import assert_lvs_fails_by, cut_riser, edit, pex_sim, relabel, round_trip_passes_lvs
+from tests.damage_util import assert_lvs_fails_by, cut_riser, edit, pex_sim, relabel, round_trip_passes_lvs, assert_net_opened
 from verify.signoff import check_lvs
 
 CELL = "crs_and2_x1"
@@ -45,8 +45,7 @@ def test_tail_node_cut_caught_by_lvs_and_bench(built, tmp_path):
     """The tail's drain riser (node TAIL, MT up to the select devices) cut: LVS finds a net
     opened, and the bench no swing and no supply current in any row."""
     bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut_riser(built["landmarks"]["riser_MT"]))
-    assert_lvs_fails_by(check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs"), {"nets", "open"},
-                        {"short", "devices", "properties"})
+    assert_net_opened(bad, CELL, built["cdl"], tmp_path / "lvs")
     sim = pex_sim(bad, CELL, tmp_path / "sim")
     assert sim["passed"] is False
     for corner, c in sim["corners"].items():

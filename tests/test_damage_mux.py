@@ -8,7 +8,7 @@ import pytest
 import cells
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
-from tests.damage_util import assert_lvs_fails_by, pex_sim, cut_riser, edit, relabel, round_trip_passes_lvs
+from tests.damage_util import assert_lvs_fails_by, pex_sim, cut_riser, edit, relabel, round_trip_passes_lvs, assert_net_opened
 from sizer import table
 from verify.signoff import check_lvs
 
@@ -76,8 +76,7 @@ def test_tail_drain_cut_caught_by_lvs_and_bench(built, tmp_path):
     r_ = built["landmarks"]["riser_TA"]
 
     bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut_riser(r_))
-    assert_lvs_fails_by(check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs"), {"nets", "open"},
-                        {"short", "devices", "properties"})
+    assert_net_opened(bad, CELL, built["cdl"], tmp_path / "lvs")
     sim = pex_sim(bad, CELL, tmp_path / "sim")
     assert sim["passed"] is False
     for corner, c in sim["corners"].items():

@@ -8,7 +8,7 @@ import pytest
 import cells
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
-from tests.damage_util import assert_lvs_fails_by, cut_li, edit, pex_sim, relabel, round_trip_passes_lvs, texts
+from tests.damage_util import assert_lvs_fails_by, cut_li, edit, pex_sim, relabel, round_trip_passes_lvs, texts, assert_net_opened
 from verify.dmux_bench import WARMUP
 from verify.signoff import check_lvs
 
@@ -55,8 +55,7 @@ def test_latch_cross_couple_cut_caught_by_lvs_and_bench(latch, tmp_path):
     holding Q = 1, which needs MH1, fails)."""
     c = latch["cell"]
     bad = edit(latch["gds"], tmp_path / f"{c}.gds", c, cut_li(latch["landmarks"]["xcouple_link"]))
-    assert_lvs_fails_by(check_lvs(bad, c, latch["cdl"], tmp_path / "lvs"), {"nets", "open"},
-                        {"short", "devices", "properties"})
+    assert_net_opened(bad, c, latch["cdl"], tmp_path / "lvs")
     sim = pex_sim(bad, c, tmp_path / "sim")
     assert sim["passed"] is False
     for corner, cr in sim["corners"].items():

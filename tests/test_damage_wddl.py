@@ -19,7 +19,7 @@ import cells
 from layout.gds import write_gds
 from layout.layers import LAYERS
 from netlist.cdl import write_cdl
-from tests.damage_util import assert_lvs_fails_by, dbox, edit, pex_sim, relabel, round_trip_passes_lvs
+from tests.damage_util import assert_lvs_fails_by, dbox, edit, pex_sim, relabel, round_trip_passes_lvs, assert_net_opened
 from verify.signoff import check_lvs
 
 CELL = "crs_wddl_and2"
@@ -86,8 +86,7 @@ def test_cut_inner_node_caught_by_lvs_and_bench(built, tmp_path):
         c.shapes(li).insert(r - gap)
 
     bad = edit(built["gds"], tmp_path / f"{CELL}.gds", CELL, cut)
-    assert_lvs_fails_by(check_lvs(bad, CELL, built["cdl"], tmp_path / "lvs"), {"nets", "open"},
-                        {"short", "devices", "properties"})
+    assert_net_opened(bad, CELL, built["cdl"], tmp_path / "lvs")
     sim = pex_sim(bad, CELL, tmp_path / "sim")
     assert sim["passed"] is False
     vdd = sim["vdd_v"]

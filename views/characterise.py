@@ -856,12 +856,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cache", type=Path, default=CACHE,
                     help="characterisation cache (default lib/crtail_char.json; another file implies --no-views)")
     a = ap.parse_args(argv)
-    known = table.load_cells()
-    cells = a.cells or sorted(known)
-    for c in cells:
-        if c not in known:
-            print(f"error: unknown cell {c!r}", file=sys.stderr)
-            return 2
+    try:
+        cells = table.selected(a.cells)
+    except table.UnknownCell as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
     try:
         if a.check:
             s = stale(cells, a.build, a.cache)
