@@ -174,7 +174,7 @@ Measured on this project's machines (`taskset -c 0,1` pins a run to 2 cores):
 
 | what | 2 cores | 8 cores |
 |---|---|---|
-| `bash .ci/run` (`make test`, 284 tests, fresh clone, with the venv install) | 27.6 min | 14.6 min (6 cores) |
+| `bash .ci/run` (`make test`, 287 tests, fresh clone beside a copy of ../shared, with the venv install) | 28.8 min | 15.2 min (6 cores) |
 | `make` (sign-off of 20 cells, row, views; characterisation only where stale) | - | 5.2 min |
 | full characterisation (`python -m views.characterise --force`, 20 cells) | 77 min (old bias, issue 5) | 22 min (6 cores) |
 
