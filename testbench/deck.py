@@ -139,7 +139,11 @@ def run_deck(deck: str, work: Path, name: str, timeout: float = NGSPICE_TIMEOUT_
     sp.write_text(deck)
     t0 = time.time()
     p = run_ngspice(sp, work, timeout=timeout)
-    (work / f"{name}.log").write_text(p.stdout + p.stderr)
+    # a session killed from outside (the kernel's out-of-memory killer, say) leaves a log that just
+    # stops: say so in it, so a bench's one-line error names the cause
+    killed = (f"\nerror: ngspice was killed by signal {-p.returncode} (out of memory?)\n"
+              if p.returncode < 0 else "")
+    (work / f"{name}.log").write_text(p.stdout + p.stderr + killed)
     return p.stdout, round(time.time() - t0, 1)
 
 

@@ -40,7 +40,7 @@ def test_slice_case(case):
         assert v["clean"]
         assert v["no_arc"] if constant else v["delay_ns"] > 0
     for f in (f"{name}.gds", f"{name}.cdl", f"{name}.lef", f"{name}__tt_025C_0v50.lib",
-              f"{name}__ss_025C_0v50.lib", "report.md", "report.json", f"{name}.png"):
+              f"{name}__ss_025C_0v50.lib", "report.md", "report.json", f"{name}.png", f"{name}_layout.png"):
         assert (out / f).is_file(), f
     assert code == 0 and rep["pass"]
     unmet = {(f"{UNMET_PREFIX}, {name}", c) for c in ("tt", "ss") if rep[c]["supply_spread"] > SPREAD_MAX}

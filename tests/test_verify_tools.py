@@ -230,7 +230,7 @@ def test_missing_tool_and_pdk(tmp_path, monkeypatch):
     with pytest.raises(ToolError, match="'klayout' not found on PATH"):
         klayout_drc(gds, "top", tmp_path / "x")
     monkeypatch.undo()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     if shutil.which("magic"):
         with pytest.raises(ToolError, match="sky130A does not exist"):
             magic_drc(gds, "top", tmp_path / "x")
@@ -290,6 +290,19 @@ def test_lvs_names_the_cause(case, tmp_path):
         assert set(r.pin_pairs) == pairs, r.pin_pairs
     saved = json.loads((tmp_path / "lvs.json").read_text())
     assert saved["causes"] == causes
+
+
+def test_lvs_names_crossed_connections(tmp_path):
+    """A differential pair crossed between two subcircuits (equal counts, netgen's "NET
+    mismatches" table) is named "connections", with the two nets it lists."""
+    r = lvs(LVS_CASES / "lay_chain_cross.spice", "chain", LVS_CASES / "sch_chain.spice", "chain", tmp_path)
+    assert not r.passed
+    assert r.causes == ["connections"], (r.causes, r.evidence)
+    assert set(r.net_pairs) == {("M", "M"), ("M_N", "M_N")}, r.net_pairs
+    same = tmp_path / "lay_chain.spice"
+    same.write_text((LVS_CASES / "sch_chain.spice").read_text())
+    ok = lvs(same, "chain", LVS_CASES / "sch_chain.spice", "chain", tmp_path / "same")
+    assert ok.passed and ok.causes == [] and ok.net_pairs == []
 
 
 def test_lvs_evidence_says_which(tmp_path):

@@ -1,11 +1,13 @@
 """python -m tiler slice --table <file or 16 hex digits> [--name NAME] [--build build]
-python -m tiler report NAME [NAME ...]     (reports/slice.md from build/slice/NAME/report.json)
+python -m tiler report NAME [NAME ...]     (reports/slice.md from build/slice/NAME/report.json,
+                                           reports/slice.png: the first NAME's picture)
 
 Builds and signs off one substitution slice (tiler/signoff.py). Exit 0: every check passed;
 1: built, a check failed (report.md says which); 2: bad input or a missing tool (one line)."""
 from __future__ import annotations
 
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
@@ -35,6 +37,9 @@ def main(argv: list[str] | None = None) -> int:
         except FileNotFoundError as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
+        png = a.build / "slice" / a.names[0] / f"{a.names[0]}.png"
+        if png.is_file():
+            shutil.copyfile(png, a.out.with_suffix(".png"))
         print(a.out)
         return 0
     from tiler.bench import BenchError

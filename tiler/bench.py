@@ -64,6 +64,7 @@ import numpy as np
 
 from sizer import table as sizer_table
 from spice import NetlistError, kit_lib, parse_echo, subckt_ports
+from spice.slots import memory_slot
 from testbench.bias import ALIASES, TEMP_C
 from testbench.deck import cross, pmap, run_deck
 from tiler.table import BITS, ENTRIES, table_hex
@@ -83,6 +84,7 @@ TSTEP_MAX_NS = 20.0            # largest step (see the module doc: delays within
 SOLVER = "klu"                 # ngspice's sparse solver option
 METHOD = "gear"
 TIMEOUT_S = 1800.0
+SESSION_BYTES = 1_600_000_000  # resident memory of one session: 1.37-1.41 GB measured (PRESENT, tt), with margin
 DONE_TAG = "@@SLICE_DONE"
 
 
@@ -292,9 +294,11 @@ def simulate_slice(netlist: Path, top: str, tbl: tuple[int, ...], corner: str, w
         text = deck_text(netlist, top, corner, wr, i_ref_a=i_ref_a, vdd=vdd, load_ff=load_ff)
     except NetlistError as e:
         raise BenchError(str(e)) from None
-    t0 = time.time()
     try:
-        out, _ = run_deck(text, work, "slice", timeout=timeout)
+        # a slice session holds ~1.4 GB: take a machine-wide memory slot first (spice/slots.py)
+        with memory_slot("slice", SESSION_BYTES):
+            t0 = time.time()
+            out, _ = run_deck(text, work, "slice", timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice {corner}: timed out after {timeout:g} s ({work / 'slice.sp'})") from None
     except OSError as e:

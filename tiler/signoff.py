@@ -8,7 +8,8 @@ nothing there, and bad input stops before anything is written):
   <name>.cdl                    the slice's schematic from the table and the leaf CDLs
   <name>.lef                    macro LEF (pins read from the GDS)
   <name>__tt_025C_0v50.lib, <name>__ss_025C_0v50.lib   timing X -> Y from the extracted macro
-  <name>.png                    the layout, rendered by KLayout
+  <name>.png                    floorplan and met3/met4 wiring (tiler/picture.py)
+  <name>_layout.png             every layer, rendered by KLayout
   report.md, report.json        the sign-off and the measured figures
   work/                         tool runs (DRC, extraction, LVS, ngspice, OpenROAD, OpenSTA)
 Checks: Magic drc(full) and the kit's KLayout deck (feol, beol, offgrid) with zero errors;
@@ -34,6 +35,7 @@ from spice import merge_parallel_devices
 from tiler import bench, views
 from tiler.layout import Damage, build_layout
 from tiler.netlist import Slice, build_slice, i_ref_total_a, n_bias, write_cdl
+from tiler.picture import macro_png
 from tiler.table import check_name, default_name, load_table, table_hex
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,6 +117,8 @@ def signoff_slice(s: Slice, out: Path, *, damage: Damage | None = None, corners=
         if "lvs" in checks:
             r = lvs(lvs_net, s.name, cdl, s.name, work / "lvs")
             rep["lvs"] = lvs_summary(r)
+            rep["lvs_causes"] = list(r.causes)       # verify.netgen.CAUSES: why a failed run failed
+            rep["lvs_net_pairs"] = [list(p) for p in r.net_pairs]   # the nets netgen could not match
             rep["lvs_report"] = str(r.report_path)
             log(f"lvs: {rep['lvs']}")
         if "sim" in checks:
@@ -133,14 +137,15 @@ def signoff_slice(s: Slice, out: Path, *, damage: Damage | None = None, corners=
             log(f"{k}: {rep[k]} errors")
 
     if "views" in checks and "sim" in checks:
-        views_of(s, out, rep, corners, log)
+        views_of(s, out, rep, corners, log, lay.floorplan)
     rep["runtime_s"] = round(time.time() - t0, 1)
     rep["pass"] = verdict(rep, checks)
     return rep
 
 
-def views_of(s: Slice, out: Path, rep: dict, corners, log) -> None:
-    """Macro LEF, Liberty per corner, the OpenROAD and OpenSTA checks, the PNG."""
+def views_of(s: Slice, out: Path, rep: dict, corners, log, fp) -> None:
+    """Macro LEF, Liberty per corner, the OpenROAD and OpenSTA checks, the pictures: <name>.png
+    (floorplan and wiring, tiler/picture.py) and <name>_layout.png (every layer, KLayout)."""
     work = out / "work"
     gds = out / f"{s.name}.gds"
     dirs, uses = views.slice_pins(s.ports)
@@ -174,13 +179,16 @@ def views_of(s: Slice, out: Path, rep: dict, corners, log) -> None:
                                           if st.get("no_arc") else
                                           f"{st['from']} -> {st['to']} {st['delay_ns']} ns through the macro"))
     png = out / f"{s.name}.png"
+    macro_png(gds, s.name, fp, png, f"slice {s.name} (table {rep['table']}): floorplan and met3/met4 wiring")
+    rep["png"] = png.name
+    full = out / f"{s.name}_layout.png"
     try:
-        subprocess.run(["klayout", "-zz", "-r", str(RENDER), "-rd", f"gds={gds}", "-rd", f"out={png}",
+        subprocess.run(["klayout", "-zz", "-r", str(RENDER), "-rd", f"gds={gds}", "-rd", f"out={full}",
                         "-rd", "w=1400", "-rd", f"h={int(1400 * rep['height_um'] / rep['width_um']) + 40}"],
                        check=True, capture_output=True, timeout=300)
-        rep["png"] = png.name
+        rep["png_layout"] = full.name
     except (subprocess.SubprocessError, OSError) as e:
-        rep["png"] = None
+        rep["png_layout"] = None
         rep["png_error"] = str(e)[:200]
 
 
@@ -251,7 +259,9 @@ def report_md(rep: dict) -> str:
         for l, f in sorted(fan.items(), key=lambda kv: int(kv[0])):
             L.append(f"| X{l} | {f['leaves']} | {f['row_buffers']} | {f['upper_buffers']} | {f['c2d_loads']} |")
     if rep.get("png"):
-        L += ["", f"![{n}]({rep['png']})"]
+        L += ["", f"![{n}: floorplan and wiring]({rep['png']})"]
+    if rep.get("png_layout"):
+        L += ["", f"Every layer (KLayout): [{rep['png_layout']}]({rep['png_layout']})"]
     return "\n".join(L) + "\n"
 
 
@@ -328,4 +338,6 @@ def summary_md(build: Path, names: list[str]) -> str:
     L += ["", f"Every slice: {r0['width_um']:.2f} x {r0['height_um']:.2f} um, {cells}, I_REF "
           f"{1e9 * r0['i_ref_a']:.0f} nA; {r0['nets_routed']} nets on met3/met4. The structure is the same for "
           "every table (tests/test_slice_netlist.py): only the level-0 legs' ties differ."]
+    if (Path(build) / "slice" / names[0] / f"{names[0]}.png").is_file():
+        L += ["", f"![{names[0]}: floorplan (cells by kind, rows by tree node) and met3/met4 wiring](slice.png)"]
     return "\n".join(L) + "\n"

@@ -58,11 +58,13 @@ class LvsResult:
     final_result:    the text after "Final result:" (last occurrence).
     pin_mismatches:  lines of the top cell's pin table that carry "**Mismatch**".
     causes:          why a failed run failed, from verify.netgen.CAUSES ("pins", "swapped",
-                     "nets" with "open" (layout has more nets) or "short" (fewer), "devices",
+                     "connections", "nets" with "open" (layout has more nets) or "short" (fewer), "devices",
                      "properties", "other"); empty when passed.
     evidence:        the report lines each cause was read from.
     pin_pairs:       (layout pin, schematic pin) rows of the pin table whose names differ: two
                      labels exchanged in layout show as (A, A_N) and (A_N, A).
+    net_pairs:       (layout net, schematic net) of each "NET mismatches" fragment: nets whose
+                     connections differ (cause "connections").
     report_path:     netgen's text report (out.txt); the JSON summary sits next to it.
     """
 
@@ -77,6 +79,7 @@ class LvsResult:
     causes: list[str] = field(default_factory=list)
     evidence: list[str] = field(default_factory=list)
     pin_pairs: list[tuple[str, str]] = field(default_factory=list)
+    net_pairs: list[tuple[str, str]] = field(default_factory=list)
     runtime_s: float = 0.0
 
 

@@ -33,7 +33,7 @@ from ._common import (
 )
 
 
-CAUSES = ("pins", "swapped", "nets", "open", "short", "devices", "properties", "other")
+CAUSES = ("pins", "swapped", "connections", "nets", "open", "short", "devices", "properties", "other")
 """Why a netgen LVS failed, as `diagnose` names it (several may hold at once):
 
 pins:       the top cell's pin lists differ (a "**Mismatch**" / "(no matching pin)" /
@@ -45,6 +45,12 @@ swapped:    equal device and net counts, but "Networks match locally but not glo
             tell apart without them (crs_buf_x1's A / A_N). Labels exchanged between nets
             the circuit does tell apart (S / A of a mux, CK / CK_N of the dmux) give "pins"
             instead, the exchange shown in `pin_pairs`.
+connections: equal device and net counts, and a "NET mismatches" table of class fragments
+            (netgen's name for nets that connect to other device pins, or to other counts of
+            them, than their counterparts): a wire that lands on the wrong pin, as a
+            differential pair crossed between two subcircuits or a tie to the wrong rail in a
+            hierarchical netlist. The fragments' net pairs are in `net_pairs`. Not named
+            when netgen already said "connections are swapped" (swapped).
 nets:       the net counts differ.
 open:       the layout has more nets (a wire cut, a net split in two), or a schematic pin's
             net is an unnamed layout node ("(no pin, node is a_1_2#)": the pin's label is
@@ -113,6 +119,10 @@ def diagnose(text: str, passed: bool) -> tuple[list[str], list[str]]:
               for kind, a, b in [m.groups()]}
     if "Probably connections are swapped." in text and all(a == b for a, b, _ in counts.values()):
         add("swapped", "Networks match locally but not globally.", "Probably connections are swapped.")
+    fragments = net_pairs(text)
+    if (fragments and "swapped" not in causes and counts
+            and all(a == b for a, b, _ in counts.values())):
+        add("connections", *(f"Net: {lay} | Net: {sch}" for lay, sch in fragments))
     if "nets" in counts and counts["nets"][0] != counts["nets"][1]:
         lay, sch, line = counts["nets"]
         add("nets", line)
@@ -141,6 +151,22 @@ def pin_pairs(text: str) -> list[tuple[str, str]]:
         lay, sch = (c.replace("**Mismatch**", "").strip() for c in ln.split("|", 1))
         if lay and sch and not lay.startswith("(") and not sch.startswith("(") and lay != sch:
             out.append((lay, sch))
+    return out
+
+
+def net_pairs(text: str) -> list[tuple[str, str]]:
+    """(layout net, schematic net) of each fragment in the last "NET mismatches" table: the
+    nets netgen could not match because their connections differ."""
+    i = text.rfind("NET mismatches:")
+    if i < 0:
+        return []
+    out = []
+    for ln in text[i:].splitlines()[1:]:
+        if ln.startswith(("Netlists", "Final result", "Subcircuit", "DEVICE mismatches")):
+            break
+        m = re.match(r"^Net:\s*(\S+)\s*\|Net:\s*(\S+)", ln)
+        if m:
+            out.append((m.group(1), m.group(2)))
     return out
 
 
@@ -176,6 +202,7 @@ def parse_netgen_report(text: str) -> dict:
         "causes": causes,
         "evidence": evidence,
         "pin_pairs": pin_pairs(text) if not passed else [],
+        "net_pairs": net_pairs(text) if not passed else [],
     }
 
 

@@ -61,7 +61,7 @@ Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, ver
 |---|---|
 | `rules/sky130A.csv` | rule table: name, layers, value, kit deck file and line (`tests/test_rules.py` re-reads each cited line) |
 | `sizer/` | `cells.csv`, `devices.csv`: the only source of device sizes; README says how they were chosen |
-| `spice/` | ngspice runner (one thread per session), the kit's model library, SPICE netlist reading: the bottom of the flow |
+| `spice/` | ngspice runner (one thread per session), the kit's model library, SPICE netlist reading, machine-wide memory slots for the large (slice) sessions (`slots.py`): the bottom of the flow |
 | `netlist/` | CDL writer (jinja2) from the sizer tables alone; assembly of the cells' Verilog models (`verilog_models.py`) |
 | `layout/` | klayout.db builder, device/contact/tap primitives, template, MCML blocks; every rule value via `R()` |
 | `cells/<cell>/` | per cell: `layout.py` (and `bench.py`, the function, for logic cells) |
@@ -82,7 +82,7 @@ Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, ver
 |---|---|
 | crs_tapdh, crs_fill_1/2, crs_decap | physical: taps, fillers, VPWR-VGND decoupling |
 | crs_buf_x1 | MCML buffer, I_SS 0.3 uA |
-| crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Fig. 2 of 000_5c63abc952ea6d89.txt), tails I_SS/2, select devices N = 16 x pair (the off pair's eq. 5a residual, 1/(1+N), moves the output high level with the data: 6-7 mV at N = 16) |
+| crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Low-Voltage MOS Current Mode Logic Multiplexer, Fig. 2), tails I_SS/2, select devices N = 16 x pair (the off pair's eq. 5a residual, 1/(1+N), moves the output high level with the data: 6-7 mV at N = 16) |
 | crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail; select and pair devices at the reference pair's width (nf 4 / 8) so the 3-high stack draws its current from the shared VBN |
 | crs_buf_x2, crs_and2_x1/x2 | MCML buffer x2; MCML AND, balanced: B steers the tail to the A pair (Y = A) or to a second A pair whose drains both go to Y, so both branches are the same 3-high stack and the supply current does not follow B |
 | crs_xor2_x1 | MCML XOR (series-gated: B steers the tail to one of two A pairs of opposite polarity; the second gate pad of A and of A_N joined on met2) |
@@ -136,8 +136,9 @@ cell's VBN and VBP are bias inputs (INPUT, ANALOG). A block brings I_REF in as a
 All MCML cells share one VBN and one VBP track, so the sizer keeps tail width per
 ampere and load width per ampere of output current equal in every cell
 (`tests/test_sizer_table.py`). The mux sizes come from `sizer/mux_model.py`
-(equations 3, 4, 8, 9, 10, 14, 15, 16 of the paper with parameters fitted from
-ngspice by `sizer/fit_devices.py`, weak-inversion G_m of 001_7ad5bfe73df6d193.txt);
+(Low-Voltage MOS Current Mode Logic Multiplexer, eqs. 3, 4, 8, 9, 10, 14, 15, 16, with parameters fitted from
+ngspice by `sizer/fit_devices.py`; the weak-inversion G_m of Design of a CMOS Multiplexer with Ultra Low
+Power using Current Mode Logic Technology, Sec. II);
 `sizer/mux_report.md` gives model vs simulation.
 
 ## Sign-off (every cell, `make` and `make test`)
@@ -199,7 +200,7 @@ ngspice by `sizer/fit_devices.py`, weak-inversion G_m of 001_7ad5bfe73df6d193.tx
   tail's drain cut caught by LVS and the bench), and a spacing below rule (DRC), the only
   contact of a gate removed (LVS), A and A_N swapped (LVS and bench), the tail
   drain's wire cut (LVS and bench). Every LVS damage test asserts the cause netgen
-  names (`verify/netgen.py`: pins, swapped, nets open/short, devices, properties; pinned
+  names (`verify/netgen.py`: pins, swapped, connections, nets open/short, devices, properties; pinned
   by real netgen runs on tests/cases/lvs/) and first runs a no-op edit through the same
   path, which must pass; label edits rename on every label layer and count the texts.
 
@@ -235,9 +236,12 @@ is either the whole output or absent.
   VGND rail). 15 quad rows (one tree node each: the four trees' muxes with their leaf buffers and
   the row buffer), so each tree sits at the same x in every row; rows in the trees' in-order; the
   control row (c2d, upper and output buffers, bias cells) above the root muxes' row. A
-  crs_tapdh between every two cells (Magic's LU.2/LU.3 pass on the macro). No crs_decap: its
-  lvtn ends 0.095 um inside its edge and breaks lvtn.2 against a mux2tt in the row beside it
-  (an abutment case for issue 12), and constant-current gates draw no switching current to hold.
+  crs_tapdh between every two cells (Magic's LU.2/LU.3 pass on the macro). No crs_decap: every
+  gate in the macro draws a constant current, so there is no switching charge for a capacitor to
+  supply; what does vary (the select buffers' tail current dips for ~1 us at a select edge, the
+  current-signature study below) is current not drawn, which a capacitor cannot put back. The
+  padding of the shorter rows (17.5 um each) holds fillers; crs_decap abuts every cell, so a
+  user who wants on-macro decoupling can swap them (3 crs_decap a row).
 - **Wiring**: each routed li1 pin gets mcon + via + a met2 jog (lower hd row, where these cells
   have no met2) + via2 onto a met3 track; a grid router (`tiler/route.py`, A*) runs met3 along x
   (0.68 um pitch, 8 tracks a row) and met4 along y (0.92 um pitch), so distinct nodes never break
@@ -253,14 +257,23 @@ is either the whole output or absent.
   in time (`tiler/bench.py`); macro LEF (pins from the GDS, checked on their shapes), Liberty per
   corner (X -> Y arcs from that transient), OpenROAD placement with `-additional_sites crs_dh`,
   OpenSTA timing through the macro. Outputs in `build/slice/<name>/`: GDS, CDL, LEF, two
-  Liberty files, PNG, report.md, report.json (`reports/slice.md` collects the test tables).
+  Liberty files, report.md, report.json and two pictures: `<name>.png`, the floorplan with every
+  cell coloured by kind, each row named by its tree node, the met3/met4 wiring and the pins
+  (`tiler/picture.py`), and `<name>_layout.png`, every layer (KLayout). `python -m tiler report
+  NAME ...` writes `reports/slice.md` (one row per built slice) and `reports/slice.png` (the first).
+
+![slice present](reports/slice.png)
 - **Tables in tests/cases/slice**: PRESENT, GIFT, PRINCE S-boxes, the identity, a constant
   (0xA everywhere), an affine permutation (7x + 3 mod 16). `tests/test_slice.py` builds and signs
-  off each; `tests/test_slice_damage.py`: a lifted VBN tile strap (LVS and the bench), a leg tied
-  to the wrong constant (LVS; the bench gets that one input wrong), X2's select rails swapped
-  (LVS; the bench reads x ^ 4).
+  off each; `tests/test_slice_damage.py`, each caught by LVS (netgen's cause and the nets it
+  names) and by the bench: a lifted VBN tile strap (LVS: "open", one net more, I_REF named; the
+  bench: outputs or swing wrong), a leg tied to the wrong constant (LVS: "connections", the
+  VPWR and VGND ties named; the bench gets that one input wrong), X2's select rails swapped at
+  its c2d (LVS: "connections", exactly x2_d and x2_d_N named; the bench reads x ^ 4).
+  "connections" is netgen's NET-mismatch table with equal net and device counts
+  (`verify/netgen.py`, pinned by a crossed pair between two buffers in tests/cases/lvs/).
 
-## Routed block (`make block`, block/) — issue 12, without the slice macro yet
+## Routed block (`make block`, block/) — without the slice macro yet
 
     make block        # build/block/: routed DEF/ODB, merged GDS, report.json, report.md, block.png; copies to reports/block.md
 
@@ -286,7 +299,7 @@ constant); a second figure times them with the 1.8 V Liberty, flagged optimistic
 `tests/test_block.py` runs the flow in `make test` (detailed routing capped at 10 iterations; it
 still requires zero violations) and asserts every figure. Measured: `reports/block.md`.
 
-What it took in the library (issue 12): the input pins of crs_and2_x1/x2, crs_xor2_x1, crs_d2c
+What it took in the library: the input pins of crs_and2_x1/x2, crs_xor2_x1, crs_d2c
 and crs_dmux2tt could not be reached from above (a met2 join ran over them on the pin row, or a
 bias track sat over the via stack); the router left across the VGND rail (4 met1 shorts). The joins
 now run on bridges above the met1 tracks (below the VPWR rail band, where pdngen drops its via
@@ -298,7 +311,7 @@ vertical met2 cannot cross an MCML cell (two full-width bias tracks), so the rou
 on met4 and uses met2 between cells; the block routes clean in ~16 s. Not yet: the slice macro in
 the block (reports/unmet.md).
 
-## Current-signature study (`make study`, study/) — in progress (issue 11)
+## Current-signature study (`make study`, study/) — in progress
 
     make study [TABLE=tests/cases/slice/present.tbl] [NAME=present]   # build/study/<name>/study.json, reports/study.md + .png
 
@@ -335,6 +348,14 @@ Measured on this project's machines (`taskset -c 0,1` pins a run to 2 cores):
 | `make study` (PRESENT: 8 signature sessions, 30 MC draws, eq. 26, kit) | - | 56 min on 6 cores (WDDL sessions 27 and 35 min, MC 21 min) |
 | `make block` (every leaf cell: place, route, fill, pgcheck, merge, Magic + KLayout DRC, extraction, LVS, STA) | 1.0 min (`taskset -c 6,7`; detailed routing 16 s) | - |
 | `make` (sign-off of 20 cells, row, views; characterisation only where stale) | - | 5.2 min (8.4 min with 3 cells re-characterised) |
-| full characterisation (`python -m views.characterise --force`, 20 cells) | 77 min (old bias, issue 5) | 22 min (6 cores) |
+| full characterisation (`python -m views.characterise --force`, 20 cells) | 77 min (before the cells ran on crs_bias) | 22 min (6 cores) |
 
-The project's CI target is under 60 minutes on 2 cores: met, 51.3 min measured on a fresh clone (400 tests; an earlier session measured 60.3 min with 364 tests). The largest parts: the six slice sign-offs and three slice damage builds (~31 min of CPU), the every-pair abutment arrays (~7 min; Magic on the stacked array alone 4.5 min), the block (~2 min). `make test` never runs the full characterisation nor `make study`.
+The project's CI target is under 60 minutes on 2 cores: met, 51.3 min measured on a fresh clone (400 tests; 60.3 min with the 364 tests of an earlier state). The largest parts: the six slice sign-offs and three slice damage builds (~31 min of CPU), the every-pair abutment arrays (~7 min; Magic on the stacked array alone 4.5 min), the block (~2 min). `make test` never runs the full characterisation nor `make study`.
+
+Memory: one ngspice session of an extracted slice holds ~1.4 GB. On 8 workers the suite could start
+15 of them at once (six slice sign-offs at two corners, three damage runs at one): ~21 GB of a 24 GB
+machine (with a second run beside it, the kernel's out-of-memory killer ended sessions
+mid-transient). Each slice session
+now takes one of floor(0.6 x MemTotal / 1.6 GB) machine-wide slots first (9 on 24 GB; `spice/slots.py`,
+file locks, so a dead process frees its slot); a killed ngspice says so in its log and in the
+bench's one-line error.
