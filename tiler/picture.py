@@ -14,31 +14,20 @@ import klayout.db as db
 from layout.layers import LAYERS
 from tiler.layout import FILL1, FILL2, TAP, Floorplan
 from tiler.netlist import BIAS, BUF, C2D, MUX
+from tiler.views import boxes_of, read_gds
 
 KIND_COLOUR = {MUX: "#4c78a8", BUF: "#f58518", C2D: "#54a24b", BIAS: "#e45756",
                TAP: "#bab0ac", FILL1: "#eeeeee", FILL2: "#eeeeee"}
 WIRE_COLOUR = {"met3": "#7f3c8d", "met4": "#11a579"}
 
 
-def read_top(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
-    ly = db.Layout()
-    ly.read(str(gds))
-    cell = ly.cell(top)
-    if cell is None:
-        raise ValueError(f"{gds}: no cell {top}")
-    return ly, cell
-
-
 def top_shapes(ly: db.Layout, cell: db.Cell, layer: str) -> list[tuple[float, float, float, float]]:
-    """Boxes (um) of the top cell's own shapes on `layer` (the wiring, straps and pins; no leaf cell)."""
+    """Rectangles (um) of the top cell's own shapes on `layer` (the wiring, straps and pins; no leaf cell)."""
     li = ly.find_layer(*LAYERS[layer])
     if li is None:
         return []
-    out = []
-    for poly in db.Region(cell.shapes(li)).merged().each():
-        b = poly.bbox()
-        out.append((b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu))
-    return out
+    return [(b.left * ly.dbu, b.bottom * ly.dbu, b.right * ly.dbu, b.top * ly.dbu)
+            for b in boxes_of(db.Region(cell.shapes(li)))]
 
 
 def pin_labels(ly: db.Layout, cell: db.Cell) -> list[tuple[str, float, float]]:
@@ -66,7 +55,7 @@ def macro_png(gds: Path, top: str, fp: Floorplan, out: Path, title: str = "") ->
     import matplotlib.pyplot as plt
     from matplotlib.patches import Patch, Rectangle
 
-    ly, cell = read_top(gds, top)
+    ly, cell = read_gds(gds, top)
     w, h = fp.width, fp.height
     fig, ax = plt.subplots(figsize=(16, 16 * h / w + 1.6), dpi=110)
     for row in fp.rows:
