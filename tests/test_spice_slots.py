@@ -5,7 +5,7 @@ import threading
 
 import pytest
 
-from spice.slots import memory_slot, slot_count
+from spice.slots import memory_slot, slot_count, slot_dir
 
 
 def test_slot_count_from_memory():
@@ -33,3 +33,5 @@ def test_a_session_waits_for_a_free_slot():
     t.join()
     assert got.is_set()
     assert events[0] == ("wait", 2) and events[1][0] == "slot"
+    for f in slot_dir().glob(f"{pool}.*.lock"):
+        f.unlink()

@@ -318,7 +318,9 @@ def summary_md(build: Path, names: list[str]) -> str:
          "Each row: `make slice TABLE=tests/cases/slice/<name>.tbl`, Magic-extracted macro (parasitic C) on its",
          "own crs_bias cells, only I_REF ideal, 0.5 V, 25 C, 5 fF on every Y rail (tiler/bench.py). Supply:",
          "the macro's VPWR current plus I_REF, static, mean over the 16 inputs; spread: (max - min) / mean",
-         "over the 16 inputs; delay: worst X -> Y over every measured transition.", "",
+         "over the 16 inputs; delay: worst X -> Y over every measured transition; sign-off time: the wall",
+         "time of the build and every check where the slices were built (in `make test` they share the",
+         "machine with the rest of the suite; one slice alone on 2 cores: README, Run times).", "",
          "| slice | table | area (um2) | DRC Magic / KLayout | LVS | supply tt / ss (uA) | spread tt / ss | "
          "min swing tt / ss (V) | worst X->Y tt / ss (ns) | sign-off time (s) |",
          "|---|---|---|---|---|---|---|---|---|---|"]

@@ -343,8 +343,8 @@ Measured on this project's machines (`taskset -c 0,1` pins a run to 2 cores):
 
 | what | 2 cores | 8 cores |
 |---|---|---|
-| `bash .ci/run` (`make test`, 400 tests, fresh clone beside a copy of ../shared, with the venv install) | 51.3 min (all 400 passed; `taskset -c 0,1`, fresh clone with the venv install; 100.9 min of CPU) | 25.2 min |
-| `make slice TABLE=<one table>` (build, DRC, LVS, extraction, tt and ss benches, views) | 3.1 min (idle machine, `taskset -c 0,1`) | 3.5 min (three slices at once on 6 cores) |
+| `bash .ci/run` (`make test`, 400 tests, fresh clone beside a copy of ../shared, with the venv install) | 51.3 min (all 400 passed; `taskset -c 0,1`, fresh clone with the venv install; 100.9 min of CPU) | 36.1 min (403 passed, `HOME` an empty folder; 25.2 min with the 400 of an earlier state) |
+| `make slice TABLE=<one table>` (build, DRC, LVS, extraction, tt and ss benches, views, both pictures) | 3.6 min (GIFT, idle machine, `taskset -c 0,1`; extraction 60 s, the two corners' benches 136 s) | 3.5 min (three slices at once on 6 cores) |
 | `make study` (PRESENT: 8 signature sessions, 30 MC draws, eq. 26, kit) | - | 56 min on 6 cores (WDDL sessions 27 and 35 min, MC 21 min) |
 | `make block` (every leaf cell: place, route, fill, pgcheck, merge, Magic + KLayout DRC, extraction, LVS, STA) | 1.0 min (`taskset -c 6,7`; detailed routing 16 s) | - |
 | `make` (sign-off of 20 cells, row, views; characterisation only where stale) | - | 5.2 min (8.4 min with 3 cells re-characterised) |
