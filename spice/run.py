@@ -13,7 +13,11 @@ from pathlib import Path
 SPICEINIT = "set num_threads=1\n"
 
 
-def run_ngspice(deck: Path, cwd: Path, timeout: float = 900) -> subprocess.CompletedProcess:
+def run_ngspice(deck: Path, cwd: Path, timeout: float | None = None) -> subprocess.CompletedProcess:
+    """ngspice -b deck in cwd (with the one-thread .spiceinit). No wall-clock limit unless a caller
+    sets one: a batch run ends by itself (the analysis' end, or ngspice's own convergence abort),
+    and a verdict must not change with the machine's load (the latch damage test takes 826 s in an
+    8-worker suite; with a second suite beside it, its session hit the old 900 s limit)."""
     cwd = Path(cwd)
     cwd.mkdir(parents=True, exist_ok=True)
     (cwd / ".spiceinit").write_text(SPICEINIT)

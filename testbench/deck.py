@@ -32,7 +32,7 @@ from testbench.bias import BIAS_CELL, INPUT_LOW_DROP_V, LOAD_CELL, LibraryBias, 
 __all__ = ["dut_netlist", "dut_line", "DUT_SUFFIX", "tail_units", "dut_gates", "stack_levels", "input_levels", "input_sources", "input_alters",
            "run_deck", "parse_echo", "pmap", "cross", "mean", "integral", "NGSPICE_TIMEOUT_S"]
 
-NGSPICE_TIMEOUT_S = 900
+NGSPICE_TIMEOUT_S = None   # no wall-clock limit on a bench's session (spice.run_ngspice says why)
 DUT_SUFFIX = "__dut"
 
 
@@ -131,7 +131,7 @@ def input_alters(inputs, row, vdd: float, prefix: str = "") -> list[str]:
     return [f"alter V{prefix}{n} dc = {v:.6g}" for n, v in _row_values(inputs, row, vdd)]
 
 
-def run_deck(deck: str, work: Path, name: str, timeout: float = NGSPICE_TIMEOUT_S) -> tuple[str, float]:
+def run_deck(deck: str, work: Path, name: str, timeout: float | None = NGSPICE_TIMEOUT_S) -> tuple[str, float]:
     """Write work/<name>.sp, run it, keep work/<name>.log; return (stdout, wall seconds)."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)

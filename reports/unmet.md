@@ -25,3 +25,4 @@ figure met.
 | block: the slice macro in `make block` (issue 12) | `make block` instantiates the slice macro of one table from tests/cases beside every leaf cell | not built: `make block` (block/) holds every leaf cell only | - |
 | block: max_capacitance / max_transition at crtail pins (OpenSTA on the routed block, issue 12) | 0 violations | 6 max_capacitance + 3 max_slew: crs_mux2tt_x2 S (192 fF) and crs_latch_x1 CK/CK_N (179 fF) load more than any crtail driver's max_capacitance (<= 100 fF); crs_wddl_and2 Y (16 fF) | tt |
 | block: max_capacitance / max_transition at crtail pins (as above) | 0 violations | 11 max_capacitance + 7 max_slew (as above, plus crs_wddl_or2 Y/Y_N 2.3 fF, crs_mux2tt_x1 Y) | ss |
+| CI: `bash .ci/run` on 2 cores | under 60 min (the project's target) | 89.0 min: a fresh-clone run (`taskset -c 0,1`, `HOME` an empty folder, 403 tests, all passed) took 173 min of CPU; on 8 cores 36.1 min, 195 min of CPU (an earlier state measured 51.3 min and 100.9 min of CPU on 2 cores) | - |
