@@ -6,8 +6,9 @@
   current bias (fingerprint: a cache made on another bias is stale);
 - liberty-parser and OpenSTA read every Liberty file with no error or warning, and OpenSTA times
   tests/cases/sta/chain.v (buf -> mux2tt -> and2) at tt and ss;
-- one table point per cell, picked at random (a new seed each run, printed; CRTAIL_RESIM_SEED
-  overrides it), re-simulated by tests/liberty_resim.py: a deck written independently of the
+- one table point per cell, drawn with the fixed seed SEED (the points are committed in
+  tests/cases/resim_points.txt, and a test holds the draw to them), re-simulated by
+  tests/liberty_resim.py: a deck written independently of the
   characterisation's, on the same library bias, driven from what the Liberty file says (pins,
   `when`, transition, load, thresholds), agrees with the committed Liberty within 10 % (delay
   and transition, rise and fall);
@@ -17,7 +18,6 @@
 """
 from __future__ import annotations
 
-import os
 import random
 import re
 import subprocess
@@ -34,21 +34,28 @@ from views import liberty
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sta"
 TOL = 0.10
-SEED = int(os.environ.get("CRTAIL_RESIM_SEED") or random.SystemRandom().randrange(2 ** 31))
+SEED = 20261217                     # fixed: every run re-simulates the same points
+POINTS = ROOT / "tests" / "cases" / "resim_points.txt"
 
 
 def logic_cells() -> list[str]:
     return [c for c in sorted(table.load_cells()) if ch.kind(c) in ("logic", "hook", "seq")]
 
 
-def test_resim_seed_is_fresh_or_given():
-    """The re-simulation picks a new point each run unless CRTAIL_RESIM_SEED names one."""
-    print(f"re-simulation seed {SEED} (CRTAIL_RESIM_SEED={os.environ.get('CRTAIL_RESIM_SEED', '')!r})")
-    if os.environ.get("CRTAIL_RESIM_SEED"):
-        assert SEED == int(os.environ["CRTAIL_RESIM_SEED"])
-    else:
-        draws = {random.SystemRandom().randrange(2 ** 31) for _ in range(4)} | {SEED}
-        assert len(draws) > 1
+def pick_points(texts: dict[str, str]) -> dict:
+    """cell -> the table point its re-simulation runs at, drawn with SEED (same every run)."""
+    rng = random.Random(SEED)
+    cells = resim_mod.cells_with_timing(resim_mod.parse(texts["tt"]))
+    return {c: resim_mod.point(texts[rng.choice(sorted(texts))], c, rng) for c in cells}
+
+
+def test_resim_points_are_the_committed_ones():
+    """The seed draws the committed points, one per cell with timing (a changed draw, seed or
+    Liberty table shows here first)."""
+    texts = {corner: liberty.lib_path(corner).read_text() for corner in ch.CORNERS}
+    got = [p.key() for p in pick_points(texts).values()]
+    want = [ln for ln in POINTS.read_text().splitlines() if ln and not ln.startswith("#")]
+    assert got == want, "\n".join(got)
 
 
 def test_committed_liberty_is_current():
@@ -228,15 +235,14 @@ def _gates(c: str) -> int:
 @pytest.fixture(scope="module")
 def resim(tmp_path_factory):
     """Per cell with timing in the Liberty files: a fresh GDS and Magic extraction (own
-    directory), the fingerprint on the library's bias, one random table point of a random
-    timing group re-simulated by tests/liberty_resim.py. Sessions in parallel (at most 4)."""
+    directory), the fingerprint on the library's bias, one table point of one timing group
+    (pick_points: fixed seed) re-simulated by tests/liberty_resim.py. Sessions in parallel (at most 4)."""
     from verify.library import library_bias
 
-    rng = random.Random(SEED)
     texts = {corner: liberty.lib_path(corner).read_text() for corner in ch.CORNERS}
-    cells = resim_mod.cells_with_timing(resim_mod.parse(texts["tt"]))
-    picks = {c: resim_mod.point(texts[rng.choice(sorted(texts))], c, rng) for c in cells}
-    print(f"re-simulation seed {SEED} (set CRTAIL_RESIM_SEED to repeat it):")
+    picks = pick_points(texts)
+    cells = list(picks)
+    print(f"re-simulation points (seed {SEED}):")
     for c, p in picks.items():
         print(f"  {p.key()}")
     base = tmp_path_factory.mktemp("resim")

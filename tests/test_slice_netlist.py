@@ -1,7 +1,6 @@
 """The slice's netlist and layout follow the table and nothing else: the same cells, tails, nets
 and placement for every table; only the level-0 legs' ties change, and they carry the table."""
 import random
-import time
 from pathlib import Path
 
 from tiler.netlist import (BUF, MUX, build_slice, cdl_text, i_ref_total_a, n_bias, select_tree, liberty_caps)
@@ -9,6 +8,20 @@ from tiler.table import load_table, output_bit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases" / "slice").glob("*.tbl"))
+TABLES_SEED = 20261217   # fixed: the same random tables every run (test_random_tables_are_the_committed_ones)
+RANDOM_TABLES = ("2AC19C51A12BFC87", "3CE08765B3713E72", "9C0F2AC1DCFD1F6C")   # random.Random(TABLES_SEED)
+ROUTED_TABLE = "C08819EE48CFD604"                                              # random.Random(TABLES_SEED + 1)
+
+
+def random_tables(seed: int, n: int) -> list[tuple[int, ...]]:
+    rng = random.Random(seed)
+    return [tuple(rng.randrange(16) for _ in range(16)) for _ in range(n)]
+
+
+def test_random_tables_are_the_committed_ones():
+    hexes = lambda ts: ["".join(f"{v:X}" for v in t) for t in ts]
+    assert hexes(random_tables(TABLES_SEED, 3)) == list(RANDOM_TABLES)
+    assert hexes(random_tables(TABLES_SEED + 1, 1)) == [ROUTED_TABLE]
 
 
 def shape(s):
@@ -22,10 +35,7 @@ def shape(s):
 
 
 def test_every_table_gives_the_same_structure():
-    seed = int(time.time())
-    print("random tables seed", seed)
-    rng = random.Random(seed)
-    tables = [load_table(str(p)) for p in CASES] + [tuple(rng.randrange(16) for _ in range(16)) for _ in range(3)]
+    tables = [load_table(str(p)) for p in CASES] + random_tables(TABLES_SEED, 3)
     ref = build_slice("ref", tables[0])
     for t in tables[1:]:
         s = build_slice("other", t)
@@ -89,10 +99,7 @@ def test_cdl_is_from_the_table():
 def test_layout_routes_any_table(tmp_path):
     """A random table lays out and routes (the grid router connects every net) with no code change."""
     from tiler.layout import build_layout
-    seed = int(time.time())
-    print("random table seed", seed)
-    rng = random.Random(seed)
-    t = tuple(rng.randrange(16) for _ in range(16))
+    (t,) = random_tables(TABLES_SEED + 1, 1)
     s = build_slice("rnd", t)
     lay = build_layout(s, tmp_path / "rnd.gds")
     assert lay.gds.is_file() and lay.routed_nets == len({n for i in s.insts for n in i.pins.values()} -

@@ -5,12 +5,13 @@ Design (pre-layout choices measured in ngspice, figures in the datasheet):
   device set has none). VBN is the gate of MD, a copy of a gate's tail, under MDP, a copy of
   an on pair device with its gate at VDD: MD sits at the drain-source voltage a tail has in a
   gate (~0.08 V), so a gate's tail carries I_REF (a plain diode copy gave 0.21-0.25 uA).
-- VBP: the swing of eq. (8) of 000_5c63abc952ea6d89.txt, V_SWING = R_p I_SS, is set by
-  holding a replica half-circuit (MRL load at VBP with bulk on drain, MRP on, MRT at VBN:
-  exactly a crs_buf_x1 half) at VREF with an OTA, so R_p follows the load's corner and the
-  tail's real current. 0.2 V is ~5 n U_T: by the G_m of 001_7ad5bfe73df6d193.txt (line 40,
-  tanh steering) the off device then keeps < 1 % of I_SS, and it leaves the noise margin of
-  eq. (10) at a gain A_v of eq. (9) above 2.
+- VBP: the swing of Low-Voltage MOS Current Mode Logic Multiplexer, eq. 8, V_SWING = R_p I_SS,
+  is set by holding a replica half-circuit (MRL load at VBP with bulk on drain, MRP on, MRT at
+  VBN: exactly a crs_buf_x1 half) at VREF with an OTA, so R_p follows the load's corner and the
+  tail's real current. 0.2 V is ~5 n U_T: by the G_m of Design of a CMOS Multiplexer with Ultra
+  Low Power using Current Mode Logic Technology, Sec. II (tanh steering), the off device then
+  keeps < 1 % of I_SS, and it leaves the noise margin of eq. 10 at a gain A_v of eq. 9 (same
+  paper as eq. 8) above 2.
 - OTA at 0.5 V: nfet_01v8_lvt pair (MO1 gate REP, MO2 gate VREF) on a VBN tail (MOT, in
   triode at these levels: the pair's sources sit near VGND, as eq. (2)'s headroom leaves
   no room for a saturated tail under a 0.3 V input), pfet_01v8 mirror (MP1/MP2) with bulk

@@ -1,6 +1,7 @@
 """crs_dmux2tt: precharged triple-tail 2:1 MCML mux (two-row generator).
 
-The triple-tail mux (Fig. 2 of 000_5c63abc952ea6d89.txt, as crs_mux2tt_x1) plus
+The triple-tail mux (Low-Voltage MOS Current Mode Logic Multiplexer, Fig. 2, as
+crs_mux2tt_x1) plus
 - clock devices MCA (on CSA) and MCB (on CSB), gate CK_N, drain VPWR, N x the pair
   like the select devices: while CK = 0 they pull both common sources towards VPWR
   (eq. 5a: each pair keeps 1/(1+N) of its tail), so both outputs rise to VDD through

@@ -1,7 +1,7 @@
 """crs_latch_x1: triple-tail MCML D latch (two-row generator), transparent while CK = 1.
 
-As the triple-tail mux (Fig. 2 of 000_5c63abc952ea6d89.txt) with the B pair replaced by
-a cross-coupled hold pair: TA feeds the track pair (MD1: D -> Q_N, MD2: D_N -> Q) on
+As the triple-tail mux (Low-Voltage MOS Current Mode Logic Multiplexer, Fig. 2) with the B
+pair replaced by a cross-coupled hold pair: TA feeds the track pair (MD1: D -> Q_N, MD2: D_N -> Q) on
 CSA, TB the hold pair (MH1: Q -> Q_N, MH2: Q_N -> Q) on CSB; the select devices
 (MSA, gate CK_N, on CSA; MSB, gate CK, on CSB) pull the unselected pair's common
 source towards VPWR.

@@ -1,4 +1,5 @@
-"""crs_mux2t_x1: series-gated 2:1 MCML mux, Y = S ? A : B (Fig. 1 of 000_5c63abc952ea6d89.txt).
+"""crs_mux2t_x1: series-gated 2:1 MCML mux, Y = S ? A : B
+(Low-Voltage MOS Current Mode Logic Multiplexer, Fig. 1).
 
 One tail (MT -> TAIL); the SEL pair MS1 (gate S) / MS2 (gate S_N) steers it to
 the A pair (CSA) or the B pair (CSB).

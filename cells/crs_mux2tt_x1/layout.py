@@ -1,4 +1,5 @@
-"""crs_mux2tt_x1: triple-tail 2:1 MCML mux, Y = S ? A : B (Fig. 2 of 000_5c63abc952ea6d89.txt).
+"""crs_mux2tt_x1: triple-tail 2:1 MCML mux, Y = S ? A : B
+(Low-Voltage MOS Current Mode Logic Multiplexer, Fig. 2).
 
 Two tails of I_SS/2 (TA -> CSA, TB -> CSB). The select device of each pair
 (MSA, gate S_N, on CSA; MSB, gate S, on CSB; N x the pair width) pulls its

@@ -107,8 +107,8 @@ Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, ver
   power = VDD x the cell's own DC current per state) are in each file's header.
   `make` re-characterises only cells whose extracted netlist changed (a full run:
   77 min on 2 cores, 24 min on 8; reports/characterisation.md). Tests: OpenSTA reads both
-  files and times tests/cases/sta/*.v at tt and ss; one random arc per cell is re-simulated
-  (within 10 %; a halved delay is caught); an Icarus gate-level run follows the specify delays.
+  files and times tests/cases/sta/*.v at tt and ss; one arc per cell, at a point drawn with a fixed seed
+  (committed in tests/cases/resim_points.txt), is re-simulated (within 10 %; a halved delay is caught); an Icarus gate-level run follows the specify delays.
 `lib/crtail.lef` (SITE crs_dh and every cell, read from the GDS by `views/lef.py`)
 places in OpenROAD with `initialize_floorplan -site unithd -additional_sites crs_dh`
 (`tests/test_openroad_place.py`).

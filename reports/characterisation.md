@@ -16,8 +16,8 @@ text and the hashes of the bias and load netlists, so a change of the bias re-ch
 
 | machine | command | wall time |
 |---|---|---|
-| 6 cores (issue 9, new bias) | `python -m views.characterise --jobs 6` (20 cells; the two WDDL cells rerun after a fix, 448 s) | 1308 s + 448 s |
-| 2 cores (issue 5, old replica bias) | `taskset -c 0,1 python -m views.characterise --jobs 2 --force` | 4610 s (77 min) |
+| 6 cores (cells on the extracted crs_bias) | `python -m views.characterise --jobs 6` (20 cells; the two WDDL cells rerun after a fix, 448 s) | 1308 s + 448 s |
+| 2 cores (an earlier ideal replica bias) | `taskset -c 0,1 python -m views.characterise --jobs 2 --force` | 4610 s (77 min) |
 
 90 ngspice sessions (one thread each), 7873 s of session time in all (the old bias: 9216 s).
 
@@ -56,8 +56,8 @@ state points and the AC bias-pin admittances: the kit's models load once.
 
 `tests/test_liberty.py`, `tests/test_specify_sim.py`, `tests/test_views_verilog.py`: 19 tests,
 103 s on 2 cores (`taskset -c 2,3 pytest -n 2`), of which 94 s is the one re-simulation test (for
-every characterised cell a fresh GDS and extraction, the fingerprint check, one random table point
-re-simulated in a deck of its own; a new seed each run, printed, `CRTAIL_RESIM_SEED` sets it; the deck is written by tests/liberty_resim.py, independently of the characterisation's). It runs in one test
+every characterised cell a fresh GDS and extraction, the fingerprint check, one table point
+re-simulated in a deck of its own; the points are drawn with a fixed seed and committed in tests/cases/resim_points.txt; the deck is written by tests/liberty_resim.py, independently of the characterisation's). It runs in one test
 so that it runs once under xdist. Full characterisation is never run by the tests.
 
 ## OpenSTA on tests/cases/sta/chain.v (A -> buf -> mux2tt (A) -> and2 (A) -> Y)
