@@ -7,7 +7,6 @@ Builds and signs off one substitution slice (tiler/signoff.py). Exit 0: every ch
 from __future__ import annotations
 
 import argparse
-import shutil
 import sys
 from pathlib import Path
 
@@ -31,15 +30,12 @@ def main(argv: list[str] | None = None) -> int:
     rp.add_argument("--out", type=Path, default=Path("reports/slice.md"))
     a = ap.parse_args(argv)
     if a.cmd == "report":
-        from tiler.signoff import summary_md
+        from tiler.signoff import write_summary
         try:
-            a.out.write_text(summary_md(a.build, a.names))
+            write_summary(a.build, a.names, a.out)
         except FileNotFoundError as e:
             print(f"error: {e}", file=sys.stderr)
             return 2
-        png = a.build / "slice" / a.names[0] / f"{a.names[0]}.png"
-        if png.is_file():
-            shutil.copyfile(png, a.out.with_suffix(".png"))
         print(a.out)
         return 0
     from tiler.bench import BenchError

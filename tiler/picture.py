@@ -12,12 +12,13 @@ from pathlib import Path
 import klayout.db as db
 
 from layout.layers import LAYERS
-from tiler.layout import FILL1, FILL2, TAP, Floorplan
+from layout.template import CELL_H
+from tiler.layout import TAP, Floorplan
 from tiler.netlist import BIAS, BUF, C2D, MUX
 from tiler.views import boxes_of, read_gds
 
-KIND_COLOUR = {MUX: "#4c78a8", BUF: "#f58518", C2D: "#54a24b", BIAS: "#e45756",
-               TAP: "#bab0ac", FILL1: "#eeeeee", FILL2: "#eeeeee"}
+KIND_COLOUR = {MUX: "#4c78a8", BUF: "#f58518", C2D: "#54a24b", BIAS: "#e45756", TAP: "#bab0ac"}
+FILL_COLOUR = "#eeeeee"     # crs_fill_1/2 (and anything not named above)
 WIRE_COLOUR = {"met3": "#7f3c8d", "met4": "#11a579"}
 
 
@@ -60,14 +61,13 @@ def macro_png(gds: Path, top: str, fp: Floorplan, out: Path, title: str = "") ->
     fig, ax = plt.subplots(figsize=(16, 16 * h / w + 1.6), dpi=110)
     for row in fp.rows:
         for p in row:
-            ax.add_patch(Rectangle((p.x, p.y), p.width, fp.height / len(fp.rows),
-                                   facecolor=KIND_COLOUR.get(p.cell, "#dddddd"), edgecolor="white", lw=0.3))
+            ax.add_patch(Rectangle((p.x, p.y), p.width, CELL_H,
+                                   facecolor=KIND_COLOUR.get(p.cell, FILL_COLOUR), edgecolor="white", lw=0.3))
     for layer, colour in WIRE_COLOUR.items():
         for x0, y0, x1, y1 in top_shapes(ly, cell, layer):
             ax.add_patch(Rectangle((x0, y0), x1 - x0, y1 - y0, facecolor=colour, edgecolor="none", alpha=0.55))
-    row_h = fp.height / len(fp.rows)
     for r, node in enumerate(fp.node_rows):
-        ax.text(-1.0, (r + 0.5) * row_h, row_name(node), ha="right", va="center", fontsize=6)
+        ax.text(-1.0, (r + 0.5) * CELL_H, row_name(node), ha="right", va="center", fontsize=6)
     seen = set()
     for text, x, y in pin_labels(ly, cell):
         if text in seen or text in ("VPWR", "VGND"):
@@ -83,13 +83,11 @@ def macro_png(gds: Path, top: str, fp: Floorplan, out: Path, title: str = "") ->
     ax.set_xlabel("x (um)")
     ax.set_yticks([])
     ax.set_ylabel("rows: tree node (level.index)", fontsize=7)
-    legend = [Patch(color=c, label=k) for k, c in KIND_COLOUR.items() if k != FILL1]
-    legend[-1] = Patch(color=KIND_COLOUR[FILL2], label="crs_fill_1/2")
+    legend = [Patch(color=c, label=k) for k, c in KIND_COLOUR.items()] + [Patch(color=FILL_COLOUR, label="crs_fill_1/2")]
     legend += [Patch(color=c, alpha=0.55, label=f"{k} wiring") for k, c in WIRE_COLOUR.items()]
     ax.legend(handles=legend, loc="upper center", bbox_to_anchor=(0.5, -0.18), ncol=len(legend), fontsize=7,
               frameon=False)
     ax.set_title(title or top, fontsize=9)
-    fig.tight_layout()
     out = Path(out)
     tmp = out.with_name(out.name + ".part")
     fig.savefig(tmp, format="png", bbox_inches="tight")

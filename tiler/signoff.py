@@ -340,6 +340,15 @@ def summary_md(build: Path, names: list[str]) -> str:
     L += ["", f"Every slice: {r0['width_um']:.2f} x {r0['height_um']:.2f} um, {cells}, I_REF "
           f"{1e9 * r0['i_ref_a']:.0f} nA; {r0['nets_routed']} nets on met3/met4. The structure is the same for "
           "every table (tests/test_slice_netlist.py): only the level-0 legs' ties differ."]
-    if (Path(build) / "slice" / names[0] / f"{names[0]}.png").is_file():
-        L += ["", f"![{names[0]}: floorplan (cells by kind, rows by tree node) and met3/met4 wiring](slice.png)"]
     return "\n".join(L) + "\n"
+
+
+def write_summary(build: Path, names: list[str], out: Path) -> None:
+    """reports/slice.md (summary_md) and, beside it, the first slice's picture as slice.png."""
+    text = summary_md(build, names)
+    png = Path(build) / "slice" / names[0] / f"{names[0]}.png"
+    if png.is_file():
+        shutil.copyfile(png, out.with_suffix(".png"))
+        text += (f"\n![{names[0]}: floorplan (cells by kind, rows by tree node) and met3/met4 wiring]"
+                 f"({out.with_suffix('.png').name})\n")
+    out.write_text(text)

@@ -58,8 +58,8 @@ class LvsResult:
     final_result:    the text after "Final result:" (last occurrence).
     pin_mismatches:  lines of the top cell's pin table that carry "**Mismatch**".
     causes:          why a failed run failed, from verify.netgen.CAUSES ("pins", "swapped",
-                     "connections", "nets" with "open" (layout has more nets) or "short" (fewer), "devices",
-                     "properties", "other"); empty when passed.
+                     "connections", "nets" with "open" (layout has more nets) or "short"
+                     (fewer), "devices", "properties", "other"); empty when passed.
     evidence:        the report lines each cause was read from.
     pin_pairs:       (layout pin, schematic pin) rows of the pin table whose names differ: two
                      labels exchanged in layout show as (A, A_N) and (A_N, A).

@@ -117,11 +117,11 @@ def diagnose(text: str, passed: bool) -> tuple[list[str], list[str]]:
     summary = _last_block(text, "Subcircuit summary:")
     counts = {kind: (int(a), int(b), m.group(0)) for m in _COUNT.finditer(summary)
               for kind, a, b in [m.groups()]}
-    if "Probably connections are swapped." in text and all(a == b for a, b, _ in counts.values()):
+    counts_agree = all(a == b for a, b, _ in counts.values())
+    if "Probably connections are swapped." in text and counts_agree:
         add("swapped", "Networks match locally but not globally.", "Probably connections are swapped.")
     fragments = net_pairs(text)
-    if (fragments and "swapped" not in causes and counts
-            and all(a == b for a, b, _ in counts.values())):
+    if fragments and "swapped" not in causes and counts and counts_agree:
         add("connections", *(f"Net: {lay} | Net: {sch}" for lay, sch in fragments))
     if "nets" in counts and counts["nets"][0] != counts["nets"][1]:
         lay, sch, line = counts["nets"]
