@@ -1,14 +1,17 @@
 # crtail block: floorplan on crs_dh double-height rows, PDN, placement, hd taps, routing, fill.
 # Run by block/signoff.py as `openroad -exit -no_init block/flow.tcl` in the staging folder.
 # Inputs (environment):
-#   PLATFORM_DIR  ORFS platforms/sky130hd (tech LEF, tracks, RC rules: used where they lie)
+#   PLATFORM_DIR  ORFS platforms/sky130hd (tracks: used where they lie)
+#   RC_CORNERS    "tt ss"; RCX_RULES_<corner>: the kit's OpenRCX rules file each corner's extraction reads
+#                 (spec/crtail.toml [timing.rc]: tt the nominal RC, ss the maximum RC), written to
+#                 block_<corner>.spef, the SPEF block/sta.tcl reads at that corner
 #   TECH_LEF      the kit's sky130_fd_sc_hd__nom.tlef (SITE unithd)
 #   HD_LEF        the kit's sky130_fd_sc_hd.lef
 #   CRTAIL_LEF    lib/crtail.lef, SITE crs_dh (its VBN/VBP pins are a 3-track segment of each track,
 #                 the rest met2 OBS: views/lef.py)
 #   NETLIST TOP   block Verilog and top module      DIE CORE    "x0 y0 x1 y1" in um
 #   THREADS       worker threads                     OUT         output folder
-#   ROWS_FIX      1: remove the crs_dh rows for pdngen and put them back (RECIPES); 0: damage run
+#   ROWS_FIX      1: remove the crs_dh rows for pdngen and put them back; 0: damage run
 #   STOP_AFTER    place | route (place: stop after placement + taps, write odb/def: the damage test)
 # Prints "@@STEP name seconds" after every step and "@@METRIC key value" lines.
 
@@ -49,7 +52,8 @@ metric rows_hd $n_hd
 if {$n_dh == 0} { puts "@@ERROR initialize_floorplan made no crs_dh rows" ; exit 1 }
 step floorplan
 
-# ---- double-height rows out (pdngen draws single-row rails on them otherwise: RECIPES.md)
+# ---- double-height rows out (pdngen draws single-row rails on them otherwise, VPWR over VGND pins,
+#      and detailed_route does not report it: check_power_grid and block/pgcheck.py do)
 proc dh_rows_remove {} {
   set saved {}
   foreach row [[ord::get_db_block] getRows] {
@@ -293,8 +297,12 @@ foreach net {VPWR VGND} {
 }
 step check_power_grid
 define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $plat/rcx_patterns.rules
-write_spef $out/block.spef
+foreach corner $::env(RC_CORNERS) {
+  # a second extract_parasitics replaces the first one's parasitics (one SPEF per rules file)
+  extract_parasitics -ext_model_file $::env(RCX_RULES_$corner)
+  write_spef $out/block_$corner.spef
+  puts "@@RC $corner $::env(RCX_RULES_$corner)"
+}
 step extract
 
 write_db $out/block.odb

@@ -3,9 +3,9 @@
 Shapes of a supply net: its special wires (pdngen's followpins, straps and via metal), and the
 pin shapes of every instance terminal on the net (LEF pin geometry placed by the instance's
 transform). Two shapes of VPWR and VGND on the same routing layer that overlap with positive area
-are a short; so is a cell whose VGND rail pin lies under a VPWR followpin (the double-height-rows
-pitfall of RECIPES.md, which detailed_route does not report). Writes a JSON with the count and the
-first overlaps; exit status 0 clean, 1 overlaps, 2 bad input.
+are a short; so is a cell whose VGND rail pin lies under a VPWR followpin (pdngen's rails over
+double-height rows it takes for single rows, which detailed_route does not report). Writes a JSON
+with the count and the first overlaps; exit status 0 clean, 1 overlaps, 2 bad input.
 """
 import json
 import sys

@@ -5,8 +5,13 @@ library is picked up), block Verilog and floorplan (block/netlist.py), OpenROAD 
 floorplan, PDN with the double-height-rows fix, placement, hd taps, routing, fill, check_power_grid,
 extraction), the VPWR/VGND overlap check (block/pgcheck.py), merged GDS (block/merge.py), Magic
 drc(full), the kit's KLayout deck (feol, beol, offgrid), Magic extraction + netgen LVS against the
-powered Verilog as SPICE (block/spice.py), OpenSTA with the extracted SPEF (block/sta.tcl), PNG,
-report.json and report.md.
+powered Verilog as SPICE (block/spice.py), OpenSTA at tt and ss, each corner on its own SPEF
+(block/sta.tcl), PNG, report.json and report.md.
+
+Every limit, SDC value, derate and RC rules file comes from spec/crtail.toml: [block] (the sign-off
+limits), [timing.sdc.block] (the SDC block/sta.tcl applies), [timing.derate.<corner>] (cell-delay
+derates), [timing.rc] (tt timed on the extraction with the kit's nominal RC rules, block_tt.spef;
+ss on the maximum-RC rules, block_ss.spef).
 
 The run writes into a staging folder beside OUT and moves it to OUT at the end (also when a
 sign-off figure fails: the report says which); a tool error or bad input removes the staging
@@ -27,10 +32,14 @@ from pathlib import Path
 
 from block import abut
 from block import netlist as bn
+from spec import value as spec_value
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
 TOOLS = ("openroad", "sta", "magic", "netgen", "klayout")
+CORNERS = ("tt", "ss")
+SDC_ENV = {"PERIOD_NS": "period_ns", "CLOCK_TRANSITION_NS": "clock_transition_ns", "INPUT_DELAY_NS": "input_delay_ns",
+           "OUTPUT_DELAY_NS": "output_delay_ns", "INPUT_TRANSITION_NS": "input_transition_ns", "LOAD_FF": "load_ff"}
 
 
 class Stop(RuntimeError):
@@ -57,7 +66,7 @@ def kit() -> dict:
         "hd_spice": hd / "spice" / "sky130_fd_sc_hd.spice",
         "hd_lib": hd / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib",
         "platform": plat,
-        "rcx": plat / "rcx_patterns.rules",
+        **{f"rcx_{c}": p for c, p in rc_rules(Path(root)).items()},
         "lyt": plat / "sky130hd.lyt",
         "lyp": plat / "sky130hd.lyp",
         "make_tracks": plat / "make_tracks.tcl",
@@ -74,6 +83,27 @@ def kit() -> dict:
     return paths
 
 
+def rc_rules(pdk_root: Path) -> dict[str, Path]:
+    """{corner: the kit's OpenRCX rules file its block extraction uses} (spec [timing.rc] block_<corner>)."""
+    d = Path(pdk_root) / spec_value("timing.rc.kit_rules_dir")
+    return {c: d / spec_value(f"timing.rc.block_{c}") for c in CORNERS}
+
+
+def spef_path(stage: Path, corner: str) -> Path:
+    """The corner's own extraction (block/flow.tcl writes block_<corner>.spef from RCX_RULES_<corner>)."""
+    return stage / f"block_{corner}.spef"
+
+
+def spef_total_cap_pf(path: Path) -> float:
+    """Sum of the *D_NET total capacitances of a SPEF, in pF (its *C_UNIT)."""
+    text = Path(path).read_text()
+    m = re.search(r"^\*C_UNIT\s+([\d.eE+-]+)\s+(FF|PF)\b", text, re.M)
+    if not m:
+        raise Stop(f"{path}: no *C_UNIT line")
+    scale = float(m.group(1)) * (1e-3 if m.group(2) == "FF" else 1.0)
+    return sum(float(v) for v in re.findall(r"^\*D_NET\s+\S+\s+([\d.eE+-]+)", text, re.M)) * scale
+
+
 def threads() -> int:
     try:
         return max(1, len(os.sched_getaffinity(0)))
@@ -82,24 +112,21 @@ def threads() -> int:
 
 
 def run(cmd: list[str], cwd: Path, logname: str, t0: float, env: dict | None = None,
-        echo: re.Pattern | None = None, timeout: float = 7200) -> str:
-    """Run a tool, its output to cwd/logname; lines matching `echo` printed as progress."""
+        echo: re.Pattern | None = None) -> str:
+    """Run a tool, its output to cwd/logname; lines matching `echo` printed as progress. No wall-clock
+    limit: the OpenROAD flow is bounded by counts (global_route -congestion_iterations; detailed_route's
+    end iteration, --drt-end-iter or else the router's own default of 64)."""
     logf = cwd / logname
     out = []
     with open(logf, "w") as fh:
         p = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                              stdin=subprocess.DEVNULL, text=True, errors="replace")
-        timer = threading.Timer(timeout, p.kill)
-        timer.start()
-        try:
-            for line in p.stdout:
-                fh.write(line)
-                out.append(line)
-                if echo and echo.search(line):
-                    log(t0, "  " + line.rstrip())
-            p.wait()
-        finally:
-            timer.cancel()
+        for line in p.stdout:
+            fh.write(line)
+            out.append(line)
+            if echo and echo.search(line):
+                log(t0, "  " + line.rstrip())
+        p.wait()
     if p.returncode != 0:
         tail = "".join(out[-5:]).strip().splitlines()
         raise Stop(f"{Path(cmd[0]).name} exited with status {p.returncode}: "
@@ -111,15 +138,23 @@ OR_ECHO = re.compile(r"^@@|\[ERROR|DRT-0195|Complete \d+ (unique inst|groups)|St
                      r"Number of violations|Total wire length =")
 
 
-def openroad_flow(stage: Path, paths: dict, fp: dict, rows_fix: bool, stop_after: str, t0: float,
-                  drt_end_iter: int | None) -> dict:
+def openroad_env(stage: Path, paths: dict, fp: dict, rows_fix: bool, stop_after: str,
+                 drt_end_iter: int | None) -> dict:
+    """The environment block/flow.tcl runs in (RC_CORNERS and RCX_RULES_<corner>: one extraction each)."""
     env = dict(os.environ,
                PLATFORM_DIR=str(paths["platform"]), TECH_LEF=str(paths["tech_lef"]), HD_LEF=str(paths["hd_lef"]),
                CRTAIL_LEF=str(paths["crtail_lef"]), NETLIST=str(stage / "block.v"), TOP=bn.TOP,
                DIE=" ".join(f"{v:.3f}" for v in fp["die"]), CORE=" ".join(f"{v:.3f}" for v in fp["core"]),
-               THREADS=str(threads()), OUT=str(stage), ROWS_FIX="1" if rows_fix else "0", STOP_AFTER=stop_after)
+               THREADS=str(threads()), OUT=str(stage), ROWS_FIX="1" if rows_fix else "0", STOP_AFTER=stop_after,
+               RC_CORNERS=" ".join(CORNERS), **{f"RCX_RULES_{c}": str(paths[f"rcx_{c}"]) for c in CORNERS})
     if drt_end_iter is not None:
         env["DRT_END_ITER"] = str(drt_end_iter)
+    return env
+
+
+def openroad_flow(stage: Path, paths: dict, fp: dict, rows_fix: bool, stop_after: str, t0: float,
+                  drt_end_iter: int | None) -> dict:
+    env = openroad_env(stage, paths, fp, rows_fix, stop_after, drt_end_iter)
     out = run(["openroad", "-exit", "-no_init", str(HERE / "flow.tcl")], stage, "openroad.log", t0, env, OR_ECHO)
     errs = [l for l in out.splitlines() if l.startswith("@@ERROR")]
     if errs:
@@ -132,6 +167,11 @@ def openroad_flow(stage: Path, paths: dict, fp: dict, rows_fix: bool, stop_after
             "drt_violations_log": int(viol[-1]) if viol else None, "log": out}
 
 
+def limit(key: str) -> float:
+    """A sign-off limit of the block (spec/crtail.toml [block])."""
+    return spec_value(f"block.{key}")
+
+
 def drt_violations(rpt: Path) -> int:
     """Violations in detailed_route's -output_drc report (one 'violation type:' line each)."""
     if not rpt.is_file():
@@ -141,7 +181,8 @@ def drt_violations(rpt: Path) -> int:
 
 def pg_check(stage: Path, t0: float) -> dict:
     p = subprocess.run(["openroad", "-python", "-exit", str(HERE / "pgcheck.py"), str(stage / "block.odb"),
-                        str(stage / "pgcheck.json")], cwd=stage, capture_output=True, text=True, timeout=600)
+                        str(stage / "pgcheck.json")], cwd=stage, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     (stage / "pgcheck.log").write_text(p.stdout + p.stderr)
     if p.returncode not in (0, 1) or not (stage / "pgcheck.json").is_file():
         raise Stop(f"pgcheck.py failed (status {p.returncode}, log: {stage / 'pgcheck.log'})")
@@ -155,10 +196,35 @@ def inst_figures(stage: Path) -> dict:
     return {"components": comps}
 
 
+def sta_env(stage: Path, paths: dict, mode: str, corner: str, period: float | None = None) -> dict:
+    """The environment block/sta.tcl runs in at `corner`: the corner's Liberty and SPEF, the SDC values
+    of spec [timing.sdc.block] (period: --period-ns, default the spec's) and the corner's derates."""
+    sdc = {k: spec_value(f"timing.sdc.block.{v}") for k, v in SDC_ENV.items()}
+    if period is not None:
+        sdc["PERIOD_NS"] = period
+    return dict(os.environ, CRTAIL_LIB=str(paths[f"crtail_lib_{corner}"]), HD_LIB=str(paths["hd_lib"]),
+                NETLIST=str(stage / "block.v"), TOP=bn.TOP, SPEF=str(spef_path(stage, corner)), HD_MODE=mode,
+                DERATE_EARLY=str(spec_value(f"timing.derate.{corner}.cell_early_factor")),
+                DERATE_LATE=str(spec_value(f"timing.derate.{corner}.cell_late_factor")),
+                **{k: f"{float(v):g}" for k, v in sdc.items()})
+
+
+def drv_pins(out: str) -> dict[str, list[str]]:
+    """{"max_slew": [pin], "max_capacitance": [pin]}: the violators report_check_types lists
+    (between block/sta.tcl's @@DRV_BEGIN and @@DRV_END)."""
+    body = out.split("@@DRV_BEGIN", 1)[-1].split("@@DRV_END", 1)[0]
+    slew, _, cap = body.partition("\nmax capacitance")
+    pat = re.compile(r"^(\S+)\s+[-\d.]+\s+[-\d.]+\s+-[\d.]+ \(VIOLATED\)", re.M)
+    return {"max_slew": pat.findall(slew), "max_capacitance": pat.findall(cap)}
+
+
+def crtail_pins(pins: list[str], crtail_insts: set[str]) -> list[str]:
+    """The pins (inst/pin) of crtail instances among `pins` (ports and the kit's hd cells left out)."""
+    return sorted({p for p in pins if "/" in p and p.rsplit("/", 1)[0] in crtail_insts})
+
+
 def sta(stage: Path, paths: dict, mode: str, corner: str, period: float, t0: float) -> dict:
-    env = dict(os.environ, CRTAIL_LIB=str(paths[f"crtail_lib_{corner}"]), HD_LIB=str(paths["hd_lib"]),
-               NETLIST=str(stage / "block.v"), TOP=bn.TOP, SPEF=str(stage / "block.spef"),
-               PERIOD_NS=str(period), HD_MODE=mode)
+    env = sta_env(stage, paths, mode, corner, period)
     out = run(["sta", "-no_init", "-exit", str(HERE / "sta.tcl")], stage, f"sta_{corner}_{mode}.log", t0, env)
     def num(tag):
         m = re.search(rf"^@@{tag} (\S+)", out, re.M)
@@ -167,12 +233,13 @@ def sta(stage: Path, paths: dict, mode: str, corner: str, period: float, t0: flo
         bad = re.search(r"^(Error.*|\[ERROR.*|Warning: .*not found.*)$", out, re.M).group(1)
         raise Stop(f"sta: {bad} (log: {stage / f'sta_{corner}_{mode}.log'})")
     borrow = re.findall(r"actual time borrow\s+([\d.]+)", out)
-    drv = {k: len(re.findall(r"VIOLATED", sec)) for k, sec in
-           zip(("max_slew", "max_capacitance"), re.split(r"^max capacitance$", out.split("max slew", 1)[-1], 1, re.M))}
-    drv_pins = re.findall(r"^(\S+)\s+[\d.]+\s+[\d.]+\s+-[\d.]+ \(VIOLATED\)", out, re.M)
+    by = drv_pins(out)
     return {"wns_ns": num("WNS"), "tns_ns": num("TNS"), "hold_wns_ns": num("WNS_MIN"),
-            "latch_borrow_ns": max((float(b) for b in borrow), default=0.0), "drv_violations": drv,
-            "drv_pins": drv_pins,
+            "latch_borrow_ns": max((float(b) for b in borrow), default=0.0),
+            "drv_violations": {k: len(v) for k, v in by.items()},
+            "drv_pins": sorted({p for v in by.values() for p in v}), "drv_pins_by_check": by,
+            "spef": Path(env["SPEF"]).name, "derate_early": float(env["DERATE_EARLY"]),
+            "derate_late": float(env["DERATE_LATE"]),
             "disabled": re.findall(r"^@@DISABLED (\S+)", out, re.M),
             "spef_warnings": len(re.findall(r"SPEF", out))}
 
@@ -197,17 +264,19 @@ def png(stage: Path, gds: Path, lyp: Path, out: Path) -> int:
         h = int(w * 0.55)
         subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"lyp={lyp}", "-rd", f"png={out}",
                         "-rd", f"w={w}", "-rd", f"h={h}", "-r", str(script)], cwd=stage,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
         if out.is_file() and out.stat().st_size < 200_000:
             return out.stat().st_size
     raise Stop(f"klayout wrote no PNG under 200 KB ({out})")
 
 
-def main(argv: list[str] | None = None) -> int:
+def parser() -> argparse.ArgumentParser:
+    """python -m block's options (--period-ns: the SDC period block/sta.tcl applies)."""
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=ROOT / "build" / "block")
     ap.add_argument("--utilisation", type=float, default=0.5)
-    ap.add_argument("--period-ns", type=float, default=2000.0)
+    ap.add_argument("--period-ns", type=float, default=float(spec_value("timing.sdc.block.period_ns")),
+                    help="clock ck's period (default: spec/crtail.toml timing.sdc.block.period_ns)")
     ap.add_argument("--no-rows-fix", action="store_true",
                     help="damage run: pdngen with the crs_dh rows in place (the pgcheck must fail)")
     ap.add_argument("--stop-after", choices=("place", "route"), default="route",
@@ -215,7 +284,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--drt-end-iter", type=int, default=None)
     ap.add_argument("--report", action="store_true",
                     help="also copy report.md and block.png to reports/block.md, reports/block.png (committed)")
-    a = ap.parse_args(argv)
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    a = parser().parse_args(argv)
     t0 = time.time()
     try:
         return _main(a, t0)
@@ -317,7 +390,7 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     rep["core_area_um2"] = fp["core_area_um2"]
     rep["die_area_um2"] = round((fp["die"][2] - fp["die"][0]) * (fp["die"][3] - fp["die"][1]), 1)
     rep["utilisation"] = round(logic_area / fp["core_area_um2"], 4)
-    checks = {"pg_overlaps": pg["pg_overlaps"] == 0}
+    checks = {"pg_overlaps": pg["pg_overlaps"] <= limit("pg_overlaps_max")}
     if a.stop_after == "place":
         rep["times_s"] = times
         rep["passed"] = all(checks.values())
@@ -329,7 +402,7 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     if rep["drt_violations"]:
         dp = subprocess.run(["openroad", "-python", "-exit", str(HERE / "drcpins.py"), str(stage / "block.odb"),
                              str(stage / "drt.rpt"), str(stage / "drt_pins.json")], cwd=stage, capture_output=True,
-                            text=True, timeout=600)
+                            text=True, stdin=subprocess.DEVNULL)
         (stage / "drcpins.log").write_text(dp.stdout + dp.stderr)
         if dp.returncode != 0 or not (stage / "drt_pins.json").is_file():
             raise Stop(f"drcpins.py failed (status {dp.returncode})")
@@ -342,12 +415,13 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     cpg = {n: orr["metrics"].get(f"check_power_grid_{n}", "not run") for n in ("VPWR", "VGND")}
     rep["check_power_grid"] = "pass" if all(v == "pass" for v in cpg.values()) else \
         "; ".join(f"{n}: {v}" for n, v in cpg.items() if v != "pass")
-    checks["drt_violations"] = rep["drt_violations"] == 0
+    checks["drt_violations"] = rep["drt_violations"] <= limit("drt_violations_max")
     checks["check_power_grid"] = rep["check_power_grid"] == "pass"
 
     t = time.time()
     ma = subprocess.run(["openroad", "-python", "-exit", str(HERE / "minarea.py"), str(stage / "block.odb"),
-                         str(stage / "minarea.json")], cwd=stage, capture_output=True, text=True, timeout=600)
+                         str(stage / "minarea.json")], cwd=stage, capture_output=True, text=True,
+                        stdin=subprocess.DEVNULL)
     (stage / "minarea.log").write_text(ma.stdout + ma.stderr)
     if ma.returncode != 0 or not (stage / "minarea.json").is_file():
         raise Stop(f"minarea.py failed (status {ma.returncode}, log: {stage / 'minarea.log'})")
@@ -380,12 +454,11 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
         log(t0, f"{name} done ({times[name]} s)")
 
     log(t0, "Magic drc(full), KLayout deck, Magic extraction (in parallel) ...")
-    jobs = [threading.Thread(target=job, args=("drc_magic", lambda: magic_drc(gds, bn.TOP, stage / "drc_magic",
-                                                                                 timeout=3600))),
+    jobs = [threading.Thread(target=job, args=("drc_magic", lambda: magic_drc(gds, bn.TOP, stage / "drc_magic"))),
             threading.Thread(target=job, args=("drc_klayout", lambda: klayout_drc(gds, bn.TOP, stage / "drc_klayout",
-                                                                                     threads=threads(), timeout=3600))),
+                                                                                     threads=threads()))),
             threading.Thread(target=job, args=("extract", lambda: magic_extract(gds, bn.TOP, stage / "lvs",
-                                                                                 "lvs", timeout=3600)))]
+                                                                                 "lvs")))]
     for j in jobs:
         j.start()
     for j in jobs:
@@ -398,8 +471,8 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     rep["drc_magic_rules"] = dict(dm.errors)
     rep["drc_klayout"] = dk.count
     rep["drc_klayout_rules"] = dict(dk.errors)
-    checks["drc_magic"] = dm.count == 0
-    checks["drc_klayout"] = dk.count == 0
+    checks["drc_magic"] = dm.count <= limit("drc_magic_errors_max")
+    checks["drc_klayout"] = dk.count <= limit("drc_klayout_errors_max")
 
     t = time.time()
     sizes = bn.lef_sizes(paths["crtail_lef"], paths["hd_lef"])
@@ -410,7 +483,7 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     text, top, fig = spice.schematic(stage / "block_pwr.v", celldir, paths["hd_cdl"], paths["hd_spice"], abutted)
     sch = stage / f"{bn.TOP}_sch.spice"
     sch.write_text(text)
-    lv = netgen_lvs(results["extract"], bn.TOP, sch, top, stage / "lvs", timeout=3600)
+    lv = netgen_lvs(results["extract"], bn.TOP, sch, top, stage / "lvs")
     mark("lvs", t)
     rep["lvs"] = "match" if lv.passed else f"fail: {lv.final_result}; causes {', '.join(lv.causes) or '-'}"
     rep["lvs_schematic"] = fig
@@ -419,7 +492,13 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
 
     t = time.time()
     rep["sta"] = {}
-    for corner in ("tt", "ss"):
+    rep["spef_total_cap_pf"] = {c: round(spef_total_cap_pf(spef_path(stage, c)), 6) for c in CORNERS}
+    rep["rc_rules"] = {c: paths[f"rcx_{c}"].name for c in CORNERS}
+    # the maximum-RC extraction (ss) holds more capacitance than the nominal one (tt): each read its own rules
+    checks["rc_corners"] = rep["spef_total_cap_pf"]["ss"] > rep["spef_total_cap_pf"]["tt"]
+    log(t0, "SPEF total capacitance: " + ", ".join(f"{c} {rep['spef_total_cap_pf'][c]:.4f} pF ({rep['rc_rules'][c]})"
+                                                   for c in CORNERS))
+    for corner in CORNERS:
         for mode in ("exclude", "1v8"):
             rep["sta"][f"{corner}_{mode}"] = sta(stage, paths, mode, corner, a.period_ns, t0)
     mark("sta", t)
@@ -429,7 +508,13 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     rep["hd_timing"] = ("wns_ns: crtail at 0.5 V (tt), hd cells' arcs disabled (no 0.5 V Liberty in the kit; "
                         "inv_1 make CMOS control rails, conb_1 is constant); sta.tt_1v8/ss_1v8: hd cells timed "
                         "with tt_025C_1v80, optimistic at 0.5 V")
-    checks["wns"] = rep["wns_ns"] is not None and rep["wns_ns"] >= 0
+    checks["wns"] = all(rep[k] is not None and rep[k] >= limit("wns_min_ns") for k in ("wns_ns", "wns_ns_ss"))
+    # max_slew / max_capacitance at crtail pins: reported against the spec's limits; a count over them is
+    # a figure of reports/unmet.md (tests/test_block.py judges it), not a sign-off failure
+    crtail = {i.name for i in ins if i.crtail}
+    rep["drv_crtail"] = {c: {k: crtail_pins(v, crtail) for k, v in rep["sta"][f"{c}_exclude"]["drv_pins_by_check"].items()}
+                         for c in CORNERS}
+    rep["drv_crtail_limits"] = {k: limit(f"{k}_violations_max") for k in ("max_slew", "max_capacitance")}
     log(t0, f"STA: WNS {rep['wns_ns']} ns (tt), {rep['wns_ns_ss']} ns (ss), period {a.period_ns} ns")
 
     t = time.time()
@@ -468,14 +553,25 @@ def report_md(r: dict) -> str:
                  ("Magic drc(full) errors", f"{r['drc_magic']} {r['drc_magic_rules'] or ''}"),
                  ("KLayout deck errors (feol, beol, offgrid)", f"{r['drc_klayout']} {r['drc_klayout_rules'] or ''}"),
                  ("netgen LVS", r["lvs"]),
+                 ("RC rules tt / ss (SPEF total capacitance, pF)",
+                  " / ".join(f"{r['rc_rules'][c]} ({r['spef_total_cap_pf'][c]:.4f})" for c in ("tt", "ss"))),
+                 ("cell-delay derates early / late, tt; ss",
+                  "; ".join(f"{r['sta'][c + '_exclude']['derate_early']:g} / {r['sta'][c + '_exclude']['derate_late']:g}"
+                            for c in ("tt", "ss"))),
                  (f"WNS at {r['period_ns']:g} ns, tt / ss (hd arcs disabled)", f"{r['wns_ns']} / {r['wns_ns_ss']} ns"),
                  ("WNS tt / ss with hd at 1.8 V Liberty (optimistic)",
                   f"{r['sta']['tt_1v8']['wns_ns']} / {r['sta']['ss_1v8']['wns_ns']} ns"),
                  ("latch time borrowed tt / ss (a slack of 0 at its D)",
                   f"{r['sta']['tt_exclude']['latch_borrow_ns']} / {r['sta']['ss_exclude']['latch_borrow_ns']} ns"),
                  ("hold WNS tt / ss", f"{r['sta']['tt_exclude']['hold_wns_ns']} / {r['sta']['ss_exclude']['hold_wns_ns']} ns"),
-                 ("max slew / max capacitance violations tt (pins)",
-                  f"{r['sta']['tt_exclude']['drv_violations']} {sorted(set(r['sta']['tt_exclude']['drv_pins']))}")]
+                 *[(f"max slew / max capacitance violations {c}, all pins (pins)",
+                    f"{r['sta'][c + '_exclude']['drv_violations']} {r['sta'][c + '_exclude']['drv_pins']}")
+                   for c in ("tt", "ss")],
+                 *[(f"max slew / max capacitance violations {c} at crtail pins (limit "
+                    f"{r['drv_crtail_limits']['max_slew']:g} / {r['drv_crtail_limits']['max_capacitance']:g})",
+                    f"{len(r['drv_crtail'][c]['max_slew'])} / {len(r['drv_crtail'][c]['max_capacitance'])} "
+                    f"{sorted(set(r['drv_crtail'][c]['max_slew']) | set(r['drv_crtail'][c]['max_capacitance']))}")
+                   for c in ("tt", "ss")]]
     L += [f"| {k} | {v} |" for k, v in rows]
     if r.get("drt_violation_pins"):
         L += ["", "Detailed-route violations, each with the nearest pin of the nets it names (block/drcpins.py):", "",

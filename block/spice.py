@@ -1,7 +1,7 @@
 """The routed block's schematic for netgen: OpenROAD's powered Verilog (write_verilog -include_pwr_gnd,
 after taps and fill) as SPICE, with the subcircuits of every cell it uses: crtail cells from their
 CDL (netlist/cdl.py, from the sizer tables), sky130_fd_sc_hd cells from the kit's CDL with its M lines
-rewritten as X lines with the full model names (RECIPES.md: netgen matches the kit's cells only so);
+rewritten as X lines with the full model names (netgen matches the kit's cells only so: the kit's CDL has short model names);
 conb_1's two poly resistors, R lines without w/l in the CDL, as X lines with the w/l of the kit's
 SPICE netlist (libs.ref/sky130_fd_sc_hd/spice).
 """

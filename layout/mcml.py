@@ -2,7 +2,8 @@
 
 - `load_island`: the two pfet_01v8 loads of one output in an n-well of their own
   whose n+ tap is tied to that output (bulk on drain: the load style that holds
-  at 0.5 V, ../shared/FEASIBILITY.md). Two rows of fingers share one source strap
+  at 0.5 V; with the bulk on VPWR the sub-threshold load saturates by V_SD ~0.1 V and
+  acts as a current source, measured pre-layout). Two rows of fingers share one source strap
   on the VPWR rail; gate pads sit on the island's outer end (VBP), the drain and
   the well tap on its inner end.
 - `island_edge_margin`: how far an island's n-well stays from the cell's ends:

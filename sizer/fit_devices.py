@@ -10,10 +10,10 @@ Per corner it fits, and writes to sizer/fitted_params.json with the fit ranges:
   n, vt_sat (nfet): slope factor and threshold of an EKV saturation fit
          (V_DS = 0.3 V, V_GS = 0.2..0.5 V, kp from the linear fit): n there is the
          subthreshold slope where the pairs work, and it is the n of the
-         weak-inversion Gm (ref 001) and of the inversion coefficient;
+         weak-inversion Gm ("Design of a CMOS Multiplexer with Ultra Low Power using Current Mode Logic Technology", Sec. II) and of the inversion coefficient;
   kp     mu_eff*C_ox (A/V^2) and vt (V): strong-inversion linear-region fit
          I_D = kp W/L (V_GS - V_T - V_DS/2) V_DS at |V_DS| = 0.05 V, V_T by the
-         maximum-g_m tangent, kp from that slope (what eqs 4, 9, 15, 16 of the paper use);
+         maximum-g_m tangent, kp from that slope (what eqs 4, 9, 15, 16 of "Low-Voltage MOS Current Mode Logic Multiplexer" use);
   rdsw   (pfet) R_DSW in ohm*um: intercept of R_on*W against 1/(V_SG - V_T) over
          V_SG = 1.0..1.8 V (BSIM's width-normalised source/drain resistance, eq 3);
   kp_eff, vt_eff (pfet): the same triode form, eq 4, fitted where the load really
@@ -129,7 +129,7 @@ def fit_corner(corner: str) -> dict:
     with tempfile.TemporaryDirectory() as td:
         work = Path(td)
         (work / "fit.sp").write_text(_deck(corner, work))
-        p = run_ngspice(work / "fit.sp", work, timeout=300)
+        p = run_ngspice(work / "fit.sp", work)
         try:
             data = {f.stem: _load(f) for f in work.glob("*.dat")}
         except Exception as e:  # pragma: no cover

@@ -7,13 +7,21 @@ the Liberty (views/liberty.py) and the Verilog (netlist/verilog_models.py) all r
 `directions` column names the pins a cell drives (`Y:output`, `VBN:inout`); every other pin is an
 input, except VPWR / VGND (inout, USE POWER / GROUND). VBN / VBP are USE ANALOG (bias), the rest
 USE SIGNAL. So an MCML cell's VBN / VBP are bias inputs; crs_bias drives VBP (output) and takes
-the block's reference current I_REF on VBN, its diode-connected node (inout)."""
+the block's reference current I_REF on VBN, its diode-connected node (inout).
+
+A cell's stated limits are not here: CellSpec.swing_v and CellSpec.vdd_min_v come from the
+specification (spec/crtail.toml [cells.<cell>] swing_min_v, vdd_min_v; None where it states none),
+so table.cell(x).swing_v is the one stated figure every check reads."""
 from __future__ import annotations
 
 import csv
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+
+from spec import SpecError
+from spec import cell as spec_cell
+from spec import load as spec_load
 
 HERE = Path(__file__).parent
 CELLS_CSV = HERE / "cells.csv"
@@ -52,11 +60,12 @@ class CellSpec:
     name: str
     kind: str  # mcml | physical
     pins: tuple[str, ...]
-    swing_v: float | None  # stated single-ended swing (min guaranteed), V
+    swing_v: float | None  # stated swing |Y - Y_N| (min guaranteed), V: spec [cells.<name>] swing_min_v
     iss_a: float | None  # tail current, A
     vdd_v: float
     description: str
     directions: str = ""  # cells.csv `directions`: "PIN:output PIN:inout ..." (the pins the cell drives)
+    vdd_min_v: float | None = None  # stated minimum supply, V: spec [cells.<name>] vdd_min_v
 
 
 @dataclass(frozen=True)
@@ -76,17 +85,30 @@ def _f(x: str) -> float | None:
     return float(x) if x else None
 
 
+def _stated(name: str, key: str) -> float | None:
+    v = spec_cell(name).get(key)
+    return None if v is None else float(v)
+
+
 @lru_cache(maxsize=None)
 def load_cells(path: Path = CELLS_CSV) -> dict[str, CellSpec]:
+    """Every row of cells.csv, with the swing and minimum supply the specification states for it.
+
+    A [cells.<name>] table of the specification that names no cell of the library's cells.csv raises
+    spec.SpecError."""
     out: dict[str, CellSpec] = {}
     with open(path, newline="") as fh:
         for row in csv.DictReader(fh):
-            c = CellSpec(row["cell"], row["kind"], tuple(row["pins"].split()), _f(row["swing_v"]),
+            name = row["cell"]
+            c = CellSpec(name, row["kind"], tuple(row["pins"].split()), _stated(name, "swing_min_v"),
                          _f(row["iss_a"]), float(row["vdd_v"]), row["description"],
-                         (row.get("directions") or "").strip())
+                         (row.get("directions") or "").strip(), _stated(name, "vdd_min_v"))
             if c.name in out:
                 raise ValueError(f"{path}: duplicate cell {c.name}")
             out[c.name] = c
+    stray = sorted(set(spec_load().get("cells", {})) - set(out))
+    if stray and Path(path) == CELLS_CSV:
+        raise SpecError(f"spec/crtail.toml states limits of {', '.join(stray)}: no such cell in {path.name}")
     return out
 
 

@@ -16,13 +16,12 @@ keeps an idle window from flattering a figure; WDDL: worst evaluate delay < the 
 """
 from __future__ import annotations
 
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 
-from spice import kit_lib
+from spice import abort_line, kit_lib
 from study import metrics
 from study.circuits import Circuit, expected
 from study.sequence import pair_walk
@@ -108,7 +107,7 @@ def deck(c: Circuit, corner: str, tbl, cycle: float, wr: Path, walk: list[int], 
 
 
 def run(c: Circuit, corner: str, tbl, cycle: float, work: Path, *, walk: list[int] | None = None,
-        seed: int | None = None, timeout: float = 7200.0) -> dict:
+        seed: int | None = None) -> dict:
     """Simulate circuit c over the pair walk (or `walk`) at `corner`; the figures and checks (see the
     module doc). seed: ngspice's random seed (mismatch corners: one draw per session)."""
     walk = list(walk) if walk is not None else pair_walk()
@@ -118,12 +117,13 @@ def run(c: Circuit, corner: str, tbl, cycle: float, work: Path, *, walk: list[in
     if wr.exists():
         wr.unlink()
     t0 = time.time()
-    try:
-        out, _ = run_deck(deck(c, corner, tbl, cycle, wr, walk, seed), work, "study", timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{c.key} {corner}: ngspice timed out after {timeout:g} s ({work})") from None
-    if DONE not in out or not wr.is_file():
-        raise StudyError(f"{c.key} {corner}: the transient did not finish; see {work / 'study.log'}")
+    out, _ = run_deck(deck(c, corner, tbl, cycle, wr, walk, seed), work, "study")
+    why = abort_line((work / "study.log").read_text())
+    if why or DONE not in out or not wr.is_file():
+        if wr.exists():
+            wr.unlink()     # the trace of an aborted transient (ngspice writes the part simulated) is no result
+        raise StudyError(f"{c.key} {corner}: the transient did not finish{f' ({why})' if why else ''}; "
+                         f"see {work / 'study.log'}")
     d = np.loadtxt(wr, skiprows=1, ndmin=2)
     res = measure(c, tbl, cycle, d, walk)
     res.update({"runtime_s": round(time.time() - t0, 1), "corner": corner, "vdd_v": c.vdd, "note": c.note})

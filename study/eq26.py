@@ -1,8 +1,8 @@
-"""The delay model of equation 26 of ../shared/references/000_5c63abc952ea6d89.txt for crs_mux2tt_x1.
+"""The delay model of "Low-Voltage MOS Current Mode Logic Multiplexer", eq. 26, for crs_mux2tt_x1.
 
-Paper (line 248): t_PD_SEL = 0.69 V_SWING (a / V_SWING^2 + b V_SWING / I_SS^2 + (c + C_L) / I_SS),
-a, b, c from eqs. 27a-c (lines 252-257) over the capacitance coefficients of Tab. 4 (eqs. 20-25,
-lines ~205-245); design optima eqs. 29-33 (lines 317-339).
+The paper (Sec. 3, eq. 26): t_PD_SEL = 0.69 V_SWING (a / V_SWING^2 + b V_SWING / I_SS^2 + (c + C_L) / I_SS),
+a, b, c from eqs. 27a-c over the capacitance coefficients of Tab. 4 (eqs. 20-25); design optima
+eqs. 29-33 (Sec. 4, Design Cases).
 
     PYTHONPATH=. .venv/bin/python -m study.eq26 [WORK]     # about 35 s on 6 cores (6 sessions in parallel)
 

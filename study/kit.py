@@ -18,7 +18,9 @@ sta_1v8(netlist, work)
     from find_timing_paths, and report_power at one evaluation per STA_PERIOD_NS (10 ns virtual
     clock) with every input toggling with probability 0.5 per evaluation
     (`set_power_activity -input -activity 0.5`, OpenSTA propagates it through the cell
-    functions): energy per evaluation = total power x period.
+    functions): energy per evaluation = total power x period. The SDC values are spec/crtail.toml
+    [timing.sdc.kit_1v8]; the cell-delay derates [timing.derate.kit_1v8] are 1.0 (the kit
+    Liberty's own delays: a reference figure, not a sign-off).
 
 to_spice(netlist, out)
     A converter for Yosys's flat gate-level Verilog (ports, input/output/wire declarations with
@@ -73,6 +75,7 @@ from pathlib import Path
 
 import numpy as np
 
+from spec import value as spec_value
 from spice import kit_lib, parse_echo
 from testbench.bias import TEMP_C
 from testbench.deck import cross, pmap, run_deck
@@ -87,9 +90,15 @@ DONT_USE = ("*lpflow*", "*probe*")
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
 POWER_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
-STA_SLEW_NS = 0.02             # input transition at 1.8 V (verify/kitref.py's 20 ps ramp)
-STA_LOAD_PF = 0.005            # 5 fF on every output (the slice bench's load)
-STA_PERIOD_NS = 10.0           # one evaluation per period for report_power
+# the SDC of sta_1v8: spec/crtail.toml [timing.sdc.kit_1v8] (ns, pF: the kit Liberty's units), derates
+# [timing.derate.kit_1v8]
+STA_SLEW_NS = spec_value("timing.sdc.kit_1v8.input_transition_ns")    # verify/kitref.py's 20 ps 1.8 V ramp
+STA_LOAD_PF = spec_value("timing.sdc.kit_1v8.load_pf")                # 5 fF on every output (the slice bench's load)
+STA_PERIOD_NS = spec_value("timing.sdc.kit_1v8.period_ns")            # one evaluation per period for report_power
+STA_INPUT_DELAY_NS = spec_value("timing.sdc.kit_1v8.input_delay_ns")
+STA_OUTPUT_DELAY_NS = spec_value("timing.sdc.kit_1v8.output_delay_ns")
+STA_DERATE_EARLY = spec_value("timing.derate.kit_1v8.cell_early_factor")
+STA_DERATE_LATE = spec_value("timing.derate.kit_1v8.cell_late_factor")
 STA_ACTIVITY = 0.5             # input toggles per evaluation (a random new input flips a bit with p = 0.5)
 
 VDD_V = 0.5
@@ -99,7 +108,6 @@ WINDOW_S = {"tt": 100e-6, "ss": 1e-3}   # per input; see the module doc and the 
 MEASURE_FRAC = 0.25            # the last quarter of a window is its settled state
 SETTLE_BAND = 0.1              # settled: within 10 % of VDD of the rail
 STEPS_PER_WINDOW = 1000        # ngspice's largest step = window / this
-TIMEOUT_S = 1800.0
 DONE_TAG = "@@KIT_DONE"
 
 
@@ -238,11 +246,8 @@ def synthesise(tbl: tuple[int, ...], work: Path) -> dict:
     env = dict(os.environ, TMPDIR="/tmp")       # abc hangs on a long TMPDIR (machine notes)
     env.setdefault("TERM", "xterm")
     t0 = time.time()
-    try:
-        p = subprocess.run([_tool("yosys"), "-q", "-l", str(log), "-p", script], capture_output=True,
-                           text=True, env=env, timeout=600, cwd=work)
-    except subprocess.TimeoutExpired:
-        raise KitError(f"yosys timed out on {src} (log {log})") from None
+    p = subprocess.run([_tool("yosys"), "-q", "-l", str(log), "-p", script], capture_output=True,
+                       text=True, env=env, cwd=work, stdin=subprocess.DEVNULL)
     dt = round(time.time() - t0, 2)
     if p.returncode != 0 or not mapped.is_file():
         last = (p.stderr or p.stdout).strip().splitlines()[-1:] or ["no message"]
@@ -633,11 +638,14 @@ def to_spice(netlist: Path, out: Path, top: str | None = None) -> dict:
 
 # ------------------------------------------------------------------ 2. OpenSTA at 1.8 V
 
-def _sta_script(netlist: Path, top: str, lib: Path, ins: list[str], outs: list[str]) -> str:
+def sta_script(netlist: Path, top: str, lib: Path, ins: list[str], outs: list[str]) -> str:
     L = [f"read_liberty {lib}", f"read_verilog {netlist}", f"link_design {top}",
          f"create_clock -name vclk -period {STA_PERIOD_NS:g}",
-         "set_input_delay 0 -clock vclk [all_inputs]", "set_output_delay 0 -clock vclk [all_outputs]",
-         f"set_input_transition {STA_SLEW_NS:g} [all_inputs]", f"set_load {STA_LOAD_PF:g} [all_outputs]"]
+         f"set_input_delay {STA_INPUT_DELAY_NS:g} -clock vclk [all_inputs]",
+         f"set_output_delay {STA_OUTPUT_DELAY_NS:g} -clock vclk [all_outputs]",
+         f"set_input_transition {STA_SLEW_NS:g} [all_inputs]", f"set_load {STA_LOAD_PF:g} [all_outputs]",
+         f"set_timing_derate -early -cell_delay {STA_DERATE_EARLY:g}",
+         f"set_timing_derate -late -cell_delay {STA_DERATE_LATE:g}"]
     for i in ins:
         for o in outs:
             L.append(f"foreach p [find_timing_paths -from [get_ports {{{i}}}] -to [get_ports {{{o}}}] "
@@ -662,10 +670,10 @@ def sta_1v8(netlist: Path, work: Path) -> dict:
     for key, corner in (("tt", LIB_TT), ("ss", LIB_SS)):
         lib = liberty(corner)
         tcl = work / f"sta_{key}.tcl"
-        tcl.write_text(_sta_script(netlist, net["top"], lib, ins, outs))
+        tcl.write_text(sta_script(netlist, net["top"], lib, ins, outs))
         t0 = time.time()
         p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                           timeout=600, cwd=work)
+                           cwd=work, stdin=subprocess.DEVNULL)
         (work / f"sta_{key}.log").write_text(p.stdout + p.stderr)
         if "@@STA_DONE" not in p.stdout:
             err = next((l for l in (p.stdout + p.stderr).splitlines() if "rror" in l), "no error line")
@@ -715,8 +723,7 @@ def _port_nodes(conv: dict, name: str, direction: str) -> list[str]:
 
 
 def simulate_0v5(netlist: Path, tbl: tuple[int, ...], corner: str, work: Path, *, vdd: float = VDD_V,
-                 load_f: float = LOAD_F, window_s: float | None = None, edge_s: float = EDGE_S,
-                 timeout: float = TIMEOUT_S) -> dict:
+                 load_f: float = LOAD_F, window_s: float | None = None, edge_s: float = EDGE_S) -> dict:
     """One ngspice session: all 16 inputs in one transient at `corner`, 0.5 V; see the module doc."""
     tbl = tuple(tbl)
     if len(tbl) != ENTRIES:
@@ -751,9 +758,7 @@ def simulate_0v5(netlist: Path, tbl: tuple[int, ...], corner: str, work: Path, *
           f"wrdata {wr} " + " ".join(vecs), f"echo {DONE_TAG} ok", "quit", ".endc", ".end"]
     t0 = time.time()
     try:
-        out, _ = run_deck("\n".join(L) + "\n", work, "kit", timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise KitError(f"ngspice {corner}: timed out after {timeout:g} s ({work / 'kit.sp'})") from None
+        out, _ = run_deck("\n".join(L) + "\n", work, "kit")
     except OSError as e:
         raise KitError(f"ngspice {corner}: cannot run ({e})") from None
     runtime = round(time.time() - t0, 1)
@@ -864,10 +869,11 @@ def simulate_verilog(netlist: Path, top: str, work: Path) -> str:
     exe = work / f"{top}_sim.vvp"
     p = subprocess.run([_tool("iverilog"), "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", str(exe),
                         "-s", "tb", str(vdir / "primitives.v"), str(vdir / f"{LIB}.v"), str(netlist), str(tb)],
-                       capture_output=True, text=True, timeout=600, cwd=work)
+                       capture_output=True, text=True, cwd=work)
     if p.returncode != 0:
         raise KitError(f"iverilog on {netlist}: {(p.stderr or p.stdout).strip().splitlines()[:1]}")
-    p = subprocess.run([_tool("vvp"), "-n", str(exe)], capture_output=True, text=True, timeout=600, cwd=work)
+    p = subprocess.run([_tool("vvp"), "-n", str(exe)], capture_output=True, text=True, cwd=work,
+                       stdin=subprocess.DEVNULL)
     vec = {int(a): b for a, b in parse_echo(p.stdout, "@@VEC")}
     if sorted(vec) != list(range(ENTRIES)):
         raise KitError(f"vvp {exe}: got {len(vec)} of {ENTRIES} vectors ({p.stderr.strip()[:200]})")

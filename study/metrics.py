@@ -16,11 +16,13 @@ from __future__ import annotations
 
 import numpy as np
 
-NS = 50
+from spec import value as spec_value
+
+NS = spec_value("study.tvla_samples_per_cycle")   # the specification's TVLA conditions and limit
 STATIC_FRAC = 0.1
-NOISE_REL = 0.01
-N_TRACES = 20000
-T_LIMIT = 4.5
+NOISE_REL = spec_value("study.tvla_noise_rel")
+N_TRACES = 20000          # traces per class the study runs (the stated count: study.tvla_traces, reports/unmet.md)
+T_LIMIT = spec_value("study.tvla_t_max")
 SEED = 20261216
 CHECKPOINTS = (10, 20, 50, 100, 200, 500, 1000, 2000, 5000, 10000, 20000)
 

@@ -96,7 +96,7 @@ def report_md(data: dict, png_name: str | None) -> str:
               f"every sample: {m['all_outputs_right']}."]
     if data.get("eq26"):
         e = data["eq26"]
-        L += ["", "Delay model, equation 26 (000_5c63abc952ea6d89.txt), fitted to the extracted crs_mux2tt_x1 at tt: "
+        L += ["", "Delay model, equation 26 (Low-Voltage MOS Current Mode Logic Multiplexer, Sec. 3), fitted to the extracted crs_mux2tt_x1 at tt: "
               f"a = {e['a']:.4g}, b = {e['b']:.4g}, c = {e['c']:.4g}; error max {100 * e['error_max']:.1f} %, "
               f"RMS {100 * e['error_rms']:.1f} % (details in study.json)."]
         from study.eq26 import summary

@@ -6,9 +6,10 @@
 signature: every circuit (study/circuits.py) at every corner, one ngspice session each over the
   256-pair walk (study/bench.py): NED, NSD, mean energy, cycle, TVLA; the crtail slice is built
   (tiler) if build/slice/<name>/ is missing or holds another table.
-mc: the crtail slice at tt_mm, MC_SAMPLES sessions with distinct seeds over the 16-transition
+mc: the crtail slice at tt_mm, MC_SAMPLES (the specification's mc.slice_samples) sessions, session s
+  seeded MC_SEED_BASE + s (mc_seeds: fixed, the same on every machine), over the 16-transition
   Gray walk at the tt operating period (256 pairs x 30 samples would take ~8 CPU-hours).
-eq26: the delay model of equation 26 fitted to the extracted crs_mux2tt_x1 (study/eq26.py).
+eq26: the delay model of Low-Voltage MOS Current Mode Logic Multiplexer, eq. 26, fitted to the extracted crs_mux2tt_x1 (study/eq26.py).
 kit: the same table synthesised by yosys/abc into sky130_fd_sc_hd cells (study/kit.py).
 
 Operating periods (cycle): crtail: CRTAIL_CYCLE (2, the rule's limit) x its worst X -> Y delay at
@@ -25,6 +26,7 @@ import shutil
 import time
 from pathlib import Path
 
+from spec import value as spec_value
 from study import bench, circuits
 from study.sequence import pair_walk
 from testbench.deck import pmap
@@ -40,7 +42,8 @@ CRTAIL_CYCLE = 2.0
 CYCLE_S = {("mux2_1_0v50", "tt"): 22e-6, ("mux2_1_0v50", "ss"): 150e-6,
            ("mux2_1_1v80", "tt"): 1.8e-9, ("mux2_1_1v80", "ss"): 2.2e-9,
            ("wddl", "tt"): 3.2e-6, ("wddl", "ss"): 16e-6}
-MC_SAMPLES = 30
+MC_SAMPLES = spec_value("mc.slice_samples")
+MC_SEED_BASE = 1000           # sample s of the study's Monte Carlo: ngspice's `.option seed=MC_SEED_BASE + s`
 GRAY = (0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8, 0)
 KEYS = ("crtail", "mux2_1_0v50", "mux2_1_1v80", "wddl")
 
@@ -134,10 +137,15 @@ def ratios(sig: dict, corners) -> dict:
 
 
 def compact(r: dict) -> dict:
-    """study.json's per-circuit entry: the issue's five figures first, then the rest."""
+    """study.json's per-circuit entry: the study's five headline figures first (NED, NSD, mean energy, cycle, TVLA t), then the rest."""
     head = {k: r[k] for k in ("ned", "nsd", "e_mean_j", "cycle_s", "tvla_max_t")}
     rest = {k: v for k, v in r.items() if k not in head}
     return head | rest
+
+
+def mc_seeds(samples: int = MC_SAMPLES) -> list[int]:
+    """ngspice's seed of each sample (one session each) of the study's Monte Carlo."""
+    return [MC_SEED_BASE + s for s in range(samples)]
 
 
 def mc(name, tbl, build: Path, work: Path, jobs: int, t0: float, samples: int = MC_SAMPLES) -> dict:
@@ -146,9 +154,11 @@ def mc(name, tbl, build: Path, work: Path, jobs: int, t0: float, samples: int = 
     cyc = cycle_of("crtail", "tt", rep)
     log(f"mc: {samples} samples at tt_mm over the Gray walk (16 transitions), cycle {cyc:.3g} s", t0)
 
+    seeds = mc_seeds(samples)
+
     def one(s):
-        r = bench.run(c, "tt_mm", tbl, cyc, work / "mc" / f"s{s:02d}", walk=list(GRAY), seed=1000 + s)
-        return {"seed": 1000 + s, "ned": r["ned"], "nsd": r["nsd"], "outputs_right": r["outputs_right"],
+        r = bench.run(c, "tt_mm", tbl, cyc, work / "mc" / f"s{s:02d}", walk=list(GRAY), seed=seeds[s])
+        return {"seed": seeds[s], "ned": r["ned"], "nsd": r["nsd"], "outputs_right": r["outputs_right"],
                 "e_mean_j": r["e_mean_j"], "i_mean_a": r["i_mean_a"]}
 
     rs = pmap(one, list(range(samples)), workers=jobs)

@@ -30,9 +30,8 @@ from spice import parse_echo, run_ngspice
 from testbench.bias import BIAS_CELL, INPUT_LOW_DROP_V, LOAD_CELL, LibraryBias, instance_line
 
 __all__ = ["dut_netlist", "dut_line", "DUT_SUFFIX", "tail_units", "dut_gates", "stack_levels", "input_levels", "input_sources", "input_alters",
-           "run_deck", "parse_echo", "pmap", "cross", "mean", "integral", "NGSPICE_TIMEOUT_S"]
+           "run_deck", "parse_echo", "pmap", "cross", "mean", "integral"]
 
-NGSPICE_TIMEOUT_S = None   # no wall-clock limit on a bench's session (spice.run_ngspice says why)
 DUT_SUFFIX = "__dut"
 
 
@@ -131,14 +130,15 @@ def input_alters(inputs, row, vdd: float, prefix: str = "") -> list[str]:
     return [f"alter V{prefix}{n} dc = {v:.6g}" for n, v in _row_values(inputs, row, vdd)]
 
 
-def run_deck(deck: str, work: Path, name: str, timeout: float | None = NGSPICE_TIMEOUT_S) -> tuple[str, float]:
-    """Write work/<name>.sp, run it, keep work/<name>.log; return (stdout, wall seconds)."""
+def run_deck(deck: str, work: Path, name: str) -> tuple[str, float]:
+    """Write work/<name>.sp, run it (no wall-clock limit: spice.run_ngspice), keep work/<name>.log;
+    return (stdout, wall seconds: reported, never judged)."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     sp = work / f"{name}.sp"
     sp.write_text(deck)
     t0 = time.time()
-    p = run_ngspice(sp, work, timeout=timeout)
+    p = run_ngspice(sp, work)
     # a session killed from outside (the kernel's out-of-memory killer, say) leaves a log that just
     # stops: say so in it, so a bench's one-line error names the cause
     killed = (f"\nerror: ngspice was killed by signal {-p.returncode} (out of memory?)\n"

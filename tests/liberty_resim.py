@@ -253,7 +253,7 @@ def resimulate(p: Point, netlist: Path, bias: LibraryBias, gates: int, work: Pat
     dat = work / "resim.dat"
     sp = work / "resim.sp"
     sp.write_text(deck(p, netlist, bias, gates, dat))
-    r = run_ngspice(sp, work, timeout=1800)
+    r = run_ngspice(sp, work)
     (work / "resim.log").write_text(r.stdout + r.stderr)
     if "RESIM_DONE" not in r.stdout or not dat.exists():
         raise RuntimeError(f"{p.key()}: ngspice failed, see {work / 'resim.log'}")

@@ -1,4 +1,4 @@
-"""Every crtail cell abuts every other one (issue 12): side by side in every orientation
+"""Every crtail cell abuts every other one: side by side in every orientation
 (N/FN/S/FS, one pair per pair of edge classes: verify.harness.edge_classes), stacked in rows
 that share a VGND rail (A below B, each in N and S), and between rows of hd cells above and
 below; Magic drc(full) and the kit's KLayout deck on each array, zero errors.
@@ -41,5 +41,5 @@ def test_every_pair_abuts(cell_gds, tmp_path, kind, tool):
     gds, info = ARRAYS[kind](cell_gds, tmp_path)
     assert info.get("pairs_drawn", info.get("drawn", 0)) > 0
     run = magic_drc if tool == "magic" else klayout_drc
-    r = run(gds, gds.stem, tmp_path / tool, timeout=1800)
+    r = run(gds, gds.stem, tmp_path / tool)
     assert r.count == 0, (info, r.errors, r.report_path)

@@ -13,7 +13,8 @@ def run(args, env=None):
     e = dict(os.environ, PYTHONPATH=str(ROOT))
     if env:
         e.update(env)
-    return subprocess.run([PY, *args], cwd=ROOT, env=e, capture_output=True, text=True, timeout=120)
+    return subprocess.run([PY, *args], cwd=ROOT, env=e, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
 
 
 def test_unknown_cell():

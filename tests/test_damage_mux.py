@@ -1,4 +1,4 @@
-"""Faults of the triple-tail mux that must be caught, each by the check named in the issue."""
+"""Faults of the triple-tail mux that must be caught, each by the check the library names for it (swing, LVS, bench)."""
 from __future__ import annotations
 
 import dataclasses

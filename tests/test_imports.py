@@ -1,6 +1,6 @@
 """The import structure follows the flow (parsed with ast, no module is imported):
 
-    rules -> sizer -> spice -> netlist -> layout -> cells -> testbench -> verify -> views -> tiler -> study -> block -> flow
+    spec -> rules -> sizer -> spice -> netlist -> layout -> cells -> testbench -> verify -> views -> tiler -> study -> block -> flow
 
 - a folder imports only folders before it; spice/ (ngspice plumbing) imports no project folder
   and every folder may import it;
@@ -17,8 +17,8 @@ import ast
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-ORDER = ("rules", "sizer", "spice", "netlist", "layout", "cells", "testbench", "verify", "views", "tiler", "study", "block", "flow")
-ANYONE = {"spice"}                       # importable by every folder; imports none of them
+ORDER = ("spec", "rules", "sizer", "spice", "netlist", "layout", "cells", "testbench", "verify", "views", "tiler", "study", "block", "flow")
+ANYONE = {"spice", "spec"}               # importable by every folder; import none of them
 BENCH_EXTRA = {"testbench", "verify"}    # what cells/<cell>/bench.py may import besides
 
 

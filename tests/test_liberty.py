@@ -27,13 +27,14 @@ from pathlib import Path
 import pytest
 
 from sizer import table
+from spec import value as spec_value
 from tests import liberty_resim as resim_mod
 from views import characterise as ch
 from views import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sta"
-TOL = 0.10
+TOL = spec_value("checks.liberty_resim_tol_rel")  # the stated re-simulation bound (delay and transition)
 SEED = 20261217                     # fixed: every run re-simulates the same points
 POINTS = ROOT / "tests" / "cases" / "resim_points.txt"
 
@@ -135,7 +136,8 @@ def test_liberty_functions_match_the_verilog_models():
 def _sta(script: str, tmp: Path) -> str:
     (tmp / "run.tcl").write_text(script)
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp / "run.tcl")],
-                       capture_output=True, text=True, timeout=300, cwd=tmp)
+                       capture_output=True, text=True, cwd=tmp,
+                       stdin=subprocess.DEVNULL)
     return p.stdout + p.stderr
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from sizer import table
+from spec import value as spec_value
 from testbench.deck import dut_line
 from verify import mcml_bench as mb
 from netlist.cdl import write_cdl
@@ -84,9 +85,12 @@ def test_buf_monte_carlo(cdl, bias, tmp_path):
     rep = mb.monte_carlo("crs_buf_x1", cdl["crs_buf_x1"], tmp_path, samples=10, seed=1, bias=bias)
     assert rep["samples"] == 10
     assert rep["distinct_draws"] == 10  # reset really re-draws the mismatch
+    # the sessions and their seeds follow from the sample count alone (mc_plan), the margin from the spec
+    assert list(zip(rep["session_seeds"], rep["session_samples"])) == mb.mc_plan(10, 1)
+    assert rep["margin_v"] == spec_value("mc.margin_v")
     assert rep["samples_wrong_sign"] == 0
     assert rep["passed"], rep["worst_margin_v"]
-    assert rep["worst_margin_v"] >= 0.1
+    assert rep["worst_margin_v"] >= spec_value("mc.margin_v")
     assert rep["std_margin_v"] > 0
     # the bias is mismatched too: VBN differs from sample to sample
     assert len({x["vbn"] for x in rep["per_sample"]}) == 10
@@ -95,17 +99,19 @@ def test_buf_monte_carlo(cdl, bias, tmp_path):
 def test_mux2tt_off_pair_residual(cdl, bias, tmp_path):
     rep = mb.off_pair_residual("crs_mux2tt_x1", cdl["crs_mux2tt_x1"], tmp_path, corners=("tt", "ss"), bias=bias)
     devs = {d.name: d for d in table.devices("crs_mux2tt_x1")}
-    n = devs["MSA"].total_w / devs["MA1"].total_w  # the sizer's N (select / pair width), 16 since issue 9
+    n = devs["MSA"].total_w / devs["MA1"].total_w  # the sizer's N (select / pair width), mux_model.N_SEL = 16
     assert n == pytest.approx(16.0)
     assert rep["N"] == pytest.approx(n)
     assert rep["eq5a_fraction"] == pytest.approx(1 / (1 + n))
     for corner, cr in rep["corners"].items():
         ratios = [r["measured_over_expected"] for r in cr["rows"]]
         assert len(ratios) == 8
-        # every row within 10 % of eq. 5a (the issue's acceptance); this holds with the
-        # triple-tail's pair/select L = 0.5 (at L = 0.35 the rows draining into the low
-        # output fell to 0.89: drain-voltage effect that eq. 5a ignores)
-        assert all(abs(x - 1) <= 0.10 for x in ratios), (corner, ratios)
+        # every row within the stated bound of eq. 5a (Low-Voltage MOS Current Mode Logic Multiplexer;
+        # spec/crtail.toml checks.residual_tol_rel, 10 %); this holds with the triple-tail's pair/select
+        # L = 0.5 (at L = 0.35 the rows draining into the low output fell to 0.89: drain-voltage effect
+        # that eq. 5a ignores)
+        assert rep["tolerance"] == spec_value("checks.residual_tol_rel")
+        assert all(abs(x - 1) <= rep["tolerance"] for x in ratios), (corner, ratios)
 
         for r in cr["rows"]:
             assert r["ok"], (corner, r)
@@ -126,11 +132,12 @@ def test_mux2tt_min_supply(cdl, bias, tmp_path, monkeypatch):
     assert 0.15 <= rep["vdd_min_v"] <= 0.5
     assert rep["vdd_min_current_mode_v"] is None or rep["vdd_min_current_mode_v"] >= rep["vdd_min_v"]
     sw = {x["vdd_v"]: x for x in rep["sweep"]}
-    assert sw[0.5]["worst_margin_v"] >= 0.1
+    assert rep["margin_v"] == spec_value("checks.vmin_margin_v")
+    assert sw[0.5]["worst_margin_v"] >= rep["margin_v"]
     # just below the reported minimum the cell fails (unless the sweep floor was reached)
     below = round(rep["vdd_min_v"] - rep["step_v"], 4)
     if below in sw:
-        assert sw[below]["worst_margin_v"] < 0.1
+        assert sw[below]["worst_margin_v"] < rep["margin_v"]
     assert 0.2 < rep["vt_tail_v"] < 0.8 and 0.2 < rep["vt_pair_v"] < 0.8
     assert 0.2 < rep["v_bias_v"] < 0.5
     assert math.isfinite(rep["vdd_min_paper_v"])
@@ -144,7 +151,7 @@ def test_mux2tt_min_supply(cdl, bias, tmp_path, monkeypatch):
 
 
 def test_stated_vdd_min_column():
-    """sizer/cells.csv vdd_min_v: stated for every cell with an MCML bench (mcml_bench), none for the rest."""
+    """spec/crtail.toml cells.<cell>.vdd_min_v: stated for every cell with an MCML bench (mcml_bench), none for the rest."""
     from verify import pexsim
 
     for c, spec in table.load_cells().items():

@@ -1,11 +1,13 @@
 """Mux sizer (sizer/mux_model.py) and its fitted parameters (sizer/fit_devices.py).
 
+Equation numbers are those of "Low-Voltage MOS Current Mode Logic Multiplexer" ("the paper").
 Bounds on model-vs-simulation error (pre-layout CDL, tt and ss), justified in sizer/mux_report.md:
 - swing (eq 8 with the headroom-limited tail current): 20 %. Series-gated lands within 1 %;
   the triple-tail is 11-17 % low because the bulk-on-drain pfet load is not eq 3's linear
   resistor. The paper's worst is 16 %.
-- gain (ref 001 weak-inversion G_m x R_p, with the tail current at the crossing): 30 %. Measured
-  with the issue-9 sizes (select N = 16, series-gated pairs nf 4 / 8): triple-tail -4.5 % tt / +17.4 % ss;
+- gain (the weak-inversion G_m of "Design of a CMOS Multiplexer with Ultra Low Power using Current Mode Logic Technology",
+  Sec. II, x R_p, with the tail current at the crossing): 30 %. Measured with the library's sizes
+  (select N = 16, series-gated pairs nf 4 / 8): triple-tail -4.5 % tt / +17.4 % ss;
   series-gated -5.1 % ss but -31.2 % tt (model 1.84, simulation 2.68: the model's tail squeeze at the
   crossing, 0.67 vs 0.74 simulated, and the load's small-signal resistance above its chord value): a
   figure not met, so it is a row of reports/unmet.md until the model is improved (the test fails if an
@@ -21,11 +23,13 @@ import math
 import pytest
 
 from sizer import fit_devices, mux_model
+from spec import value as spec_value
 from tests.unmet_util import judge
 from verify import mux_sim
 
 FIT_RTOL = 0.01  # ngspice is deterministic; 1 % covers the 6-digit rounding and solver noise
-SWING_BOUND, GAIN_BOUND = 20.0, 30.0
+SWING_BOUND = spec_value("checks.mux_model_swing_err_max_pct")  # the stated bounds, in percent
+GAIN_BOUND = spec_value("checks.mux_model_gain_err_max_pct")
 
 
 def test_fitted_params_regenerate():

@@ -11,7 +11,8 @@ CASE = ROOT / "tests" / "cases" / "place"
 def test_place_on_double_height_rows(tmp_path):
     env = dict(os.environ, CRTAIL_LEF=str(ROOT / "lib" / "crtail.lef"), NETLIST=str(CASE / "top.v"))
     p = subprocess.run(["openroad", "-exit", "-no_init", str(CASE / "place.tcl")], cwd=tmp_path, env=env,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     assert "[ERROR" not in p.stdout, p.stdout[-2000:]
     insts = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("@@INST")]

@@ -1,4 +1,4 @@
-"""Pin access as the router sees lib/crtail.lef (views/pin_access.py), issue 12.
+"""Pin access as the router sees lib/crtail.lef (views/pin_access.py).
 
 Every signal pin of every cell has a point where the plain via stack li1 -> met1 -> met2 -> met3
 lands clear of every other net's metal (rule spacing), and every MCML cell has one on the kit's

@@ -1,4 +1,4 @@
-"""Row sign-off (issue 9, item 4): the abutted row of verify/row.py, and damage to it.
+"""Row sign-off: the abutted row of verify/row.py, and damage to it.
 
 test_row_signoff runs the whole sign-off (DRC of the N, FN and stacked rows, LVS, the
 extracted DC run over every free-input state and the transient at tt and ss, and the

@@ -7,6 +7,7 @@ um, would get another current or another swing than its neighbours.
 import pytest
 
 from sizer import table
+from spec import value as spec_value
 
 MCML = [c for c, s in table.load_cells().items() if s.kind == "mcml"]
 REF = "crs_buf_x1"
@@ -42,6 +43,7 @@ def test_every_pin_is_used_and_stated_swing_is_set(cell):
     used = {t for d in table.devices(cell) for t in (d.d, d.g, d.s, d.b)}
     assert set(spec.pins) <= used, f"{cell}: pins {set(spec.pins) - used} reach no device"
     assert spec.swing_v and 0 < spec.swing_v < spec.vdd_v
+    assert spec.swing_v == spec_value(f"cells.{cell}.swing_min_v")  # the stated swing lives in spec/crtail.toml
 
 
 def _stack_devices(cell):

@@ -1,20 +1,21 @@
 """Every table in tests/cases/slice is built and signed off as `make slice` does (tiler.signoff.make_slice):
 DRC (Magic, KLayout), LVS against the table's CDL, the extracted macro on its own crs_bias at tt and
 ss (all 16 outputs right, stated swing), LEF, Liberty, OpenROAD placement and OpenSTA.
-The static-current spread over the 16 inputs is held to the library's MCML bound (1 %): a table
-whose spread is over it passes only while reports/unmet.md lists it."""
+The static-current spread over the 16 inputs is held to the library's MCML bound
+(spec/crtail.toml checks.slice_i_spread_max_rel): a table whose spread is over it passes only
+while reports/unmet.md lists it."""
 import json
 from pathlib import Path
 
 import pytest
 
+from spec import value as spec_value
 from tests.unmet_util import judge
 from tiler.signoff import make_slice
 from tiler.table import load_table, table_hex
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = sorted((ROOT / "tests" / "cases" / "slice").glob("*.tbl"))
-SPREAD_MAX = 0.01     # the MCML cells' static-current bound (README, sign-off)
 UNMET_PREFIX = "slice: static-current spread over the 16 inputs"
 
 
@@ -43,6 +44,7 @@ def test_slice_case(case):
               f"{name}__ss_025C_0v50.lib", "report.md", "report.json", f"{name}.png", f"{name}_layout.png"):
         assert (out / f).is_file(), f
     assert code == 0 and rep["pass"]
-    unmet = {(f"{UNMET_PREFIX}, {name}", c) for c in ("tt", "ss") if rep[c]["supply_spread"] > SPREAD_MAX}
+    bound = spec_value("checks.slice_i_spread_max_rel")
+    unmet = {(f"{UNMET_PREFIX}, {name}", c) for c in ("tt", "ss") if rep[c]["supply_spread"] > bound}
     problems = [p for p in judge(unmet, f"{UNMET_PREFIX}, {name}") ]
     assert not problems, problems

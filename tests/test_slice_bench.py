@@ -2,6 +2,8 @@
 its errors. The real runs, on every extracted slice at tt and ss, are tests/test_slice.py."""
 from __future__ import annotations
 
+import re
+
 import numpy as np
 import pytest
 
@@ -109,15 +111,49 @@ def test_bench_errors_are_one_line(tmp_path):
         bench.simulate_slice(bad, "present", tbl, "tt", tmp_path, i_ref_a=1.5e-6)
     with pytest.raises(bench.BenchError, match="no .subckt other"):
         bench.simulate_slice(bad, "other", tbl, "tt", tmp_path, i_ref_a=1.5e-6)
-    # ngspice fails (an undefined subckt) or runs out of time: one line naming the log / deck
+    # ngspice fails (an undefined subckt): one line naming the log
     broken = tmp_path / "broken.spice"
     broken.write_text(".subckt present " + " ".join(bench.PORTS) + "\nXa Y0 Y0_N nosuchcell\n.ends\n")
     with pytest.raises(bench.BenchError, match=r"did not finish \(Error: .*\); see .*slice\.log"):
         bench.simulate_slice(broken, "present", tbl, "tt", tmp_path / "fail", i_ref_a=1.5e-6)
-    with pytest.raises(bench.BenchError, match="timed out after 1 s"):
-        bench.simulate_slice(broken, "present", tbl, "tt", tmp_path / "slow", i_ref_a=1.5e-6, timeout=1)
     # Magic's order and its VSUBS: connected by name, VSUBS on VGND
     ok = tmp_path / "magic.spice"
     ok.write_text(".subckt present VSUBS VGND VPWR I_REF Y3_N Y3 Y2_N Y2 Y1_N Y1 Y0_N Y0 X3 X2 X1 X0\n.ends\n")
     assert bench.port_nodes(ok, "present") == ["VGND", "VGND", "VPWR_M", "I_REF", "Y3_N", "Y3", "Y2_N", "Y2",
                                                 "Y1_N", "Y1", "Y0_N", "Y0", "X3", "X2", "X1", "X0"]
+
+
+# Every port has a DC path; Y0 runs away once X0 rises (dv/dt = (v^2 + v(X0)) / 1 ns, unbounded within
+# ~2 ns): the transient cannot go past it.
+RUNAWAY = """.subckt present X0 X1 X2 X3 Y0 Y0_N Y1 Y1_N Y2 Y2_N Y3 Y3_N I_REF VPWR VGND
+RI I_REF VGND 100k
+{loads}
+C0 Y0 VGND 1p
+R0 Y0 VGND 1meg
+B0 VGND Y0 I = 1e-3 * (v(Y0, VGND) * v(Y0, VGND) + v(X0, VGND))
+.ends
+"""
+
+
+def test_a_transient_that_cannot_go_on_ends_by_a_count_in_one_line_and_leaves_no_trace(tmp_path):
+    """No clock bounds a session: a transient that cannot go on is ended by ngspice's own count bound
+    (its step may not shrink below a floor: "Timestep too small"). ngspice then carries on with the
+    deck, writes the part it simulated and prints the done tag; the bench must still say, in one
+    line naming the cause and the log, that the transient did not finish, and leave no trace file
+    behind (neither the partial one nor a previous run's)."""
+    tbl = load_table(str(ROOT / "tests/cases/slice/present.tbl"))
+    loads = "\n".join(f"R{n} {n} VGND 1meg" for n in bench.PORTS if n.startswith("Y") and n != "Y0")
+    net = tmp_path / "runaway.spice"
+    net.write_text(RUNAWAY.format(loads=loads))
+    stale = tmp_path / "w" / "tt" / "slice_tran.txt"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("time v(X0)\n0 0\n")
+    with pytest.raises(bench.BenchError) as e:
+        bench.simulate_slice(net, "present", tbl, "tt", tmp_path / "w", i_ref_a=1.5e-6)
+    msg = str(e.value)
+    assert "\n" not in msg
+    assert re.search(r"tt: the transient did not finish \(.*Timestep too small; time = [0-9.e+-]+.*\); "
+                     r"see .*w/tt/slice\.log$", msg), msg
+    log = (tmp_path / "w" / "tt" / "slice.log").read_text()
+    assert bench.DONE_TAG in log          # ngspice went on after the abort: the done tag alone is no proof
+    assert not stale.exists()

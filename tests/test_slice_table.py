@@ -65,7 +65,7 @@ def test_names():
 def run(args, build):
     env = dict(os.environ, PYTHONPATH=str(ROOT))
     return subprocess.run([sys.executable, "-m", "tiler", "slice", "--build", str(build), *args],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
+                          cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("content, msg", [
@@ -99,5 +99,5 @@ def test_cli_bad_inline_digits_and_name(tmp_path):
 
 
 def test_make_slice_without_table():
-    r = subprocess.run(["make", "-s", "slice"], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    r = subprocess.run(["make", "-s", "slice"], cwd=ROOT, capture_output=True, text=True)
     assert r.returncode != 0 and "give a table" in (r.stdout + r.stderr)

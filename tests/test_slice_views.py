@@ -13,8 +13,10 @@
   worst delay), functions equal to the table in every row, constants, power, X caps from crs_c2d;
 - OpenROAD places the macro LEF with the kit's tech LEF, lib/crtail.lef and the hd LEF
   (initialize_floorplan -additional_sites crs_dh, place_macro, check_placement): real run;
-- OpenSTA times through the macro Liberty with lib/crtail__tt_025C_0v50.lib: the path delay
-  through the macro equals its Liberty arc (real run).
+- OpenSTA times through the macro Liberty with the crtail Liberty of its corner (tt:
+  lib/crtail__tt_025C_0v50.lib, ss: lib/crtail__ss_025C_0v50.lib): the path delay through the macro
+  equals its Liberty arc times the corner's late cell-delay derate (spec/crtail.toml
+  timing.derate.<corner>.cell_late_factor) (real run).
 """
 from __future__ import annotations
 
@@ -26,6 +28,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from spec import value as spec_value
 from tiler import views
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -299,12 +302,22 @@ def test_opensta_times_through_the_macro(tmp_path):
     r = views.sta_check(lib, tmp_path / "sta", frm="X2", to="Y1_N")
     print(f"sta_check: {time.monotonic() - t0:.1f} s, {r}")
     log = Path(r["log"]).read_text()
-    assert r["clean"], log
+    late = spec_value("timing.derate.tt.cell_late_factor")
+    assert r["clean"] and r["corner"] == "tt", log
+    assert "crtail__tt_025C_0v50.lib" in (Path(r["log"]).parent / "sta.tcl").read_text()
     assert r["delay_ns"] is not None and r["delay_ns"] > 0, log
     assert r["liberty_ns"] == pytest.approx(max(bench_result()["delays_ns"]["X2"]["Y1"]), rel=1e-3)
-    assert r["delay_ns"] == pytest.approx(r["liberty_ns"], abs=1e-3), log
-    assert r["arrival_ns"] == pytest.approx(r["liberty_ns"], abs=1e-3), log
+    assert r["delay_ns"] == pytest.approx(late * r["liberty_ns"], abs=1e-3), log
+    assert r["arrival_ns"] == pytest.approx(late * r["liberty_ns"], abs=1e-3), log
     assert r["d2c_arrival_ns"] > r["arrival_ns"], log  # the crs_d2c adds its own delay
     # default arc: the first in the file
     r2 = views.sta_check(lib, tmp_path / "sta2")
-    assert r2["clean"] and r2["delay_ns"] == pytest.approx(r2["liberty_ns"], abs=1e-3), Path(r2["log"]).read_text()
+    assert r2["clean"] and r2["delay_ns"] == pytest.approx(late * r2["liberty_ns"], abs=1e-3), \
+        Path(r2["log"]).read_text()
+    # an ss macro is timed with the ss crtail Liberty and the ss derate
+    lib_ss = tmp_path / views.liberty_file_name(NAME, "ss")
+    lib_ss.write_text(lib_for("ss"))
+    r3 = views.sta_check(lib_ss, tmp_path / "sta3", frm="X2", to="Y1_N")
+    assert r3["clean"] and r3["corner"] == "ss", Path(r3["log"]).read_text()
+    assert "crtail__ss_025C_0v50.lib" in (tmp_path / "sta3" / "sta.tcl").read_text()
+    assert r3["delay_ns"] == pytest.approx(spec_value("timing.derate.ss.cell_late_factor") * r3["liberty_ns"], abs=1e-3)

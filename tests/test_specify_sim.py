@@ -46,7 +46,7 @@ def _run(tmp: Path, specify: bool) -> str:
     p = subprocess.run(["iverilog", "-g2012", *flags, "-o", str(tmp / "sim"), str(tmp / "tb.v"),
                         str(ROOT / "lib" / "crtail.v"), str(CHAIN)], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
-    p = subprocess.run(["vvp", "-n", str(tmp / "sim")], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["vvp", "-n", str(tmp / "sim")], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     return p.stdout
 

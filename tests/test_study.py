@@ -2,7 +2,7 @@
 
 The study itself (`make study`: every circuit over the 256-pair walk at tt and ss) is not run here:
 its WDDL sessions take ~40 CPU-minutes each, and its acceptance (crtail's NED and NSD below every
-other circuit's) is not met yet (reports/study.md; issue 11 stays open)."""
+other circuit's) is not met yet (reports/study.md; its rows in reports/unmet.md)."""
 from pathlib import Path
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""study/eq26.py: the delay model of eq. 26 (paper 000) for crs_mux2tt_x1.
+"""study/eq26.py: the delay model of "Low-Voltage MOS Current Mode Logic Multiplexer", eq. 26, for crs_mux2tt_x1.
 
 - fit() recovers a, b, c from points made by eq. 26 itself, and the optimum points follow
   eqs. 28-33 (checked against their definitions, not against the same formulas);

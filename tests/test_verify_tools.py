@@ -24,6 +24,7 @@ from verify import (  # noqa: E402
     magic_extract,
     parse_netgen_report,
     pdk_dir,
+    run_tool,
     subckt_ports,
 )
 
@@ -256,10 +257,10 @@ def test_hierarchy_and_flatten(tmp_path):
     assert ".subckt sub" not in text and text.count(NFET) == 2
 
 
-def test_timeout(tmp_path):
-    gds = make_nfet_gds(tmp_path / "t.gds")
-    with pytest.raises(ToolError, match="timed out"):
-        magic_drc(gds, "top", tmp_path / "x", timeout=0.01)
+def test_tool_waiting_for_input_ends(tmp_path):
+    """stdin is closed: a tool that would wait for input ends, and its exit status is reported."""
+    with pytest.raises(ToolError, match="status 3"):
+        run_tool(["sh", "-c", "read x || exit 3"], tmp_path, "t.log")
 
 
 # LVS diagnosis: real netgen runs on the small SPICE pairs in tests/cases/lvs/ (sch.spice is

@@ -1,4 +1,4 @@
-"""The views a block designer reads together (issue 12): lib/crtail.lef, lib/crtail__<corner>.lib
+"""The views a block designer reads together: lib/crtail.lef, lib/crtail__<corner>.lib
 and lib/crtail.v agree with each other and with what they describe.
 
 - pin directions and USE: the same in the LEF, both Liberty files and the Verilog (read by yosys),
@@ -72,7 +72,7 @@ def verilog_ports(tmp: Path) -> dict[str, dict[str, str]]:
     """{module: {port: direction}} of lib/crtail.v as yosys reads it."""
     js = tmp / "crtail.json"
     p = subprocess.run(["yosys", "-q", "-p", f"read_verilog -lib {VERILOG}; write_json {js}"],
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     mods = json.loads(js.read_text())["modules"]
     return {m: {n: x["direction"] for n, x in v["ports"].items()} for m, v in mods.items()}
@@ -159,7 +159,7 @@ def test_a_model_against_the_table_is_refused(tmp_path, monkeypatch):
 
 
 def test_every_lef_cell_has_a_module_that_icarus_reads(lef_text):
-    p = subprocess.run(["iverilog", "-t", "null", str(VERILOG)], capture_output=True, text=True, timeout=120)
+    p = subprocess.run(["iverilog", "-t", "null", str(VERILOG)], capture_output=True, text=True)
     assert p.returncode == 0 and "error" not in (p.stdout + p.stderr).lower(), p.stdout + p.stderr
     mods = set(re.findall(r"^\s*module\s+(\w+)", VERILOG.read_text(), re.M))
     assert set(lef_pins(lef_text)) <= mods, sorted(set(lef_pins(lef_text)) - mods)
@@ -365,7 +365,7 @@ def _sta_case(corner: str, cells_: dict, tmp: Path, extra_ff: float) -> str:
                                  "report_check_types -max_slew -max_capacitance -violators -digits 3\n"
                                  "puts CHECKED\n")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp / "run.tcl")],
-                       capture_output=True, text=True, timeout=120, cwd=tmp)
+                       capture_output=True, text=True, cwd=tmp)
     return p.stdout + p.stderr
 
 

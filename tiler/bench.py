@@ -32,13 +32,13 @@ Measurements (from a wrdata file under `work`; nothing of it belongs in git):
     the previous window's), from X_i's 50 % VDD crossing to the LAST zero crossing of
     Y_b - Y_b_N before the measurement part (a glitching output counts at its final crossing);
   - settled: for every window and bit, the differential must have entered, and stayed within,
-    SETTLE_REL of its final value (the measurement part's mean) before the measurement part
-    begins; settle_ns_max is the longest such time from the window's X edge (50 %) over all
-    windows and bits. A wrong-signed sample after that time is impossible (|final| >> band).
+    SETTLE_REL (spec/crtail.toml checks.slice_settle_rel) of its final value (the measurement
+    part's mean) before the measurement part begins; settle_ns_max is the longest such time
+    from the window's X edge (50 %) over all windows and bits. A wrong-signed sample after that time is impossible (|final| >> band).
 
 pass = outputs == expected (the table) and min_swing_v >= the stated swing of crs_buf_x1 (the
-output buffer that drives every Y pair, tiler/netlist.py)
-(sizer table) and settled.
+output buffer that drives every Y pair, tiler/netlist.py; spec/crtail.toml cells.crs_buf_x1.swing_min_v,
+read as sizer.table CellSpec.swing_v) and settled.
 
 Time step: ngspice runs at the largest step it is allowed (TSTEP_MAX_NS) through most of the run,
 so the run time goes with (SETTLE_NS + 16 HOLD_NS) / TSTEP_MAX_NS; the sparse solver is KLU.
@@ -56,14 +56,14 @@ one ngspice thread per session). Every failure raises BenchError with one line.
 from __future__ import annotations
 
 import math
-import subprocess
 import time
 from pathlib import Path
 
 import numpy as np
 
 from sizer import table as sizer_table
-from spice import NetlistError, kit_lib, parse_echo, subckt_ports
+from spec import value as spec_value
+from spice import NetlistError, abort_line, kit_lib, parse_echo, subckt_ports
 from spice.slots import memory_slot
 from testbench.bias import ALIASES, TEMP_C
 from testbench.deck import cross, pmap, run_deck
@@ -79,11 +79,10 @@ EDGE_NS = 10.0                 # X edge time (0 -> 100 %), linear
 SETTLE_NS = 1000.0             # the first window (input 0), not measured: the transient starts from the op
 HOLD_NS = 1500.0               # every measured window: outputs settle in <= 0.84 us (ss), the supply current in ~1.1 us
 MEASURE_FRAC = 0.25            # measured: the last quarter of a window
-SETTLE_REL = 0.05              # settled: within 5 % of the final differential
+SETTLE_REL = spec_value("checks.slice_settle_rel")  # settled: within this fraction of the final differential
 TSTEP_MAX_NS = 20.0            # largest step (see the module doc: delays within 1.3 % of 5 ns steps)
 SOLVER = "klu"                 # ngspice's sparse solver option
 METHOD = "gear"
-TIMEOUT_S = 1800.0
 SESSION_BYTES = 1_600_000_000  # resident memory of one session: 1.37-1.41 GB measured (PRESENT, tt), with margin
 DONE_TAG = "@@SLICE_DONE"
 
@@ -276,7 +275,7 @@ def measure(t, x, y, yn, i_tot, i_core, *, vdd: float, seq=SEQUENCE, first: int 
 # ------------------------------------------------------------------ run
 
 def simulate_slice(netlist: Path, top: str, tbl: tuple[int, ...], corner: str, work: Path, *, i_ref_a: float,
-                   vdd: float = 0.5, load_ff: float = 5.0, timeout: float = TIMEOUT_S) -> dict:
+                   vdd: float = 0.5, load_ff: float = 5.0) -> dict:
     """One ngspice session at `corner` on the slice `top` of `netlist` (CDL or extracted): see the module doc."""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -298,15 +297,16 @@ def simulate_slice(netlist: Path, top: str, tbl: tuple[int, ...], corner: str, w
         # a slice session holds ~1.4 GB: take a machine-wide memory slot first (spice/slots.py)
         with memory_slot("slice", SESSION_BYTES):
             t0 = time.time()
-            out, _ = run_deck(text, work, "slice", timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice {corner}: timed out after {timeout:g} s ({work / 'slice.sp'})") from None
+            out, _ = run_deck(text, work, "slice")
     except OSError as e:
         raise BenchError(f"ngspice {corner}: cannot run ({e})") from None
     runtime = round(time.time() - t0, 1)
-    if not parse_echo(out, DONE_TAG) or not wr.is_file():
-        log = work / "slice.log"
-        first = next((l.strip() for l in log.read_text().splitlines() if "error" in l.lower()), "no error line")
+    log = work / "slice.log"
+    why = abort_line(log.read_text())
+    if why or not parse_echo(out, DONE_TAG) or not wr.is_file():
+        if wr.exists():
+            wr.unlink()     # the trace of an aborted transient (ngspice writes the part simulated) is no result
+        first = why or next((l.strip() for l in log.read_text().splitlines() if "error" in l.lower()), "no error line")
         raise BenchError(f"ngspice {corner}: the transient did not finish ({first}); see {log}")
     data = np.loadtxt(wr, skiprows=1, ndmin=2)
     ncol = 1 + 3 * BITS + 2        # time, X0..X3, Y0 Y0_N .. Y3 Y3_N, i(VPWR), i(VMAC)

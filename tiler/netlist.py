@@ -14,7 +14,8 @@ Structure (the same for every table: only the ties of the level-0 data legs chan
   "upper" buffers.
 - outputs: each tree's root mux drives one crs_buf_x1 whose outputs are Y_b / Y_b_N: inside
   the tree a mux's inputs swing only what the mux below gives (0.15-0.17 V: the off pairs'
-  residual, eq. 5a, moves the high level with the data the mux does not select); the buffer
+  residual, Low-Voltage MOS Current Mode Logic Multiplexer eq. 5a, moves the high level with the
+  data the mux does not select); the buffer
   restores the library's stated swing (crs_buf_x1's) and drives the pins. A driver's pin load stays within PIN_LOAD_SHARE of max_capacitance,
   the rest is left to the wire (measured after routing).
 - bias: ceil(tail units / GATES_PER_BIAS) crs_bias cells on one VBN/VBP; the macro's

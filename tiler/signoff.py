@@ -185,7 +185,7 @@ def views_of(s: Slice, out: Path, rep: dict, corners, log, fp) -> None:
     try:
         subprocess.run(["klayout", "-zz", "-r", str(RENDER), "-rd", f"gds={gds}", "-rd", f"out={full}",
                         "-rd", "w=1400", "-rd", f"h={int(1400 * rep['height_um'] / rep['width_um']) + 40}"],
-                       check=True, capture_output=True, timeout=300)
+                       check=True, capture_output=True)
         rep["png_layout"] = full.name
     except (subprocess.SubprocessError, OSError) as e:
         rep["png_layout"] = None

@@ -30,6 +30,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from spec import value as spec_value
 from views import liberty as lib_views
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -578,7 +579,7 @@ def kit_paths() -> tuple[Path, Path]:
     return tlef, hd
 
 
-def openroad_place_check(lef: Path, work: Path, crtail_lef: Path | None = None, timeout: int = 600) -> dict:
+def openroad_place_check(lef: Path, work: Path, crtail_lef: Path | None = None) -> dict:
     """OpenROAD reads the kit's tech LEF, lib/crtail.lef, the hd LEF and the macro LEF; a top holding
     the macro (X inputs through sky130_fd_sc_hd__inv_2 pairs from ports, Y to ports) on a floorplan
     `-site unithd -additional_sites crs_dh` with 10.88 um around the macro; the macro placed with
@@ -651,7 +652,7 @@ foreach inst [[ord::get_db_block] getInsts] {{
 """)
     log = work / "openroad.log"
     t0 = time.monotonic()
-    p = subprocess.run([exe, "-exit", "-no_init", str(tcl)], cwd=work, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run([exe, "-exit", "-no_init", str(tcl)], cwd=work, capture_output=True, text=True)
     secs = time.monotonic() - t0
     out = p.stdout + p.stderr
     log.write_text(out)
@@ -692,20 +693,51 @@ def lib_arc_delay(text: str, cell: str, pin: str, related: str) -> float:
     return float(t.group(1))
 
 
+def macro_corner(text: str, path: Path | str = "macro Liberty") -> str:
+    """The corner ("tt" / "ss") of a macro Liberty, from its default_operating_conditions."""
+    m = re.search(r"default_operating_conditions : (\w+);", text)
+    got = [c for c, op in CORNERS.items() if m and m.group(1) == op]
+    if not got:
+        raise ViewError(f"{path}: default_operating_conditions is none of {sorted(CORNERS.values())}")
+    return got[0]
+
+
+def sta_sdc(corner: str, inputs: list[str]) -> str:
+    """The SDC sta_check applies: spec/crtail.toml [timing.sdc.slice_macro] (one virtual clock, input
+    and output delays, input transition, output load; ns and fF, the crtail Liberty's units, read
+    first) and the corner's cell-delay derates [timing.derate.<corner>]. `inputs`: the input ports
+    (I_REF, the analog reference, gets a transition but no input delay)."""
+    if corner not in CORNERS:
+        raise ViewError(f"corner {corner!r}: one of {sorted(CORNERS)}")
+    s = {k: spec_value(f"timing.sdc.slice_macro.{k}") for k in
+         ("period_ns", "input_delay_ns", "output_delay_ns", "input_transition_ns", "load_ff")}
+    d = {k: spec_value(f"timing.derate.{corner}.{k}") for k in ("cell_early_factor", "cell_late_factor")}
+    return (f"create_clock -name vclk -period {s['period_ns']:g}\n"
+            f"set_input_delay {s['input_delay_ns']:g} -clock vclk [get_ports {{{' '.join(p for p in inputs if p != 'I_REF')}}}]\n"
+            f"set_input_transition {s['input_transition_ns']:g} [get_ports {{{' '.join(inputs)}}}]\n"
+            f"set_output_delay {s['output_delay_ns']:g} -clock vclk [all_outputs]\n"
+            f"set_load {s['load_ff']:g} [all_outputs]\n"
+            f"set_timing_derate -early -cell_delay {d['cell_early_factor']:g}\n"
+            f"set_timing_derate -late -cell_delay {d['cell_late_factor']:g}\n")
+
+
 def sta_check(macro_lib: Path, work: Path, libraries: list[Path] | None = None, frm: str | None = None,
-              to: str | None = None, timeout: int = 300) -> dict:
-    """OpenSTA reads the crtail Liberty (default lib/crtail__tt_025C_0v50.lib) and the macro's, and a
-    netlist: every X from an input port, every Y rail to an output port, and the pair of `to`'s bit
-    also through a crs_d2c (Y_b/Y_b_N -> A/A_N) to a CMOS output port; one virtual clock, input and
-    output delays 0. Reports the path frm -> to (default: the first arc in the macro Liberty) and the
-    one through the crs_d2c.
-    {"delay_ns" (the macro's own increment on the path), "liberty_ns", "arrival_ns", "d2c_arrival_ns",
-     "from", "to", "clean" (no error/warning), "log", "seconds"}."""
+              to: str | None = None) -> dict:
+    """OpenSTA reads the crtail Liberty of the macro's corner (default lib/crtail__<corner>_025C_0v50.lib;
+    the corner from the macro Liberty's operating conditions) and the macro's, and a netlist: every X
+    from an input port, every Y rail to an output port, and the pair of `to`'s bit also through a
+    crs_d2c (Y_b/Y_b_N -> A/A_N) to a CMOS output port; the SDC of sta_sdc (one virtual clock, input
+    and output delays, the corner's cell-delay derates). Reports the path frm -> to (default: the
+    first arc in the macro Liberty) and the one through the crs_d2c.
+    {"delay_ns" (the macro's own increment on the path: its Liberty delay x the late derate),
+     "liberty_ns", "derate_late", "arrival_ns", "d2c_arrival_ns", "from", "to", "corner",
+     "clean" (no error/warning), "log", "seconds"}."""
     exe = need_tool("sta")
     macro_lib, work = Path(macro_lib).resolve(), Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    libraries = [Path(p).resolve() for p in (libraries or [library_path("tt")])]
     text = macro_lib.read_text()
+    corner = macro_corner(text, macro_lib)
+    libraries = [Path(p).resolve() for p in (libraries or [library_path(corner)])]
     cells = lib_cells(text)
     if len(cells) != 1:
         raise ViewError(f"{macro_lib}: {len(cells)} cells, a macro Liberty holds one")
@@ -736,19 +768,14 @@ def sta_check(macro_lib: Path, work: Path, libraries: list[Path] | None = None, 
     tcl = work / "sta.tcl"
     tcl.write_text("".join(f"read_liberty {p}\n" for p in libraries + [macro_lib]) + f"""read_verilog {v}
 link_design slice_top
-create_clock -name vclk -period 100000
-set_input_delay 0 -clock vclk [get_ports {{{' '.join(p for p in ins if p != 'I_REF')}}}]
-set_input_transition 1 [get_ports {{{' '.join(ins)}}}]
-set_output_delay 0 -clock vclk [all_outputs]
-set_load 1 [all_outputs]
-report_checks -from [get_ports {frm}] -to [get_ports {to}] -fields {{input_pins}} -digits 4
+{sta_sdc(corner, ins)}report_checks -from [get_ports {frm}] -to [get_ports {to}] -fields {{input_pins}} -digits 4
 puts "@@D2C"
 report_checks -from [get_ports {frm}] -through [get_pins u_macro/{to}] -to [get_ports D2C] -fields {{input_pins}} -digits 4
 """)
     log = work / "sta.log"
     t0 = time.monotonic()
     p = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=work, capture_output=True,
-                       text=True, timeout=timeout)
+                       text=True)
     secs = time.monotonic() - t0
     out = p.stdout + p.stderr
     log.write_text(out)
@@ -758,11 +785,13 @@ report_checks -from [get_ports {frm}] -through [get_pins u_macro/{to}] -to [get_
     inc = re.findall(r"^\s*([\d.]+)\s+[\d.]+\s+[\^v]\s+u_macro/%s \(%s\)" % (re.escape(to), re.escape(name)), direct, re.M)
     if no_arc:
         return {"delay_ns": None, "liberty_ns": None, "no_arc": True, "from": frm, "to": to, "macro": name,
+                "corner": corner,
                 "returncode": p.returncode, "no_path_found": "No paths found" in direct,
                 "clean": p.returncode == 0 and not re.search(r"(?i)\b(error)\b", out) and "No paths found" in direct,
                 "log": log, "seconds": round(secs, 2)}
     return {"delay_ns": float(inc[0]) if inc else None, "liberty_ns": lib_arc_delay(text, name, to, frm),
             "arrival_ns": float(arr[0]) if arr else None, "d2c_arrival_ns": float(arr2[0]) if arr2 else None,
-            "from": frm, "to": to, "macro": name, "returncode": p.returncode,
+            "from": frm, "to": to, "macro": name, "returncode": p.returncode, "corner": corner,
+            "derate_late": float(spec_value(f"timing.derate.{corner}.cell_late_factor")),
             "clean": p.returncode == 0 and not re.search(r"(?i)\b(error|warning)\b", out),
             "log": log, "seconds": round(secs, 2)}

@@ -1,8 +1,8 @@
 """Sign-off tool wrappers (Magic DRC/extraction, netgen LVS, KLayout DRC) for one GDS file.
 
-Every function runs its tool in a given work dir (created if needed), with a timeout,
+Every function runs its tool in a given work dir (created if needed), with no wall-clock limit,
 returns a dataclass and writes a short JSON report there. A missing tool on PATH, a missing
-$PDK_ROOT/sky130A, a timeout or unusable tool output raises ToolError (one-line message).
+$PDK_ROOT/sky130A, a failed run or unusable tool output raises ToolError (one-line message).
 
     from verify import magic_drc, magic_extract, lvs, klayout_drc
     drc = magic_drc(gds, "top", wd / "magic_drc")          # DrcResult(count, errors, ...)
@@ -11,7 +11,7 @@ $PDK_ROOT/sky130A, a timeout or unusable tool output raises ToolError (one-line 
     res = lvs(net, "top", sch, "top", wd / "lvs")          # LvsResult; res.passed
 """
 
-from ._common import DrcResult, LvsResult, ToolError, pdk_dir
+from ._common import DrcResult, LvsResult, ToolError, pdk_dir, run_tool
 from .klayout_drc import klayout_drc, parse_lyrdb
 from .magic import magic_drc, magic_extract, subckt_ports
 from .netgen import lvs, parse_netgen_report
@@ -21,6 +21,7 @@ __all__ = [
     "LvsResult",
     "ToolError",
     "pdk_dir",
+    "run_tool",
     "magic_drc",
     "magic_extract",
     "subckt_ports",

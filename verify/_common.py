@@ -12,11 +12,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any, Sequence
 
-DEFAULT_TIMEOUT_S = 600.0
-
 
 class ToolError(RuntimeError):
-    """A sign-off tool could not be run (missing binary/PDK, timeout, crash, unparsable output).
+    """A sign-off tool could not be run (missing binary/PDK, crash, unparsable output).
 
     The message is a single line that says what failed and, where useful, which log to read.
     A design that *fails* DRC or LVS is not a ToolError: that is reported in the result.
@@ -129,30 +127,26 @@ def run_tool(
     cmd: Sequence[str],
     cwd: Path,
     log_name: str,
-    timeout: float = DEFAULT_TIMEOUT_S,
     check_rc: bool = True,
 ) -> tuple[str, float]:
     """Run `cmd` in `cwd`, stdout+stderr to cwd/log_name; return (combined output, seconds).
 
-    Raises ToolError on timeout, or on a non-zero exit status when check_rc is set.
+    No wall-clock limit (a verdict must not depend on the machine's load): the tools run a
+    script to its end, and stdin is closed, so a tool that would wait for input ends instead.
+    The seconds returned are reported, never judged.
+    Raises ToolError on a non-zero exit status when check_rc is set.
     """
     log = Path(cwd) / log_name
     t0 = time.monotonic()
-    try:
-        proc = subprocess.run(
-            list(cmd),
-            cwd=cwd,
-            stdin=subprocess.DEVNULL,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            timeout=timeout,
-            text=True,
-            errors="replace",
-        )
-    except subprocess.TimeoutExpired as e:
-        out = e.stdout if isinstance(e.stdout, str) else (e.stdout or b"").decode(errors="replace")
-        log.write_text(out or "")
-        raise ToolError(f"{Path(cmd[0]).name} timed out after {timeout:.0f} s (log: {log})") from None
+    proc = subprocess.run(
+        list(cmd),
+        cwd=cwd,
+        stdin=subprocess.DEVNULL,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        errors="replace",
+    )
     dt = time.monotonic() - t0
     log.write_text(proc.stdout)
     if check_rc and proc.returncode != 0:

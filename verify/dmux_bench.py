@@ -7,16 +7,17 @@ precharge, so every evaluation starts from precharged rails. The rows run throug
 The clock CK/CK_N is full swing (0 / VDD, a CMOS clock as from crs_d2c): the equaliser
 needs its gate at 0 V to conduct (at the MCML low level, VDD - 0.2 V, it is below
 threshold); S, A, B are MCML levels (VDD / VDD - 0.2 V).
-Checks, against the rails the shipped Verilog model gives (verify/vmodel.rail_table):
-- end of every precharge: both rails within PRECHARGE_TOL_V of VDD (the model's
-  1/1) and within PRECHARGE_MATCH_V of each other;
+Checks, against the rails the shipped Verilog model gives (verify/vmodel.rail_table), every limit
+from the cell's table in the specification (spec/crtail.toml [cells.<cell>], limits()):
+- end of every precharge: both rails within precharge_tol_v of VDD (the model's
+  1/1) and within precharge_match_v of each other;
 - end of every evaluation: v(Y) - v(Y_N) has the model's sign and >= the stated swing.
 - constant current over the data: the settled VPWR current at the end of every precharge,
   and at the end of every evaluation, over all rows — each phase's spread (max - min) / mean at
-  most verify.pexsim.spread_limit (1 %), the evaluation mean within verify.pexsim.supply_window
+  most verify.pexsim.spread_limit (checks.i_spread_max_rel), the evaluation mean within verify.pexsim.supply_window
   (the two phases differ by design and with the clock only: reported, not bounded);
 - the charge drawn from VPWR in every cycle (one precharge + one evaluation): its spread over
-  the data (max - min) / mean at most the bench's Q_SPREAD_MAX (cells/<cell>/bench.py).
+  the data (max - min) / mean at most q_cycle_spread_max_rel.
 Figures: CK -> Y delay (50 % differential crossing from the CK edge) per cycle; the supply
 current in both phases.
 Bias: the library's (testbench.bias.LibraryBias: extracted crs_bias, one ideal I_REF).
@@ -29,6 +30,8 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import cell as spec_cell
+from spec import value as spec_value
 from testbench.bias import LibraryBias, deck_head
 from testbench.deck import cross, dut_gates, dut_line, dut_netlist, pmap, run_deck
 from verify import pexsim
@@ -38,8 +41,6 @@ from verify.vmodel import rail_table
 
 T_PHASE_S = 0.3e-6
 C_LOAD_F = 5e-15
-PRECHARGE_TOL_V = 0.02  # both rails at least VDD - 20 mV (a tenth of the 0.2 V swing)
-PRECHARGE_MATCH_V = 0.01  # and within 10 mV of each other
 ROWS = [(0, 0, 0), (1, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 0), (1, 1, 1), (0, 1, 1), (1, 0, 0),
         (1, 1, 0), (0, 1, 0), (1, 0, 1), (0, 0, 1), (1, 1, 1), (0, 0, 0), (1, 0, 0), (0, 1, 1)]
 WARMUP = 1  # first cycle: power-up (its precharge starts from 0 V); not checked for precharge, not in the charge spread
@@ -84,12 +85,19 @@ def expected_rails(cell: str) -> dict:
 
 
 def q_spread_limit(cell: str) -> float | None:
-    return getattr(pexsim.bench(cell), "Q_SPREAD_MAX", None)
+    """The charge-per-cycle spread bound, spec/crtail.toml cells.<cell>.q_cycle_spread_max_rel (None: not stated)."""
+    return spec_cell(cell).get("q_cycle_spread_max_rel")
+
+
+def precharge_limits(cell: str) -> tuple[float, float]:
+    """(precharge_tol_v, precharge_match_v) of spec/crtail.toml cells.<cell> (spec.SpecError if not stated)."""
+    return (float(spec_value(f"cells.{cell}.precharge_tol_v")), float(spec_value(f"cells.{cell}.precharge_match_v")))
 
 
 def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss"), *, bias: LibraryBias) -> dict:
     spec = table.cell(cell)
     qmax = q_spread_limit(cell)
+    pre_tol, pre_match = precharge_limits(cell)
     vdd = spec.vdd_v
     want = expected_rails(cell)
     work = Path(work)
@@ -107,10 +115,10 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss"), *, bias: Lib
 
     t0 = time.time()
     rep = {"kind": "precharged", "cell": cell, "netlist": str(pex), "vdd_v": vdd, "stated_swing_v": spec.swing_v, "load_f": C_LOAD_F,
-           "t_phase_s": T_PHASE_S, "precharge_tol_v": PRECHARGE_TOL_V, "precharge_match_v": PRECHARGE_MATCH_V,
+           "t_phase_s": T_PHASE_S, "precharge_tol_v": pre_tol, "precharge_match_v": pre_match,
            "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA",
-           "q_cycle_spread_max": qmax, "q_cycle_spread_source": f"cells/{cell}/bench.py Q_SPREAD_MAX" if qmax is not None
-           else f"none: cells/{cell}/bench.py states no Q_SPREAD_MAX (the check fails)",
+           "q_cycle_spread_max": qmax, "q_cycle_spread_source": f"spec/crtail.toml cells.{cell}.q_cycle_spread_max_rel"
+           if qmax is not None else f"none: spec/crtail.toml states no cells.{cell}.q_cycle_spread_max_rel (the check fails)",
            "rows": ROWS, "delay_definition": "CK 50 % (differential) to |v(Y) - v(Y_N)| = 0.1 V with the model's sign",
            "corners": {}}
     passed = True
@@ -123,8 +131,8 @@ def pex_sim(cell: str, pex: Path, work: Path, corners=("tt", "ss"), *, bias: Lib
             pre = want[((0, 1),) + tuple((v, 1 - v) for v in row)][0]
             ev = want[((1, 0),) + tuple((v, 1 - v) for v in row)][0]
             y_p, yn_p = float(np.interp(te - 1e-9, t, vy)), float(np.interp(te - 1e-9, t, vyn))
-            pre_ok = (pre == (1, 1) and min(y_p, yn_p) >= vdd - PRECHARGE_TOL_V
-                      and abs(y_p - yn_p) <= PRECHARGE_MATCH_V)
+            pre_ok = (pre == (1, 1) and min(y_p, yn_p) >= vdd - pre_tol
+                      and abs(y_p - yn_p) <= pre_match)
             dv = float(np.interp(tend - 1e-9, t, vy - vyn))
             if ev not in ((1, 0), (0, 1)):
                 raise ValueError(f"{cell}: model evaluates to rails {ev} for row {row}")

@@ -107,7 +107,7 @@ class XorResult:
     def passed(self) -> bool:
         return self.comparisons > 0 and not self.equal_to
 
-    # alias matching the brief's wording
+    # the same figure as runtime_s, under the plain name
     @property
     def runtime(self) -> float:
         return self.runtime_s

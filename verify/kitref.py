@@ -23,7 +23,8 @@ expected tt delay into 5 fF).
 
 Transient sequence (each slot lasts T_slot, an input edge at the slot start; T_slot
 is >= 10x the slowest expected delay, and the code checks X has settled to within
-5 % of a rail at the end of every slot):
+spec/crtail.toml checks.kitref_settled_frac of a rail at the end of every slot; the DC
+states within checks.kitref_level_frac):
   slot 0  S=0 A0=0 A1=1                X=0  (settle)
   slot 1  S 0->1                       X rise   (S->X rise)
   slot 2  S 1->0                       X fall   (S->X fall)
@@ -52,6 +53,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from spec import value as spec_value
 from spice import run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -166,7 +168,7 @@ def _run_session(corner: str, vdds, loads_f, work: Path) -> list[dict]:
     tag = f"mux2_1_{corner}"
     sp = deck(corner, vdds, loads_f, work / f"{tag}.sp")
     t0 = time.time()
-    p = run_ngspice(sp, work, timeout=1800)  # one thread per session (verify/spice.py)
+    p = run_ngspice(sp, work)  # one thread per session (spice/run.py)
     log = work / f"{tag}.log"
     log.write_text(p.stdout + p.stderr)
     ops = {i: {} for i in range(len(vdds))}
@@ -187,6 +189,12 @@ def _run_session(corner: str, vdds, loads_f, work: Path) -> list[dict]:
     return [_reduce(vdd, corner, loads_f, ops[i], trs[i], dt) for i, vdd in enumerate(vdds)]
 
 
+def at_rail(v: float, want: int, vdd: float, key: str) -> bool:
+    """The output within the fraction of VDD that spec/crtail.toml states at key of the rail the function asks for."""
+    frac = float(spec_value(key))
+    return v > (1 - frac) * vdd if want else v < frac * vdd
+
+
 def _reduce(vdd, corner, loads_f, ops, trs, runtime) -> dict:
     tslot = _slot(vdd, corner)
     nslot = len(_SEQ)
@@ -195,7 +203,7 @@ def _reduce(vdd, corner, loads_f, ops, trs, runtime) -> dict:
         vx, ivdd = ops[k]
         want = mux_function(*st)
         static.append({"S": st[0], "A0": st[1], "A1": st[2], "x_v": vx, "want": want,
-                       "ok": (vx > 0.9 * vdd) if want else (vx < 0.1 * vdd),
+                       "ok": at_rail(vx, want, vdd, "checks.kitref_level_frac"),
                        "i_leak_a": -ivdd, "p_leak_w": -ivdd * vdd})
     il = [r["i_leak_a"] for r in static]
     res = {"vdd_v": vdd, "corner": corner, "t_slot_s": tslot,
@@ -211,7 +219,7 @@ def _reduce(vdd, corner, loads_f, ops, trs, runtime) -> dict:
         settled = []
         for k, (s, a0, a1) in enumerate(_SEQ):
             want = mux_function(s, a0, a1)
-            settled.append((xe[k] > 0.95 * vdd) if want else (xe[k] < 0.05 * vdd))
+            settled.append(at_rail(xe[k], want, vdd, "checks.kitref_settled_frac"))
         events = []
         for k, (slot, arc, pin, edge) in enumerate(_EVENTS):
             d, q = rest[2 * k], -rest[2 * k + 1]
@@ -297,7 +305,7 @@ def report_md(res: dict) -> str:
     L.append("|---|" + "---|" * len(STATES))
     for key, p in res["points"].items():
         L.append(f"| {key} | " + " | ".join(f"{r['i_leak_a'] * 1e12:.3g}" for r in p["static"]) + " |")
-    L += ["", "FEASIBILITY.md quoted (S->X, 5 fF): 1.9-2.7 us tt / 14-30 us ss at 0.5 V, "
+    L += ["", "Pre-layout figures measured before this library's benches (S->X, 5 fF): 1.9-2.7 us tt / 14-30 us ss at 0.5 V, "
           "0.11-0.24 ns at 1.8 V; up to 3.9 fC/event at 0.5 V (16 fC at 1.8 V); leakage "
           "17-72 % different between rows.", ""]
     L.append("Measured here, S->X into 5 fF, range over the 4 S events (2 rises, 2 falls):")

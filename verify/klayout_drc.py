@@ -14,7 +14,6 @@ from collections import Counter
 from pathlib import Path
 
 from ._common import (
-    DEFAULT_TIMEOUT_S,
     DrcResult,
     ToolError,
     existing_file,
@@ -46,7 +45,6 @@ def klayout_drc(
     workdir: Path,
     *,
     threads: int | None = None,
-    timeout: float = DEFAULT_TIMEOUT_S,
 ) -> DrcResult:
     """Run the kit's KLayout DRC deck (feol, beol, offgrid) on cell `top` of `gds`.
 
@@ -72,7 +70,6 @@ def klayout_drc(
         ],
         cwd=wd,
         log_name="klayout_drc.log",
-        timeout=timeout,
     )
     if not rdb.is_file():
         raise ToolError(f"klayout wrote no report {rdb} (log: {wd / 'klayout_drc.log'})")

@@ -14,8 +14,9 @@ latch copies standing for their share of its gates). Inputs are ideal differenti
 sources, VDD and VDD - 0.2 V, T_TRANS_S transitions.
 Constant current: the sequence copy's static VPWR current at the end of every phase
 (transparent with D = 0 and D = 1, hold of Q = 1 and Q = 0 with either D) — spread
-(max - min) / mean at most verify.pexsim.spread_limit (1 %), mean within
-verify.pexsim.supply_window, at tt and ss.
+(max - min) / mean at most verify.pexsim.spread_limit (spec/crtail.toml checks.i_spread_max_rel),
+mean within verify.pexsim.supply_window, at tt and ss. The stated swing: spec/crtail.toml
+cells.<cell>.swing_min_v (sizer.table CellSpec.swing_v).
 """
 from __future__ import annotations
 

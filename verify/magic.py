@@ -36,7 +36,6 @@ from pathlib import Path
 from typing import Literal
 
 from ._common import (
-    DEFAULT_TIMEOUT_S,
     DrcResult,
     ToolError,
     existing_file,
@@ -97,7 +96,7 @@ def _read_gds_tcl(gds: Path, top: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def _run_magic(script: str, workdir: Path, name: str, timeout: float) -> str:
+def _run_magic(script: str, workdir: Path, name: str) -> str:
     magic = require_tool("magic")
     rc = _magicrc()
     tcl = workdir / f"{name}.tcl"
@@ -106,7 +105,6 @@ def _run_magic(script: str, workdir: Path, name: str, timeout: float) -> str:
         [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)],
         cwd=workdir,
         log_name=f"{name}.log",
-        timeout=timeout,
     )
     if f"{MARK} NOCELL" in out:
         raise ToolError(f"cell not found in GDS (log: {workdir / (name + '.log')})")
@@ -122,7 +120,6 @@ def magic_drc(
     *,
     margin_um: float = 5.0,
     flatten: bool = False,
-    timeout: float = DEFAULT_TIMEOUT_S,
 ) -> DrcResult:
     """Run Magic full DRC (style drc(full), euclidean on) on cell `top` of `gds`.
 
@@ -152,7 +149,7 @@ def magic_drc(
         ]
     ) + "\n"
     t0 = time.monotonic()
-    out = _run_magic(script, wd, "magic_drc", timeout)
+    out = _run_magic(script, wd, "magic_drc")
     dt = time.monotonic() - t0
 
     scale = 1.0
@@ -245,7 +242,6 @@ def magic_extract(
     *,
     ports: PortMode = "pins",
     flatten: bool = False,
-    timeout: float = DEFAULT_TIMEOUT_S,
 ) -> Path:
     """Extract cell `top` of `gds` with Magic and return the SPICE netlist path.
 
@@ -276,7 +272,7 @@ def magic_extract(
         spice.unlink()
     t0 = time.monotonic()
     name = f"magic_extract_{mode.replace('+', '_')}"
-    _run_magic(script, wd, name, timeout)
+    _run_magic(script, wd, name)
     dt = time.monotonic() - t0
     if not spice.is_file():
         raise ToolError(f"magic wrote no netlist {spice} (log: {wd / (name + '.log')})")

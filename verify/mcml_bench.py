@@ -1,4 +1,5 @@
 """Benches for MCML cells at 0.5 V on a netlist given as a path (sizer CDL or Magic-extracted), on the library's bias.
+"The paper" below: "Low-Voltage MOS Current Mode Logic Multiplexer" (its equation numbers).
 
 Bias: testbench.bias.LibraryBias (the Magic-extracted crs_bias fed by one ideal I_REF, its
 VBN/VBP loaded by the rest of the GATES_PER_BIAS gates a crs_bias serves; the benched
@@ -9,23 +10,23 @@ has its own supply source. Inputs are differential: true at VDD, complement at V
 
 Functions (each returns a JSON-able dict; one ngspice session per corner, sessions in parallel threads):
   delay_energy      transient, ideal PWL inputs (2 ns 0-100 %), per input arc and load; passes when every
-                    delay is at most the cell's DELAY_MAX (cells/<cell>/bench.py, per corner and load) and
-                    the 50 fF delay exceeds the 5 fF delay on every arc (rise and fall)
-  off_pair_residual deselected-pair current of crs_mux2tt vs eq. 5a of the paper (within 10 %)
-  min_supply        lowest VDD (all supplies moved: LibraryBias.alter_vdd) with every row right by >= margin;
-                    passes when it is at most the cell's vdd_min_v (sizer/cells.csv); eqs. 1/2 of the paper beside
-  monte_carlo       tt_mm mismatch (MC_MM_SWITCH=1) of the cell, the bias cell and the load together,
-                    `reset` per sample, seeded by `setseed`; passes with no failing sample and distinct_draws == samples
+                    delay is at most the cell's stated delay (spec/crtail.toml cells.<cell>.delay_max_s, per
+                    corner and load) and the 50 fF delay exceeds the 5 fF delay on every arc (rise and fall)
+  off_pair_residual deselected-pair current of crs_mux2tt vs eq. 5a of the paper (within checks.residual_tol_rel)
+  min_supply        lowest VDD (all supplies moved: LibraryBias.alter_vdd) with every row right by >= checks.vmin_margin_v;
+                    passes when it is at most the cell's stated cells.<cell>.vdd_min_v; eqs. 1/2 of the paper beside
+  monte_carlo       tt_mm mismatch (MC_MM_SWITCH=1) of the cell, the bias cell and the load together, mc.samples
+                    samples, `reset` per sample, split over sessions by mc_plan (mc.samples_per_session, seeded by
+                    `setseed`: the same draws on every machine); passes with no sample below mc.margin_v and
+                    distinct_draws == samples
 
     PYTHONPATH=. .venv/bin/python -m verify.mcml_bench CELL NETLIST [WORK] [--what delay,residual,vmin,mc] [--build build]
 """
 from __future__ import annotations
 
-import csv
 import itertools
 import json
 import math
-import os
 import re
 import sys
 import time
@@ -34,6 +35,8 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import cell as spec_cell
+from spec import value as spec_value
 from spice import parse_echo, subckt_lines
 from testbench.bias import LibraryBias, deck_head
 from testbench.deck import (DUT_SUFFIX, cross, dut_gates, dut_line, dut_netlist, input_alters, input_levels,
@@ -48,7 +51,6 @@ T_STEP_MAX_S = 1e-9
 STATIC_WIN_S = 100e-9   # I_static = mean supply current over this window before an event
 LOADS_F = (5e-15, 50e-15)
 FITTED = Path(__file__).parent.parent / "sizer" / "fitted_params.json"
-CELLS_CSV = Path(__file__).parent.parent / "sizer" / "cells.csv"
 
 
 def _rows(cell: str) -> list[tuple[int, ...]]:
@@ -60,18 +62,15 @@ def _load_key(cl: float) -> str:
 
 
 def stated_vdd_min(cell: str) -> float | None:
-    """The cell's stated minimum supply, sizer/cells.csv column vdd_min_v (None when empty or absent)."""
-    with open(CELLS_CSV, newline="") as fh:
-        for row in csv.DictReader(fh):
-            if row["cell"] == cell:
-                v = (row.get("vdd_min_v") or "").strip()
-                return float(v) if v else None
-    raise table.UnknownCell(cell)
+    """The cell's stated minimum supply, spec/crtail.toml cells.<cell>.vdd_min_v (sizer.table CellSpec.vdd_min_v;
+    None when the specification states none; an unknown cell raises sizer.table.UnknownCell)."""
+    return table.cell(cell).vdd_min_v
 
 
 def delay_limits(cell: str) -> dict | None:
-    """The cell's stated delay limits, cells/<cell>/bench.py DELAY_MAX = {corner: {"5fF": s, "50fF": s}}."""
-    return getattr(bench(cell), "DELAY_MAX", None)
+    """The cell's stated delay limits, spec/crtail.toml cells.<cell>.delay_max_s = {corner: {"5fF": s, "50fF": s}}
+    (None when the specification states none)."""
+    return spec_cell(cell).get("delay_max_s")
 
 
 # ----------------------------------------------------------------------------- netlist helpers
@@ -189,8 +188,8 @@ def delay_energy(cell: str, netlist, work, *, bias: LibraryBias, corners=("tt", 
     PDP: VDD * I_static(mean of the two states) * worst delay.
     Q_event: integral of (i_supply - I_static,before) over [event, next event) (1 us),
     i.e. the extra charge the cell draws from VPWR per switching event (signed).
-    Pass: every delay found, positive, at most DELAY_MAX[corner][load] of cells/<cell>/bench.py
-    (no table: fails), and on every arc the 50 fF rise and fall delays exceed the 5 fF ones."""
+    Pass: every delay found, positive, at most delay_max_s[corner][load] of the cell in spec/crtail.toml
+    (none stated: fails), and on every arc the 50 fF rise and fall delays exceed the 5 fF ones."""
     netlist, work = Path(netlist), Path(work)
     netlist = dut_netlist(cell, netlist, bias, work)
     spec = table.cell(cell)
@@ -217,8 +216,8 @@ def delay_energy(cell: str, netlist, work, *, bias: LibraryBias, corners=("tt", 
            "delay_definition": "50 % differential crossing (v(in)-v(in_N)=0 to v(Y)-v(Y_N)=0); worst of rise/fall",
            "energy_definition": "pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_static_before) "
                                  "over the 1 us after the event; e_event_j = VDD*q_event_c",
-           "delay_max_s": limits, "delay_max_source": f"cells/{cell}/bench.py DELAY_MAX" if limits else
-           f"none: cells/{cell}/bench.py states no DELAY_MAX (the check fails)",
+           "delay_max_s": limits, "delay_max_source": f"spec/crtail.toml cells.{cell}.delay_max_s" if limits else
+           f"none: spec/crtail.toml states no cells.{cell}.delay_max_s (the check fails)",
            "loads_f": list(loads_f), "corners": {}}
     passed = limits is not None
     for corner, copies, d, rt in res:
@@ -313,8 +312,9 @@ def residual_deck(cell: str, netlist: Path, corner: str, bias: LibraryBias) -> s
     return "\n".join(L) + "\n"
 
 
-def off_pair_residual(cell: str, netlist, work, *, bias: LibraryBias, corners=("tt", "ss"), tol=0.10) -> dict:
-    """Current in the deselected pair of a triple-tail mux vs eq. 5a: i = I_tail / (1 + N).
+def off_pair_residual(cell: str, netlist, work, *, bias: LibraryBias, corners=("tt", "ss")) -> dict:
+    """Current in the deselected pair of a triple-tail mux vs eq. 5a: i = I_tail / (1 + N), every row
+    within checks.residual_tol_rel (spec/crtail.toml) of it.
 
     Deselected pair = devices whose gate is B/B_N when S=1 (A selected) and A/A_N when S=0.
     I_tail = measured current of the tail feeding that pair (sum |id| of the VBN-gated devices
@@ -323,6 +323,7 @@ def off_pair_residual(cell: str, netlist, work, *, bias: LibraryBias, corners=("
     netlist, work = Path(netlist), Path(work)
     netlist = dut_netlist(cell, netlist, bias, work)
     n_ratio, groups = _residual_groups(cell, netlist)
+    tol = float(spec_value("checks.residual_tol_rel"))
     spec = table.cell(cell)
     ntails = len([d for d in table.devices(cell) if d.g == "VBN"])
     rows = _rows(cell)
@@ -417,19 +418,21 @@ def vmin_deck(cell: str, netlist: Path, corner: str, bias: LibraryBias, vdds: li
     return "\n".join(L) + "\n"
 
 
-def min_supply(cell: str, netlist, work, *, bias: LibraryBias, corner="tt", margin_v=0.1, vdd_min=0.15,
+def min_supply(cell: str, netlist, work, *, bias: LibraryBias, corner="tt", vdd_min=0.15,
                step_v=0.01, i_hold_frac=0.8) -> dict:
-    """Lowest VDD (10 mV steps down from the cell's VDD) with every input row right by >= margin_v.
+    """Lowest VDD (10 mV steps down from the cell's VDD, to vdd_min) with every input row right by
+    >= checks.vmin_margin_v (spec/crtail.toml).
 
     Every supply of the bench moves together (the cell's, crs_bias's and the load's: LibraryBias.alter_vdd);
     I_REF fixed; inputs at VDD / VDD-0.2 V. Passes when that VDD is at most the cell's stated
-    vdd_min_v (sizer/cells.csv; none stated: fails). Also eq. 1 (series-gated, 3 levels) / eq. 2
+    cells.<cell>.vdd_min_v (spec/crtail.toml; none stated: fails). Also eq. 1 (series-gated, 3 levels) / eq. 2
     (triple-tail, 2 levels) of the paper in the general form k*V_BIAS - k*V_T1 + V_T
     (k = nfet levels from an output to VGND), with V_BIAS = simulated VBN at the cell's VDD.
     vdd_min_current_mode_v: the same, but the DUT supply current must also stay >=
     i_hold_frac of its value at the cell's VDD."""
     netlist, work = Path(netlist), Path(work)
     netlist = dut_netlist(cell, netlist, bias, work)
+    margin_v = float(spec_value("checks.vmin_margin_v"))
     spec = table.cell(cell)
     b = bench(cell)
     rows = _rows(cell)
@@ -477,8 +480,8 @@ def min_supply(cell: str, netlist, work, *, bias: LibraryBias, corner="tt", marg
     rep = {"cell": cell, "netlist": str(netlist), "corner": corner, "margin_v": margin_v, "step_v": step_v,
            "bias": f"extracted crs_bias, I_REF {bias.i_ref_a * 1e9:.0f} nA; every supply swept together",
            "vdd_min_v": vmin, "vdd_min_stated_v": stated,
-           "vdd_min_stated_source": "sizer/cells.csv vdd_min_v" if stated is not None else
-           "none: sizer/cells.csv states no vdd_min_v for this cell (the check fails)",
+           "vdd_min_stated_source": f"spec/crtail.toml cells.{cell}.vdd_min_v" if stated is not None else
+           f"none: spec/crtail.toml states no cells.{cell}.vdd_min_v (the check fails)",
            "levels": k, "vdd_min_current_mode_v": vmin_i, "i_hold_frac": i_hold_frac,
            "input_levels": "VDD and max(0, VDD-0.2 V) (ideal sources)",
            "paper_equation": {2: "eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T",
@@ -512,8 +515,22 @@ def mc_deck(cell: str, expanded: Path, corner: str, bias: LibraryBias, n: int, s
     return "\n".join(L) + "\n"
 
 
-def monte_carlo(cell: str, netlist, work, *, bias: LibraryBias, samples=30, seed=1, corner="tt_mm", margin_v=0.1,
-                sessions=None) -> dict:
+MC_SEED = 1   # session s of a Monte Carlo draws with ngspice's `setseed MC_SEED * 1000 + s` (mc_plan)
+
+
+def mc_plan(samples: int, seed: int = MC_SEED) -> list[tuple[int, int]]:
+    """(seed, samples) of each ngspice session of a Monte Carlo of `samples` samples: ceil(samples /
+    mc.samples_per_session) sessions (spec/crtail.toml), the samples dealt evenly (the first sessions one
+    more when they do not divide), session s seeded seed * 1000 + s. A function of the sample count
+    alone, so every machine draws the same samples; the sessions then run in parallel (pmap)."""
+    if samples < 1:
+        raise ValueError(f"a Monte Carlo needs at least one sample, got {samples}")
+    nsess = math.ceil(samples / spec_value("mc.samples_per_session"))
+    return [(seed * 1000 + s, samples // nsess + (1 if s < samples % nsess else 0)) for s in range(nsess)]
+
+
+def monte_carlo(cell: str, netlist, work, *, bias: LibraryBias, samples: int | None = None, seed: int = MC_SEED,
+                corner="tt_mm", margin_v: float | None = None) -> dict:
     """Mismatch Monte Carlo: the combined lib's tt_mm section sets MC_MM_SWITCH=1, so each
     kit MOSFET gets delvto += sw_mm_vth0 * AGAUSS(0,1,1)/sqrt(l*w*mult) (and similar). The
     draw is made when ngspice expands the netlist: one draw per instance, and `reset`
@@ -521,7 +538,8 @@ def monte_carlo(cell: str, netlist, work, *, bias: LibraryBias, samples=30, seed
     The bias cell and the load gate are part of the mismatched circuit (their extracted
     netlists have one X line per finger); the cell's multipliers are expanded to separate
     instances (expand_multipliers). `setseed` makes the sequence reproducible; samples are
-    split over parallel sessions (seeds seed*1000+s).
+    split over parallel sessions by mc_plan (seeds seed*1000+s), never by the core count.
+    samples, margin_v: the specification's mc.samples and mc.margin_v unless given.
     A row is correct when the output difference has the right sign and >= margin_v.
     Pass: no failing sample, all samples simulated, and every sample a distinct draw."""
     netlist, work = Path(netlist), Path(work).resolve()
@@ -529,12 +547,14 @@ def monte_carlo(cell: str, netlist, work, *, bias: LibraryBias, samples=30, seed
     rows = _rows(cell)
     work.mkdir(parents=True, exist_ok=True)
     exp = dut_netlist(cell, expand_multipliers(netlist, cell, work / f"{cell}_mc_netlist.spice"), bias, work)
-    nsess = sessions or max(1, min(os.cpu_count() or 2, math.ceil(samples / 15)))
-    counts = [samples // nsess + (1 if s < samples % nsess else 0) for s in range(nsess)]
+    samples = spec_value("mc.samples") if samples is None else samples
+    margin_v = spec_value("mc.margin_v") if margin_v is None else margin_v
+    plan = mc_plan(samples, seed)
+    nsess = len(plan)
 
     def one(s):
-        n = counts[s]
-        out, rt = run_deck(mc_deck(cell, exp, corner, bias, n, seed * 1000 + s, f"session {s}"), work, f"{cell}_mc{s}")
+        sd, n = plan[s]
+        out, rt = run_deck(mc_deck(cell, exp, corner, bias, n, sd, f"session {s}"), work, f"{cell}_mc{s}")
         got = parse_echo(out, "@@MC")
         if len(got) != n * len(rows):
             raise RuntimeError(f"monte_carlo session {s}: {len(got)} of {n * len(rows)} points; see {work}")
@@ -565,7 +585,8 @@ def monte_carlo(cell: str, netlist, work, *, bias: LibraryBias, samples=30, seed
                          "ok": worst >= margin_v})
     margins = [x["worst_margin_v"] for x in samp]
     rep = {"cell": cell, "netlist": str(netlist), "corner": corner, "samples": len(samp), "samples_asked": samples,
-           "seed": seed, "sessions": nsess, "margin_v": margin_v,
+           "seed": seed, "sessions": nsess, "session_seeds": [sd for sd, _ in plan],
+           "session_samples": [n for _, n in plan], "margin_v": margin_v,
            "bias": "extracted crs_bias and load gate, mismatched with the cell", "worst_margin_v": min(margins),
            "mean_margin_v": float(np.mean(margins)), "std_margin_v": float(np.std(margins)),
            "samples_failing": sum(not x["ok"] for x in samp),
@@ -588,7 +609,7 @@ def main(argv=None) -> int:
     ap.add_argument("netlist")
     ap.add_argument("work", nargs="?", default=None)
     ap.add_argument("--what", default="delay,vmin,mc")
-    ap.add_argument("--samples", type=int, default=30)
+    ap.add_argument("--samples", type=int, default=None, help="default: the specification's mc.samples")
     ap.add_argument("--build", type=Path, default=Path("build"), help="build tree of the library bias netlists")
     a = ap.parse_args(argv)
     bias = library_bias(a.build)

@@ -92,7 +92,7 @@ def simulate(cell: str, work: Path, jobs: int = 2) -> dict:
         d = work / f"gain_{corner}"
         d.mkdir(exist_ok=True)
         sp, cfgs = gain_deck(cell, path, corner, d)
-        run_ngspice(sp, d, timeout=600)
+        run_ngspice(sp, d)
         res = {}
         for t in cfgs:
             a = np.loadtxt(d / f"{t}.dat", skiprows=1)
@@ -152,7 +152,7 @@ def downstream(mux: Path, gate: Path, work: Path, bias: LibraryBias, corners=COR
         text, rows = downstream_deck(Path(mux), Path(gate), c, bias)
         sp = d / "downstream.sp"
         sp.write_text(text)
-        got = parse_echo(run_ngspice(sp, d, timeout=600).stdout, "@@R")
+        got = parse_echo(run_ngspice(sp, d).stdout, "@@R")
         if len(got) != len(rows):
             raise RuntimeError(f"downstream {c}: {len(got)} of {len(rows)} states; see {d}")
         v = [[float(x) for x in g[1:]] for g in got]

@@ -3,8 +3,8 @@
 Runs ``netgen -batch lvs "lay.spice CELL" "sch.spice CELL" sky130A_setup.tcl lvs_report.txt -json``
 in the work dir and parses the text report.
 
-Pass criterion (RECIPES.md): "Circuits match uniquely." as the final result, no
-"Property errors were found.", and the top cell's pin lists equivalent.
+Pass criterion: "Circuits match uniquely." as the final result, no
+"Property errors were found." (a W/L mismatch prints both lines), and the top cell's pin lists equivalent.
 
 Findings (netgen 1.5.321): the schematic's W/L are plain microns (``W=0.42 L=0.15``);
 ``W=0.42u`` or ``w=420n`` give property errors against Magic's netlist (Magic writes
@@ -21,7 +21,6 @@ import re
 from pathlib import Path
 
 from ._common import (
-    DEFAULT_TIMEOUT_S,
     LvsResult,
     ToolError,
     existing_file,
@@ -212,8 +211,6 @@ def lvs(
     schematic_spice: Path,
     schematic_cell: str,
     workdir: Path,
-    *,
-    timeout: float = DEFAULT_TIMEOUT_S,
 ) -> LvsResult:
     """Compare `layout_cell` in `layout_spice` with `schematic_cell` in `schematic_spice`.
 
@@ -245,7 +242,6 @@ def lvs(
         ],
         cwd=wd,
         log_name="netgen.log",
-        timeout=timeout,
     )
     if not report.is_file():
         raise ToolError(f"netgen wrote no report (log: {wd / 'netgen.log'})")

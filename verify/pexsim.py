@@ -12,13 +12,15 @@ testbench.deck.dut_gates(cell) of them). No other element touches VBN or VBP.
 Inputs at VDD (high) and VDD - 0.2 V (low). Every input row is solved at DC (.op) in one
 ngspice session per corner. The cell's VPWR is a source of its own (VDUT).
 
-Pass, at tt and ss:
-  - every row: each output pair has the model's sign and at least the stated swing (sizer/cells.csv);
+Pass, at tt and ss (every limit from the specification, spec/crtail.toml):
+  - every row: each output pair has the model's sign and at least the stated swing
+    (cells.<cell>.swing_min_v, read as sizer.table CellSpec.swing_v);
   - constant current: the cell's static VPWR current over all rows, spread = (max - min) / mean,
-    at most spread_limit(cell) (1 % for every MCML logic cell: I_SPREAD_MAX);
-  - the mean VPWR current within supply_window(cell): +-I_WINDOW_REL of the cell's nominal
-    current (iss_a of crs_buf_x1 per crs_buf_x1 tail width, testbench.deck.tail_units), or
-    the bench's LIMITS["i_supply_window_a"] — a dead tail or a doubled current fails.
+    at most spread_limit(cell): cells.<cell>.i_supply_spread_max_rel, else checks.i_spread_max_rel
+    for every MCML logic cell;
+  - the mean VPWR current within supply_window(cell): cells.<cell>.i_supply_window_a, else
+    +-checks.i_window_rel of the cell's nominal current (iss_a of crs_buf_x1 per crs_buf_x1 tail
+    width, testbench.deck.tail_units) — a dead tail or a doubled current fails.
 
 The ideal replica bias (replica_bias_lines, replica_deck, replica_run) stays here only
 for sizer/mux_model.py's model-vs-simulation comparison; it is never a sign-off condition.
@@ -33,15 +35,14 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import cell as spec_cell
+from spec import value as spec_value
 from spice import kit_lib, parse_echo, subckt_ports
 from testbench.bias import INPUT_LOW_DROP_V, LOAD_CELL, LibraryBias, deck_head
 from testbench.deck import dut_gates, dut_line, dut_netlist, input_alters, input_sources, pmap, run_deck, tail_units
 
 CORNERS = ("tt", "ss")
 SWING_TARGET_V = INPUT_LOW_DROP_V  # MCML input low level is VDD - this; the replica's set point
-I_SPREAD_MAX = 0.01   # (max - min) / mean of the static VPWR current over the input states, MCML logic cells
-I_SPREAD_DEFAULT = {"crs_c2d": 0.01, "crs_d2c": 0.05}  # used when the bench's LIMITS state none
-I_WINDOW_REL = 0.20   # mean VPWR current within +-20 % of the nominal (tail width x I_SS per width)
 
 
 def has_bench(cell: str) -> bool:
@@ -49,7 +50,7 @@ def has_bench(cell: str) -> bool:
 
 
 def bench(cell: str):
-    """cells/<cell>/bench.py (INPUTS, OUTPUTS, BENCHES, LIMITS, DELAY_MAX ...)."""
+    """cells/<cell>/bench.py (INPUTS, OUTPUTS, BENCHES, REPLICA, pex_sim ...); its limits are in spec/crtail.toml."""
     return importlib.import_module(f"cells.{cell}.bench")
 
 
@@ -71,14 +72,12 @@ def is_mcml_logic(cell: str) -> bool:
 
 
 def spread_limit(cell: str) -> float | None:
-    """Bound on (max - min) / mean of the static VPWR current: the bench's LIMITS["i_supply_spread_max"],
-    else I_SPREAD_DEFAULT, else I_SPREAD_MAX for an MCML logic cell, else none."""
-    lim = getattr(bench(cell), "LIMITS", {}) if has_bench(cell) else {}
-    if "i_supply_spread_max" in lim:
-        return float(lim["i_supply_spread_max"])
-    if cell in I_SPREAD_DEFAULT:
-        return I_SPREAD_DEFAULT[cell]
-    return I_SPREAD_MAX if is_mcml_logic(cell) else None
+    """Bound on (max - min) / mean of the static VPWR current: the specification's
+    cells.<cell>.i_supply_spread_max_rel, else checks.i_spread_max_rel for an MCML logic cell, else none."""
+    own = spec_cell(cell).get("i_supply_spread_max_rel")
+    if own is not None:
+        return float(own)
+    return float(spec_value("checks.i_spread_max_rel")) if is_mcml_logic(cell) else None
 
 
 def nominal_current_a(cell: str) -> float:
@@ -87,14 +86,17 @@ def nominal_current_a(cell: str) -> float:
 
 
 def supply_window(cell: str) -> tuple[float, float, str]:
-    """(low, high, how stated) for the cell's mean static VPWR current."""
-    lim = getattr(bench(cell), "LIMITS", {}) if has_bench(cell) else {}
-    if "i_supply_window_a" in lim:
-        lo, hi = lim["i_supply_window_a"]
-        return float(lo), float(hi), f"cells/{cell}/bench.py LIMITS['i_supply_window_a']"
+    """(low, high, how stated) for the cell's mean static VPWR current: the specification's
+    cells.<cell>.i_supply_window_a, else +-checks.i_window_rel of the nominal current."""
+    own = spec_cell(cell).get("i_supply_window_a")
+    if own is not None:
+        lo, hi = own
+        return float(lo), float(hi), f"spec/crtail.toml cells.{cell}.i_supply_window_a"
     i0 = nominal_current_a(cell)
-    return ((1 - I_WINDOW_REL) * i0, (1 + I_WINDOW_REL) * i0,
-            f"+-{I_WINDOW_REL:.0%} of {i0 * 1e9:.0f} nA ({tail_units(cell):g} x crs_buf_x1 tail width x its I_SS)")
+    rel = float(spec_value("checks.i_window_rel"))
+    return ((1 - rel) * i0, (1 + rel) * i0,
+            f"+-{rel:.0%} of {i0 * 1e9:.0f} nA ({tail_units(cell):g} x crs_buf_x1 tail width x its I_SS; "
+            "spec/crtail.toml checks.i_window_rel)")
 
 
 def spread(currents) -> float:

@@ -1,4 +1,5 @@
-"""Check the machine before a run: tools on PATH and the sky130A kit under $PDK_ROOT.
+"""Check the machine before a run: tools on PATH, the sky130A kit under $PDK_ROOT and the
+OpenROAD platform the block reads ($FLOW_HOME/platforms/sky130hd).
 
 Prints one clear line per problem (what is missing, how to fix it) and exits 2.
 """
@@ -16,7 +17,12 @@ TOOLS = {
     "ngspice": "ngspice 45 (apt-get install ngspice)",
     "iverilog": "Icarus Verilog (apt-get install iverilog): runs the cells' Verilog models",
     "vvp": "Icarus Verilog's runtime (comes with iverilog)",
+    "openroad": "OpenROAD (places, routes and extracts the block; reads the LEF in the tests)",
+    "sta": "OpenSTA (times the Liberty files, the slice macro and the block)",
+    "yosys": "Yosys (maps the study's kit trees)",
 }
+FLOW_HOME_DEFAULT = "/opt/orfs/flow"
+PLATFORM_FILES = ("rcx_patterns.rules", "sky130hd.lyt", "make_tracks.tcl")
 KIT_FILES = (
     "libs.tech/magic/sky130A.magicrc",
     "libs.tech/netgen/sky130A_setup.tcl",
@@ -42,6 +48,15 @@ def problems(tools: tuple[str, ...] = tuple(TOOLS)) -> list[str]:
     for f in KIT_FILES:
         if not (kit / f).exists():
             out.append(f"sky130A kit incomplete: {kit / f} is missing — reinstall the kit or fix PDK_ROOT")
+    plat = Path(os.environ.get("FLOW_HOME", FLOW_HOME_DEFAULT)) / "platforms" / "sky130hd"
+    if not plat.is_dir():
+        out.append(f"OpenROAD platform missing: no {plat} — set FLOW_HOME to the OpenROAD-flow-scripts "
+                   f"flow folder holding platforms/sky130hd")
+        return out
+    for f in PLATFORM_FILES:
+        if not (plat / f).exists():
+            out.append(f"OpenROAD platform incomplete: {plat / f} is missing — set FLOW_HOME to the "
+                       f"OpenROAD-flow-scripts flow folder holding platforms/sky130hd")
     return out
 
 

@@ -1,4 +1,4 @@
-"""Row sign-off (issue 9, item 4): an abutted row of library cells as a user builds it.
+"""Row sign-off: an abutted row of library cells as a user builds it.
 
     python -m verify.row [--build build]
 
@@ -530,10 +530,10 @@ def write_report(path: Path, results, mdrc, kdrc, lv, sims, runtime) -> Path:
     L.append("| MCML core (" + ", ".join(sims[corners[0]]["dc"]["core"]["instances"]) + ") | | | | "
              + " | ".join(f"{sims[c]['dc']['core']['i_mean_a'] * 1e9:.1f}" for c in corners) + " | "
              + " | ".join(_pct(sims[c]["dc"]["core"]["spread"]) for c in corners)
-             + f" | {_pct(B.CORE_SPREAD_MAX)} | | |")
+             + f" | {_pct(B.core_spread_max())} | | |")
     L += ["", "swing: min over the states of |Y - Y_N| (the right sign in every state is dc_logic); "
           "spread: (max - min) / mean of the cell's own VPWR current over the states; "
-          f"vs Liberty: row / (leakage_power / VDD) - 1 in the Liberty `when` state furthest off (bound +-{_pct(B.LIBERTY_TOL)}); "
+          f"vs Liberty: row / (leakage_power / VDD) - 1 in the Liberty `when` state furthest off (bound +-{_pct(B.liberty_tol())}); "
           "crs_bias: its own current plus I_REF against its cell_leakage_power "
           "(without I_REF: " + ", ".join(f"{c} {_pct(sims[c]['liberty']['cells'][ROW[1][0]].get('error_without_iref'))}"
                                          for c in corners) + ").",

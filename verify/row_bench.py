@@ -15,6 +15,10 @@ differential ones at MCML levels (VDD, VDD - INPUT_LOW_DROP_V), single-rail ones
 CMOS levels (0, VDD). Expected outputs: each cell's Verilog model (verify/vmodel.level_table)
 along the chain. One ngspice session per corner: every input state at DC (op), then the
 transient (PWL sources: their dc value is the op's, the pwl the transient's).
+Limits (spec/crtail.toml): each cell's swing (cells.<cell>.swing_min_v) and static-current spread
+(verify.pexsim.spread_limit, the bound of the cell's own sign-off); the MCML core's summed spread
+(checks.row_core_i_spread_max_rel); a single-rail output within checks.row_cmos_level_frac x VDD of
+its rail; each cell's Liberty static power within checks.row_liberty_tol_rel of the row's current.
 """
 from __future__ import annotations
 
@@ -29,26 +33,37 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import value as spec_value
 from spice import kit_lib, parse_echo, run_ngspice, subckt_lines, subckt_ports
 from testbench.bias import BIAS_CELL, GATES_PER_BIAS, INPUT_LOW_DROP_V, LOAD_CELL, TEMP_C, block_load_lines
+from verify import pexsim
 from verify import row as rw
 
 CORNERS = ("tt", "ss")
 VDD_V = table.cell(BIAS_CELL).vdd_v
-# static supply current spread (max - min) / mean over the input states: the issue's bounds
-SPREAD_MAX = {"crs_buf_x1": 0.01, "crs_mux2tt_x1": 0.01, "crs_and2_x1": 0.01, "crs_xor2_x1": 0.01,
-              "crs_c2d": 0.01, "crs_d2c": 0.05}
 CORE_KIND = "mcml"            # the row's MCML core: cells of this kind in the sizer table
-CORE_SPREAD_MAX = 0.01
-LIBERTY_TOL = 0.05            # Liberty static power / VDD vs the row's measured current, per cell and state
-CMOS_LEVEL_FRAC = 0.10        # a single-rail (CMOS) output within 10 % of VDD of its rail
 # transient: free-input states in turn (bits in free_inputs() order), each held T_WIN_S
 T_WIN_S = 2.0e-6
 T_RAMP_S = 2e-9
 T_STEP_S = 2e-9
 SETTLE_FRAC = 0.75            # the output must be right and in swing from this fraction of a window on
-NGSPICE_TIMEOUT_S = 1200
 LIB = {c: rw.ROOT / "lib" / f"crtail__{c}_025C_0v50.lib" for c in CORNERS}
+
+
+def core_spread_max() -> float:
+    """The MCML core's summed static current, (max - min) / mean over the states: checks.row_core_i_spread_max_rel."""
+    return float(spec_value("checks.row_core_i_spread_max_rel"))
+
+
+def liberty_tol() -> float:
+    """Liberty static power / VDD vs the row's measured current, per cell and state: checks.row_liberty_tol_rel."""
+    return float(spec_value("checks.row_liberty_tol_rel"))
+
+
+def cmos_level_ok(v: float, want: int, vdd: float) -> bool:
+    """A single-rail (CMOS) output within checks.row_cmos_level_frac x VDD of the rail it should be at."""
+    frac = float(spec_value("checks.row_cmos_level_frac"))
+    return v >= vdd * (1 - frac) if want else v <= vdd * frac
 
 
 def _bench(cell: str):
@@ -301,7 +316,7 @@ def _run_corner(sub: Path, ports, corner: str, load_netlist: Path, work: Path) -
     sp = work / "row.sp"
     sp.write_text(deck(sub, ports, corner, load_netlist, states, tstates, wr))
     t0 = time.time()
-    p = run_ngspice(sp, work, timeout=NGSPICE_TIMEOUT_S)
+    p = run_ngspice(sp, work)
     (work / "row.log").write_text(p.stdout + p.stderr)
     dc = {int(r[0]): [float(x) for x in r[1:]] for r in parse_echo(p.stdout, "@@DC")}
     if len(dc) != len(states) or not wr.exists():
@@ -321,7 +336,7 @@ def _judge_out(g: Group, vals: list[float], want: int, vdd: float) -> dict:
         return {"out": f"{g.inst}.{g.pins[0]}", "want": want, "diff_v": round(d, 4), "swing_v": round(sw, 4),
                 "logic_ok": sw > 0, "swing_ok": stated is None or sw >= stated}
     v = vals[0]
-    ok = v >= vdd * (1 - CMOS_LEVEL_FRAC) if want else v <= vdd * CMOS_LEVEL_FRAC
+    ok = cmos_level_ok(v, want, vdd)
     return {"out": f"{g.inst}.{g.pins[0]}", "want": want, "v": round(v, 4), "logic_ok": ok, "swing_ok": True}
 
 
@@ -356,7 +371,7 @@ def judge_dc(run: dict) -> dict:
     for i, c in pw:
         a = np.array(currents[i])
         sp = float((a.max() - a.min()) / a.mean())
-        bound = SPREAD_MAX.get(c)
+        bound = pexsim.spread_limit(c)
         ok = None if bound is None else sp <= bound
         spread_ok &= ok is not False
         per_cell[i] = {"cell": c, "i_mean_a": float(a.mean()), "i_min_a": float(a.min()), "i_max_a": float(a.max()),
@@ -364,10 +379,10 @@ def judge_dc(run: dict) -> dict:
                        "swing_min_v": swing_min.get(i), "swing_stated_v": table.cell(c).swing_v}
     csum = np.sum([currents[i] for i in core], axis=0)
     core_sp = float((csum.max() - csum.min()) / csum.mean())
-    spread_ok &= core_sp <= CORE_SPREAD_MAX
+    spread_ok &= core_sp <= core_spread_max()
     return {"passed": bool(logic_ok and swing_ok and spread_ok), "logic_ok": bool(logic_ok), "swing_ok": bool(swing_ok),
             "spread_ok": bool(spread_ok), "cells": per_cell,
-            "core": {"instances": core, "i_mean_a": float(csum.mean()), "spread": core_sp, "spread_max": CORE_SPREAD_MAX},
+            "core": {"instances": core, "i_mean_a": float(csum.mean()), "spread": core_sp, "spread_max": core_spread_max()},
             "currents_a": currents, "rows": rows}
 
 
@@ -394,7 +409,7 @@ def judge_tran(run: dict) -> dict:
                 good = sw >= stated
             else:
                 v = series[(g.inst, g.pins[0])]
-                good = v >= vdd * (1 - CMOS_LEVEL_FRAC) if bit else v <= vdd * CMOS_LEVEL_FRAC
+                good = cmos_level_ok(v, bit, vdd)
                 sw = None
             settled = bool(np.all(good[tail]))
             # settling time: from the window's start to the last sample that was not yet good
@@ -446,7 +461,7 @@ def _eval_when(expr: str, bits: dict[str, int]) -> bool:
 def liberty_compare(dc: dict, states, lib: Path) -> dict:
     """Per cell: Liberty static power / VDD against the row's measured current, per Liberty state.
 
-    crs_bias: its measured current plus I_REF (the issue's convention: the bias cell's power
+    crs_bias: its measured current plus I_REF (the library's convention: the bias cell's power
     includes the reference); the comparison without I_REF is reported beside it."""
     power = liberty_power(lib)
     vdd = VDD_V
@@ -475,12 +490,12 @@ def liberty_compare(dc: dict, states, lib: Path) -> dict:
                             "error": (m / (val / vdd) - 1) if val else float("inf")})
         worst = max(entries, key=lambda e: abs(e["error"]), default=None)
         err = float("inf") if worst is None else worst["error"]  # signed, the state furthest off
-        rec = {"cell": cell, "states": entries, "error": err, "ok": abs(err) <= LIBERTY_TOL}
+        rec = {"cell": cell, "states": entries, "error": err, "ok": abs(err) <= liberty_tol()}
         if extra:
             rec["error_without_iref"] = max(abs((e["row_a"] - extra) / e["lib_a"] - 1) for e in entries)
         ok &= rec["ok"]
         res[inst] = rec
-    return {"passed": bool(ok), "tolerance": LIBERTY_TOL, "lib": str(lib), "cells": res}
+    return {"passed": bool(ok), "tolerance": liberty_tol(), "lib": str(lib), "cells": res}
 
 
 def run(extracted: Path, work: Path, load_netlist: Path) -> dict:

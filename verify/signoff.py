@@ -15,6 +15,7 @@ from pathlib import Path
 from layout.gds import write_gds
 from netlist.cdl import write_cdl
 from sizer import table
+from spec import value as spec_value
 from verify import klayout_drc, lvs, magic_drc, magic_extract
 from verify.harness import TAP, build_harnesses
 from verify.kit_xor import check_not_kit_copy
@@ -139,7 +140,8 @@ def check_benches(gds: Path, cell: str, work: Path, rep: Path, bias_of, on_check
     runs = {"delay": lambda: mb.delay_energy(cell, pex, work / "b_delay", bias=bias_of()),
             "residual": lambda: mb.off_pair_residual(cell, pex, work / "b_residual", bias=bias_of()),
             "vmin": lambda: mb.min_supply(cell, pex, work / "b_vmin", bias=bias_of()),
-            "mc": lambda: mb.monte_carlo(cell, pex, work / "b_mc", samples=30, bias=bias_of())}
+            "mc": lambda: mb.monte_carlo(cell, pex, work / "b_mc", samples=spec_value("mc.samples"),
+                                         margin_v=spec_value("mc.margin_v"), bias=bias_of())}
     out = {}
     for name in wanted:
         own = getattr(bench, f"bench_{name}", None)  # a cell's own extracted bench: bench_<name>(cell, pex, work[, bias])

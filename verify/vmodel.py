@@ -50,10 +50,10 @@ def simulate(cell: str, regs: list[str], outs: list[str], assigns: list[tuple[in
         src.write_text("\n".join(tb) + "\n")
         exe = Path(d) / "tb.vvp"
         p = subprocess.run(["iverilog", "-g2012", "-o", str(exe), str(model), str(src)],
-                           capture_output=True, text=True, timeout=60)
+                           capture_output=True, text=True)
         if p.returncode:
             raise ModelError(f"iverilog failed on {cell}: {p.stderr.strip().splitlines()[:3]}")
-        p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True, timeout=60)
+        p = subprocess.run(["vvp", "-n", str(exe)], capture_output=True, text=True)
     got = {}
     for line in p.stdout.splitlines():
         if line.startswith("@@ROW"):

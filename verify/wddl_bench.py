@@ -11,11 +11,11 @@ One ngspice session per corner (tt, ss), supply spec.vdd_v (sizer/cells.csv):
   (verify/vmodel.rail_table), precharge rows included;
 - the run is repeated with each output loaded by each of LOADS_F (ngspice `alter`).
 Checks (both corners, both loads): at the end of every phase each output rail is
-within LEVEL_FRAC * VDD of the model's level. Measured: delay (input rail 50 % to
-output rail 50 %) for evaluation and precharge; supply charge and energy of every
-cycle (evaluation + the precharge after it), total and with the settled (leakage)
-current of each phase taken out, and their spread over the data; the settled supply
-current (leakage) in every state.
+within level_tol_v(VDD) = spec/crtail.toml checks.wddl_level_frac x VDD of the model's level.
+Measured: delay (input rail 50 % to output rail 50 %) for evaluation and precharge; supply
+charge and energy of every cycle (evaluation + the precharge after it), total and with the
+settled (leakage) current of each phase taken out, and their spread over the data; the settled
+supply current (leakage) in every state.
 
     PYTHONPATH=. .venv/bin/python -m verify.wddl_bench CELL NETLIST [WORK]
 """
@@ -33,6 +33,7 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import value as spec_value
 from verify.magic import subckt_ports
 from spice import run_ngspice
 from testbench.bias import TEMP_C
@@ -41,9 +42,13 @@ CORNERS = ("tt", "ss")
 LOADS_F = (5e-15, 50e-15)
 PHASE_S = {"tt": 2e-6, "ss": 10e-6}  # each precharge / evaluation phase (>> worst delay at 50 fF)
 T_SRC_S = 1e-9  # ideal source edges (before the driver inverters)
-LEVEL_FRAC = 0.1  # a settled rail must be within 10 % of VDD of its level
 SETTLE_FRAC = 0.2  # the last 20 % of a phase is "settled": leakage window
 ALIASES = {"VSUBS": "VGND", "VNB": "VGND", "VPB": "VPWR"}
+
+
+def level_tol_v(vdd: float) -> float:
+    """How far a settled rail may sit from its level: checks.wddl_level_frac (spec/crtail.toml) x VDD."""
+    return float(spec_value("checks.wddl_level_frac")) * vdd
 
 
 def _bench(cell: str):
@@ -180,7 +185,7 @@ def analyse(cell: str, w: dict[str, np.ndarray], evals, corner: str) -> dict:
     v = {k[2:-1].upper(): x for k, x in w.items() if k.startswith("v(")}
     ins = [x for pair in b.INPUTS for x in pair]
     outs = [x for pair in b.OUTPUTS for x in pair]
-    tol = LEVEL_FRAC * vdd
+    tol = level_tol_v(vdd)
     phases = []  # (kind, row or None, t0, t1)
     for e, row in enumerate(evals):
         phases.append(("precharge", None, 2 * e * ph, (2 * e + 1) * ph))
@@ -256,7 +261,7 @@ def run_corner(cell: str, pex: Path, corner: str, work: Path) -> dict:
     for k in range(len(LOADS_F)):
         (work / f"load{k}.dat").unlink(missing_ok=True)
     t0 = time.time()
-    p = run_ngspice(sp, work, timeout=1800)
+    p = run_ngspice(sp, work)
     (work / f"{cell}_{corner}.log").write_text(p.stdout + p.stderr)
     if "@@DONE" not in p.stdout:
         raise RuntimeError(f"ngspice {corner} did not finish; see {work}/{cell}_{corner}.log")
@@ -281,7 +286,7 @@ def pex_sim(cell: str, pex: Path, work: Path) -> dict:
             "schedule": [list(r) for r in schedule(len(_bench(cell).INPUTS))],
             "energy_definition": "per cycle = evaluation + the precharge after it, supply VDUT only (not the input "
                                  "drivers); 'dyn' = minus the settled current of each phase x phase length",
-            "level_tolerance_v": LEVEL_FRAC * spec.vdd_v,
+            "level_tolerance_v": level_tol_v(spec.vdd_v),
             "corners": res, "passed": all(r["passed"] for r in res.values())}
 
 

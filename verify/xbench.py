@@ -8,10 +8,12 @@ differential pairs (true, complement) or single rails (name,). A differential in
 driven at MCML levels (VDD and VDD - 0.2 V), a single-rail input at CMOS levels (VGND,
 VDD). Expected outputs of every row come from the cell's Verilog model
 (verify/vmodel.level_table on the assembled lib/crtail.v), never from a second table.
-Limits are the bench module's LIMITS dict (stated in its datasheet). The DC check also bounds
-the static VPWR current over the input rows: spread (max - min) / mean at most
-LIMITS["i_supply_spread_max"] (fallback verify.pexsim.I_SPREAD_DEFAULT: crs_c2d 1 %, crs_d2c 5 %),
-and its mean within LIMITS["i_supply_window_a"] (fallback +-20 % of the nominal, verify.pexsim).
+Limits are the cell's table in the specification, spec/crtail.toml [cells.<cell>] (stated_limits:
+also in its datasheet): a differential output at least swing_min_v with the model's sign, a
+single-rail output at most vol_max_v low and at least VDD - voh_drop_max_v high, the supply
+current at most i_static_max_a in every row, every delay within delay_max_s. The DC check also
+bounds the static VPWR current over the input rows: spread (max - min) / mean and mean within
+verify.pexsim.spread_limit / supply_window (i_supply_spread_max_rel, i_supply_window_a).
 One ngspice session per corner (tt, ss), run in parallel threads.
 """
 from __future__ import annotations
@@ -23,6 +25,8 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import SpecError
+from spec import value as spec_value
 from spice import parse_echo
 from testbench.bias import LibraryBias, deck_head
 from testbench.deck import cross, dut_gates, dut_line, dut_netlist, mean, pmap, run_deck
@@ -64,23 +68,27 @@ def output_vectors(cell: str, prefix: str = "") -> list[str]:
     return [f"v({prefix}{n})" for g in bench(cell).OUTPUTS for n in g]
 
 
+def limit(cell: str, key: str):
+    """One stated limit of the cell: spec/crtail.toml cells.<cell>.<key> (spec.SpecError, one line, if not stated)."""
+    return spec_value(f"cells.{cell}.{key}")
+
+
 def judge(cell: str, values: list[float], want: tuple[int, ...], vdd: float) -> tuple[bool, list[dict], float]:
     """Check one row's output voltages against the model and the stated limits.
     Returns (ok, per-output records, worst margin in V)."""
     b = bench(cell)
-    lim = b.LIMITS
     it = iter(values)
     recs, ok, worst = [], True, None
     for g, bit in zip(b.OUTPUTS, want):
         if len(g) == 2:
             vt, vc = next(it), next(it)
             diff = vt - vc
-            margin = (diff if bit else -diff) - lim["swing_min_v"]
+            margin = (diff if bit else -diff) - limit(cell, "swing_min_v")
             recs.append({"out": g[0], "want": bit, "v_true": round(vt, 4), "v_comp": round(vc, 4),
                          "diff_v": round(diff, 4), "ok": margin >= 0})
         else:
             v = next(it)
-            margin = (v - lim["voh_min_v"](vdd)) if bit else (lim["vol_max_v"] - v)
+            margin = (v - (vdd - limit(cell, "voh_drop_max_v"))) if bit else (limit(cell, "vol_max_v") - v)
             recs.append({"out": g[0], "want": bit, "v": round(v, 4), "ok": margin >= 0})
         ok &= margin >= 0
         worst = margin if worst is None else min(worst, margin)
@@ -150,7 +158,7 @@ def dc(cell: str, pex: Path, work: Path, vdds: tuple[float, ...] | None = None, 
                                  "vbp": round(v[nout + 2], 4), "ok": ok})
                 worst = m if worst is None else min(worst, m)
                 rep["passed"] &= ok
-            i_ok = imax <= b.LIMITS["i_static_max_a"]
+            i_ok = imax <= limit(cell, "i_static_max_a")
             rep["passed"] &= i_ok
             entry = {"rows": out_rows, "worst_margin_v": round(worst, 4), "i_static_max_a": imax, "i_static_ok": i_ok}
             if abs(vdd - spec.vdd_v) < 1e-9:  # the current bounds hold at the cell's own supply
@@ -163,12 +171,26 @@ def dc(cell: str, pex: Path, work: Path, vdds: tuple[float, ...] | None = None, 
     return rep
 
 
+# a key of spec/crtail.toml under the name the cell's reports and datasheet give it
+REPORT_NAMES = {"i_supply_spread_max_rel": "i_supply_spread_max"}
+
+
 def stated_limits(cell: str) -> dict:
-    lim = dict(bench(cell).LIMITS)
+    """The cell's stated limits as its reports and datasheet list them, in the specification's order:
+    the high-level bound at the cell's VDD (voh_min_v = VDD - voh_drop_max_v), the spread as
+    i_supply_spread_max. A cell with no [cells.<cell>] table, or without i_static_max_a (every
+    interface cell states it), raises spec.SpecError."""
+    lim = spec_value(f"cells.{cell}")
+    if not isinstance(lim, dict) or "i_static_max_a" not in lim:
+        raise SpecError(f"spec/crtail.toml has no cells.{cell}.i_static_max_a (asked for the limits of {cell})")
     vdd = table.cell(cell).vdd_v
-    if "voh_min_v" in lim:
-        lim["voh_min_v"] = lim["voh_min_v"](vdd)
-    return lim
+    out = {}
+    for k, v in lim.items():
+        if k == "voh_drop_max_v":
+            out["voh_min_v"] = vdd - v
+        else:
+            out[REPORT_NAMES.get(k, k)] = tuple(v) if isinstance(v, list) else v
+    return out
 
 
 T_TRANS_S = 2e-9
@@ -256,7 +278,8 @@ def delay(cell: str, pex: Path, work: Path, loads_f: tuple[float, ...] = (5e-15,
                 ti = cross(t, vin, ev - 1e-12, rising)
                 to = cross(t, vout, ev - 1e-12, rising)  # the output follows the input (Y = A)
                 dl["rise" if rising else "fall"] = None if ti is None or to is None else to - ti
-            ok = all(v is not None and 0 < v <= b.LIMITS["delay_max_s"][corner][f"{cl * 1e15:g}fF"] for v in dl.values())
+            dmax = limit(cell, "delay_max_s")[corner][f"{cl * 1e15:g}fF"]
+            ok = all(v is not None and 0 < v <= dmax for v in dl.values())
             ist = [mean(t, isup, e1 - 100e-9, e1 - 1e-9), mean(t, isup, e2 - 100e-9, e2 - 1e-9)]
             arcs.append({"arc": f"{g_in[0]}->{b.OUTPUTS[0][0]}", "load_f": cl, "delay_rise_s": dl["rise"],
                          "delay_fall_s": dl["fall"],

@@ -67,6 +67,7 @@ from pathlib import Path
 import numpy as np
 
 from sizer import table
+from spec import value as spec_value
 from spice import subckt_lines
 from testbench.bias import TEMP_C as BENCH_TEMP_C, LibraryBias, deck_head
 from testbench.deck import cross, dut_gates, dut_line, integral, mean, run_deck
@@ -96,10 +97,9 @@ TSTEP_BY_KIND_NS = {"cmos": 4.0}
 METHOD_BY_KIND = {"cmos": "gear"}
 TSTEP_MAX_NS = 2.0
 BASE_NS = 50.0         # static-current baseline before an event / at the end of a window
-SETTLE_REL = 0.01      # output must have settled to 1 % of its swing at the end of the window
+SETTLE_REL = spec_value("checks.char_settle_rel")  # output settled to this fraction of its swing at the end of the window
 AC_HZ = 1e5
 DIGITS = 4             # significant digits kept in the cache (and the Liberty tables)
-TIMEOUT_S = 3600
 ARCS_PER_SESSION = 2
 
 
@@ -565,7 +565,7 @@ def measure(cell: str, d: np.ndarray, k: int, a: dict, slew_ns: float, vdd: floa
 def run_checked(deck: str, work: Path, name: str) -> str:
     """Run a deck that ends with `echo @@DONE`; its stdout, or RuntimeError naming the log."""
     work = Path(work).resolve()
-    out, _ = run_deck(deck, work, name, timeout=TIMEOUT_S)
+    out, _ = run_deck(deck, work, name)
     if "@@DONE" not in out:
         raise RuntimeError(f"ngspice session {work / name}.sp failed; see {work / name}.log")
     return out

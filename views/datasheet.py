@@ -111,10 +111,10 @@ def datasheet(cell: str, reports: Path) -> str:
         L += ["", "## Minimum supply (tt)", "",
               f"- simulated: all rows right with >= {vm['margin_v']} V margin down to {vm['vdd_min_v']} V; "
               f"current-mode (>= {int(vm['i_hold_frac'] * 100)} % of the 0.5 V current) down to {vm['vdd_min_current_mode_v']} V",
-              f"- paper, {vm['paper_equation']}: {vm['vdd_min_paper_v']:.3f} V "
+              f"- Low-Voltage MOS Current Mode Logic Multiplexer, {vm['paper_equation']}: {vm['vdd_min_paper_v']:.3f} V "
               f"(V_BIAS {vm['v_bias_v']:.3f} V simulated, V_T {vm['vt_tail_v']:.3f} / {vm['vt_pair_v']:.3f} V fitted)"]
     if rs:
-        L += ["", "## Off-pair residual (eq. 5a)", ""]
+        L += ["", "## Off-pair residual (Low-Voltage MOS Current Mode Logic Multiplexer, eq. 5a)", ""]
         for c, v in rs["corners"].items():
             ratios = [row["measured_over_expected"] for row in v["rows"]]
             L.append(f"- {c}: measured / (I_tail/(1+N)) = {min(ratios):.3f} .. {max(ratios):.3f} (N = {rs['N']:g})")
@@ -309,7 +309,7 @@ def comparison(reports: Path) -> str:
         sw = "/".join(f"{dc['corners'][c]['worst_swing_v']:.3f}" for c in ("tt", "ss"))
         L.append(f"| {cell} | 0.5 | {_ns(s5)} | {_ns(s50)} | {_ns(a5)} | {_ns(a50)} | {i * 1e9:.0f} | "
                  f"{0.5 * i * max(s5, a5) * 1e15:.2f} (PDP) | {max_event_charge(dl, 'tt') * 1e15:.3f} | {sw} | "
-                 f"{vm['vdd_min_v']} ({vm['vdd_min_current_mode_v']} current-mode; paper eq. {2 if vm['levels'] == 2 else 1}: "
+                 f"{vm['vdd_min_v']} ({vm['vdd_min_current_mode_v']} current-mode; Low-Voltage MOS Current Mode Logic Multiplexer, eq. {2 if vm['levels'] == 2 else 1}: "
                  f"{vm['vdd_min_paper_v']:.3f}) | {b['area_um2']:.1f} |")
     kit = load_report(reports / "kit_mux2_1.json")
     if kit:

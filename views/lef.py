@@ -59,7 +59,7 @@ def pin_shapes(ly: db.Layout, cell: db.Cell) -> dict[str, list[tuple[str, db.Box
 
 # The bias tracks run the full cell width on met2 (abutted cells join them). As LEF pins that
 # long, a router makes an access point at every met2 track crossing (~280 on a 130 um cell) and
-# tries pairs of them: the block's pin access ran > 22 min (issue 12). The LEF therefore offers
+# tries pairs of them: the routed block's pin access ran > 22 min. The LEF therefore offers
 # as the pin a segment of BIAS_ACCESS_TRACKS met2 x pitches at the cell's middle and leaves the
 # rest of the track as met2 OBS (it is the bias net's metal: no other net may use it); a
 # connection to the segment is a connection to the whole track. Cells too narrow keep the

@@ -15,12 +15,15 @@ ignores it, the arcs above carry the timing).
 
 Pin directions: sizer.table.pin_table (the table the LEF and the Verilog read); VPWR / VGND
 are pg_pins. Design limits (limits()), per corner from that corner's own tables (the numbers as
-written): every output's max_transition is the largest slew index (what a next stage's tables
-cover); an input's max_transition is the largest slew index too, unless an output it drives is
-already slower than that at the smallest load, then (crs_c2d: its single-rail input's ramp passes
-to its output) the largest slew at which those outputs stay within max_transition over the whole
-load index; an output's max_capacitance is the largest load (at most the load index) up to which
-its transition tables, at each related input's max_transition, stay within max_transition.
+written), the policy's numbers from spec/crtail.toml [timing.liberty]: every output's
+max_transition is max_transition_ns (200 ns, the largest slew index: what a next stage's tables
+cover; a value beyond the index is refused); an input's max_transition is the same, unless an
+output it drives is already slower than that at the smallest load, then (crs_c2d: its single-rail
+input's ramp passes to its output) the largest slew at which those outputs stay within
+max_transition over the whole load index, rounded down to max_transition_in_step_ns; an output's
+max_capacitance is the largest load (at most the load index) up to which its transition tables, at
+each related input's max_transition, stay within max_transition, rounded down to
+max_capacitance_step_ff.
 
     python -m views.liberty            # writes lib/crtail__tt_025C_0v50.lib, lib/crtail__ss_025C_0v50.lib
 """
@@ -35,6 +38,7 @@ import sys
 from pathlib import Path
 
 from sizer import table
+from spec import value as spec_value
 from views import characterise as ch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,14 +114,14 @@ def functions(cell: str) -> dict[str, str]:
 
 
 # ----------------------------------------------------------------------------- design limits
-def _written(v: float) -> float:
+def written(v: float) -> float:
     """A table number as the file holds it (4 significant digits)."""
     return float(_n(v))
 
 
-def _row_at(tab: list[list[float]], slews: list[float], s: float) -> list[float]:
+def row_at(tab: list[list[float]], slews: list[float], s: float) -> list[float]:
     """The table's row (over the load index) at input slew s, linear between slew index points."""
-    rows = [[_written(v) for v in r] for r in tab]
+    rows = [[written(v) for v in r] for r in tab]
     if s >= slews[-1]:
         return rows[-1]
     i = max(k for k in range(len(slews) - 1) if slews[k] <= s)
@@ -125,7 +129,7 @@ def _row_at(tab: list[list[float]], slews: list[float], s: float) -> list[float]
     return [a + f * (b - a) for a, b in zip(rows[i], rows[i + 1])]
 
 
-def _reach(xs: list[float], ys: list[float], limit: float) -> float | None:
+def reach(xs: list[float], ys: list[float], limit: float) -> float | None:
     """The largest x in [xs[0], xs[-1]] with ys (linear between points) <= limit on all of
     [xs[0], x]; None if ys[0] > limit."""
     if ys[0] > limit:
@@ -139,33 +143,61 @@ def _reach(xs: list[float], ys: list[float], limit: float) -> float | None:
 TRANSITIONS = ("rise_transition", "fall_transition")
 
 
+def policy() -> dict:
+    """The limit policy's numbers (spec/crtail.toml [timing.liberty]): max_transition_ns, the
+    rounding steps of an input's lower max_transition (ns) and of max_capacitance (fF)."""
+    return {k: spec_value(f"timing.liberty.{k}")
+            for k in ("max_transition_ns", "max_transition_in_step_ns", "max_capacitance_step_ff")}
+
+
+def max_transition(slews: list[float]) -> float:
+    """The policy's max_transition; refused beyond the slew index (a table would be extrapolated)."""
+    mt = float(policy()["max_transition_ns"])
+    if mt > max(slews):
+        raise ValueError(f"timing.liberty.max_transition_ns = {mt:g} ns lies beyond the slew index "
+                         f"(top {max(slews):g} ns)")
+    return mt
+
+
+def _steps_per_unit(step: float) -> int:
+    """1 / step as a whole number (0.1 -> 10): floor(x * n) / n rounds x down to the step exactly."""
+    n = round(1 / step)
+    if n < 1 or abs(n * step - 1) > 1e-9:
+        raise ValueError(f"rounding step {step:g} is not 1/n of a unit")
+    return n
+
+
 def limits(cell: str, rec: dict, slews: list[float], loads: list[float]) -> dict:
     """{'max_transition_out': ns, 'max_transition_in': {true input rail: ns},
     'max_capacitance': {true output rail: fF}} for one corner's record (see the module docstring).
-    Input slews rounded down to 0.1 ns, loads to 0.01 fF."""
-    mt = max(slews)
+    Input slews rounded down to timing.liberty.max_transition_in_step_ns, loads to
+    timing.liberty.max_capacitance_step_ff."""
+    pol = policy()
+    mt = max_transition(slews)
+    n_s = _steps_per_unit(pol["max_transition_in_step_ns"])
+    n_c = _steps_per_unit(pol["max_capacitance_step_ff"])
     b = ch.pins(cell)
     s_in = {}
     for g in b.INPUTS:
         tabs = [o[k] for a in rec["arcs"] if a["input"] == g[0] for o in a["outputs"].values() for k in TRANSITIONS]
-        if all(_row_at(tb, slews, mt)[0] <= mt for tb in tabs):
+        if all(row_at(tb, slews, mt)[0] <= mt for tb in tabs):
             s_in[g[0]] = mt
             continue
-        reach = [_reach(slews, [_written(r[j]) for r in tb], mt) for tb in tabs for j in range(len(loads))]
-        if None in reach:
+        got = [reach(slews, [written(r[j]) for r in tb], mt) for tb in tabs for j in range(len(loads))]
+        if None in got:
             raise ValueError(f"{cell}: an output from {g[0]} is slower than {mt:g} ns at the smallest slew and load")
-        s_in[g[0]] = math.floor(min(reach) * 10) / 10
+        s_in[g[0]] = math.floor(min(got) * n_s) / n_s
     cap = {}
     for g in b.OUTPUTS:
         c = []
         for a in rec["arcs"]:
             if g[0] in a["outputs"]:
                 for k in TRANSITIONS:
-                    r = _reach(loads, _row_at(a["outputs"][g[0]][k], slews, s_in[a["input"]]), mt)
+                    r = reach(loads, row_at(a["outputs"][g[0]][k], slews, s_in[a["input"]]), mt)
                     if r is None:
                         raise ValueError(f"{cell}: {g[0]} {k} from {a['input']} exceeds {mt:g} ns at the smallest load")
                     c.append(r)
-        cap[g[0]] = math.floor(min(c, default=max(loads)) * 100 + 1e-6) / 100
+        cap[g[0]] = math.floor(min(c, default=max(loads)) * n_c + 1e-6) / n_c
     return {"max_transition_out": mt, "max_transition_in": s_in, "max_capacitance": cap}
 
 
@@ -274,7 +306,7 @@ def header(corner: str, data: dict) -> list[str]:
         "  default_input_pin_cap : 0;",
         "  default_output_pin_cap : 0;",
         "  default_leakage_power_density : 0;",
-        f"  default_max_transition : {_n(max(s['slews_ns']))};",
+        f"  default_max_transition : {_n(max_transition(s['slews_ns']))};",
         "  lu_table_template (crs_delay) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",

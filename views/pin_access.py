@@ -12,7 +12,7 @@ each at least m1.2 / m2.2 from every met1 / met2 shape of another net (pins of o
 rails, OBS), and the mcon inside the pin's li1. Points are taken on the kit's track grid (x on the
 met2 / li1 grid 0.23 + 0.46 i, y on the met1 / li1 grid 0.17 + 0.34 j), as a router prefers.
 A pin with no such point can only be left on met1 sideways or across a rail: the crs_xor2_x1
-inputs did that in a routed block (issue 12: four met1 shorts to VGND).
+inputs did that in a routed block (four met1 shorts to VGND).
 """
 from __future__ import annotations
 

@@ -10,10 +10,11 @@ the library's bench bias (testbench.bias.LibraryBias) with the cell under test a
   on its own supply: its current is the tail current of each of those gates);
 - measured: VBN, VBP, the tail current of the chain gates and of the load gate, the output swing of the
   last buffer in the chain (its inputs come from real buffers biased by the cell), the cell's own current.
-Limits (LIMITS below, in the datasheet), at every corner and supply point:
-VBN and VBP within their windows, every gate's current within +-TAIL_TOL of I_REF, the
-last buffer's |Y - Y_N| at least the library's stated swing (crs_buf_x1, 0.18 V) and at most
-SWING_MAX, with the sign of its input, and the cell's own current at most I_CELL_MAX.
+Limits (spec/crtail.toml [cells.crs_bias], listed by limits() in the report and the datasheet), at
+every corner and supply point: VBN and VBP within their windows (vbn_v, vbp_v), every gate's
+current within +-tail_tol_rel of I_REF, the last buffer's |Y - Y_N| at least the stated swing of
+the gate it biases (crs_buf_x1's swing_min_v) and at most swing_max_v, with the sign of its input,
+and the cell's own current at most i_cell_max_a.
 """
 from __future__ import annotations
 
@@ -21,6 +22,7 @@ import time
 from pathlib import Path
 
 from sizer import table
+from spec import value as spec_value
 from spice import parse_echo
 from testbench.bias import GATES_PER_BIAS, LOAD_CELL, LibraryBias, deck_head, instance_line
 from testbench.deck import pmap, run_deck
@@ -31,14 +33,16 @@ CORNERS = ("tt", "ss")
 VDDS = (0.45, 0.50, 0.55)
 N_GATES = GATES_PER_BIAS  # crs_buf_x1 gates (tails of I_SS) the cell is stated and tested to bias
 CHAIN = 3
-LIMITS = {
-    "vbn_v": (0.35, 0.52),  # the reference source's compliance must reach 0.52 V (ss, VDD 0.45 V: VBN > VDD)
-    "vbp_v": (0.0, 0.30),
-    "tail_tol": 0.15,  # every gate's tail current within +-15 % of I_REF (-12 % at ss, VDD 0.45 V; 1-4 % from 0.5 V)
-    "swing_min_v": table.cell("crs_buf_x1").swing_v,
-    "swing_max_v": 0.30,
-    "i_cell_max_a": 1.0e-6,  # the bias cell's own supply current (I_REF not included)
-}
+
+
+def limits(cell: str = "crs_bias") -> dict:
+    """The stated limits, as the report and the datasheet list them: spec/crtail.toml cells.<cell>
+    (vbn_v, vbp_v, tail_tol_rel as tail_tol, swing_max_v, i_cell_max_a) and the swing the biased gate
+    states (cells.<LOAD_CELL>.swing_min_v). A missing key raises spec.SpecError naming it."""
+    k = f"cells.{cell}."
+    return {"vbn_v": tuple(spec_value(k + "vbn_v")), "vbp_v": tuple(spec_value(k + "vbp_v")),
+            "tail_tol": spec_value(k + "tail_tol_rel"), "swing_min_v": table.cell(LOAD_CELL).swing_v,
+            "swing_max_v": spec_value(k + "swing_max_v"), "i_cell_max_a": spec_value(k + "i_cell_max_a")}
 
 
 def bench_bias(pex: Path, bias: LibraryBias) -> LibraryBias:
@@ -76,6 +80,7 @@ def pex_sim(cell: str, pex: Path, work: Path, *, bias: LibraryBias) -> dict:
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     iref = bench_bias(pex, bias).i_ref_a
+    lim = limits(cell)
 
     def one(corner):
         out, rt = run_deck(deck(cell, pex, corner, bias), work / corner, f"{cell}_dc")
@@ -87,7 +92,7 @@ def pex_sim(cell: str, pex: Path, work: Path, *, bias: LibraryBias) -> dict:
     t0 = time.time()
     rep = {"cell": cell, "reference": f"external I_REF = {iref * 1e9:.0f} nA into VBN", "n_gates": N_GATES,
            "gate": f"{LOAD_CELL} (Magic-extracted; {N_GATES - CHAIN} of them as one gate whose track currents are "
-                   f"multiplied back)", "chain": CHAIN, "limits": dict(LIMITS), "corners": {}, "passed": True}
+                   f"multiplied back)", "chain": CHAIN, "limits": dict(lim), "corners": {}, "passed": True}
     for corner, pts, rt in pmap(one, CORNERS):
         cr = {"runtime_s": rt, "points": []}
         for p in pts:
@@ -97,11 +102,11 @@ def pex_sim(cell: str, pex: Path, work: Path, *, bias: LibraryBias) -> dict:
             itail = [-float(x) for x in p[7:]]
             swing = (y - yn) if row else (yn - y)
             checks = {
-                "vbn": LIMITS["vbn_v"][0] <= vbn <= LIMITS["vbn_v"][1],
-                "vbp": LIMITS["vbp_v"][0] <= vbp <= LIMITS["vbp_v"][1],
-                "tails": all(abs(i / iref - 1) <= LIMITS["tail_tol"] for i in itail),
-                "swing": LIMITS["swing_min_v"] <= swing <= LIMITS["swing_max_v"],
-                "i_cell": -icell <= LIMITS["i_cell_max_a"],
+                "vbn": lim["vbn_v"][0] <= vbn <= lim["vbn_v"][1],
+                "vbp": lim["vbp_v"][0] <= vbp <= lim["vbp_v"][1],
+                "tails": all(abs(i / iref - 1) <= lim["tail_tol"] for i in itail),
+                "swing": lim["swing_min_v"] <= swing <= lim["swing_max_v"],
+                "i_cell": -icell <= lim["i_cell_max_a"],
             }
             ok = all(checks.values())
             rep["passed"] &= ok

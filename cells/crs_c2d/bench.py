@@ -8,27 +8,19 @@ sides until AB has risen to about the pair's threshold.
 
 Extracted benches (verify/xbench.py), tt and ss at 0.5 V, on the library's bias (extracted crs_bias):
 - DC (pex_sim): A at 0 and at VDD; Y - Y_N must have the model's sign and at least the stated
-  swing (sizer/cells.csv, 0.18 V); the cell's supply current at most i_static_max_a in either row,
-  its spread (max - min) / mean over the rows at most i_supply_spread_max.
+  swing (swing_min_v); the cell's supply current at most i_static_max_a in either row,
+  its spread (max - min) / mean over the rows at most i_supply_spread_max_rel.
   Measured (extracted, crs_bias): 298.3 / 298.4 nA tt (spread 0.035 %), 294.7 / 294.7 nA ss
   (0.005 %); swing 0.216 V tt, 0.230 V ss.
 - delay: A toggled 0 -> VDD -> 0 with 2 ns ramps into 5 fF and 50 fF on each output rail.
-  Measured worst of rise/fall: 34.9 / 56.0 ns tt, 67.7 / 93.4 ns ss (5 / 50 fF).
+  Measured worst of rise/fall: 34.9 / 56.0 ns tt, 67.7 / 93.4 ns ss (5 / 50 fF); each within delay_max_s.
+The limits named are the cell's table in the specification, spec/crtail.toml [cells.crs_c2d].
 """
-from sizer import table
 from verify import xbench
 
 INPUTS = [("A",)]
 OUTPUTS = [("Y", "Y_N")]
 BENCHES = ("delay",)
-
-LIMITS = {
-    "swing_min_v": table.cell("crs_c2d").swing_v,  # |Y - Y_N|, right sign, V
-    "i_static_max_a": 0.36e-6,                   # supply current, either row (I_SS + 20 %)
-    "i_supply_spread_max": 0.01,                 # (max - min) / mean of the supply current over the rows
-    "delay_max_s": {"tt": {"5fF": 60e-9, "50fF": 100e-9},
-                    "ss": {"5fF": 80e-9, "50fF": 130e-9}},
-}
 
 
 def pex_sim(cell, pex, work, *, bias=None):

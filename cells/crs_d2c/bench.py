@@ -9,31 +9,21 @@ both states. The twin is a copy of the Y stage's layout moved one stage width ri
 both see the same parasitics.
 
 Extracted benches (verify/xbench.py), tt and ss at 0.5 V, on the library's bias (extracted crs_bias):
-- DC (pex_sim): both input rows at MCML levels; Y must be within 50 mV of the rail the Verilog
-  model asks for; the cell's supply current at most i_static_max_a in either row, its spread
-  (max - min) / mean over the rows at most i_supply_spread_max (5 %) and its mean within
-  i_supply_window_a. Measured (extracted, crs_bias): 166.9 nA in both rows at tt, 110.4 nA at ss
-  (spread < 0.001 %); before the twin, one stage: 27.1 / 139.8 nA tt, 12.7 / 97.8 nA ss.
+- DC (pex_sim): both input rows at MCML levels; Y must be within vol_max_v of VGND or
+  voh_drop_max_v of VDD, as the Verilog model asks; the cell's supply current at most
+  i_static_max_a in either row, its spread (max - min) / mean over the rows at most
+  i_supply_spread_max_rel and its mean within i_supply_window_a. Measured (extracted, crs_bias):
+  166.9 nA in both rows at tt, 110.4 nA at ss (spread < 0.001 %); before the twin, one stage:
+  27.1 / 139.8 nA tt, 12.7 / 97.8 nA ss.
 - delay: A/A_N toggled with 2 ns ramps into 5 fF and 50 fF on Y; rise and fall each within the
-  stated limit of the corner.
+  stated limit of the corner (delay_max_s).
+The limits named are the cell's table in the specification, spec/crtail.toml [cells.crs_d2c].
 """
 from verify import xbench
 
 INPUTS = [("A", "A_N")]
 OUTPUTS = [("Y",)]
 BENCHES = ("delay",)
-
-LIMITS = {
-    "vol_max_v": 0.05,                      # Y low level, V
-    "voh_min_v": lambda vdd: vdd - 0.05,    # Y high level, V
-    "i_static_max_a": 0.2e-6,               # supply current, either row (measured 167 nA tt, 110 nA ss)
-    "i_supply_spread_max": 0.05,            # (max - min) / mean of the supply current over the rows
-    # mean supply current: the tt and ss measurements -20 % / +20 % (the tails' nominal, 2 x 300 nA, is
-    # not what this cell draws: a high output leaves its tail little V_DS too)
-    "i_supply_window_a": (0.088e-6, 0.2e-6),
-    "delay_max_s": {"tt": {"5fF": 100e-9, "50fF": 300e-9},
-                    "ss": {"5fF": 150e-9, "50fF": 400e-9}},
-}
 
 
 def pex_sim(cell, pex, work, *, bias=None):

@@ -3,7 +3,6 @@ from verify.dmux_bench import pex_sim  # noqa: F401  (precharge/evaluate cycles 
 
 INPUTS = [("CK", "CK_N"), ("S", "S_N"), ("A", "A_N"), ("B", "B_N")]
 OUTPUTS = [("Y", "Y_N")]
-# charge per precharge/evaluate cycle, (max - min) / mean over the 16 data rows: at most 1 %, the library's
-# constant-current bound (measured on crs_bias, extracted: 0.24 % tt, 0.25 % ss)
-Q_SPREAD_MAX = 0.01
+# limits (precharge level and match, the charge per cycle's spread over the data, the stated swing):
+# spec/crtail.toml [cells.crs_dmux2tt]
 REPLICA = ["MA1"]  # replica chain: a pair device, then the tail

@@ -4,12 +4,24 @@ Constant-current, dual-rail MOS current-mode logic (MCML) standard cells for
 SkyWater SKY130 (`sky130A`) at 0.5 V, for a key-dependent lookup whose supply
 current does not follow the data.
 
-## Set-up and use (a fresh Debian 13 machine with Magic, netgen, ngspice, KLayout, OpenROAD on PATH and the kit in `$PDK_ROOT`)
+## Set-up and use
+
+Set-up: a fresh Debian 13 machine with these tools on PATH: Magic (`magic`, 8.3.629), netgen
+(`netgen`, 1.5.321), ngspice (`ngspice`, 45), KLayout (`klayout`, 0.30.8), OpenROAD (`openroad`,
+26Q2), OpenSTA (`sta`, 3.1.0), Yosys (`yosys`, 0.69) and Icarus Verilog (`iverilog`, `vvp`, 13.0);
+the SkyWater kit `sky130A` in `$PDK_ROOT` (`$PDK_ROOT/sky130A`); and, for the routed block
+(`make block`, `make test`), the OpenROAD flow scripts' sky130hd platform in
+`$FLOW_HOME/platforms/sky130hd` (`$FLOW_HOME` defaults to `/opt/orfs/flow`; the block reads its
+routing tracks, `make_tracks.tcl`, and its `sky130hd.lyt` / `sky130hd.lyp` layer maps).
 
     make          # venv + Python packages, rebuild and sign off every cell, summary table
     make test     # the test suite: every cell's sign-off, the damage tests, the rule-table check
 
-`.ci/run` runs `make test`, then prints `reports/unmet.md`. One cell: `make cell CELL=crs_buf_x1`.
+`.ci/run` installs the Debian packages the run uses (`apt-get update && apt-get install -y make git
+ca-certificates`), checks every preinstalled tool, the kit and the platform with one line for each
+thing missing (`verify/preflight.py`), runs `make test` (the venv and requirements.txt into `.venv`),
+then prints `reports/unmet.md`. It is run from a clean clone with `HOME` an empty folder:
+`HOME=$(mktemp -d) bash .ci/run` (nothing is read from or written to HOME). One cell: `make cell CELL=crs_buf_x1`.
 `make` and `make cell` run `python -m flow` (folder `flow/`: sign-off of every cell in
 parallel with a progress line per check, summary, reports, LEF, characterisation,
 Verilog, datasheets). Outputs go under `build/` (never committed): `build/gds/<cell>.gds`,
@@ -18,10 +30,32 @@ extracted crs_bias and crs_buf_x1 every bench is biased by). A missing tool, an 
 wrong `$PDK_ROOT` or an unknown cell name stops with one line saying what to fix.
 Times: see "Run times" at the end.
 
-**No release is cut while `reports/unmet.md` holds a row.** It is the one list of
-figures the project states and does not yet meet (figure, target, measured, corner);
-a check whose figure is not met passes only if its row is there, and fails if a listed
-figure is met (the row must go). Nothing else is skipped, xfailed or waived.
+**The specification: `spec/crtail.toml`.** One file states every limit the library holds
+itself to, each with a one-line reason: per-cell swing, static-current spread and windows,
+delay limits and minimum supply (`[cells.<cell>]`), the checks' bounds (`[checks]`: residual,
+row, slice, Liberty re-simulation), Monte Carlo samples and margin (`[mc]`), the SDC values,
+derates, corner <-> RC-extraction pairs and each Liberty's max_transition / max_capacitance
+policy (`[timing]`), the block's zero counts (`[block]`), the study's targets (`[study]`), the
+cells' area targets (`[area]`) and CI's time (`[ci]`). Every check reads its limit from there
+(`spec.value("checks.i_spread_max_rel")`); `tests/test_spec_literals.py` fails on a limit
+literal left in a check, `tests/test_spec.py` compares the SDC files and writers, derates,
+Liberty limits and RC pairs in use with it.
+
+**Runs repeat exactly.** No run or verdict has a wall-clock limit (ngspice transients end by
+their step count and iteration limits, OpenROAD's detailed route by its iteration count);
+every draw has a committed seed (`tests/cases/mc_plan.txt`, `tests/cases/resim_points.txt`, the
+slice tests' tables); the Monte Carlo splits `mc.samples` into sessions of
+`mc.samples_per_session`, so every machine draws the same samples whatever its core count;
+every ngspice session runs one thread (`spice/run.py`); pytest workers write `build/` only
+through locked or per-cell writers. `tests/test_repeatable.py` checks all of this.
+
+**No release is cut while `reports/unmet.md` holds a row.** It is the one list of what the
+specification states and the library does not yet meet or has not built (figure, target,
+measured, corner): every figure not met, and every cell, corner, feature and fault not built.
+Every row is judged by a test that fails when the figure is met or the item exists (the row
+must go) and when a figure falls short without a row (`tests/test_unmet_judged.py`, and the
+checks it names). Nothing else is skipped, xfailed or waived. Project files cite the reference
+papers by title and section, and name no kit but sky130 (`tests/test_words.py`).
 
 Python packages (requirements.txt): numpy, scipy, pytest, pytest-xdist, jinja2,
 liberty-parser, klayout, gdstk, matplotlib (the study's PNG) — all from PyPI, installed into `.venv`.
@@ -43,7 +77,12 @@ at both ends, the input pair below, the tail above, VBP/VBN met2 tracks across.*
 - **Pins**: signal pins are li1 shapes covering a point of the kit's li1 grid
   (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j) whose met1 access pad clears the rails.
 - **Wells**: each MCML output's pfet loads sit in an n-well of their own with the
-  bulk tied to the drain (the load style that holds at 0.5 V, ../shared/FEASIBILITY.md),
+  bulk tied to the drain (the load style that holds at 0.5 V, measured pre-layout: a load with its
+  gate at 0 V and its bulk on VPWR runs below threshold, saturates by V_SD ~0.1 V and acts as a
+  current source, swing 16-23 mV at tt; gate at the replica's VBP with the bulk on VPWR passes
+  the nominal corners at a gain of 1.6-1.8 but leaves 13-20 % of tt_mm mismatch samples at 1 uA
+  under 100 mV of margin, some with the wrong output; with the bulk on its drain the gain is
+  2.0-3.5, the swing 0.199 V at tt, ss and ff, and 30 of 30 samples pass at 1 uA, worst margin 136 mV),
   kept nwell.2a + 0.19 um from the cell ends because hd neighbours' VPWR n-well
   overhangs the boundary by 0.19 um. `crs_tapdh` and the fillers carry an
   hd-compatible VPWR n-well band; implants either reach a cell edge or keep their
@@ -53,12 +92,13 @@ at both ends, the input pair below, the tail above, VBP/VBN met2 tracks across.*
 
 ## Flow and folders
 
-rules -> sizer -> netlist (CDL) -> layout -> verify (DRC, LVS, extracted benches, row) -> views (LEF, Liberty, Verilog, datasheets) -> tiler (substitution slice macro)
+spec -> rules -> sizer -> netlist (CDL) -> layout -> verify (DRC, LVS, extracted benches, row) -> views (LEF, Liberty, Verilog, datasheets) -> tiler (substitution slice macro)
 
-Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, verify, views, tiler, flow (`tests/test_imports.py` checks the folder order and that no module imports another's underscore names).
+Imports run one way: spec, rules, sizer, spice, netlist, layout, cells, testbench, verify, views, tiler, flow (`tests/test_imports.py` checks the folder order and that no module imports another's underscore names).
 
 | folder | what |
 |---|---|
+| `spec/crtail.toml` | the specification: every stated limit with its reason (`spec.value()`), read by every check |
 | `rules/sky130A.csv` | rule table: name, layers, value, kit deck file and line (`tests/test_rules.py` re-reads each cited line) |
 | `sizer/` | `cells.csv`, `devices.csv`: the only source of device sizes; README says how they were chosen |
 | `spice/` | ngspice runner (one thread per session), the kit's model library, SPICE netlist reading, machine-wide memory slots for the large (slice) sessions (`slots.py`): the bottom of the flow |
@@ -69,7 +109,7 @@ Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, ver
 | `verify/` | Magic DRC and extraction, KLayout DRC, netgen LVS (with the failure's cause), extracted ngspice benches, kit XOR, harnesses, per-cell sign-off checks (`signoff.py`), the abutted row (`row.py`, `row_bench.py`), the library's bias netlists (`library.py`) |
 | `views/` | LEF, characterisation and Liberty, Verilog with specify, datasheets, pin access as a router sees the LEF (`pin_access.py`) |
 | `tiler/` | the substitution slice: truth table (`table.py`), netlist and CDL from the table (`netlist.py`), floorplan and GDS (`layout.py`), met3/met4 grid router (`route.py`), extracted bench (`bench.py`), macro LEF/Liberty and the OpenROAD/OpenSTA checks (`views.py`), `make slice` (`signoff.py`, `__main__.py`) |
-| `study/` | the current-signature study (`make study`): signature sessions, metrics, eq. 26, kit comparison, per-event supply charge (`event_charge.py`) |
+| `study/` | the current-signature study (`make study`): signature sessions, metrics, the mux delay model (eq. 26 of Low-Voltage MOS Current Mode Logic Multiplexer), kit comparison, per-event supply charge (`event_charge.py`) |
 | `block/` | the routed block (`make block`): block netlist, OpenROAD flow (`flow.tcl`), power/overlap check, merge, LVS schematic, STA, sign-off |
 | `flow/` | what `make` runs: every cell's sign-off in parallel with progress, then the views and reports |
 | `tests/` | pytest; `tests/cases/` inputs we write, `tests/fixtures/` taken from elsewhere |
@@ -83,7 +123,7 @@ Imports run one way: rules, sizer, spice, netlist, layout, cells, testbench, ver
 | crs_tapdh, crs_fill_1/2, crs_decap | physical: taps, fillers, VPWR-VGND decoupling |
 | crs_buf_x1 | MCML buffer, I_SS 0.3 uA |
 | crs_mux2tt_x1/x2 | triple-tail 2:1 mux (Low-Voltage MOS Current Mode Logic Multiplexer, Fig. 2), tails I_SS/2, select devices N = 16 x pair (the off pair's eq. 5a residual, 1/(1+N), moves the output high level with the data: 6-7 mV at N = 16) |
-| crs_mux2t_x1/x2 | series-gated 2:1 mux (Fig. 1), one tail; select and pair devices at the reference pair's width (nf 4 / 8) so the 3-high stack draws its current from the shared VBN |
+| crs_mux2t_x1/x2 | series-gated 2:1 mux (the same paper's Fig. 1), one tail; select and pair devices at the reference pair's width (nf 4 / 8) so the 3-high stack draws its current from the shared VBN |
 | crs_buf_x2, crs_and2_x1/x2 | MCML buffer x2; MCML AND, balanced: B steers the tail to the A pair (Y = A) or to a second A pair whose drains both go to Y, so both branches are the same 3-high stack and the supply current does not follow B |
 | crs_xor2_x1 | MCML XOR (series-gated: B steers the tail to one of two A pairs of opposite polarity; the second gate pad of A and of A_N joined on met2) |
 | crs_latch_x1 | triple-tail MCML D latch, transparent while CK = 1: track pair on TA, cross-coupled hold pair on TB, CK_N select devices N = 32, CK N = 16 (static current within 1 % in every state) |
@@ -168,9 +208,11 @@ Power using Current Mode Logic Technology, Sec. II);
   multiply), nothing else ideal on VBN/VBP (`tests/test_bench_bias.py` reads every
   bench's deck). The old ideal replica survives only as a comparison in `verify/mux_sim.py`.
 - ngspice on the extracted netlist with parasitic C at tt and ss, 0.5 V, every input
-  row: output sign right, swing at least the stated swing (sizer table), the cell's own
-  static VPWR current in every state with spread (max-min)/mean at most 1 % (MCML cells,
-  crs_c2d) or 5 % (crs_d2c), and its mean inside a stated window (a dead or doubled tail fails).
+  row: output sign right, swing at least the stated swing (spec `cells.<cell>.swing_min_v`), the
+  cell's own static VPWR current in every state with spread (max-min)/mean at most
+  `checks.i_spread_max_rel` (1 %, MCML cells) or the cell's `i_supply_spread_max_rel` (crs_c2d 1 %,
+  crs_d2c 5 %), and its mean inside `checks.i_window_rel` of nominal or the cell's
+  `i_supply_window_a` (a dead or doubled tail fails).
 - The abutted row `crs_tapdh | crs_bias | crs_c2d | crs_buf_x1 | crs_mux2tt_x1 | crs_and2_x1 |
   crs_xor2_x1 | crs_d2c | crs_tapdh` (`verify/row.py`, `tests/test_row.py`, `reports/row.md`):
   Magic and KLayout DRC in N, FN and stacked rows, netgen LVS against a CDL composed of the
@@ -182,11 +224,11 @@ Power using Current Mode Logic Technology, Sec. II);
   no copy; the number of comparisons is reported and must be > 0.
 - MCML cells also run extracted benches (`verify/mcml_bench.py`, chosen in
   `cells/<cell>/bench.py`): delay and energy into 5 and 50 fF at tt and ss, the
-  triple-tail's off-pair residual against eq. 5a (within 10 %), minimum supply
-  (simulated, beside eqs. 1 and 2; must be at most the cell's `vdd_min_v` in
-  sizer/cells.csv), 30 Monte Carlo samples at tt_mm (bias cell mismatched too, every
-  draw distinct); every delay at most the cell's stated `DELAY_MAX` and the 50 fF delay
-  above the 5 fF one on every arc.
+  triple-tail's off-pair residual against eq. 5a of Low-Voltage MOS Current Mode Logic
+  Multiplexer (within 10 %), minimum supply (simulated, beside that paper's eqs. 1 and 2;
+  must be at most the cell's `vdd_min_v` in spec/crtail.toml), `mc.samples` (30) Monte Carlo
+  samples at tt_mm (bias cell mismatched too, every draw distinct); every delay at most the
+  cell's `delay_max_s` (spec/crtail.toml) and the 50 fF delay above the 5 fF one on every arc.
 - Clocked and non-MCML cells bring their own extracted bench (`pex_sim` in `cells/<cell>/bench.py`):
   the latch (`verify/latch_bench.py`: transparent and hold phases, D/CK -> Q, setup time, a
   held value kept 1.8 us with D toggling, tt and ss), the precharged mux
@@ -226,10 +268,11 @@ is either the whole output or absent.
   (60 leaves, 15 row, 2 upper, 4 output) = 7,900 um2 (23 % of the macro) and 2-3 buffer stages
   before the muxes (X0 -> Y is the slowest path, X3 -> Y the fastest).
 - **Outputs**: Y0..Y3 and Y0_N..Y3_N from one crs_buf_x1 per tree: inside the tree a mux's inputs
-  swing only 0.15-0.17 V (the off pairs' residual, eq. 5a, moves the high level with the data a
-  mux does not select), and the buffer restores crs_buf_x1's stated 0.18 V. No single-rail
-  Yc outputs are offered: crs_d2c's own current is constant (twin stage), but a CMOS output's
-  switching current follows the data; a user who needs one adds crs_d2c outside the macro.
+  swing only 0.15-0.17 V (the off pairs' residual, Low-Voltage MOS Current Mode Logic Multiplexer
+  eq. 5a, moves the high level with the data a mux does not select), and the buffer restores
+  crs_buf_x1's stated 0.18 V. No single-rail Yc outputs are offered: crs_d2c's own current is
+  constant (twin stage), but a CMOS output's switching current follows the data; a user who needs
+  one adds crs_d2c outside the macro.
 - **Bias**: ceil(145 tail units / 32) = 5 crs_bias cells on one VBN/VBP; the macro's I_REF pin is
   the VBN net and takes 5 x 300 nA = 1.5 uA.
 - **Layout** (`tiler/layout.py`): 16 rows of the crs_dh template, all R0 (neighbours share a
@@ -282,9 +325,11 @@ inputs, buffers, both muxes and their x2, and2, xor2, latch, precharged mux, crs
 and2/or2 with hd inverters and a conb_1 tie, the physical cells) on one crs_bias (the tiler's
 gates-per-bias rule), I_REF a block pin on the VBN net. `block/flow.tcl` (OpenROAD):
 `initialize_floorplan -site unithd -additional_sites crs_dh`, core height a multiple of 5.44 um;
-the crs_dh rows removed around pdngen and put back (RECIPES.md), met1 followpins, met4/met5
-straps; placement with one free site beside hd and physical cells; hd taps by a post-placement
-pass (an hd tap beside every run of n-well cells that has none within 14 um; again after fill);
+the crs_dh rows removed around pdngen and put back (with double-height rows present, pdngen draws
+the met1 rails as if they were single rows, VPWR followpins across VGND pins, and detailed_route
+still reports no violation), met1 followpins, met4/met5 straps; placement with one free site beside
+hd and physical cells; hd taps by a post-placement pass (an hd tap beside every run of n-well cells
+that has none within 14 um; again after fill);
 global and detailed routing; fill. Sign-off (`block/signoff.py`, figures in `build/block/report.json`):
 detailed-route violations, `check_power_grid` on VPWR and VGND, a geometric check that no VPWR
 shape overlaps a VGND pin or shape and vice versa (`block/pgcheck.py`; damage: without the rows
@@ -325,10 +370,11 @@ all 256 ordered input pairs (a de Bruijn sequence, `study/sequence.py`) at the c
 operating period, about twice its worst delay, and checks every output every cycle and the
 period rule (`study/bench.py`). Figures (`study/metrics.py`): energy per transition over one
 cycle, NED, NSD, the part above the static floor, and a fixed-vs-random Welch t-test (TVLA) on
-noisy copies of the sampled current. `make study` also runs the mismatch Monte Carlo (30 draws
-at tt_mm over the 16-transition Gray walk), the fit of equation 26 (`study/eq26.py`,
-`tests/test_study_eq26.py`) and the kit comparison (yosys/abc into sky130_fd_sc_hd,
-`study/kit.py`, `tests/test_study_kit.py`). Measured figures: `reports/study.md`.
+noisy copies of the sampled current. `make study` also runs the mismatch Monte Carlo (30 draws at
+tt_mm over the 16-transition Gray walk), the fit of the delay model of Low-Voltage MOS Current Mode
+Logic Multiplexer, Sec. 3, eq. 26 (`study/eq26.py`, `tests/test_study_eq26.py`) and the kit
+comparison (yosys/abc into sky130_fd_sc_hd, `study/kit.py`, `tests/test_study_kit.py`). Measured
+figures: `reports/study.md`.
 
 Not done: the acceptance — crtail's NED and NSD below every other circuit's — is met against the
 mux2_1 trees (22-88x lower) but not against WDDL (1.5-1.8x higher: crtail's per-cycle energy
@@ -343,7 +389,7 @@ Measured on this project's machines (`taskset -c 0,1` pins a run to 2 cores):
 
 | what | 2 cores | 8 cores |
 |---|---|---|
-| `bash .ci/run` (`make test`, 400 tests, fresh clone beside a copy of ../shared, with the venv install) | 89.0 min (403 passed; `taskset -c 0,1`, fresh clone with the venv install, `HOME` an empty folder; 173 min of CPU. An earlier state: 51.3 min, 100.9 min of CPU) | 36.1 min (403 passed, `HOME` an empty folder; 195 min of CPU; 25.2 min with the 400 of an earlier state) |
+| `bash .ci/run` (`make test`, 400 tests, fresh clone, with the venv install) | 89.0 min (403 passed; `taskset -c 0,1`, fresh clone with the venv install, `HOME` an empty folder; 173 min of CPU. An earlier state: 51.3 min, 100.9 min of CPU) | 36.1 min (403 passed, `HOME` an empty folder; 195 min of CPU; 25.2 min with the 400 of an earlier state) |
 | `make slice TABLE=<one table>` (build, DRC, LVS, extraction, tt and ss benches, views, both pictures) | 3.6 min (GIFT, idle machine, `taskset -c 0,1`; extraction 60 s, the two corners' benches 136 s) | 3.5 min (three slices at once on 6 cores) |
 | `make study` (PRESENT: 8 signature sessions, 30 MC draws, eq. 26, kit) | - | 56 min on 6 cores (WDDL sessions 27 and 35 min, MC 21 min) |
 | `make block` (every leaf cell: place, route, fill, pgcheck, merge, Magic + KLayout DRC, extraction, LVS, STA) | 1.0 min (`taskset -c 6,7`; detailed routing 16 s) | - |

@@ -4,10 +4,10 @@ Ours: extracted (Magic, C), 0.5 V, tt, replica bias; inputs ideal differential 2
 
 | cell | VDD | S->Y 5 fF (ns) | S->Y 50 fF (ns) | A->Y 5 fF (ns) | A->Y 50 fF (ns) | supply I (nA) | energy/op at 5 fF (fJ) | max data-dependent charge (fC) | worst swing tt/ss (V) | VDD min (V) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| crs_mux2tt_x1 | 0.5 | 22.2 | 68.2 | 23.3 | 71.1 | 315 | 3.67 (PDP) | 0.307 | 0.180/0.203 | 0.42 (0.42 current-mode; paper eq. 2: 0.404) | 380.4 |
-| crs_mux2tt_x2 | 0.5 | 18.5 | 41.7 | 19.9 | 43.7 | 630 | 6.27 (PDP) | 0.439 | 0.180/0.203 | 0.42 (0.42 current-mode; paper eq. 2: 0.404) | 708.2 |
-| crs_mux2t_x1 | 0.5 | 34.7 | 60.0 | 20.1 | 45.0 | 278 | 4.82 (PDP) | 0.458 | 0.203/0.204 | 0.38 (0.46 current-mode; paper eq. 1: 0.331) | 162.7 |
-| crs_mux2t_x2 | 0.5 | 32.0 | 44.8 | 18.2 | 30.6 | 555 | 8.89 (PDP) | 0.832 | 0.203/0.204 | 0.38 (0.46 current-mode; paper eq. 1: 0.331) | 282.8 |
+| crs_mux2tt_x1 | 0.5 | 22.2 | 68.2 | 23.3 | 71.1 | 315 | 3.67 (PDP) | 0.307 | 0.180/0.203 | 0.42 (0.42 current-mode; Low-Voltage MOS Current Mode Logic Multiplexer, eq. 2: 0.404) | 380.4 |
+| crs_mux2tt_x2 | 0.5 | 18.5 | 41.7 | 19.9 | 43.7 | 630 | 6.27 (PDP) | 0.439 | 0.180/0.203 | 0.42 (0.42 current-mode; Low-Voltage MOS Current Mode Logic Multiplexer, eq. 2: 0.404) | 708.2 |
+| crs_mux2t_x1 | 0.5 | 34.7 | 60.0 | 20.1 | 45.0 | 278 | 4.82 (PDP) | 0.458 | 0.203/0.204 | 0.38 (0.46 current-mode; Low-Voltage MOS Current Mode Logic Multiplexer, eq. 1: 0.331) | 162.7 |
+| crs_mux2t_x2 | 0.5 | 32.0 | 44.8 | 18.2 | 30.6 | 555 | 8.89 (PDP) | 0.832 | 0.203/0.204 | 0.38 (0.46 current-mode; Low-Voltage MOS Current Mode Logic Multiplexer, eq. 1: 0.331) | 282.8 |
 | sky130_fd_sc_hd__mux2_1 | 0.5 | 2381.3 | 8647.7 | 2116.1 | 8057.0 | 0.0026 (leakage) | 1.19 | 3.86 | rail to rail | - | 11.3 (one hd row) |
 | sky130_fd_sc_hd__mux2_1 | 1.8 | 0.2 | 0.5 | 0.2 | 0.4 | 0.0145 (leakage) | 18.34 | 15.79 | rail to rail | - | 11.3 (one hd row) |
 

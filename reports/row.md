@@ -33,4 +33,4 @@ LVS (netgen, extracted N row vs composed CDL): Circuits match uniquely. pins mat
 swing: min over the states of |Y - Y_N| (the right sign in every state is dc_logic); spread: (max - min) / mean of the cell's own VPWR current over the states; vs Liberty: row / (leakage_power / VDD) - 1 in the Liberty `when` state furthest off (bound +-5.00 %); crs_bias: its own current plus I_REF against its cell_leakage_power (without I_REF: tt 48.12 %, ss 49.79 %).
 Transient (states held 2 us, 01111 -> 11111 -> 11110 -> 11100 -> 11000 -> 10000 -> 00000): settled right and in swing in every window: tt yes (slowest 284 ns), ss yes (slowest 364 ns).
 
-signoff_row run time: 60 s (Magic/KLayout DRC and LVS on two threads beside the two ngspice sessions, tt and ss).
+signoff_row run time: 46 s (Magic/KLayout DRC and LVS on two threads beside the two ngspice sessions, tt and ss).

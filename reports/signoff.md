@@ -100,4 +100,4 @@ Extracted cell on the extracted crs_bias (only I_REF ideal, 31 more gates on VBN
   - extracted, tt, VDD 0.5 V: worst swing 0.2035 V (stated 0.18 V), VBN 0.428 V, VBP 0.084 V, cell supply current 277 nA (I_SS ref 300 nA)
   - extracted, ss, VDD 0.5 V: worst swing 0.2042 V (stated 0.18 V), VBN 0.457 V, VBP 0.028 V, cell supply current 245 nA (I_SS ref 300 nA)
 
-Sign-off of 20 cells took 506 s with 8 parallel jobs.
+Sign-off of 20 cells took 353 s with 8 parallel jobs.

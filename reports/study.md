@@ -33,7 +33,7 @@ crtail over each other circuit (below 1: crtail's figure is lower):
 
 Mismatch (crtail, tt_mm, 30 samples, distinct draws 30, over the 16-transition Gray walk at the tt period 1160 ns): NED median 0.01658, worst 0.02166; NSD median 0.005448, worst 0.007056; outputs right in every sample: True.
 
-Delay model, equation 26 (000_5c63abc952ea6d89.txt), fitted to the extracted crs_mux2tt_x1 at tt: a = 4.217e-10, b = 4.274e-22, c = 2.161e-14; error max 28.9 %, RMS 12.6 % (details in study.json).
+Delay model, equation 26 (Low-Voltage MOS Current Mode Logic Multiplexer, Sec. 3), fitted to the extracted crs_mux2tt_x1 at tt: a = 4.217e-10, b = 4.274e-22, c = 2.161e-14; error max 28.9 %, RMS 12.6 % (details in study.json).
 
 ```
 eq. 26 for crs_mux2tt_x1 (tt, 25 C): 30 points, 15.4 s

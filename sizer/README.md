@@ -1,7 +1,8 @@
 # Sizer tables
 
-`cells.csv` (one row a cell: pins in CDL order, stated swing, reference tail
-current I_SS, supply) and `devices.csv` (one row a device: terminals, model,
+`cells.csv` (one row a cell: pins in CDL order, reference tail current I_SS,
+supply, pin directions; a cell's stated swing and minimum supply are the
+specification's, spec/crtail.toml `[cells.<cell>]`) and `devices.csv` (one row a device: terminals, model,
 W per finger, L, fingers nf, multiplier m) are the only source of device sizes.
 `netlist/cdl.py` writes each cell's CDL from them; layout scripts read W, L, nf
 and m from them and nothing else.
@@ -13,7 +14,7 @@ the rest USE SIGNAL. The LEF, the Liberty and the Verilog models all take their
 directions from it (crs_bias: `VBN:inout VBP:output`, the reference current I_REF
 enters on VBN; every other cell's VBN / VBP are bias inputs).
 
-## crs_buf_x1 (issue 2): how the sizes were chosen
+## crs_buf_x1: how the sizes were chosen
 
 Pre-layout ngspice sweeps (27 C, 0.5 V, the bench of `verify/pexsim.py`:
 VBN from I_SS into a copy of the tail, VBP from a replica half-circuit held at
@@ -30,9 +31,11 @@ Findings that set them:
 - I_SS = 0.3 uA, not 1 uA. Every device scales with I_SS; the loads dominate
   (pfet_01v8 at |Vgs| <= 0.5 V gives ~25 nA per um at VBP >= 0 V at ss), so
   1 uA would need ~40 um of load width per output and a cell of ~50 um.
-  ../shared/FEASIBILITY.md gives 0.3-1 uA as the working range (mismatch still
-  passes at 0.1 uA); delay gains little above 0.3 uA (pre-layout 16 ns at
-  0.3 uA vs 13 ns at 1 uA into 5 fF). x2 cells carry 2 x I_SS.
+  Pre-layout measurements (bulk-on-drain loads, replica VBP, ideal bias) put the
+  working range at 0.3-1 uA per gate: below ~100 nA mismatch wins (at 100 nA the
+  worst tt_mm margin of 30 samples is 91 mV, at 10 nA samples fail), above ~1 uA no
+  speed is gained because the devices' capacitance grows with I_SS; delay gains
+  little above 0.3 uA (pre-layout 16 ns at 0.3 uA vs 13 ns at 1 uA into 5 fF). x2 cells carry 2 x I_SS.
 - A replica of the whole half-circuit (load + on-pair device + tail) sets VBP,
   so the swing tracks the tail's real current: 0.199 V at tt and ss with a
   tail of L = 1. A load-only replica (fixed I_SS) needs a tail of L >= 3 to
@@ -50,7 +53,7 @@ Findings that set them:
 | pair 4 x (2.0/0.35), tail 4 x (1.4/1) (chosen) | 2.89 | 2.40 |
 | pair 4 x (2.0/0.5), tail 4 x (1.4/1) | 2.96 | 2.52 |
 
-## crs_wddl_and2, crs_wddl_or2 (issue 4): the CMOS WDDL rival
+## crs_wddl_and2, crs_wddl_or2: the CMOS WDDL rival
 
 Static CMOS gates (NAND2/NOR2 + inverter per rail, layout/wddl.py), 0.5 V, one
 finger each, L = 0.15 um (minimum):
@@ -64,7 +67,7 @@ Off currents at 0.5 V: nfet_01v8_lvt 1.1 pA/um, pfet_01v8 11 pA/um (tt). Pre-lay
 5 fF: evaluation 94 ns (tt), 435 ns (ss) with W_p = 0.75; extracted figures are in
 lib/datasheet/crs_wddl_*.md.
 
-## One bias for every stack, constant current (issue 9)
+## One bias for every stack, constant current
 
 Measured on the library's own bias (the Magic-extracted crs_bias fed by I_REF = 300 nA,
 its tracks loaded by 31 more crs_buf_x1 gates: testbench/bias.py), extracted cells, 0.5 V.
@@ -113,14 +116,15 @@ always high and the other low, so the supply current is I_high + I_low in both s
 166.9 nA tt, 110.4 nA ss, spread < 0.001 % (bound 5 %). Its layout is the first stage's
 copied one stage width to the right, so both see the same parasitics.
 
-## Triple-tail select width: the off pair's residual (issue 9, item 3)
+## Triple-tail select width: the off pair's residual
 
-The deselected pair of a triple-tail cell carries eq. 5a's I_t/(1+N) (paper 000, line 70; N = select
-width / pair width at equal L, which `verify/mcml_bench.off_pair_residual` checks within 10 %). That
-current goes to the rail its own input picks, so when A != B it lands on the *high* rail and lowers it;
-every MCML gate's supply current follows its input high level (crs_and2 -19 %/20 mV at ss), so the
-mux's data leaks into the next gate's current. Measured (extracted mux on testbench.bias, `python -m
-verify.mux_sim --downstream MUX AND2`: a crs_and2_x1 whose A and B pairs are driven by two
+The deselected pair of a triple-tail cell carries I_t/(1+N) (Low-Voltage MOS Current Mode Logic
+Multiplexer, Sec. 3, eq. 5a; N = select width / pair width at equal L, which
+`verify/mcml_bench.off_pair_residual` checks within 10 %). That current goes to the rail its own
+input picks, so when A != B it lands on the *high* rail and lowers it; every MCML gate's supply
+current follows its input high level (crs_and2 -19 %/20 mV at ss), so the mux's data leaks into the
+next gate's current. Measured (extracted mux on testbench.bias, `python -m verify.mux_sim
+--downstream MUX AND2`: a crs_and2_x1 whose A and B pairs are driven by two
 crs_mux2tt_x1, S shared, 32 states; high-level range over both muxes and all states):
 
 | option (x1) | width (um) | mux high-level range tt / ss (mV) | and2 spread tt / ss | mux swing min tt / ss (V) |

@@ -43,7 +43,7 @@ Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_stat
 ## Minimum supply (tt)
 
 - simulated: all rows right with >= 0.1 V margin down to 0.29 V; current-mode (>= 80 % of the 0.5 V current) down to 0.41 V
-- paper, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.404 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
+- Low-Voltage MOS Current Mode Logic Multiplexer, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.404 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
 ## Mismatch
 

@@ -48,9 +48,9 @@ Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_stat
 ## Minimum supply (tt)
 
 - simulated: all rows right with >= 0.1 V margin down to 0.42 V; current-mode (>= 80 % of the 0.5 V current) down to 0.42 V
-- paper, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.404 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
+- Low-Voltage MOS Current Mode Logic Multiplexer, eq. 2 (triple-tail/one pair level): 2 V_BIAS - 2 V_T1 + V_T: 0.404 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
-## Off-pair residual (eq. 5a)
+## Off-pair residual (Low-Voltage MOS Current Mode Logic Multiplexer, eq. 5a)
 
 - tt: measured / (I_tail/(1+N)) = 0.912 .. 1.000 (N = 16)
 - ss: measured / (I_tail/(1+N)) = 0.904 .. 1.000 (N = 16)

@@ -45,7 +45,7 @@ Energy: pdp_j = VDD*I_static*t_pd(worst); q_event_c = integral(i_supply - I_stat
 ## Minimum supply (tt)
 
 - simulated: all rows right with >= 0.1 V margin down to 0.38 V; current-mode (>= 80 % of the 0.5 V current) down to 0.46 V
-- paper, eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T: 0.331 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
+- Low-Voltage MOS Current Mode Logic Multiplexer, eq. 1 (series-gated): 3 V_BIAS - 3 V_T1 + V_T: 0.331 V (V_BIAS 0.428 V simulated, V_T 0.501 / 0.551 V fitted)
 
 ## Mismatch
 
