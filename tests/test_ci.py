@@ -14,7 +14,8 @@ NOT_TOOLS = {"make", "git", "bash", "sh"}   # installed by .ci/run itself (apt) 
 
 
 def called_tools(texts: list[str]) -> set[str]:
-    """Names of the external programs the sources start (subprocess with a literal name, _tool("x"))."""
+    """Names of the external programs the sources start: a subprocess call with a literal program name,
+    or the study's tool lookup called with one."""
     return {a or b for t in texts for a, b in CALLED.findall(t)} - NOT_TOOLS
 
 
@@ -31,13 +32,16 @@ def test_ci_installs_packages_then_checks_tools_then_runs_the_readme_command():
 def test_preflight_checks_every_tool_the_project_calls():
     files = subprocess.run(["git", "ls-files", "*.py", "*.tcl"], cwd=ROOT, capture_output=True, text=True,
                            check=True).stdout.split()
-    called = called_tools([(ROOT / f).read_text() for f in files if (ROOT / f).exists()])
+    here = Path(__file__).resolve()
+    called = called_tools([(ROOT / f).read_text() for f in files if (ROOT / f).exists() and (ROOT / f).resolve() != here])
     missing = called - set(preflight.TOOLS)
     assert not missing, f"tools called but not checked by verify.preflight: {sorted(missing)}"
 
 
 def test_called_tools_finds_a_planted_call():
-    assert called_tools(['subprocess.run(["gnucap", "-b"])', 'x = _tool("netgen")']) == {"gnucap", "netgen"}
+    """Planted calls (this file is left out of the scan above, so its plants do not count there)."""
+    run, tool = "subprocess.run([", "_tool("
+    assert called_tools([run + '"gnucap", "-b"])', "x = " + tool + '"netgen")']) == {"gnucap", "netgen"}
 
 
 def test_preflight_names_a_missing_platform(monkeypatch, tmp_path):
