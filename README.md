@@ -389,14 +389,14 @@ Measured on this project's machines (`taskset -c 0,1` pins a run to 2 cores):
 
 | what | 2 cores | 8 cores |
 |---|---|---|
-| `bash .ci/run` (`make test`, 400 tests, fresh clone, with the venv install) | 89.0 min (403 passed; `taskset -c 0,1`, fresh clone with the venv install, `HOME` an empty folder; 173 min of CPU. An earlier state: 51.3 min, 100.9 min of CPU) | 36.1 min (403 passed, `HOME` an empty folder; 195 min of CPU; 25.2 min with the 400 of an earlier state) |
+| `bash .ci/run` (apt packages, tool check, `make test`: 464 tests, fresh clone, with the venv install, `HOME` an empty folder) | 72.8 min (464 passed; `taskset -c 0,1`; 143 min of CPU. Earlier states: 89.0 min with 403 tests, 51.3 min with 400) | 22.5 min (464 passed; 131 min of CPU) |
 | `make slice TABLE=<one table>` (build, DRC, LVS, extraction, tt and ss benches, views, both pictures) | 3.6 min (GIFT, idle machine, `taskset -c 0,1`; extraction 60 s, the two corners' benches 136 s) | 3.5 min (three slices at once on 6 cores) |
 | `make study` (PRESENT: 8 signature sessions, 30 MC draws, eq. 26, kit) | - | 56 min on 6 cores (WDDL sessions 27 and 35 min, MC 21 min) |
 | `make block` (every leaf cell: place, route, fill, pgcheck, merge, Magic + KLayout DRC, extraction, LVS, STA) | 1.0 min (`taskset -c 6,7`; detailed routing 16 s) | - |
 | `make` (sign-off of 20 cells, row, views; characterisation only where stale) | - | 5.2 min (8.4 min with 3 cells re-characterised) |
 | full characterisation (`python -m views.characterise --force`, 20 cells) | 77 min (before the cells ran on crs_bias) | 22 min (6 cores) |
 
-The project's CI target is under 60 minutes on 2 cores: not met, 89.0 min measured on a fresh clone (403 tests; 51.3 min with 400 tests and 60.3 min with 364 in earlier states; reports/unmet.md). The largest parts: the six slice sign-offs and three slice damage builds (~31 min of CPU), the every-pair abutment arrays (~7 min; Magic on the stacked array alone 4.5 min), the block (~2 min). `make test` never runs the full characterisation nor `make study`.
+The specification's CI limit is under 60 minutes on 2 cores (`ci.minutes_max_2_cores`): not met, 72.8 min measured on a fresh clone (464 tests; reports/ci.md, reports/unmet.md; 89.0 min with 403 tests and 51.3 min with 400 in earlier states). The largest parts: the six slice sign-offs and three slice damage builds (~31 min of CPU), the every-pair abutment arrays (~7 min; Magic on the stacked array alone 4.5 min), the block (~2 min). `make test` never runs the full characterisation nor `make study`.
 
 Memory: one ngspice session of an extracted slice holds ~1.4 GB. On 8 workers the suite could start
 15 of them at once (six slice sign-offs at two corners, three damage runs at one): ~21 GB of a 24 GB

@@ -7,5 +7,5 @@ compares the 2-core figure below with it and with reports/unmet.md.
 
 | machine | cores | minutes | CPU minutes | tests |
 |---|---|---|---|---|
-| 2 cores (`taskset -c 0,1`) | 2 | 89.0 | 173 | 403 passed |
-| 8 cores | 8 | 39.1 | 195 | 403 passed |
+| 2 cores (`taskset -c 0,1`) | 2 | 72.8 | 143 | 464 passed |
+| 8 cores | 8 | 22.5 | 131 | 464 passed |

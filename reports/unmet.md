@@ -27,7 +27,7 @@ checks named in the rows.
 | block: the slice macro in `make block` | `make block` instantiates the slice macro of one table from tests/cases beside every leaf cell | not built: `make block` (block/) holds every leaf cell only | - |
 | block: max_capacitance / max_transition at crtail pins (OpenSTA on the routed block) | 0 violations (spec block) | 7 max_capacitance + 3 max_slew (tt SPEF, the kit's nominal RC): the crs_buf_x1 and crs_c2d drivers of the S and CK nets (buf_s1/Y, buf_s2/Y, Y_N, c2d_ck/Y, Y_N), crs_wddl_and2/or2 Y | tt |
 | block: max_capacitance / max_transition at crtail pins (OpenSTA on the routed block) | 0 violations (spec block) | 11 max_capacitance + 5 max_slew (ss SPEF, the kit's maximum RC): as tt, plus crs_mux2tt_x1 Y/Y_N and crs_latch_x1 CK_N | ss |
-| CI: `bash .ci/run` on 2 cores | under 60 min (spec ci.minutes_max_2_cores) | 89.0 min, 173 min of CPU, 403 passed (reports/ci.md; 8 cores: 39.1 min) | - |
+| CI: `bash .ci/run` on 2 cores | under 60 min (spec ci.minutes_max_2_cores) | 72.8 min, 143 min of CPU, 464 passed (reports/ci.md; 8 cores: 22.5 min); the slice sign-offs and damage builds are the longest part | - |
 | corner: ff (fast-fast) sign-off and Liberty | every cell's acceptance benches and lib/crtail__ff_025C_0v50.lib, by `make corners` | not built: tt and ss only | ff |
 | corner: fs (fast n / slow p) sign-off and Liberty | every cell's acceptance benches and lib/crtail__fs_025C_0v50.lib, by `make corners` | not built: tt and ss only | fs |
 | corner: sf (slow n / fast p) sign-off and Liberty | every cell's acceptance benches and lib/crtail__sf_025C_0v50.lib, by `make corners` | not built: tt and ss only | sf |
