@@ -218,6 +218,11 @@ def drv_pins(out: str) -> dict[str, list[str]]:
     return {"max_slew": pat.findall(slew), "max_capacitance": pat.findall(cap)}
 
 
+def drv_summary(by: dict[str, list[str]]) -> str:
+    """'<max_slew count> / <max_capacitance count> [pins]' of a {check: [pin]} map (drv_pins)."""
+    return f"{len(by['max_slew'])} / {len(by['max_capacitance'])} {sorted(set(by['max_slew']) | set(by['max_capacitance']))}"
+
+
 def crtail_pins(pins: list[str], crtail_insts: set[str]) -> list[str]:
     """The pins (inst/pin) of crtail instances among `pins` (ports and the kit's hd cells left out)."""
     return sorted({p for p in pins if "/" in p and p.rsplit("/", 1)[0] in crtail_insts})
@@ -233,11 +238,8 @@ def sta(stage: Path, paths: dict, mode: str, corner: str, period: float, t0: flo
         bad = re.search(r"^(Error.*|\[ERROR.*|Warning: .*not found.*)$", out, re.M).group(1)
         raise Stop(f"sta: {bad} (log: {stage / f'sta_{corner}_{mode}.log'})")
     borrow = re.findall(r"actual time borrow\s+([\d.]+)", out)
-    by = drv_pins(out)
     return {"wns_ns": num("WNS"), "tns_ns": num("TNS"), "hold_wns_ns": num("WNS_MIN"),
-            "latch_borrow_ns": max((float(b) for b in borrow), default=0.0),
-            "drv_violations": {k: len(v) for k, v in by.items()},
-            "drv_pins": sorted({p for v in by.values() for p in v}), "drv_pins_by_check": by,
+            "latch_borrow_ns": max((float(b) for b in borrow), default=0.0), "drv_pins": drv_pins(out),
             "spef": Path(env["SPEF"]).name, "derate_early": float(env["DERATE_EARLY"]),
             "derate_late": float(env["DERATE_LATE"]),
             "disabled": re.findall(r"^@@DISABLED (\S+)", out, re.M),
@@ -512,7 +514,7 @@ def _flow(a, t0, paths, stage, merge, spice) -> dict:
     # max_slew / max_capacitance at crtail pins: reported against the spec's limits; a count over them is
     # a figure of reports/unmet.md (tests/test_block.py judges it), not a sign-off failure
     crtail = {i.name for i in ins if i.crtail}
-    rep["drv_crtail"] = {c: {k: crtail_pins(v, crtail) for k, v in rep["sta"][f"{c}_exclude"]["drv_pins_by_check"].items()}
+    rep["drv_crtail"] = {c: {k: crtail_pins(v, crtail) for k, v in rep["sta"][f"{c}_exclude"]["drv_pins"].items()}
                          for c in CORNERS}
     rep["drv_crtail_limits"] = {k: limit(f"{k}_violations_max") for k in ("max_slew", "max_capacitance")}
     log(t0, f"STA: WNS {rep['wns_ns']} ns (tt), {rep['wns_ns_ss']} ns (ss), period {a.period_ns} ns")
@@ -564,13 +566,11 @@ def report_md(r: dict) -> str:
                  ("latch time borrowed tt / ss (a slack of 0 at its D)",
                   f"{r['sta']['tt_exclude']['latch_borrow_ns']} / {r['sta']['ss_exclude']['latch_borrow_ns']} ns"),
                  ("hold WNS tt / ss", f"{r['sta']['tt_exclude']['hold_wns_ns']} / {r['sta']['ss_exclude']['hold_wns_ns']} ns"),
-                 *[(f"max slew / max capacitance violations {c}, all pins (pins)",
-                    f"{r['sta'][c + '_exclude']['drv_violations']} {r['sta'][c + '_exclude']['drv_pins']}")
+                 *[(f"max slew / max capacitance violations {c}, all pins (pins)", drv_summary(r["sta"][c + "_exclude"]["drv_pins"]))
                    for c in ("tt", "ss")],
                  *[(f"max slew / max capacitance violations {c} at crtail pins (limit "
                     f"{r['drv_crtail_limits']['max_slew']:g} / {r['drv_crtail_limits']['max_capacitance']:g})",
-                    f"{len(r['drv_crtail'][c]['max_slew'])} / {len(r['drv_crtail'][c]['max_capacitance'])} "
-                    f"{sorted(set(r['drv_crtail'][c]['max_slew']) | set(r['drv_crtail'][c]['max_capacitance']))}")
+                    drv_summary(r["drv_crtail"][c]))
                    for c in ("tt", "ss")]]
     L += [f"| {k} | {v} |" for k, v in rows]
     if r.get("drt_violation_pins"):

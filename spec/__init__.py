@@ -51,3 +51,20 @@ def value(key: str, path: Path = SPEC_FILE) -> Any:
 def cell(name: str, path: Path = SPEC_FILE) -> dict[str, Any]:
     """A cell's limits (the [cells.<name>] table; {} for a cell that states none)."""
     return dict(load(path).get("cells", {}).get(name, {}))
+
+
+def sdc_text(name: str, derate: str, *, inputs: str = "[all_inputs]", delayed_inputs: str | None = None,
+             path: Path = SPEC_FILE) -> str:
+    """The SDC of [timing.sdc.<name>] with the cell-delay derates of [timing.derate.<derate>]: one
+    virtual clock vclk, input delay on `delayed_inputs` (default: `inputs`), input transition on
+    `inputs`, output delay and load on every output (load_ff or load_pf: the units of the Liberty
+    read first). What every Python SDC writer emits (tests/test_spec.py compares them with the spec)."""
+    s, d = value(f"timing.sdc.{name}", path), value(f"timing.derate.{derate}", path)
+    load = s["load_ff"] if "load_ff" in s else s["load_pf"]
+    return (f"create_clock -name vclk -period {s['period_ns']:g}\n"
+            f"set_input_delay {s['input_delay_ns']:g} -clock vclk {delayed_inputs or inputs}\n"
+            f"set_input_transition {s['input_transition_ns']:g} {inputs}\n"
+            f"set_output_delay {s['output_delay_ns']:g} -clock vclk [all_outputs]\n"
+            f"set_load {load:g} [all_outputs]\n"
+            f"set_timing_derate -early -cell_delay {d['cell_early_factor']:g}\n"
+            f"set_timing_derate -late -cell_delay {d['cell_late_factor']:g}\n")

@@ -75,6 +75,7 @@ from pathlib import Path
 
 import numpy as np
 
+from spec import sdc_text
 from spec import value as spec_value
 from spice import kit_lib, parse_echo
 from testbench.bias import TEMP_C
@@ -92,13 +93,9 @@ POWER_PINS = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
 # the SDC of sta_1v8: spec/crtail.toml [timing.sdc.kit_1v8] (ns, pF: the kit Liberty's units), derates
 # [timing.derate.kit_1v8]
+STA_PERIOD_NS = spec_value("timing.sdc.kit_1v8.period_ns")            # one evaluation per period for report_power
 STA_SLEW_NS = spec_value("timing.sdc.kit_1v8.input_transition_ns")    # verify/kitref.py's 20 ps 1.8 V ramp
 STA_LOAD_PF = spec_value("timing.sdc.kit_1v8.load_pf")                # 5 fF on every output (the slice bench's load)
-STA_PERIOD_NS = spec_value("timing.sdc.kit_1v8.period_ns")            # one evaluation per period for report_power
-STA_INPUT_DELAY_NS = spec_value("timing.sdc.kit_1v8.input_delay_ns")
-STA_OUTPUT_DELAY_NS = spec_value("timing.sdc.kit_1v8.output_delay_ns")
-STA_DERATE_EARLY = spec_value("timing.derate.kit_1v8.cell_early_factor")
-STA_DERATE_LATE = spec_value("timing.derate.kit_1v8.cell_late_factor")
 STA_ACTIVITY = 0.5             # input toggles per evaluation (a random new input flips a bit with p = 0.5)
 
 VDD_V = 0.5
@@ -640,12 +637,7 @@ def to_spice(netlist: Path, out: Path, top: str | None = None) -> dict:
 
 def sta_script(netlist: Path, top: str, lib: Path, ins: list[str], outs: list[str]) -> str:
     L = [f"read_liberty {lib}", f"read_verilog {netlist}", f"link_design {top}",
-         f"create_clock -name vclk -period {STA_PERIOD_NS:g}",
-         f"set_input_delay {STA_INPUT_DELAY_NS:g} -clock vclk [all_inputs]",
-         f"set_output_delay {STA_OUTPUT_DELAY_NS:g} -clock vclk [all_outputs]",
-         f"set_input_transition {STA_SLEW_NS:g} [all_inputs]", f"set_load {STA_LOAD_PF:g} [all_outputs]",
-         f"set_timing_derate -early -cell_delay {STA_DERATE_EARLY:g}",
-         f"set_timing_derate -late -cell_delay {STA_DERATE_LATE:g}"]
+         *sdc_text("kit_1v8", "kit_1v8").splitlines()]
     for i in ins:
         for o in outs:
             L.append(f"foreach p [find_timing_paths -from [get_ports {{{i}}}] -to [get_ports {{{o}}}] "

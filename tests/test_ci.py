@@ -2,9 +2,9 @@
 from __future__ import annotations
 
 import re
-import subprocess
 from pathlib import Path
 
+from tests.tracked import project_files
 from verify import preflight
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,10 +30,8 @@ def test_ci_installs_packages_then_checks_tools_then_runs_the_readme_command():
 
 
 def test_preflight_checks_every_tool_the_project_calls():
-    files = subprocess.run(["git", "ls-files", "*.py", "*.tcl"], cwd=ROOT, capture_output=True, text=True,
-                           check=True).stdout.split()
     here = Path(__file__).resolve()
-    called = called_tools([(ROOT / f).read_text() for f in files if (ROOT / f).exists() and (ROOT / f).resolve() != here])
+    called = called_tools([f.read_text() for f in project_files() if f.suffix in (".py", ".tcl") and f != here])
     missing = called - set(preflight.TOOLS)
     assert not missing, f"tools called but not checked by verify.preflight: {sorted(missing)}"
 

@@ -27,6 +27,7 @@ from spec import value as spec_value
 from spice import run as spice_run
 from study import metrics
 from study import run as study_run
+from tests.tracked import project_files
 from verify import mcml_bench as mb
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,33 +92,30 @@ def test_netlists_do_not_depend_on_the_hash_seed():
 
 
 # ----------------------------------------------------------------------------- no seconds limits
+# Every pattern and planted line below is built from pieces, so this file holds none of the constructs
+# it looks for and is scanned like every other file.
+_TO, _TIMER, _SYS, _RAND = "time" + "out", "Tim" + "er", "System" + "Random", "Ran" + "dom"
 SECONDS_PATTERNS = [
-    (re.compile(r"\btimeout\s*[=:]"), "a timeout argument"),
-    (re.compile(r"TIMEOUT"), "a timeout constant"),
-    (re.compile(r"TimeoutExpired"), "a timeout handler"),
-    (re.compile(r"\bTimer\s*\("), "a timer"),
+    (re.compile(r"\b" + _TO + r"\s*[=:]"), "a " + _TO + " argument"),
+    (re.compile(_TO.upper()), "a " + _TO + " constant"),
+    (re.compile(_TO.capitalize() + "Expired"), "a " + _TO + " handler"),
+    (re.compile(r"\b" + _TIMER + r"\s*\("), "a timer"),
     (re.compile(r"time\.(time|monotonic|perf_counter)\(\)\s*-\s*[\w.]+\s*[<>]"), "elapsed seconds judged"),
     (re.compile(r"[<>]=?\s*time\.(time|monotonic|perf_counter)\(\)"), "elapsed seconds judged"),
-    (re.compile(r"\bdeadline\b", re.I), "a deadline"),
-    (re.compile(r"SystemRandom|os\.urandom|secrets\."), "a draw from the system's entropy"),
-    (re.compile(r"(seed\w*|Random|default_rng)\s*[=(]\s*(int\s*\(\s*)?time\."), "a seed from the clock"),
-    (re.compile(r"default_rng\(\s*\)|\bRandom\(\s*\)"), "an unseeded generator"),
-    (re.compile(r"^\s*timeout\s+\d|[;&|]\s*timeout\s+\d"), "the timeout command"),
-    (re.compile(r"^\s*after\s+\d+\s*$"), "a Tcl wait"),
+    (re.compile(r"\bdead" + r"line\b", re.I), "a dead" + "line"),
+    (re.compile(_SYS + r"|os\.ur" + r"andom|sec" + r"rets\."), "a draw from the system's entropy"),
+    (re.compile(r"(seed\w*|" + _RAND + r"|default_rng)\s*[=(]\s*(int\s*\(\s*)?time\."), "a seed from the clock"),
+    (re.compile(r"default_rng\(\s*\)|\b" + _RAND + r"\(\s*\)"), "an unseeded generator"),
+    (re.compile(r"^\s*" + _TO + r"\s+\d|[;&|]\s*" + _TO + r"\s+\d"), "the " + _TO + " command"),
+    (re.compile(r"^\s*af" + r"ter\s+\d+\s*$"), "a Tcl wait"),
 ]
 SCANNED = (".py", ".tcl", ".sh")
 
 
-def project_files(root: Path = ROOT) -> list[Path]:
-    """Python, Tcl and shell files, Makefiles and .ci/*: tracked ones and new ones git does not ignore."""
-    p = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=root,
-                       capture_output=True, text=True, stdin=subprocess.DEVNULL, check=True)
-    out = []
-    for rel in sorted(set(p.stdout.splitlines())):
-        f = root / rel
-        if f.is_file() and (f.suffix in SCANNED or f.name == "Makefile" or rel.startswith(".ci/")):
-            out.append(f)
-    return out
+def scanned_files(root: Path = ROOT) -> list[Path]:
+    """Python, Tcl and shell files, Makefiles and .ci/* of the repository (tests.tracked.project_files)."""
+    return [f for f in project_files(root)
+            if f.suffix in SCANNED or f.name == "Makefile" or f.relative_to(root).parts[0] == ".ci"]
 
 
 def seconds_limits(files, root: Path = ROOT) -> list[str]:
@@ -135,8 +133,8 @@ def seconds_limits(files, root: Path = ROOT) -> list[str]:
 
 
 def test_no_seconds_limit_or_clock_seed_in_the_project():
-    files = [f for f in project_files() if f != Path(__file__).resolve()]
-    assert len(files) > 50
+    files = scanned_files()
+    assert len(files) > 50 and Path(__file__).resolve() in files
     hits = seconds_limits(files)
     assert not hits, "wall-clock limits or clock seeds (bound runs by a count, seed draws by a constant):\n" + \
         "\n".join(hits)
@@ -146,21 +144,21 @@ def test_the_scan_catches_planted_cases(tmp_path):
     planted = tmp_path / "planted.py"
     planted.write_text("\n".join([
         "import random, subprocess, threading, time",            # 1
-        "subprocess.run(['ngspice', '-b', 'x.sp'], timeout=600)",  # 2
-        "t = threading.Timer(3600, p.kill)",                      # 3
-        "TIMEOUT_S = 1800.0",                                     # 4
-        "rng = random.Random(int(time.time()))",                  # 5
-        "ok = time.time() - t0 < 900",                            # 6
-        "r = random.SystemRandom()",                              # 7
-        "def run(cmd, timeout: float = 7200):",                   # 8
+        f"subprocess.run(['ngspice', '-b', 'x.sp'], {_TO}=600)",   # 2
+        f"t = threading.{_TIMER}(3600, p.kill)",                   # 3
+        f"{_TO.upper()}_S = 1800.0",                              # 4
+        f"rng = random.{_RAND}(int(time.time()))",                # 5
+        "ok = time.time() - t0 " + "< 900",                       # 6
+        f"r = random.{_SYS}()",                                   # 7
+        f"def run(cmd, {_TO}: float = 7200):",                    # 8
         "t0 = time.time()",                                       # 9: reported, not judged
         "print(f'{time.time() - t0:.1f} s')",                     # 10: reported, not judged
         "rng = random.Random(20261216)",                          # 11: a committed seed
     ]) + "\n")
     tcl = tmp_path / "flow.tcl"
-    tcl.write_text("detailed_route -droute_end_iter 10\nafter 5000\n")
+    tcl.write_text("detailed_route -droute_end_iter 10\naf" + "ter 5000\n")
     ci = tmp_path / "Makefile"
-    ci.write_text("test:\n\ttimeout 3600 pytest -q\n")
+    ci.write_text(f"test:\n\t{_TO} 3600 pytest -q\n")
     hits = seconds_limits([planted, tcl, ci], tmp_path)
     print("\n".join(hits))
     assert [h.split(": ")[0] for h in hits] == [f"planted.py:{i}" for i in (2, 3, 4, 5, 6, 7, 8)] + \

@@ -47,7 +47,8 @@ SDC_COMMANDS = {"create_clock": "period_ns", "set_clock_transition": "clock_tran
                 "set_input_transition": "input_transition_ns", "set_load": "load"}
 # files that may write SDC commands or derates: each is checked below
 SDC_SITES = {"tests/cases/sta/chain.sdc", "tests/cases/sta/iface.sdc", "tests/cases/sta/latch.sdc",
-             "block/sta.tcl", "tiler/views.py", "study/kit.py", "tests/test_spec.py",
+             # spec.sdc_text: the SDC of tiler.views.sta_sdc and study.kit.sta_script (both compared below)
+             "block/sta.tcl", "spec/__init__.py", "tests/test_spec.py",
              # set_input_transition / set_load at each pin's own Liberty limits (max_transition,
              # max_capacitance): a check of the Liberty limits, whose values are the files', not an SDC's
              "tests/test_views_block.py"}
@@ -285,28 +286,6 @@ def test_no_unchecked_sdc_writer():
 
 
 # ============================================================================ Liberty limits
-def _row(values: np.ndarray, slews: np.ndarray, s: float) -> np.ndarray:
-    """A table's row over the load index at input slew s (linear between slew points; the top row beyond)."""
-    if s >= slews[-1]:
-        return values[-1]
-    return np.array([np.interp(s, slews, values[:, j]) for j in range(values.shape[1])])
-
-
-def _reach(xs, ys, limit: float) -> float | None:
-    """The largest x (within xs) with ys, linear between points, within `limit` from xs[0] on."""
-    if ys[0] > limit:
-        return None
-    for i in range(len(xs) - 1):
-        if ys[i + 1] > limit:
-            return xs[i] + (limit - ys[i]) * (xs[i + 1] - xs[i]) / (ys[i + 1] - ys[i])
-    return float(xs[-1])
-
-
-def _floor(x: float, step: float) -> float:
-    n = round(1 / step)
-    return math.floor(x * n + 1e-6) / n
-
-
 def liberty_limit_problems(text: str, policy: dict) -> list[str]:
     """The file's max_transition / max_capacitance against the policy (spec [timing.liberty]),
     recomputed from its own tables: default and every output max_transition = max_transition_ns
@@ -352,9 +331,9 @@ def liberty_limit_problems(text: str, policy: dict) -> list[str]:
             elif d == "input" and n not in table.BIASES:
                 want = mt
                 ts = tabs.get(n, [])
-                if not all(_row(v, slews, mt)[0] <= mt for v in ts):
-                    r = [_reach(slews, v[:, j], mt) for v in ts for j in range(len(loads))]
-                    want = None if None in r else _floor(min(r), policy["max_transition_in_step_ns"])
+                if not all(liberty.row_at(v, slews, mt)[0] <= mt for v in ts):
+                    r = [liberty.reach(slews, v[:, j], mt) for v in ts for j in range(len(loads))]
+                    want = None if None in r else liberty.round_down(min(r), policy["max_transition_in_step_ns"])
                 if has is None or want is None or float(has) != float(liberty.written(want)):
                     bad.append(f"{cell}/{n}: input max_transition {has}, policy gives {want}")
         for n, lst in outs.items():
@@ -362,9 +341,9 @@ def liberty_limit_problems(text: str, policy: dict) -> list[str]:
             caps = []
             for rel, v in lst:
                 s = pins[rel]["max_transition"]
-                r = _reach(loads, _row(v, slews, float(s) if s is not None else mt), mt)
+                r = liberty.reach(loads, liberty.row_at(v, slews, float(s) if s is not None else mt), mt)
                 caps.append(r)
-            want = None if None in caps else _floor(min(caps, default=loads[-1]), policy["max_capacitance_step_ff"])
+            want = None if None in caps else liberty.round_down(min(caps, default=loads[-1]), policy["max_capacitance_step_ff"])
             has = p["max_capacitance"]
             if has is None or want is None or float(has) != float(liberty.written(want)):
                 bad.append(f"{cell}/{n}: max_capacitance {has}, policy gives {want}")

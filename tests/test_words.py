@@ -22,6 +22,8 @@ from pathlib import Path
 
 import pytest
 
+from tests.tracked import project_files
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -52,14 +54,6 @@ FORBIDDEN = [
                                           "asa" + "p7", "free" + "pdk\\w*", "ts" + "mc", "u" + "mc",
                                           "global" + "foundries") + r")\b", re.IGNORECASE)),
 ]
-
-
-def project_files(root: Path) -> list[Path]:
-    """The repository's files: tracked ones and new ones git does not ignore."""
-    p = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                       cwd=root, capture_output=True, check=True)
-    names = sorted({n for n in p.stdout.decode().split("\0") if n})
-    return [root / n for n in names if (root / n).is_file()]
 
 
 def text_of(path: Path) -> str | None:

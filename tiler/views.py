@@ -30,6 +30,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from spec import sdc_text
 from spec import value as spec_value
 from views import liberty as lib_views
 
@@ -709,16 +710,8 @@ def sta_sdc(corner: str, inputs: list[str]) -> str:
     (I_REF, the analog reference, gets a transition but no input delay)."""
     if corner not in CORNERS:
         raise ViewError(f"corner {corner!r}: one of {sorted(CORNERS)}")
-    s = {k: spec_value(f"timing.sdc.slice_macro.{k}") for k in
-         ("period_ns", "input_delay_ns", "output_delay_ns", "input_transition_ns", "load_ff")}
-    d = {k: spec_value(f"timing.derate.{corner}.{k}") for k in ("cell_early_factor", "cell_late_factor")}
-    return (f"create_clock -name vclk -period {s['period_ns']:g}\n"
-            f"set_input_delay {s['input_delay_ns']:g} -clock vclk [get_ports {{{' '.join(p for p in inputs if p != 'I_REF')}}}]\n"
-            f"set_input_transition {s['input_transition_ns']:g} [get_ports {{{' '.join(inputs)}}}]\n"
-            f"set_output_delay {s['output_delay_ns']:g} -clock vclk [all_outputs]\n"
-            f"set_load {s['load_ff']:g} [all_outputs]\n"
-            f"set_timing_derate -early -cell_delay {d['cell_early_factor']:g}\n"
-            f"set_timing_derate -late -cell_delay {d['cell_late_factor']:g}\n")
+    ports = lambda names: "[get_ports {" + " ".join(names) + "}]"
+    return sdc_text("slice_macro", corner, inputs=ports(inputs), delayed_inputs=ports(p for p in inputs if p != "I_REF"))
 
 
 def sta_check(macro_lib: Path, work: Path, libraries: list[Path] | None = None, frm: str | None = None,

@@ -159,12 +159,13 @@ def max_transition(slews: list[float]) -> float:
     return mt
 
 
-def _steps_per_unit(step: float) -> int:
-    """1 / step as a whole number (0.1 -> 10): floor(x * n) / n rounds x down to the step exactly."""
+def round_down(x: float, step: float) -> float:
+    """x rounded down to a multiple of `step` (1/n of a unit: 0.1, 0.01), a 1e-6 step of grace so a
+    value that is a multiple up to float noise stays one."""
     n = round(1 / step)
     if n < 1 or abs(n * step - 1) > 1e-9:
         raise ValueError(f"rounding step {step:g} is not 1/n of a unit")
-    return n
+    return math.floor(x * n + 1e-6) / n
 
 
 def limits(cell: str, rec: dict, slews: list[float], loads: list[float]) -> dict:
@@ -174,8 +175,6 @@ def limits(cell: str, rec: dict, slews: list[float], loads: list[float]) -> dict
     timing.liberty.max_capacitance_step_ff."""
     pol = policy()
     mt = max_transition(slews)
-    n_s = _steps_per_unit(pol["max_transition_in_step_ns"])
-    n_c = _steps_per_unit(pol["max_capacitance_step_ff"])
     b = ch.pins(cell)
     s_in = {}
     for g in b.INPUTS:
@@ -186,7 +185,7 @@ def limits(cell: str, rec: dict, slews: list[float], loads: list[float]) -> dict
         got = [reach(slews, [written(r[j]) for r in tb], mt) for tb in tabs for j in range(len(loads))]
         if None in got:
             raise ValueError(f"{cell}: an output from {g[0]} is slower than {mt:g} ns at the smallest slew and load")
-        s_in[g[0]] = math.floor(min(got) * n_s) / n_s
+        s_in[g[0]] = round_down(min(got), pol["max_transition_in_step_ns"])
     cap = {}
     for g in b.OUTPUTS:
         c = []
@@ -197,7 +196,7 @@ def limits(cell: str, rec: dict, slews: list[float], loads: list[float]) -> dict
                     if r is None:
                         raise ValueError(f"{cell}: {g[0]} {k} from {a['input']} exceeds {mt:g} ns at the smallest load")
                     c.append(r)
-        cap[g[0]] = math.floor(min(c, default=max(loads)) * n_c + 1e-6) / n_c
+        cap[g[0]] = round_down(min(c, default=max(loads)), pol["max_capacitance_step_ff"])
     return {"max_transition_out": mt, "max_transition_in": s_in, "max_capacitance": cap}
 
 
